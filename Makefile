@@ -1,0 +1,57 @@
+# leymo: sizing, netlists, layout and sign-off of the sampling head
+
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python
+export PDK_ROOT PYTHON_EXE
+
+LEYMO = tclsh bin/leymo
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sky130 sg13g2 size netlists layouts check test signoff characterise clean
+
+all: sky130 sg13g2
+
+sky130: build/sky130/size.txt designs/sky130/sampling_head.spice build/sky130/sampling_head.gds
+
+sg13g2: build/sg13g2/size.txt designs/sg13g2/sampling_head.spice
+
+# hand analysis
+build/%/size.txt: kits/%/tables.tcl specs/head.tcl signoff/head_%.limits.toml lib/leymo/*.tcl
+	mkdir -p $(dir $@)
+	$(LEYMO) size $* > $@.part
+	mv $@.part $@
+	cat $@
+
+# schematic netlists
+designs/%/sampling_head.spice: build/%/size.txt
+	$(LEYMO) netlist $*
+
+# layout
+layout/sky130/sampling_head.tcl: build/sky130/size.txt
+	$(LEYMO) layout sky130
+
+build/sky130/sampling_head.gds: layout/sky130/sampling_head.tcl
+	mkdir -p build/sky130
+	rm -f build/sky130/sampling_head.gds build/sky130/head_amp.gds
+	cd build/sky130 && $(MAGIC) ../../layout/sky130/sampling_head.tcl > magic.log 2>&1 < /dev/null
+	test -s build/sky130/sampling_head.gds && test -s build/sky130/head_amp.gds
+
+# kit tables; slow, run after a kit or model change and commit the result
+characterise:
+	$(LEYMO) characterise sky130
+	$(LEYMO) characterise sg13g2
+
+test:
+	tclsh tests/all.tcl
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,145 @@
+# Schematic netlists of the sampling head and its follower
+
+namespace eval leymo::netlist {
+    variable head_ports {VIN VBIAS VCLAMP IBIAS SCLK VOUT VDD VSS}
+    variable amp_ports {IN IBIAS OUT VDD VSS}
+}
+
+# Element records: {name kind pins width length multiplier}. Kind is nmos, pmos
+# or mim; MOS pins are drain gate source bulk, MIM pins are top and bottom.
+proc leymo::netlist::element {name kind pins width length {multiplier 1}} {
+    return [dict create name $name kind $kind pins $pins width $width length $length multiplier $multiplier]
+}
+
+proc leymo::netlist::transmission_gate {name left right on off sizes} {
+    lassign $sizes width_n width_p length
+    return [list \
+        [element ${name}n nmos [list $left $on $right VSS] $width_n $length] \
+        [element ${name}p pmos [list $left $off $right VDD] $width_p $length]]
+}
+
+proc leymo::netlist::inverter {name in out width_n width_p length} {
+    return [list \
+        [element ${name}n nmos [list $out $in VSS VSS] $width_n $length] \
+        [element ${name}p pmos [list $out $in VDD VDD] $width_p $length]]
+}
+
+proc leymo::netlist::nand {name a b out width_n width_p length} {
+    return [list \
+        [element ${name}na nmos [list $out $a ${name}_x VSS] $width_n $length] \
+        [element ${name}nb nmos [list ${name}_x $b VSS VSS] $width_n $length] \
+        [element ${name}pa pmos [list $out $a VDD VDD] $width_p $length] \
+        [element ${name}pb pmos [list $out $b VDD VDD] $width_p $length]]
+}
+
+# Every element of sampling_head, head_amp aside
+proc leymo::netlist::head_elements {design} {
+    set lmin [leymo::kit::get [dict get $design kit] lmin]
+    set elements {}
+
+    # input switches
+    set width [dict get $design s1_width]
+    set length [dict get $design s1_length]
+    lappend elements [element S1a nmos {VIN G M VSS} $width $length]
+    lappend elements [element S1b nmos {M G A VSS} $width $length]
+
+    # transmission gates
+    set gates [dict get $design gates]
+    lappend elements {*}[transmission_gate S5 M VCLAMP SHR SHRB [dict get $gates S5]]
+    lappend elements {*}[transmission_gate S2a A N SHR SHRB [dict get $gates S2a]]
+    lappend elements {*}[transmission_gate S2b N B SHR SHRB [dict get $gates S2b]]
+    lappend elements {*}[transmission_gate S6 N VCLAMP TRK TRKB [dict get $gates S6]]
+    lappend elements {*}[transmission_gate S3 B VBIAS TRK TRKB [dict get $gates S3]]
+    lappend elements {*}[transmission_gate S4 B C SHR SHRB [dict get $gates S4]]
+
+    # capacitors
+    set unit [dict get $design unit_side]
+    lappend elements [element C1 mim {A VSS} $unit $unit [dict get $design c1_units]]
+    lappend elements [element C2 mim {B VSS} $unit $unit [dict get $design c2_units]]
+    lappend elements [element C3 mim {C VSS} {*}[dict get $design c3_plate]]
+    lappend elements [element Cb mim {P Q} {*}[dict get $design cb_plate]]
+
+    # bootstrap
+    set boot [dict get $design bootstrap]
+    lappend elements [element MBP pmos {P G VDD P} {*}[dict get $boot charge_p]]
+    lappend elements [element MBQ nmos {Q TRKB VSS VSS} {*}[dict get $boot bottom]]
+    lappend elements [element MBI nmos {Q G VIN VSS} {*}[dict get $boot input]]
+    lappend elements [element MBT pmos {G H P P} {*}[dict get $boot top]]
+    lappend elements [element MBH1 nmos {H G Q VSS} {*}[dict get $boot hold]]
+    lappend elements [element MBH2 nmos {H TRK Q VSS} {*}[dict get $boot hold]]
+    lappend elements [element MBHP pmos {H TRK VDD P} {*}[dict get $boot release]]
+    lappend elements [element MBD1 nmos {G VDD X VSS} {*}[dict get $boot pull]]
+    lappend elements [element MBD2 nmos {X TRKB VSS VSS} {*}[dict get $boot pull]]
+
+    # phase generator
+    lassign [dict get $design logic] width_n width_p driver
+    set strong_n [expr {$width_n * $driver}]
+    set strong_p [expr {$width_p * $driver}]
+    set stack_n [expr {2 * $width_n}]
+    lappend elements {*}[inverter PI SCLK SCLKB $width_n $width_p $lmin]
+    lappend elements {*}[nand PNT SCLK SFB T0 $stack_n $width_p $lmin]
+    lappend elements {*}[inverter PT1 T0 TRK $strong_n $strong_p $lmin]
+    lappend elements {*}[inverter PT2 TRK TRKB $strong_n $strong_p $lmin]
+    lappend elements {*}[inverter PT3 TRKB TD $width_n $width_p $lmin]
+    lappend elements {*}[inverter PT4 TD TFB $width_n $width_p $lmin]
+    lappend elements {*}[nand PNS SCLKB TFB S0 $stack_n $width_p $lmin]
+    lappend elements {*}[inverter PS1 S0 SHR $strong_n $strong_p $lmin]
+    lappend elements {*}[inverter PS2 SHR SHRB $strong_n $strong_p $lmin]
+    lappend elements {*}[inverter PS3 SHRB SD $width_n $width_p $lmin]
+    lappend elements {*}[inverter PS4 SD SFB $width_n $width_p $lmin]
+    return $elements
+}
+
+proc leymo::netlist::amp_elements {design} {
+    set amp [dict get $design amp]
+    return [list \
+        [element MF nmos {VDD IN OUT VSS} [dict get $amp follower_finger] [dict get $amp follower_length] [dict get $amp follower_fingers]] \
+        [element MR nmos {IBIAS IBIAS VSS VSS} [dict get $amp mirror_width] [dict get $amp mirror_length]] \
+        [element MS nmos {OUT IBIAS VSS VSS} [dict get $amp mirror_width] [dict get $amp mirror_length] [dict get $amp sink_ratio]]]
+}
+
+proc leymo::netlist::card {kit element} {
+    dict with element {
+        if {$kind eq "mim"} {
+            return [leymo::kit::mim_card $kit $name {*}$pins $width $length $multiplier]
+        }
+        return [leymo::kit::device_card $kit $kind $name $pins $width $length $multiplier]
+    }
+}
+
+proc leymo::netlist::subcircuit {kit name ports elements {extra {}}} {
+    set lines [list ".subckt $name [join $ports]"]
+    foreach element $elements {
+        lappend lines [card $kit $element]
+    }
+    lappend lines {*}$extra
+    lappend lines ".ends $name"
+    return [join $lines \n]
+}
+
+proc leymo::netlist::head_text {design} {
+    variable head_ports
+    variable amp_ports
+    set kit [dict get $design kit]
+    set amp "Xamp C IBIAS VOUT VDD VSS head_amp"
+    return [subcircuit $kit sampling_head $head_ports [head_elements $design] [list $amp]]
+}
+
+proc leymo::netlist::amp_text {design} {
+    variable amp_ports
+    return [subcircuit [dict get $design kit] head_amp $amp_ports [amp_elements $design]]
+}
+
+proc leymo::netlist::write_all {design folder} {
+    set kit [dict get $design kit]
+    file mkdir $folder
+    set header "* Generated by bin/leymo netlist $kit; do not edit"
+    write_file [file join $folder sampling_head.spice] "$header\n* Sampling head, [string toupper $kit] at [dict get $design vdd] V\n\n[head_text $design]\n"
+    write_file [file join $folder head_amp.spice] "$header\n* Source follower and its current sink\n\n[amp_text $design]\n"
+}
+
+proc leymo::netlist::write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}

@@ -1,0 +1,531 @@
+# Hand analysis of the sampling head
+
+namespace eval leymo::size {
+    variable boltzmann 1.380649e-23
+    variable pi 3.14159265358979
+}
+
+proc leymo::size::run {kit} {
+    leymo::kit::check $kit
+    set spec [leymo::spec::design $kit]
+    set limits [leymo::spec::limits $kit]
+    set tables [leymo::characterise::load $kit]
+    return [size $spec $limits $tables]
+}
+
+proc leymo::size::corner_names {limits} {
+    set names {}
+    foreach corner [dict get $limits corners] {
+        lappend names [dict get $corner name]
+    }
+    return $names
+}
+
+proc leymo::size::fact {tables name corner} {
+    if {![dict exists $tables fact $name $corner]} {
+        error "size: kit table has no fact $name at $corner"
+    }
+    return [dict get $tables fact $name $corner]
+}
+
+# Largest or least of a table over a range of x
+proc leymo::size::table_extreme {tables name corner low high which} {
+    if {![dict exists $tables table $name $corner]} {
+        error "size: kit table has no table $name at $corner"
+    }
+    set points [dict get $tables table $name $corner]
+    set values {}
+    foreach {x y} $points {
+        if {$x >= $low - 1e-9 && $x <= $high + 1e-9} {
+            lappend values $y
+        }
+    }
+    foreach end [list $low $high] {
+        if {![catch {interpolate $points $end} value]} {
+            lappend values $value
+        }
+    }
+    set best ""
+    foreach y $values {
+        if {$best eq "" || ($which eq "max" && $y > $best) || ($which eq "min" && $y < $best)} {
+            set best $y
+        }
+    }
+    if {$best eq ""} {
+        error "size: table $name at $corner has no point between $low and $high"
+    }
+    return $best
+}
+
+proc leymo::size::interpolate {points x} {
+    set previous ""
+    foreach {x1 y1} $points {
+        if {abs($x1 - $x) < 1e-12} {
+            return $y1
+        }
+        if {$previous ne ""} {
+            lassign $previous x0 y0
+            if {($x0 - $x) * ($x1 - $x) < 0} {
+                return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+            }
+        }
+        set previous [list $x1 $y1]
+    }
+    error "size: $x lies outside the table"
+}
+
+proc leymo::size::ceil_grid {value grid} {
+    return [expr {$grid * ceil($value / $grid - 1e-9)}]
+}
+
+proc leymo::size::round_grid {value grid} {
+    return [expr {$grid * round($value / $grid)}]
+}
+
+# Gain and VBIAS that put the span inside the window less the margin
+proc leymo::size::share_equation {window_low window_high span_low span_high margin} {
+    set window_half [expr {($window_high - $window_low) / 2.0}]
+    if {$window_half - $margin <= 0} {
+        error "size: margin [format %.1f [expr {$margin * 1e3}]] mV leaves no window"
+    }
+    set gain [expr {($window_half - $margin) / (($span_high - $span_low) / 2.0)}]
+    set vbias [expr {(($window_low + $window_high) / 2.0 - $gain * ($span_low + $span_high) / 2.0) / (1.0 - $gain)}]
+    return [list $gain $vbias]
+}
+
+# C3 in fF whose kT/C noise, referred to the input, is the given part of the limit
+proc leymo::size::c3_for_noise {gain noise_limit_v fraction temperature_k} {
+    variable boltzmann
+    set noise_v3 [expr {$fraction * $noise_limit_v * $gain}]
+    return [expr {$boltzmann * $temperature_k / ($noise_v3 * $noise_v3) * 1e15}]
+}
+
+# MIM capacitance of one plate, fF
+proc leymo::size::mim_ff {tables corner width length} {
+    set area [fact $tables mim_area_ff_um2 $corner]
+    set perimeter [fact $tables mim_perimeter_ff_um $corner]
+    return [expr {$area * $width * $length + $perimeter * 2.0 * ($width + $length)}]
+}
+
+# Side of a square plate that holds at least the given capacitance at every corner
+proc leymo::size::square_side {tables corners capacitance grid minimum} {
+    set side $minimum
+    foreach corner $corners {
+        set area [fact $tables mim_area_ff_um2 $corner]
+        set perimeter [fact $tables mim_perimeter_ff_um $corner]
+        set root [expr {(-4.0 * $perimeter + sqrt(16.0 * $perimeter * $perimeter + 4.0 * $area * $capacitance)) / (2.0 * $area)}]
+        if {$root > $side} {
+            set side $root
+        }
+    }
+    return [ceil_grid $side $grid]
+}
+
+proc leymo::size::size {spec limits tables} {
+    variable boltzmann
+    variable pi
+    set kit [dict get $spec kit]
+    set vdd [dict get $spec vdd]
+    set lmin [leymo::kit::get $kit lmin]
+    set wmin [leymo::kit::get $kit wmin]
+    set grid 0.01
+    set corners [corner_names $limits]
+    set design [dict create kit $kit vdd $vdd spec $spec limits $limits]
+    set notes {}
+
+    # 1. amplifier window
+    set window_low -1e9
+    set window_high 1e9
+    set sigma_vth 0
+    foreach corner $corners {
+        set low [fact $tables follower_window_low_v $corner]
+        set high [expr {min([fact $tables follower_window_high_v $corner], $vdd)}]
+        set window_low [expr {max($window_low, $low)}]
+        set window_high [expr {min($window_high, $high)}]
+        set sigma_vth [expr {max($sigma_vth, [fact $tables follower_vth_sigma_mv $corner] / 1000.0)}]
+    }
+    if {$window_low >= $window_high} {
+        error "size: $kit: the follower window is empty over the corners ($window_low V to $window_high V)"
+    }
+    set spread [expr {[dict get $spec window_spread_sigma] * $sigma_vth}]
+    dict set design window_low_v $window_low
+    dict set design window_high_v $window_high
+
+    # VOUT must fall across the window within a part of the dwell
+    set dwell_s [expr {[dict get $spec dwell_cycles] / ([dict get $spec clock_mhz] * 1e6)}]
+    set fall_s [expr {[dict get $spec vout_fall_fraction] * $dwell_s}]
+    set gain_amp [fact $tables follower_gain_peak tt]
+    set fall_ua [expr {[dict get $spec load_pf] * 1e-12 * $gain_amp * ($window_high - $window_low) / $fall_s * 1e6}]
+    set sink_ua [expr {[dict get $spec ibias_ua] * [dict get $spec sink_ratio]}]
+    if {$sink_ua < $fall_ua} {
+        error "spec: $kit: field 'sink_ratio' gives a $sink_ua uA sink, VOUT needs $fall_ua uA to fall across the window in [format %.1f [expr {$fall_s * 1e9}]] ns"
+    }
+    dict set design vout_fall_ua $fall_ua
+    dict set design sink_ua $sink_ua
+
+    # 2. charge-sharing equation, first pass without the parasitic term
+    set span_low [dict get $limits span_low]
+    set span_high [dict get $limits span_high]
+    set span_centre [expr {($span_low + $span_high) / 2.0}]
+    set span_half [expr {($span_high - $span_low) / 2.0}]
+    set window_centre [expr {($window_low + $window_high) / 2.0}]
+    set window_half [expr {($window_high - $window_low) / 2.0}]
+    set injection [expr {[dict get $spec injection_mv] / 1000.0}]
+    set parasitic_term 0.0
+
+    set noise_limit [expr {[dict get $limits noise] / 1000.0}]
+    set temperature [expr {[dict get $spec noise_temp_c] + 273.15}]
+    set a_target [dict get $spec settling_a]
+    set cj_n 0
+    set cj_p 0
+    foreach corner $corners {
+        set cj_n [expr {max($cj_n, [table_extreme $tables cj_nmos_ff_um $corner $span_low $span_high max])}]
+        set cj_p [expr {max($cj_p, [table_extreme $tables cj_pmos_ff_um $corner $span_low $span_high max])}]
+    }
+
+    set source_ohm [dict get $spec source_ohm]
+    set bandwidth_target [expr {[dict get $spec bandwidth_factor] * [dict get $limits bandwidth] * 1e9}]
+    set ron_worst 0
+    foreach corner $corners {
+        set ron_worst [expr {max($ron_worst, [table_extreme $tables ron_boost_ohm_um $corner $span_low $span_high max])}]
+    }
+
+    # transmission gate sizes: NMOS width, PMOS width, length
+    set share [dict get $spec share_width]
+    set s1_width [expr {4.0 * $wmin}]
+    set share_width $share
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set gates [dict create \
+            S5  [list $wmin [expr {2 * $wmin}] [dict get $spec s5_length]] \
+            S2a [list $share_width [expr {2 * $share_width}] [dict get $spec s2a_length]] \
+            S2b [list $share_width [expr {2 * $share_width}] $lmin] \
+            S4  [list $share_width [expr {2 * $share_width}] $lmin] \
+            S6  [list [expr {$share / 2.0}] $share $lmin] \
+            S3  [list [expr {$share / 2.0}] $share $lmin]]
+
+        set margin [expr {$injection + $spread + $parasitic_term}]
+        if {$window_half - $margin <= 0} {
+            error "spec: $kit: field 'injection_mv' leaves no window: margin [format %.0f [expr {$margin * 1e3}]] mV against a window half-width of [format %.0f [expr {$window_half * 1e3}]] mV"
+        }
+        lassign [share_equation $window_low $window_high $span_low $span_high $margin] gain vbias
+
+        # 3. kT/C budget
+        set c3_ff [c3_for_noise $gain $noise_limit [dict get $spec noise_fraction] $temperature]
+
+        # 4. settling
+        set total_ff [expr {$c3_ff * (1.0 - $a_target) / $a_target}]
+
+        # parasitics on A and B
+        lassign [dict get $gates S2a] wn wp
+        set cpa [expr {$cj_n * $s1_width + $cj_n * $wn + $cj_p * $wp + [dict get $spec routing_a_ff]}]
+        set cpb [dict get $spec routing_b_ff]
+        foreach name {S2b S3 S4} {
+            lassign [dict get $gates $name] wn wp
+            set cpb [expr {$cpb + $cj_n * $wn + $cj_p * $wp}]
+        }
+        set c1_ff [expr {$gain * $total_ff - $cpa}]
+        set c2_ff [expr {(1.0 - $gain) * $total_ff - $cpb}]
+        if {$c1_ff <= 0 || $c2_ff <= 0} {
+            error "size: $kit: parasitics on A or B exceed the capacitance the gain allows (C1 $c1_ff fF, C2 $c2_ff fF)"
+        }
+
+        # 5. switch widths
+        set resistance [expr {1.0 / (2.0 * $pi * $bandwidth_target * ($c1_ff + $cpa) * 1e-15) - $source_ohm}]
+        if {$resistance <= 0} {
+            error "size: $kit: the source resistance alone misses the bandwidth target"
+        }
+        set s1_width [expr {max($wmin, [ceil_grid [expr {2.0 * $ron_worst / $resistance}] $grid])}]
+
+        # share settling at the slow corner
+        set share_ns [expr {(0.5 / ([dict get $spec clock_mhz] * 1e6) - [dict get $spec nonoverlap_ps] * 1e-12) * 1e9}]
+        set ron_share 0
+        foreach corner $corners {
+            set ron_share [expr {max($ron_share, [table_extreme $tables ron_tg_ohm_um $corner $window_low $window_high max])}]
+        }
+        set s2a_length [dict get $spec s2a_length]
+        set r_path [expr {$ron_share / $share_width * ($s2a_length / $lmin + 2.0)}]
+        set c_series [expr {($c1_ff + $cpa) * ($c2_ff + $cpb + $c3_ff) / ($c1_ff + $cpa + $c2_ff + $cpb + $c3_ff)}]
+        set share_tau_ns [expr {$r_path * $c_series * 1e-15 * 1e9}]
+
+        # parasitic term of the margin, CpA up and CpB down
+        set uncertainty [dict get $spec parasitic_uncertainty]
+        set delta [expr {$uncertainty * ($cpa * (1.0 - $gain) + $cpb * $gain) / $total_ff}]
+        set parasitic_term [expr {$delta * $span_half}]
+    }
+    dict set design margin_v $margin
+    dict set design margin_parts [list injection $injection spread $spread parasitics $parasitic_term]
+    dict set design gain_target $gain
+    dict set design c3_target_ff $c3_ff
+    dict set design cpa_ff $cpa
+    dict set design cpb_ff $cpb
+    dict set design share_tau_ns $share_tau_ns
+    dict set design share_ns $share_ns
+    dict set design share_settled [expr {7.0 * $share_tau_ns <= $share_ns}]
+    dict set design s1_width $s1_width
+    dict set design s1_length [dict get $spec switch_length]
+    dict set design gates $gates
+
+    # 8. unit capacitor and gain mismatch
+    set match_limit [expr {[dict get $spec gain_sigma_fraction] * [dict get $limits gain_mismatch]}]
+    set unit [choose_unit $kit $tables $corners $c1_ff $c2_ff $cpa $cpb $gain $match_limit]
+    set design [dict merge $design $unit]
+    set c1_real [expr {[dict get $unit c1_units] * [dict get $unit unit_ff]}]
+    set c2_real [expr {[dict get $unit c2_units] * [dict get $unit unit_ff]}]
+
+    # switch widths again, for the C1 that was built
+    set cpa [expr {$cpa - $cj_n * $s1_width}]
+    set resistance [expr {1.0 / (2.0 * $pi * $bandwidth_target * ($c1_real + $cpa) * 1e-15) - $source_ohm}]
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set s1_width [expr {max($wmin, [ceil_grid [expr {2.0 * $ron_worst / $resistance}] $grid])}]
+        set resistance [expr {1.0 / (2.0 * $pi * $bandwidth_target * ($c1_real + $cpa + $cj_n * $s1_width) * 1e-15) - $source_ohm}]
+    }
+    set cpa [expr {$cpa + $cj_n * $s1_width}]
+    dict set design cpa_ff $cpa
+    dict set design s1_width $s1_width
+    set gain [expr {($c1_real + $cpa) / ($c1_real + $cpa + $c2_real + $cpb)}]
+    set vbias [expr {($window_centre - $gain * $span_centre) / (1.0 - $gain)}]
+    dict set design gain $gain
+    dict set design vbias_v $vbias
+    dict set design vclamp_v $vbias
+    dict set design c1_ff $c1_real
+    dict set design c2_ff $c2_real
+
+    # C3 after quantisation, so that the noise holds with the gain that was built
+    set c3_ff [expr {max($c3_ff, [c3_for_noise $gain $noise_limit [dict get $spec noise_fraction] $temperature])}]
+    set side [square_side $tables $corners $c3_ff $grid [leymo::kit::get $kit mim_min_side]]
+    dict set design c3_plate [list $side $side]
+    dict set design c3_ff $c3_ff
+    set total_real [expr {$c1_real + $cpa + $c2_real + $cpb}]
+    dict set design settling_a [expr {$c3_ff / ($c3_ff + $total_real)}]
+    if {[dict get $design settling_a] > [dict get $spec settling_a_max]} {
+        error "size: $kit: settling coefficient [dict get $design settling_a] exceeds settling_a_max"
+    }
+
+    # 6. bootstrap
+    set half [expr {max($wmin, [round_grid [expr {$s1_width / 2.0}] $grid])}]
+    set bootstrap [dict create \
+        charge_p [list $half $lmin] \
+        bottom   [list $half $lmin] \
+        input    [list $half $lmin] \
+        top      [list $s1_width $lmin] \
+        hold     [list $wmin $lmin] \
+        release  [list $wmin $lmin] \
+        pull     [list $half $lmin]]
+    dict set design bootstrap $bootstrap
+    set cgate [fact $tables cgate_ff_um tt]
+    set gate_ff [expr {$cgate * (2.0 * $s1_width + $half + $wmin) + $cj_n * $half + $cj_p * ($s1_width + $half) + [dict get $spec routing_g_ff]}]
+    set cb_ff [expr {[dict get $spec bootstrap_ratio] * $gate_ff}]
+    set side [square_side $tables $corners $cb_ff $grid [leymo::kit::get $kit mim_min_side]]
+    dict set design cb_plate [list $side $side]
+    dict set design cb_ff $cb_ff
+    dict set design gate_load_ff $gate_ff
+    dict set design boost_predicted [expr {$cb_ff / ($cb_ff + $gate_ff)}]
+
+    # logic and follower
+    set width_n [dict get $spec logic_width_n]
+    set width_p [dict get $spec logic_width_p]
+    dict set design logic [list $width_n $width_p 4]
+    set fingers [expr {int([dict get $spec follower_fingers])}]
+    dict set design amp [dict create \
+        follower_finger [round_grid [expr {[dict get $spec follower_width] / $fingers}] $grid] \
+        follower_length [dict get $spec follower_length] \
+        follower_fingers $fingers \
+        mirror_width [dict get $spec mirror_width] \
+        mirror_length [dict get $spec mirror_length] \
+        sink_ratio [expr {int([dict get $spec sink_ratio])}]]
+
+    # predictions at every corner
+    set predictions [dict create]
+    foreach corner $corners {
+        set ron [table_extreme $tables ron_boost_ohm_um $corner $span_low $span_high max]
+        set tau [expr {($source_ohm + 2.0 * $ron / $s1_width) * ($c1_real + $cpa) * 1e-15}]
+        dict set predictions $corner bw_ghz [expr {1.0 / (2.0 * $pi * $tau) / 1e9}]
+        set corner_temp [expr {[dict get [leymo::spec::corner $limits $corner] temp] + 273.15}]
+        set c3_corner [mim_ff $tables $corner {*}[dict get $design c3_plate]]
+        dict set predictions $corner c3_ff $c3_corner
+        dict set predictions $corner noise_mv [expr {sqrt($boltzmann * $corner_temp / ($c3_corner * 1e-15)) / $gain * 1e3}]
+    }
+    dict set design predictions $predictions
+
+    # 7. leakage at ff_hot
+    dict set design leakage [leakage $design $tables]
+
+    # 9. area
+    dict set design area [area $design $tables]
+    return $design
+}
+
+# Unit size for the least array area at the required matching
+proc leymo::size::choose_unit {kit tables corners c1_ff c2_ff cpa cpb gain limit} {
+    set coefficient [fact $tables mim_match_pct_um tt]
+    set minimum [leymo::kit::get $kit mim_min_side]
+    set extra [leymo::kit::get $kit mim_pitch_extra]
+    set best ""
+    for {set side $minimum} {$side <= 20.0} {set side [expr {$side + 0.25}]} {
+        set unit_ff [expr {1e9}]
+        foreach corner $corners {
+            set unit_ff [expr {min($unit_ff, [mim_ff $tables $corner $side $side])}]
+        }
+        # even counts for a point-symmetric array; the built gain may lie a little below the target
+        set choice ""
+        foreach n1 [even_neighbours [expr {$c1_ff / $unit_ff}]] {
+            foreach n2 [even_neighbours [expr {$c2_ff / $unit_ff}]] {
+                set real_gain [expr {($n1 * $unit_ff + $cpa) / ($n1 * $unit_ff + $cpa + $n2 * $unit_ff + $cpb)}]
+                if {$real_gain > $gain || $real_gain < 0.92 * $gain} {
+                    continue
+                }
+                if {$choice eq "" || $real_gain > [lindex $choice 2]} {
+                    set choice [list $n1 $n2 $real_gain]
+                }
+            }
+        }
+        if {$choice eq ""} {
+            continue
+        }
+        lassign $choice n1 n2 real_gain
+        set sigma_unit [expr {$coefficient / 100.0 / $side}]
+        set sigma [expr {(1.0 - $real_gain) * $sigma_unit * sqrt(1.0 / $n1 + 1.0 / $n2)}]
+        if {$sigma > $limit} {
+            continue
+        }
+        lassign [array_shape [expr {$n1 + $n2}]] rows columns
+        set pitch [expr {$side + $extra}]
+        set array_um2 [expr {($rows + 2) * $pitch * ($columns + 2) * $pitch}]
+        if {$best eq "" || $array_um2 < [dict get $best array_um2]} {
+            set best [dict create unit_side $side unit_ff $unit_ff c1_units $n1 c2_units $n2 \
+                array_rows $rows array_columns $columns array_um2 $array_um2 gain_sigma $sigma]
+        }
+    }
+    if {$best eq ""} {
+        error "size: $kit: no unit capacitor meets the gain mismatch target of $limit"
+    }
+    return $best
+}
+
+proc leymo::size::even_neighbours {count} {
+    set low [expr {2 * max(1, int(floor($count / 2.0)))}]
+    return [lsort -unique -integer [list $low [expr {$low + 2}]]]
+}
+
+# Rows and columns for n active units, as square as the count allows
+proc leymo::size::array_shape {count} {
+    set best ""
+    for {set rows 1} {$rows * $rows <= $count} {incr rows} {
+        set columns [expr {int(ceil(double($count) / $rows))}]
+        set waste [expr {$rows * $columns - $count}]
+        set score [expr {$waste * 4 + abs($columns - $rows)}]
+        if {$best eq "" || $score < [lindex $best 2]} {
+            set best [list $rows $columns $score]
+        }
+    }
+    return [lrange $best 0 1]
+}
+
+# Track-phase current into A and the preset shift at ff_hot, VIN at both span ends
+proc leymo::size::leakage {design tables} {
+    set spec [dict get $design spec]
+    set lmin [leymo::kit::get [dict get $design kit] lmin]
+    lassign [dict get $design gates S2a] s2a_n s2a_p s2a_l
+    lassign [dict get $design gates S5] s5_n s5_p s5_l
+    set ron [table_extreme $tables ron_boost_ohm_um ff_hot [dict get $design limits span_low] [dict get $design limits span_high] max]
+    set path_ohm [expr {[dict get $spec source_ohm] + 2.0 * $ron / [dict get $design s1_width]}]
+    set result [dict create budget_mv [dict get $spec leakage_budget_mv]]
+    foreach end {low high} {
+        set per_um [fact $tables leak_tg_a_um_$end ff_hot]
+        # long-channel devices leak less; scaling with L is the conservative estimate
+        set current [expr {abs($per_um) * ($s2a_n * $lmin / $s2a_l + $s5_n * $lmin / $s5_l)}]
+        dict set result current_${end}_ua [expr {$current * 1e6}]
+        dict set result shift_${end}_mv [expr {$current * $path_ohm * 1e3}]
+        set clamp_current [expr {abs($per_um) * $s2a_n * $lmin / $s2a_l}]
+        dict set result clamp_shift_${end}_mv [expr {$clamp_current * [dict get $spec clamp_ohm] * 1e3}]
+    }
+    dict set result within_budget [within_budget [dict get $result shift_low_mv] [dict get $result shift_high_mv] [dict get $result budget_mv]]
+    return $result
+}
+
+proc leymo::size::within_budget {shift_low shift_high budget} {
+    return [expr {max($shift_low, $shift_high) <= $budget}]
+}
+
+# Area table, um2
+proc leymo::size::area {design tables} {
+    set kit [dict get $design kit]
+    set extra [leymo::kit::get $kit mim_pitch_extra]
+    set array_um2 [dict get $design array_um2]
+    set plates 0
+    foreach key {c3_plate cb_plate} {
+        lassign [dict get $design $key] width length
+        set plates [expr {$plates + ($width + $extra) * ($length + $extra)}]
+    }
+    set devices 0
+    foreach element [concat [leymo::netlist::head_elements $design] [leymo::netlist::amp_elements $design]] {
+        if {[dict get $element kind] eq "mim"} {
+            continue
+        }
+        set width [dict get $element width]
+        set length [dict get $element length]
+        set devices [expr {$devices + [dict get $element multiplier] * ($width + 1.0) * ($length + 1.5)}]
+    }
+    set devices [expr {$devices * [leymo::kit::get $kit device_area_factor]}]
+    set inner [expr {$array_um2 + $plates + $devices}]
+    set ring_width [leymo::kit::get $kit ring_width]
+    set side [expr {sqrt($inner)}]
+    set rings [expr {4.0 * ($side + $ring_width) * $ring_width + 4.0 * 12.0 * $ring_width}]
+    return [dict create array $array_um2 plates $plates devices $devices rings $rings total [expr {$inner + $rings}]]
+}
+
+proc leymo::size::report {design} {
+    set kit [dict get $design kit]
+    set lines {}
+    lappend lines "Sampling head, [string toupper $kit] at [dict get $design vdd] V"
+    lappend lines ""
+    lappend lines [format "%-34s %s" "follower window" [format "%.3f V to %.3f V" [dict get $design window_low_v] [dict get $design window_high_v]]]
+    set parts [dict get $design margin_parts]
+    lappend lines [format "%-34s %.1f mV (injection %.1f, spread %.1f, parasitics %.1f)" "margin" \
+        [expr {[dict get $design margin_v] * 1e3}] [expr {[dict get $parts injection] * 1e3}] \
+        [expr {[dict get $parts spread] * 1e3}] [expr {[dict get $parts parasitics] * 1e3}]]
+    lappend lines [format "%-34s %.4f (target %.4f)" "gain g" [dict get $design gain] [dict get $design gain_target]]
+    lappend lines [format "%-34s %.3f V" "VBIAS and VCLAMP" [dict get $design vbias_v]]
+    lappend lines [format "%-34s %.1f uA needed, %.1f uA sink" "VOUT fall across window" [dict get $design vout_fall_ua] [dict get $design sink_ua]]
+    lappend lines ""
+    lappend lines "| Capacitor | Value fF | Drawn |"
+    lappend lines "|---|---|---|"
+    lappend lines [format "| C1 | %.1f | %d units of %.2f um |" [dict get $design c1_ff] [dict get $design c1_units] [dict get $design unit_side]]
+    lappend lines [format "| C2 | %.1f | %d units of %.2f um |" [dict get $design c2_ff] [dict get $design c2_units] [dict get $design unit_side]]
+    lappend lines [format "| C3 | %.1f | plate %s um |" [dict get $design c3_ff] [join [dict get $design c3_plate] " x "]]
+    lappend lines [format "| Cb | %.1f | plate %s um |" [dict get $design cb_ff] [join [dict get $design cb_plate] " x "]]
+    lappend lines [format "| CpA | %.1f | estimate |" [dict get $design cpa_ff]]
+    lappend lines [format "| CpB | %.1f | estimate |" [dict get $design cpb_ff]]
+    lappend lines ""
+    lappend lines [format "%-34s %.3f" "settling coefficient a" [dict get $design settling_a]]
+    lappend lines [format "%-34s %.2f um / %.2f um" "S1a and S1b width / length" [dict get $design s1_width] [dict get $design s1_length]]
+    lappend lines [format "%-34s %.3f ns against %.3f ns of share (%s)" "share time constant, worst corner" [dict get $design share_tau_ns] [dict get $design share_ns] [expr {[dict get $design share_settled] ? "7 tau met" : "7 tau NOT MET"}]]
+    lappend lines [format "%-34s %.2f of VDD" "bootstrap drive predicted" [dict get $design boost_predicted]]
+    lappend lines [format "%-34s %.3f %% (sigma of g)" "gain mismatch predicted" [expr {[dict get $design gain_sigma] * 100}]]
+    lappend lines ""
+    lappend lines "| Switch | NMOS W um | PMOS W um | L um |"
+    lappend lines "|---|---|---|---|"
+    dict for {name sizes} [dict get $design gates] {
+        lappend lines [format "| %s | %.2f | %.2f | %.2f |" $name {*}$sizes]
+    }
+    lappend lines ""
+    lappend lines "| Corner | Bandwidth GHz | Sampled noise mV | C3 fF |"
+    lappend lines "|---|---|---|---|"
+    dict for {corner values} [dict get $design predictions] {
+        lappend lines [format "| %s | %.2f | %.3f | %.1f |" $corner [dict get $values bw_ghz] [dict get $values noise_mv] [dict get $values c3_ff]]
+    }
+    set leak [dict get $design leakage]
+    lappend lines ""
+    lappend lines [format "%-34s %.3f uA / %.3f uA" "track leakage into A, ff_hot, low / high" [dict get $leak current_low_ua] [dict get $leak current_high_ua]]
+    lappend lines [format "%-34s %.3f mV / %.3f mV (budget %.1f mV, %s)" "shift of A, low / high" [dict get $leak shift_low_mv] [dict get $leak shift_high_mv] [dict get $leak budget_mv] [expr {[dict get $leak within_budget] ? "met" : "NOT MET"}]]
+    lappend lines [format "%-34s %.3f mV / %.3f mV" "shift of N, clamped, low / high" [dict get $leak clamp_shift_low_mv] [dict get $leak clamp_shift_high_mv]]
+    set area [dict get $design area]
+    lappend lines ""
+    lappend lines "| Area part | um2 |"
+    lappend lines "|---|---|"
+    foreach part {array plates devices rings total} {
+        lappend lines [format "| %s | %.0f |" $part [dict get $area $part]]
+    }
+    lappend lines [format "| limit | %.0f |" [dict get $design limits area]]
+    return [join $lines \n]
+}

@@ -1,0 +1,187 @@
+# Head specification: design numbers from specs/head.tcl, limits from signoff/
+
+namespace eval leymo::spec {
+    variable numeric_fields {
+        clock_mhz dwell_cycles settle_cycles nonoverlap_ps
+        source_ohm bias_ohm clamp_ohm ibias_ua edge_ps load_pf
+        noise_fraction noise_temp_c bandwidth_factor gain_sigma_fraction
+        settling_a settling_a_max bootstrap_ratio boost_fraction
+        leakage_budget_mv parasitic_uncertainty
+        routing_a_ff routing_b_ff routing_g_ff vout_fall_fraction
+        vdd injection_mv follower_width follower_length follower_fingers
+        mirror_width mirror_length sink_ratio switch_length s2a_length
+        s5_length share_width logic_width_n logic_width_p window_spread_sigma
+    }
+    # Fields that must be above zero; the rest must be zero or more
+    variable positive_fields {
+        clock_mhz dwell_cycles settle_cycles nonoverlap_ps source_ohm
+        bias_ohm clamp_ohm ibias_ua edge_ps load_pf noise_fraction
+        bandwidth_factor gain_sigma_fraction settling_a settling_a_max
+        bootstrap_ratio boost_fraction leakage_budget_mv vdd
+        follower_width follower_length follower_fingers mirror_width
+        mirror_length sink_ratio switch_length s2a_length s5_length
+        share_width logic_width_n logic_width_p vout_fall_fraction
+    }
+    variable limit_rows {
+        span_low max span_high min bandwidth min noise max
+        gain_mismatch max area max
+    }
+}
+
+proc leymo::spec::root {} {
+    if {[info exists ::env(LEYMO_ROOT)]} {
+        return $::env(LEYMO_ROOT)
+    }
+    return [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+
+# Design numbers of one kit, merged over the common block
+proc leymo::spec::design {kit {path ""}} {
+    if {$kit ni [leymo::kit::names]} {
+        error "spec: unknown kit '$kit'"
+    }
+    if {$path eq ""} {
+        set path [file join $leymo::spec::project_root specs head.tcl]
+    }
+    if {![file readable $path]} {
+        error "spec: cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set reader [interp create -safe]
+    interp eval $reader {set blocks {}}
+    interp eval $reader {
+        proc common {body} {lappend ::blocks common $body}
+        proc kit {name body} {lappend ::blocks $name $body}
+    }
+    if {[catch {interp eval $reader $text} message]} {
+        interp delete $reader
+        error "spec: $path: $message"
+    }
+    set blocks [interp eval $reader {set blocks}]
+    interp delete $reader
+
+    set merged [dict create]
+    set found 0
+    foreach {name body} $blocks {
+        if {$name ne "common" && $name ne $kit} {
+            continue
+        }
+        if {$name eq $kit} {
+            set found 1
+        }
+        if {[catch {dict size $body}] || [llength $body] % 2} {
+            error "spec: $path: block '$name' is not a list of field and value"
+        }
+        set merged [dict merge $merged $body]
+    }
+    if {!$found} {
+        error "spec: $path has no block for kit '$kit'"
+    }
+    return [validate $kit $merged]
+}
+
+proc leymo::spec::validate {kit fields} {
+    variable numeric_fields
+    variable positive_fields
+    foreach field [dict keys $fields] {
+        if {$field ni $numeric_fields} {
+            error "spec: $kit: unknown field '$field'"
+        }
+    }
+    foreach field $numeric_fields {
+        if {![dict exists $fields $field]} {
+            error "spec: $kit: missing field '$field'"
+        }
+        set value [dict get $fields $field]
+        if {![string is double -strict $value]} {
+            error "spec: $kit: field '$field' is not a number ('$value')"
+        }
+        if {$field in $positive_fields && $value <= 0} {
+            error "spec: $kit: field '$field' must be above zero ($value)"
+        }
+        if {$value < 0} {
+            error "spec: $kit: field '$field' must not be negative ($value)"
+        }
+    }
+    if {[dict get $fields settling_a] >= [dict get $fields settling_a_max]} {
+        error "spec: $kit: field 'settling_a' must lie below settling_a_max"
+    }
+    if {[dict get $fields settling_a_max] >= 1} {
+        error "spec: $kit: field 'settling_a_max' must lie below 1"
+    }
+    foreach field {noise_fraction gain_sigma_fraction boost_fraction vout_fall_fraction} {
+        if {[dict get $fields $field] > 1} {
+            error "spec: $kit: field '$field' is a fraction and must not exceed 1"
+        }
+    }
+    set kit_vdd [leymo::kit::get $kit vdd]
+    if {abs([dict get $fields vdd] - $kit_vdd) > 1e-9} {
+        error "spec: $kit: field 'vdd' is [dict get $fields vdd], the kit's supply is $kit_vdd"
+    }
+    dict set fields kit $kit
+    return $fields
+}
+
+# Specification table from signoff/head_<kit>.limits.toml
+proc leymo::spec::limits {kit {path ""}} {
+    variable limit_rows
+    if {$kit ni [leymo::kit::names]} {
+        error "spec: unknown kit '$kit'"
+    }
+    if {$path eq ""} {
+        set path [file join $leymo::spec::project_root signoff head_$kit.limits.toml]
+    }
+    set table [leymo::toml::read_file $path]
+    set expected [leymo::kit::get $kit signoff_kit]
+    if {![dict exists $table kit] || [dict get $table kit] ne $expected} {
+        error "spec: $path: kit is not '$expected'"
+    }
+    set limits [dict create kit $kit]
+    set rows [expr {[dict exists $table spec] ? [dict get $table spec] : {}}]
+    foreach {name bound} $limit_rows {
+        set value ""
+        foreach row $rows {
+            if {[dict exists $row name] && [dict get $row name] eq $name && [dict exists $row $bound]} {
+                set value [dict get $row $bound]
+            }
+        }
+        if {$value eq "" || ![string is double -strict $value]} {
+            error "spec: $path: row '$name' has no numeric $bound"
+        }
+        dict set limits $name $value
+    }
+    if {[dict get $limits span_low] >= [dict get $limits span_high]} {
+        error "spec: $path: row 'span_low' lies above span_high"
+    }
+    foreach name {bandwidth noise gain_mismatch area} {
+        if {[dict get $limits $name] <= 0} {
+            error "spec: $path: row '$name' must be above zero"
+        }
+    }
+    set corners {}
+    foreach corner [expr {[dict exists $table corner] ? [dict get $table corner] : {}}] {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "spec: $path: a corner has no $key"
+            }
+        }
+        lappend corners $corner
+    }
+    if {[llength $corners] < 3} {
+        error "spec: $path: fewer than three corners"
+    }
+    dict set limits corners $corners
+    return $limits
+}
+
+proc leymo::spec::corner {limits name} {
+    foreach corner [dict get $limits corners] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "spec: no corner '$name'"
+}

@@ -1,0 +1,43 @@
+# Synthetic kit tables for the sizing tests; round numbers near SKY130's, written for the tests
+fact follower_window_low_v tt 0.85
+fact follower_window_low_v ff_hot 0.75
+fact follower_window_low_v ss_cold 0.95
+fact follower_window_high_v tt 1.8
+fact follower_window_high_v ff_hot 1.8
+fact follower_window_high_v ss_cold 1.8
+fact follower_vth_sigma_mv tt 3
+fact follower_vth_sigma_mv ff_hot 3
+fact follower_vth_sigma_mv ss_cold 3
+fact follower_gain_peak tt 0.85
+fact follower_gain_peak ff_hot 0.87
+fact follower_gain_peak ss_cold 0.83
+fact cgate_ff_um tt 1.5
+fact cgate_ff_um ff_hot 1.5
+fact cgate_ff_um ss_cold 1.5
+fact leak_tg_a_um_low tt 1e-9
+fact leak_tg_a_um_low ff_hot 1e-7
+fact leak_tg_a_um_low ss_cold 1e-11
+fact leak_tg_a_um_high tt 1e-9
+fact leak_tg_a_um_high ff_hot 1e-7
+fact leak_tg_a_um_high ss_cold 1e-11
+fact mim_area_ff_um2 tt 2.0
+fact mim_area_ff_um2 ff_hot 1.8
+fact mim_area_ff_um2 ss_cold 2.2
+fact mim_perimeter_ff_um tt 0.2
+fact mim_perimeter_ff_um ff_hot 0.2
+fact mim_perimeter_ff_um ss_cold 0.2
+fact mim_match_pct_um tt 1.0
+fact mim_match_pct_um ff_hot 1.0
+fact mim_match_pct_um ss_cold 1.0
+table ron_boost_ohm_um tt {-0.3 600 0.9 800 2.1 1100}
+table ron_boost_ohm_um ff_hot {-0.3 700 0.9 950 2.1 1300}
+table ron_boost_ohm_um ss_cold {-0.3 500 0.9 700 2.1 1000}
+table ron_tg_ohm_um tt {0 800 0.9 3000 1.8 900}
+table ron_tg_ohm_um ff_hot {0 900 0.9 2500 1.8 1000}
+table ron_tg_ohm_um ss_cold {0 900 0.9 6000 1.8 1000}
+table cj_nmos_ff_um tt {-0.3 1.2 0.9 1.0 2.1 0.8}
+table cj_nmos_ff_um ff_hot {-0.3 1.1 0.9 0.9 2.1 0.7}
+table cj_nmos_ff_um ss_cold {-0.3 1.3 0.9 1.1 2.1 0.9}
+table cj_pmos_ff_um tt {-0.3 1.5 0.9 1.2 2.1 1.0}
+table cj_pmos_ff_um ff_hot {-0.3 1.4 0.9 1.1 2.1 0.9}
+table cj_pmos_ff_um ss_cold {-0.3 1.6 0.9 1.3 2.1 1.1}

@@ -1,0 +1,96 @@
+# Specification reader and limits
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set folder [test_scratch spec]
+proc spec_copy {name edit} {
+    set handle [open [file join $::test_root specs head.tcl]]
+    set text [read $handle]
+    close $handle
+    set text [{*}$edit $text]
+    return [write_text [file join $::folder $name.tcl] $text]
+}
+proc replace {from to text} {
+    return [string map [list $from $to] $text]
+}
+
+test spec-reads-both {the committed specification reads for both kits} -body {
+    list [dict get [leymo::spec::design sky130] vdd] [dict get [leymo::spec::design sg13g2] vdd]
+} -result {1.8 1.2}
+
+test spec-nokit {an unknown kit fails} -body {
+    leymo::spec::design nokit
+} -returnCodes error -result {spec: unknown kit 'nokit'}
+
+test spec-missing-file {a missing specification file fails} -body {
+    leymo::spec::design sky130 [file join $folder absent.tcl]
+} -returnCodes error -match glob -result {spec: cannot read *}
+
+test spec-negative-capacitance {a negative capacitance target names its field} -body {
+    leymo::spec::design sky130 [spec_copy negative {replace "routing_a_ff       4" "routing_a_ff       -4"}]
+} -returnCodes error -result {spec: sky130: field 'routing_a_ff' must not be negative (-4)}
+
+test spec-zero-load {a zero load names its field} -body {
+    leymo::spec::design sky130 [spec_copy zero {replace "load_pf            1" "load_pf            0"}]
+} -returnCodes error -result {spec: sky130: field 'load_pf' must be above zero (0)}
+
+test spec-missing-field {a missing field is named} -body {
+    leymo::spec::design sky130 [spec_copy missing {replace "dwell_cycles       32" ""}]
+} -returnCodes error -result {spec: sky130: missing field 'dwell_cycles'}
+
+test spec-unknown-field {an unknown field is named} -body {
+    leymo::spec::design sky130 [spec_copy unknown {replace "dwell_cycles       32" "dwell_cycles 32 dwel_cycles 32"}]
+} -returnCodes error -result {spec: sky130: unknown field 'dwel_cycles'}
+
+test spec-not-a-number {a field that is not a number is named} -body {
+    leymo::spec::design sky130 [spec_copy garbled {replace "clock_mhz          500" "clock_mhz          fast"}]
+} -returnCodes error -result {spec: sky130: field 'clock_mhz' is not a number ('fast')}
+
+test spec-garbled-script {a file that is not a specification script fails} -body {
+    leymo::spec::design sky130 [spec_copy script {replace "common \{" "common \{\{"}]
+} -returnCodes error -match glob -result {spec: *}
+
+test spec-settling-a {a settling coefficient at its maximum fails} -body {
+    leymo::spec::design sky130 [spec_copy settling {replace "settling_a         0.6" "settling_a         0.8"}]
+} -returnCodes error -result {spec: sky130: field 'settling_a' must lie below settling_a_max}
+
+test spec-wrong-vdd {a supply that is not the kit's fails} -body {
+    leymo::spec::design sky130 [spec_copy supply {replace "vdd                1.8" "vdd                1.2"}]
+} -returnCodes error -match glob -result {spec: sky130: field 'vdd' is 1.2*}
+
+test spec-limits-sky130 {the locked table of SKY130 is read} -body {
+    set limits [leymo::spec::limits sky130]
+    list [dict get $limits span_low] [dict get $limits span_high] [dict get $limits bandwidth] \
+        [dict get $limits noise] [dict get $limits area] [llength [dict get $limits corners]]
+} -result {-0.3 2.1 1.0 0.5 4000 3}
+
+test spec-limits-sg13g2 {the locked table of SG13G2 is read} -body {
+    set limits [leymo::spec::limits sg13g2]
+    list [dict get $limits span_high] [dict get $limits bandwidth] [dict get $limits area]
+} -result {1.5 2.0 2500}
+
+test spec-limits-missing-row {a limits file without the bandwidth row fails} -body {
+    set handle [open [file join $::test_root signoff head_sky130.limits.toml]]
+    set text [read $handle]
+    close $handle
+    set text [string map {{name = "bandwidth"} {name = "width"}} $text]
+    leymo::spec::limits sky130 [write_text [file join $folder norow.toml] $text]
+} -returnCodes error -match glob -result {*row 'bandwidth' has no numeric min}
+
+test spec-limits-wrong-kit {a limits file of the other kit fails} -body {
+    leymo::spec::limits sky130 [file join $::test_root signoff head_sg13g2.limits.toml]
+} -returnCodes error -match glob -result {*kit is not 'sky130'}
+
+test toml-garbled {an unparsed TOML line fails with its number} -body {
+    leymo::toml::parse "kind = \"analog\"\nthis is not toml\n"
+} -returnCodes error -result {toml: text line 2: cannot parse 'this is not toml'}
+
+test toml-values {strings, numbers, arrays, inline tables and arrays of tables} -body {
+    set table [leymo::toml::parse "a = \"x # y\" # note\nb = -0.3\nc = \[\"tt\", \"ss\"\]\nd = {temp = 125}\n\[\[spec\]\]\nname = \"n\"\n\[\[spec\]\]\nname = \"m\"\n"]
+    list [dict get $table a] [dict get $table b] [dict get $table c] [dict get $table d temp] [llength [dict get $table spec]] [dict get [lindex [dict get $table spec] 1] name]
+} -result {{x # y} -0.3 {tt ss} 125 2 m}
+
+test toml-unbalanced {an unbalanced array fails} -body {
+    leymo::toml::parse "c = \[\"tt\", \"ss\"\n"
+} -returnCodes error -match glob -result {toml: *}
+
+cleanupTests
