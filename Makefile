@@ -8,7 +8,7 @@ LEYMO = tclsh bin/leymo
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sky130 sg13g2 size netlists layouts check test signoff characterise clean
+.PHONY: all sky130 sg13g2 check test characterise clean
 
 all: sky130 sg13g2
 
@@ -45,13 +45,18 @@ characterise:
 test:
 	tclsh tests/all.tcl
 
-signoff:
-	@status=0; for config in $(CONFIGS); do \
-	    echo "signoff run $$config"; \
-	    signoff run $$config || status=1; \
-	done; exit $$status
-
-check: test signoff
+# tests, then every sign-off configuration whole; each configuration counts as one case
+check:
+	@tclsh tests/all.tcl; tests=$$?; \
+	passed=0; failed=0; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    if signoff run $$config; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	done; \
+	read test_passed test_failed test_missed < build/tests/counts; \
+	echo "signoff: $$passed configurations passed or open, $$failed failed"; \
+	echo "$$((test_passed + passed)) passed, $$((test_failed + failed)) failed"; \
+	test $$tests -eq 0 -a $$failed -eq 0
 
 clean:
 	rm -rf build

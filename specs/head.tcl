@@ -21,6 +21,7 @@ common {
     settling_a         0.6
     settling_a_max     0.8
     bootstrap_ratio    8
+    share_bootstrap_ratio 4
     boost_fraction     0.85
     leakage_budget_mv  1.0
     parasitic_uncertainty 0.15
@@ -45,6 +46,8 @@ kit sky130 {
     share_width        4
     logic_width_n      1
     logic_width_p      2
+    moscap_width       5
+    moscap_length      2
     window_spread_sigma 3
 }
 
@@ -63,5 +66,7 @@ kit sg13g2 {
     share_width        4
     logic_width_n      0.5
     logic_width_p      1
+    moscap_width       4
+    moscap_length      2
     window_spread_sigma 3
 }

@@ -96,9 +96,14 @@ test size-bandwidth-target {the predicted worst-corner bandwidth meets 1.3 times
 } -result 1
 
 test size-bandwidth-worst-corner {the switch width follows the corner with the highest resistance} -body {
-    set one [dict get [synthetic_design] s1_width]
-    set two [dict get [synthetic_design {{table ron_boost_ohm_um ss_cold} {-0.3 500 0.9 700 2.1 2200}}] s1_width]
-    expr {$two > 1.6 * $one}
+    # width over (C1 + CpA) follows the worst Ron: 2200 at ss_cold against 1300 at ff_hot
+    set ratios {}
+    foreach edits {{} {{table ron_boost_ohm_um ss_cold} {-0.3 500 0.9 700 2.1 2200}}} {
+        set design [synthetic_design $edits]
+        lappend ratios [expr {[dict get $design s1_width] / ([dict get $design c1_ff] + [dict get $design cpa_ff])}]
+    }
+    set ratio [expr {[lindex $ratios 1] / [lindex $ratios 0]}]
+    expr {$ratio > 1.5 && $ratio < 1.9}
 } -result 1
 
 test size-gain-sigma {the predicted gain sigma stays below 70% of the limit} -body {

@@ -14,7 +14,6 @@ namespace eval leymo::kit {
             grid 0.005 \
             mim_min_side 2.0 \
             mim_pitch_extra 1.27 \
-            mim_match_um 1.0 \
             device_area_factor 3.0 \
             ring_width 1.2 \
             magic_prefix sky130::sky130_fd_pr__ \
@@ -31,7 +30,6 @@ namespace eval leymo::kit {
             grid 0.005 \
             mim_min_side 1.14 \
             mim_pitch_extra 1.6 \
-            mim_match_um 1.0 \
             device_area_factor 3.0 \
             ring_width 1.2 \
             magic_prefix sg13g2:: \
@@ -69,6 +67,12 @@ proc leymo::kit::device_card {kit kind name pins width length {multiplier 1}} {
     set model [get $kit $kind]
     set size [format_size $kit $width $length]
     set line "X$name [join $pins] $model $size"
+    # sky130 models take no diffusion from the width, so give the symbols' 0.29 um diffusions
+    if {$kit eq "sky130"} {
+        append line [format " ad=%g as=%g pd=%g ps=%g" \
+            [expr {$width * 0.29}] [expr {$width * 0.29}] \
+            [expr {2.0 * ($width + 0.29)}] [expr {2.0 * ($width + 0.29)}]]
+    }
     if {$multiplier != 1} {
         append line " m=$multiplier"
     }

@@ -32,6 +32,22 @@ proc leymo::netlist::nand {name a b out width_n width_p length} {
         [element ${name}pb pmos [list $out $b VDD VDD] $width_p $length]]
 }
 
+# Bootstrapped gate drive: in the off phase the capacitor's top plate is charged to VDD and its bottom
+# plate held at VSS; in the on phase the bottom plate follows the reference and the top plate drives the
+# gate. The pull-down is cascoded by a device with its gate on VDD.
+proc leymo::netlist::bootstrap {prefix sizes reference gate top bottom hold cascode on off} {
+    return [list \
+        [element ${prefix}P pmos [list $top $gate VDD $top] {*}[dict get $sizes charge_p]] \
+        [element ${prefix}Q nmos [list $bottom $off VSS VSS] {*}[dict get $sizes bottom]] \
+        [element ${prefix}I nmos [list $bottom $gate $reference VSS] {*}[dict get $sizes input]] \
+        [element ${prefix}T pmos [list $gate $hold $top $top] {*}[dict get $sizes top]] \
+        [element ${prefix}H1 nmos [list $hold $gate $bottom VSS] {*}[dict get $sizes hold]] \
+        [element ${prefix}H2 nmos [list $hold $on $bottom VSS] {*}[dict get $sizes hold]] \
+        [element ${prefix}HP pmos [list $hold $on VDD $top] {*}[dict get $sizes release]] \
+        [element ${prefix}D1 nmos [list $gate VDD $cascode VSS] {*}[dict get $sizes pull]] \
+        [element ${prefix}D2 nmos [list $cascode $off VSS VSS] {*}[dict get $sizes pull]]]
+}
+
 # Every element of sampling_head, head_amp aside
 proc leymo::netlist::head_elements {design} {
     set lmin [leymo::kit::get [dict get $design kit] lmin]
@@ -45,31 +61,31 @@ proc leymo::netlist::head_elements {design} {
 
     # transmission gates
     set gates [dict get $design gates]
-    lappend elements {*}[transmission_gate S5 M VCLAMP SHR SHRB [dict get $gates S5]]
-    lappend elements {*}[transmission_gate S2a A N SHR SHRB [dict get $gates S2a]]
-    lappend elements {*}[transmission_gate S2b N B SHR SHRB [dict get $gates S2b]]
     lappend elements {*}[transmission_gate S6 N VCLAMP TRK TRKB [dict get $gates S6]]
     lappend elements {*}[transmission_gate S3 B VBIAS TRK TRKB [dict get $gates S3]]
-    lappend elements {*}[transmission_gate S4 B C SHR SHRB [dict get $gates S4]]
+
+    # share switches on the boosted share gate GS; S5 and S2a have no PMOS, which would leak from VIN
+    # above VDD in track
+    lassign [dict get $gates S5] width_n width_p length
+    lappend elements [element S5n nmos {M GS VCLAMP VSS} $width_n $length]
+    lassign [dict get $gates S2a] width_n width_p length
+    lappend elements [element S2an nmos {A GS N VSS} $width_n $length]
+    lappend elements {*}[transmission_gate S2b N B GS SHRB [dict get $gates S2b]]
+    lappend elements {*}[transmission_gate S4 B C GS SHRB [dict get $gates S4]]
 
     # capacitors
     set unit [dict get $design unit_side]
     lappend elements [element C1 mim {A VSS} $unit $unit [dict get $design c1_units]]
     lappend elements [element C2 mim {B VSS} $unit $unit [dict get $design c2_units]]
     lappend elements [element C3 mim {C VSS} {*}[dict get $design c3_plate]]
-    lappend elements [element Cb mim {P Q} {*}[dict get $design cb_plate]]
 
-    # bootstrap
-    set boot [dict get $design bootstrap]
-    lappend elements [element MBP pmos {P G VDD P} {*}[dict get $boot charge_p]]
-    lappend elements [element MBQ nmos {Q TRKB VSS VSS} {*}[dict get $boot bottom]]
-    lappend elements [element MBI nmos {Q G VIN VSS} {*}[dict get $boot input]]
-    lappend elements [element MBT pmos {G H P P} {*}[dict get $boot top]]
-    lappend elements [element MBH1 nmos {H G Q VSS} {*}[dict get $boot hold]]
-    lappend elements [element MBH2 nmos {H TRK Q VSS} {*}[dict get $boot hold]]
-    lappend elements [element MBHP pmos {H TRK VDD P} {*}[dict get $boot release]]
-    lappend elements [element MBD1 nmos {G VDD X VSS} {*}[dict get $boot pull]]
-    lappend elements [element MBD2 nmos {X TRKB VSS VSS} {*}[dict get $boot pull]]
+    # bootstraps: S1's gate G follows VIN in track, the share gate GS sits near 2 VDD in share, so
+    # that the share switches conduct up to the top of the window
+    # bootstrap capacitors are NMOS in inversion, gate on the top plate
+    lappend elements [element Cb nmos {Q P Q VSS} {*}[dict get $design cb_mos]]
+    lappend elements {*}[bootstrap MB [dict get $design bootstrap] VIN G P Q H X TRK TRKB]
+    lappend elements [element Cs nmos {QS PS QS VSS} {*}[dict get $design cs_mos]]
+    lappend elements {*}[bootstrap MS [dict get $design share_bootstrap] VDD GS PS QS HS XS SHR SHRB]
 
     # phase generator
     lassign [dict get $design logic] width_n width_p driver

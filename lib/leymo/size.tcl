@@ -190,19 +190,17 @@ proc leymo::size::size {spec limits tables} {
         set ron_worst [expr {max($ron_worst, [table_extreme $tables ron_boost_ohm_um $corner $span_low $span_high max])}]
     }
 
-    # transmission gate sizes: NMOS width, PMOS width, length
+    # switch sizes: NMOS width, PMOS width (0 for an NMOS alone), length
     set share [dict get $spec share_width]
     set s1_width [expr {4.0 * $wmin}]
-    set share_width $share
+    set gates [dict create \
+        S5  [list $wmin 0 [dict get $spec s5_length]] \
+        S2a [list $share 0 [dict get $spec s2a_length]] \
+        S2b [list $share [expr {2 * $share}] $lmin] \
+        S4  [list $share [expr {2 * $share}] $lmin] \
+        S6  [list [expr {$share / 2.0}] $share $lmin] \
+        S3  [list [expr {$share / 2.0}] $share $lmin]]
     for {set pass 0} {$pass < 8} {incr pass} {
-        set gates [dict create \
-            S5  [list $wmin [expr {2 * $wmin}] [dict get $spec s5_length]] \
-            S2a [list $share_width [expr {2 * $share_width}] [dict get $spec s2a_length]] \
-            S2b [list $share_width [expr {2 * $share_width}] $lmin] \
-            S4  [list $share_width [expr {2 * $share_width}] $lmin] \
-            S6  [list [expr {$share / 2.0}] $share $lmin] \
-            S3  [list [expr {$share / 2.0}] $share $lmin]]
-
         set margin [expr {$injection + $spread + $parasitic_term}]
         if {$window_half - $margin <= 0} {
             error "spec: $kit: field 'injection_mv' leaves no window: margin [format %.0f [expr {$margin * 1e3}]] mV against a window half-width of [format %.0f [expr {$window_half * 1e3}]] mV"
@@ -236,17 +234,6 @@ proc leymo::size::size {spec limits tables} {
         }
         set s1_width [expr {max($wmin, [ceil_grid [expr {2.0 * $ron_worst / $resistance}] $grid])}]
 
-        # share settling at the slow corner
-        set share_ns [expr {(0.5 / ([dict get $spec clock_mhz] * 1e6) - [dict get $spec nonoverlap_ps] * 1e-12) * 1e9}]
-        set ron_share 0
-        foreach corner $corners {
-            set ron_share [expr {max($ron_share, [table_extreme $tables ron_tg_ohm_um $corner $window_low $window_high max])}]
-        }
-        set s2a_length [dict get $spec s2a_length]
-        set r_path [expr {$ron_share / $share_width * ($s2a_length / $lmin + 2.0)}]
-        set c_series [expr {($c1_ff + $cpa) * ($c2_ff + $cpb + $c3_ff) / ($c1_ff + $cpa + $c2_ff + $cpb + $c3_ff)}]
-        set share_tau_ns [expr {$r_path * $c_series * 1e-15 * 1e9}]
-
         # parasitic term of the margin, CpA up and CpB down
         set uncertainty [dict get $spec parasitic_uncertainty]
         set delta [expr {$uncertainty * ($cpa * (1.0 - $gain) + $cpb * $gain) / $total_ff}]
@@ -258,9 +245,6 @@ proc leymo::size::size {spec limits tables} {
     dict set design c3_target_ff $c3_ff
     dict set design cpa_ff $cpa
     dict set design cpb_ff $cpb
-    dict set design share_tau_ns $share_tau_ns
-    dict set design share_ns $share_ns
-    dict set design share_settled [expr {7.0 * $share_tau_ns <= $share_ns}]
     dict set design s1_width $s1_width
     dict set design s1_length [dict get $spec switch_length]
     dict set design gates $gates
@@ -301,25 +285,62 @@ proc leymo::size::size {spec limits tables} {
         error "size: $kit: settling coefficient [dict get $design settling_a] exceeds settling_a_max"
     }
 
-    # 6. bootstrap
-    set half [expr {max($wmin, [round_grid [expr {$s1_width / 2.0}] $grid])}]
-    set bootstrap [dict create \
-        charge_p [list $half $lmin] \
-        bottom   [list $half $lmin] \
-        input    [list $half $lmin] \
-        top      [list $s1_width $lmin] \
-        hold     [list $wmin $lmin] \
-        release  [list $wmin $lmin] \
-        pull     [list $half $lmin]]
-    dict set design bootstrap $bootstrap
+    # 6. bootstraps
+    set boost_fraction [dict get $spec boost_fraction]
     set cgate [fact $tables cgate_ff_um tt]
+    set half [expr {max($wmin, [round_grid [expr {$s1_width / 2.0}] $grid])}]
+    set bootstrap [bootstrap_sizes $s1_width $wmin $lmin $grid]
+    dict set design bootstrap $bootstrap
     set gate_ff [expr {$cgate * (2.0 * $s1_width + $half + $wmin) + $cj_n * $half + $cj_p * ($s1_width + $half) + [dict get $spec routing_g_ff]}]
     set cb_ff [expr {[dict get $spec bootstrap_ratio] * $gate_ff}]
-    set side [square_side $tables $corners $cb_ff $grid [leymo::kit::get $kit mim_min_side]]
-    dict set design cb_plate [list $side $side]
+    dict set design cb_mos [mos_capacitor $spec $tables $corners $cb_ff]
     dict set design cb_ff $cb_ff
     dict set design gate_load_ff $gate_ff
     dict set design boost_predicted [expr {$cb_ff / ($cb_ff + $gate_ff)}]
+
+    # share gate GS: the NMOS of S5, S2a, S2b and S4
+    set share_gate_um 0
+    foreach name {S5 S2a S2b S4} {
+        lassign [dict get $gates $name] wn wp length
+        set share_gate_um [expr {$share_gate_um + $wn * $length / $lmin}]
+    }
+    set share_bootstrap [bootstrap_sizes $share $wmin $lmin $grid]
+    dict set design share_bootstrap $share_bootstrap
+    set share_half [lindex [dict get $share_bootstrap input] 0]
+    set share_gate_ff [expr {$cgate * ($share_gate_um + $share_half + $wmin) + $cj_n * $share_half + $cj_p * ($share + $share_half) + [dict get $spec routing_g_ff]}]
+    set cs_ff [expr {[dict get $spec share_bootstrap_ratio] * $share_gate_ff}]
+    dict set design cs_mos [mos_capacitor $spec $tables $corners $cs_ff]
+    dict set design cs_ff $cs_ff
+    dict set design share_boost_predicted [expr {$cs_ff / ($cs_ff + $share_gate_ff)}]
+
+    # share settling at the worst corner and level of the window
+    set share_ns [expr {(0.5 / ([dict get $spec clock_mhz] * 1e6) - [dict get $spec nonoverlap_ps] * 1e-12) * 1e9}]
+    set share_gate_v [expr {$vdd * (1.0 + [dict get $design share_boost_predicted])}]
+    set capacitance_a [expr {$c1_real + $cpa}]
+    set capacitance_b [expr {$c2_real + $cpb + $c3_ff}]
+    set series_ff [expr {$capacitance_a * $capacitance_b / ($capacitance_a + $capacitance_b)}]
+    set share_tau_ns 0
+    set share_worst ""
+    foreach corner $corners {
+        for {set step 0} {$step <= 10} {incr step} {
+            set level [expr {$window_low + ($window_high - $window_low) * $step / 10.0}]
+            set path 0
+            foreach name {S2a S2b S4} {
+                lassign [dict get $gates $name] wn wp length
+                set path [expr {$path + [share_switch_ohm $tables $corner $level $share_gate_v $boost_fraction $vdd $wn $wp $length $lmin]}]
+            }
+            set tau [expr {$path * $series_ff * 1e-15 * 1e9}]
+            if {$tau > $share_tau_ns} {
+                set share_tau_ns $tau
+                set share_worst [list $corner $level]
+            }
+        }
+    }
+    dict set design share_gate_v $share_gate_v
+    dict set design share_tau_ns $share_tau_ns
+    dict set design share_worst $share_worst
+    dict set design share_ns $share_ns
+    dict set design share_settled [expr {7.0 * $share_tau_ns <= $share_ns}]
 
     # logic and follower
     set width_n [dict get $spec logic_width_n]
@@ -353,6 +374,56 @@ proc leymo::size::size {spec limits tables} {
     # 9. area
     dict set design area [area $design $tables]
     return $design
+}
+
+# NMOS capacitor of equal fingers: {finger width, length, fingers}, at the lowest density of the corners
+proc leymo::size::mos_capacitor {spec tables corners capacitance} {
+    set density 1e9
+    foreach corner $corners {
+        set density [expr {min($density, [fact $tables moscap_ff_um2 $corner])}]
+    }
+    set width [dict get $spec moscap_width]
+    set length [dict get $spec moscap_length]
+    set fingers [expr {max(1, int(ceil($capacitance / ($density * $width * $length))))}]
+    return [list $width $length $fingers]
+}
+
+proc leymo::size::bootstrap_sizes {width wmin lmin grid} {
+    set half [expr {max($wmin, [round_grid [expr {$width / 2.0}] $grid])}]
+    return [dict create \
+        charge_p [list $half $lmin] \
+        bottom   [list $half $lmin] \
+        input    [list $half $lmin] \
+        top      [list $width $lmin] \
+        hold     [list $wmin $lmin] \
+        release  [list $wmin $lmin] \
+        pull     [list $half $lmin]]
+}
+
+# On-resistance of a share switch at a node voltage: an NMOS on the boosted share gate, scaled from the
+# boosted-switch table by its overdrive, in parallel with a PMOS on VSS where there is one
+proc leymo::size::share_switch_ohm {tables corner level gate boost_fraction vdd width_n width_p length lmin} {
+    set threshold [interpolate [dict get $tables table vth_nmos_v $corner] [clamp_level $tables vth_nmos_v $corner $level]]
+    set boosted [interpolate [dict get $tables table ron_boost_ohm_um $corner] $level]
+    set drive [expr {$boost_fraction * $vdd - $threshold}]
+    set overdrive [expr {$gate - $level - $threshold}]
+    set conductance 0.0
+    if {$overdrive > 0.05 && $drive > 0.05} {
+        set conductance [expr {$width_n / ($boosted * $drive / $overdrive * $length / $lmin)}]
+    }
+    if {$width_p > 0} {
+        set pmos [interpolate [dict get $tables table ron_pmos_ohm_um $corner] [clamp_level $tables ron_pmos_ohm_um $corner $level]]
+        set conductance [expr {$conductance + $width_p / $pmos}]
+    }
+    if {$conductance <= 0} {
+        return 1e12
+    }
+    return [expr {1.0 / $conductance}]
+}
+
+proc leymo::size::clamp_level {tables name corner level} {
+    set points [dict get $tables table $name $corner]
+    return [expr {min(max($level, [lindex $points 0]), [lindex $points end-1])}]
 }
 
 # Unit size for the least array area at the required matching
@@ -424,20 +495,17 @@ proc leymo::size::array_shape {count} {
 # Track-phase current into A and the preset shift at ff_hot, VIN at both span ends
 proc leymo::size::leakage {design tables} {
     set spec [dict get $design spec]
-    set lmin [leymo::kit::get [dict get $design kit] lmin]
     lassign [dict get $design gates S2a] s2a_n s2a_p s2a_l
     lassign [dict get $design gates S5] s5_n s5_p s5_l
     set ron [table_extreme $tables ron_boost_ohm_um ff_hot [dict get $design limits span_low] [dict get $design limits span_high] max]
     set path_ohm [expr {[dict get $spec source_ohm] + 2.0 * $ron / [dict get $design s1_width]}]
     set result [dict create budget_mv [dict get $spec leakage_budget_mv]]
     foreach end {low high} {
-        set per_um [fact $tables leak_tg_a_um_$end ff_hot]
-        # long-channel devices leak less; scaling with L is the conservative estimate
-        set current [expr {abs($per_um) * ($s2a_n * $lmin / $s2a_l + $s5_n * $lmin / $s5_l)}]
+        set per_um [expr {abs([fact $tables leak_nmos_long_a_um_$end ff_hot])}]
+        set current [expr {$per_um * ($s2a_n + $s5_n)}]
         dict set result current_${end}_ua [expr {$current * 1e6}]
         dict set result shift_${end}_mv [expr {$current * $path_ohm * 1e3}]
-        set clamp_current [expr {abs($per_um) * $s2a_n * $lmin / $s2a_l}]
-        dict set result clamp_shift_${end}_mv [expr {$clamp_current * [dict get $spec clamp_ohm] * 1e3}]
+        dict set result clamp_shift_${end}_mv [expr {$per_um * $s2a_n * [dict get $spec clamp_ohm] * 1e3}]
     }
     dict set result within_budget [within_budget [dict get $result shift_low_mv] [dict get $result shift_high_mv] [dict get $result budget_mv]]
     return $result
@@ -453,10 +521,8 @@ proc leymo::size::area {design tables} {
     set extra [leymo::kit::get $kit mim_pitch_extra]
     set array_um2 [dict get $design array_um2]
     set plates 0
-    foreach key {c3_plate cb_plate} {
-        lassign [dict get $design $key] width length
-        set plates [expr {$plates + ($width + $extra) * ($length + $extra)}]
-    }
+    lassign [dict get $design c3_plate] width length
+    set plates [expr {($width + $extra) * ($length + $extra)}]
     set devices 0
     foreach element [concat [leymo::netlist::head_elements $design] [leymo::netlist::amp_elements $design]] {
         if {[dict get $element kind] eq "mim"} {
@@ -493,14 +559,16 @@ proc leymo::size::report {design} {
     lappend lines [format "| C1 | %.1f | %d units of %.2f um |" [dict get $design c1_ff] [dict get $design c1_units] [dict get $design unit_side]]
     lappend lines [format "| C2 | %.1f | %d units of %.2f um |" [dict get $design c2_ff] [dict get $design c2_units] [dict get $design unit_side]]
     lappend lines [format "| C3 | %.1f | plate %s um |" [dict get $design c3_ff] [join [dict get $design c3_plate] " x "]]
-    lappend lines [format "| Cb | %.1f | plate %s um |" [dict get $design cb_ff] [join [dict get $design cb_plate] " x "]]
+    lappend lines [format "| Cb | %.1f | NMOS capacitor, %d fingers of %s um |" [dict get $design cb_ff] [lindex [dict get $design cb_mos] 2] [join [lrange [dict get $design cb_mos] 0 1] " x "]]
+    lappend lines [format "| Cs | %.1f | NMOS capacitor, %d fingers of %s um |" [dict get $design cs_ff] [lindex [dict get $design cs_mos] 2] [join [lrange [dict get $design cs_mos] 0 1] " x "]]
     lappend lines [format "| CpA | %.1f | estimate |" [dict get $design cpa_ff]]
     lappend lines [format "| CpB | %.1f | estimate |" [dict get $design cpb_ff]]
     lappend lines ""
     lappend lines [format "%-34s %.3f" "settling coefficient a" [dict get $design settling_a]]
     lappend lines [format "%-34s %.2f um / %.2f um" "S1a and S1b width / length" [dict get $design s1_width] [dict get $design s1_length]]
-    lappend lines [format "%-34s %.3f ns against %.3f ns of share (%s)" "share time constant, worst corner" [dict get $design share_tau_ns] [dict get $design share_ns] [expr {[dict get $design share_settled] ? "7 tau met" : "7 tau NOT MET"}]]
+    lappend lines [format "%-34s %.3f ns against %.3f ns of share (%s)" "share time constant, worst" [dict get $design share_tau_ns] [dict get $design share_ns] [expr {[dict get $design share_settled] ? "7 tau met" : "7 tau NOT MET"}]]
     lappend lines [format "%-34s %.2f of VDD" "bootstrap drive predicted" [dict get $design boost_predicted]]
+    lappend lines [format "%-34s %.3f V" "share gate GS predicted" [dict get $design share_gate_v]]
     lappend lines [format "%-34s %.3f %% (sigma of g)" "gain mismatch predicted" [expr {[dict get $design gain_sigma] * 100}]]
     lappend lines ""
     lappend lines "| Switch | NMOS W um | PMOS W um | L um |"

@@ -5,22 +5,24 @@ namespace eval leymo::spec {
         clock_mhz dwell_cycles settle_cycles nonoverlap_ps
         source_ohm bias_ohm clamp_ohm ibias_ua edge_ps load_pf
         noise_fraction noise_temp_c bandwidth_factor gain_sigma_fraction
-        settling_a settling_a_max bootstrap_ratio boost_fraction
+        settling_a settling_a_max bootstrap_ratio share_bootstrap_ratio boost_fraction
         leakage_budget_mv parasitic_uncertainty
         routing_a_ff routing_b_ff routing_g_ff vout_fall_fraction
         vdd injection_mv follower_width follower_length follower_fingers
         mirror_width mirror_length sink_ratio switch_length s2a_length
         s5_length share_width logic_width_n logic_width_p window_spread_sigma
+        moscap_width moscap_length
     }
     # Fields that must be above zero; the rest must be zero or more
     variable positive_fields {
         clock_mhz dwell_cycles settle_cycles nonoverlap_ps source_ohm
         bias_ohm clamp_ohm ibias_ua edge_ps load_pf noise_fraction
         bandwidth_factor gain_sigma_fraction settling_a settling_a_max
-        bootstrap_ratio boost_fraction leakage_budget_mv vdd
+        bootstrap_ratio share_bootstrap_ratio boost_fraction leakage_budget_mv vdd
         follower_width follower_length follower_fingers mirror_width
         mirror_length sink_ratio switch_length s2a_length s5_length
         share_width logic_width_n logic_width_p vout_fall_fraction
+        moscap_width moscap_length
     }
     variable limit_rows {
         span_low max span_high min bandwidth min noise max

@@ -41,3 +41,18 @@ table cj_nmos_ff_um ss_cold {-0.3 1.3 0.9 1.1 2.1 0.9}
 table cj_pmos_ff_um tt {-0.3 1.5 0.9 1.2 2.1 1.0}
 table cj_pmos_ff_um ff_hot {-0.3 1.4 0.9 1.1 2.1 0.9}
 table cj_pmos_ff_um ss_cold {-0.3 1.6 0.9 1.3 2.1 1.1}
+fact leak_nmos_long_a_um_low tt 1e-10
+fact leak_nmos_long_a_um_low ff_hot 5e-8
+fact leak_nmos_long_a_um_low ss_cold 1e-12
+fact leak_nmos_long_a_um_high tt 1e-13
+fact leak_nmos_long_a_um_high ff_hot 1e-11
+fact leak_nmos_long_a_um_high ss_cold 1e-14
+table vth_nmos_v tt {0 0.45 0.9 0.7 1.8 0.9}
+table vth_nmos_v ff_hot {0 0.35 0.9 0.6 1.8 0.8}
+table vth_nmos_v ss_cold {0 0.6 0.9 0.85 1.8 1.05}
+table ron_pmos_ohm_um tt {0 1e6 0.9 20000 1.8 2500}
+table ron_pmos_ohm_um ff_hot {0 1e6 0.9 9000 1.8 2800}
+table ron_pmos_ohm_um ss_cold {0 1e6 0.9 1e5 1.8 2600}
+fact moscap_ff_um2 tt 7.6
+fact moscap_ff_um2 ff_hot 7.5
+fact moscap_ff_um2 ss_cold 7.4

@@ -1,0 +1,92 @@
+Design review of the sampling head
+==================================
+
+The head plan was reviewed before any design work by reviewers who had no part in it. They worked
+concrete cases through it at the worst corners, with real loads and parasitics, and each fault below
+came with its failing case. The plan was fixed for each, and this table keeps what covers the fix in
+the project today. Where nothing covers a fix yet, the table says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Bandwidth by AC at a DC operating point, where the bootstrap capacitor is open and the boosted
+       gate sits near VDD: a correct SG13G2 head read 0.45 GHz at 0.6 V and had no -3 dB point at
+       1.5 V. Noise-source Ron from the same state was 14 to 150 times too high.
+     - high
+     - Bandwidth from a clocked transient held in track, a 10 mV step at seven levels; Ron from that
+       state or from a table with the gate forced to its boosted level.
+     - The track bench (``bin/leymo bench track``), run by sign-off at three corners; the test that
+       the boosted gate drive is at least 0.8 VDD at every level (``tests/track.test``). The noise
+       bench is not built yet.
+   * - R2
+     - S2 and S5 off in track with VIN on one side leak tens of uA at ff and 125 C, which moves the C2
+       preset and leaves 0.7% to 1.5% of span after the cubic fit.
+     - high
+     - T-switches with the middle node clamped to its own VCLAMP port; long, narrow VIN-side devices;
+       a 1 mV leakage budget printed by the tool.
+     - The leakage lines of ``bin/leymo size``, with a test just past the 1 mV budget at either end
+       (``tests/size.test``). The calibration bench at ff_hot is not built yet.
+   * - R3
+     - The charge-sharing equation left out CpA and CpB; with C1 near 40 fF, 10 fF on A and B raised g
+       by 13% and put span_low at -0.23 V.
+     - high
+     - g includes CpA and CpB; the margin is an explicit sum; a near 0.6.
+     - Sizing tests with CpA above CpB and the reverse (``tests/size.test``). The correction from the
+       extracted netlist and the transfer bench are not built yet.
+   * - R4
+     - The noise figure as a plain standard deviation of 200 correlated readings from the start: a
+       correct design failed the prediction check in about 6% of runs.
+     - high
+     - .ic start, 14 cycles discarded, the increment estimator, C3 sized at ff_hot for 70% of the
+       limit.
+     - The C3 sizing at 125 C and ff_hot density, with its hand calculation (``tests/size.test``).
+       The noise bench and its estimator are not built yet.
+   * - R5
+     - The SG13G2 area did not close: one common-centroid array of every capacitor came to about
+       3,300 um2 against 2,500 um2.
+     - high
+     - Only C1 and C2 in the array; C3 and Cb as plates or MOS capacitors; a wider follower; the area
+       table held against the layout.
+     - The area table of ``bin/leymo size sg13g2``. The SG13G2 layout and the check of the table
+       against it are not built yet.
+   * - R6
+     - The CI budget did not close: the noise bench alone took about 62 CPU-minutes over both kits.
+     - high
+     - NT from the time constants that set the held charge; no source on S5 and S6; .ic starts; a
+       CPU table held against the first extracted run.
+     - The CPU minutes of the sign-off run, bench by bench, in ``doc/signoff.rst``. The noise bench
+       is not built yet.
+   * - R7
+     - The noise row reads V3; the follower adds about 0.42 mV referred to the input at VOUT.
+     - high
+     - The row stays on V3; noise_total at VOUT as a stretch row; the follower term in the hand
+       analysis.
+     - Not built yet (noise bench).
+   * - R8
+     - The bootstrap puts the S1 gate near 2.5 V at VIN = 1.5 V on SG13G2, and nothing checks device
+       voltages.
+     - medium
+     - A stress limit of 1.1 VDD (VDD + 0.3 V on terminals tied to VIN) and a report of the largest
+       device voltages from the ff_hot and ss_cold transients.
+     - Not built yet (the stress report is on the pending list).
+   * - R9
+     - The span crossings lie outside the driven input range, so a measure finds nothing.
+     - medium
+     - VIN held within the span; each span end extrapolated to the window edge; span_low_v as printed.
+     - Not built yet (transfer bench).
+   * - R10
+     - The window capped at VDD - 0.1 V left g near 0.21 and C3 near 0.9 pF on SG13G2.
+     - medium
+     - Cap at VDD and a wider follower.
+     - The window cap at VDD in the sizing, with tests of the cap and of the worst corner in both
+       orders (``tests/size.test``).
