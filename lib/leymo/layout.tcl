@@ -179,12 +179,16 @@ proc leymo::layout::draw::mos_item {element side {limit 0}} {
     lassign [folding $width $multiplier $limit] fingers finger_width
     if {$kind eq "nmos"} {
         set device sky130_fd_pr__nfet_01v8
-        set contacts {topc 0 botc 1}
         set diffc ndiffc
     } else {
         set device sky130_fd_pr__pfet_01v8
-        set contacts {topc 1 botc 0}
         set diffc pdiffc
+    }
+    # gate contacts on the side away from the channel
+    if {$side eq "lower"} {
+        set contacts {topc 0 botc 1}
+    } else {
+        set contacts {topc 1 botc 0}
     }
     set cell [magic::gencell_makecell sky130::$device w $finger_width l $length nf $fingers guard 0 {*}$contacts]
     set layers [cell_geometry $cell]
@@ -416,6 +420,46 @@ proc leymo::layout::draw::assign_tracks {pins} {
     return [dict create span $span level $level count $count]
 }
 
+# Tracks on two layers: in each slot met1 takes nets of this channel alone, met3 the rest.
+# Nets in fixed land on met3, where the via3 of a link or a plate can reach them.
+proc leymo::layout::draw::assign_layers {pins fixed} {
+    set span [dict get [assign_tracks $pins] span]
+    set remaining [lsort [dict keys $span]]
+    set level [dict create]
+    set layer [dict create]
+    set slot 0
+    while {[llength $remaining] > 0} {
+        foreach metal {m1 m3} {
+            set entries {}
+            foreach net $remaining {
+                lappend entries [list $net {*}[dict get $span $net]]
+            }
+            set left {}
+            set edge -1000000
+            foreach entry [lsort -integer -index 1 $entries] {
+                lassign $entry net low high
+                if {($metal eq "m1" && $net in $fixed) || $low < $edge + [rule m3_space]} {
+                    lappend left $net
+                    continue
+                }
+                dict set level $net $slot
+                dict set layer $net $metal
+                set edge $high
+            }
+            set remaining $left
+        }
+        incr slot
+    }
+    return [dict create span $span level $level layer $layer count $slot]
+}
+
+proc leymo::layout::draw::track_layer {tracks net} {
+    if {[dict exists $tracks layer $net]} {
+        return [dict get $tracks layer $net]
+    }
+    return m3
+}
+
 # Channel drawing once the tracks are known
 proc leymo::layout::draw::channel_ops {tracks base lower upper top side labels} {
     set ops {}
@@ -425,10 +469,11 @@ proc leymo::layout::draw::channel_ops {tracks base lower upper top side labels} 
     dict for {net level} [dict get $tracks level] {
         set y [expr {$base + [rule row_gap] + $half + $level * $pitch}]
         dict set centre $net $y
+        set metal [track_layer $tracks $net]
         lassign [dict get $tracks span $net] x1 x2
-        lappend ops [list rect m3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]]
+        lappend ops [list rect $metal $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]]
         if {[dict exists $labels $net]} {
-            lappend ops [list label $net m3 $x1 [expr {$y - $half}] [expr {$x1 + 2 * $half}] [expr {$y + $half}] [dict get $labels $net]]
+            lappend ops [list label $net $metal $x1 [expr {$y - $half}] [expr {$x1 + 2 * $half}] [expr {$y + $half}] [dict get $labels $net]]
         }
     }
     set stub [expr {[rule via1] / 2}]
@@ -437,13 +482,13 @@ proc leymo::layout::draw::channel_ops {tracks base lower upper top side labels} 
         lassign $pin net x y
         set track [dict get $centre $net]
         lappend ops [list rect m2 [expr {$x - $stub}] [expr {$y - [rule via1_m2] / 2}] [expr {$x + $stub}] [expr {$track + $pad}]]
-        lappend ops [list via2 $x $track]
+        lappend ops [list [expr {[track_layer $tracks $net] eq "m1" ? "via1" : "via2"}] $x $track]
     }
     foreach pin $upper {
         lassign $pin net x y
         set track [dict get $centre $net]
         lappend ops [list rect m2 [expr {$x - $stub}] [expr {$track - $pad}] [expr {$x + $stub}] [expr {$y + [rule via1_m2] / 2}]]
-        lappend ops [list via2 $x $track]
+        lappend ops [list [expr {[track_layer $tracks $net] eq "m1" ? "via1" : "via2"}] $x $track]
     }
     set wide [expr {[rule m4_stub] / 2}]
     foreach pin $top {
@@ -541,7 +586,7 @@ proc leymo::layout::draw::build_amp {elements} {
     set ports [dict create IN 1 IBIAS 2 OUT 3 VDD 4 VSS 5]
     lassign [row_geometry $row $base] row_ops row_pins row_top
     lappend row_pins [list VSS [expr {[rule bar] / 2}] $strip_y]
-    set tracks [assign_tracks [concat $row_pins $exits]]
+    set tracks [assign_layers [concat $row_pins $exits] {}]
     lassign [channel_ops $tracks $row_top {} {} {} {} {}] unused channel_top
     set exit_pins {}
     foreach pin $exits {
@@ -807,41 +852,7 @@ proc leymo::layout::draw::main {head_elements amp_elements} {
     set amp [build_amp $amp_elements]
     gds write head_amp.gds
 
-    # devices by row: switches on VIN inside the well ring, PMOS grouped by their wells
-    set lower_list {}
-    set input_list {}
-    set wells [dict create VDD {}]
-    foreach element $head_elements {
-        lassign [dict get $element pins] drain gate source bulk
-        switch -- [dict get $element kind] {
-            nmos {
-                if {"VIN" in [list $drain $source]} {
-                    lappend input_list $element
-                } else {
-                    lappend lower_list $element
-                }
-            }
-            pmos {
-                dict lappend wells $bulk $element
-            }
-        }
-    }
     cellname create sampling_head
-    set input_items [mos_items $input_list lower]
-    set lower_items [mos_items $lower_list lower]
-    set upper_items {}
-    set gaps [dict create]
-    dict for {bulk list} $wells {
-        if {[llength $upper_items] > 0} {
-            dict set gaps [llength $upper_items] [to_grid 2.0]
-        }
-        lappend upper_items [strip_item $bulk] {*}[mos_items $list upper]
-    }
-    set caps [capacitors $head_elements 0 0]
-    load sampling_head
-
-    set ring [nring_item $input_items]
-    # the follower closes the lower row, its exits rising to the channel
     set amp_item [dict create name amp width [expr {[dict get $amp width] + [rule pitch_gap]}] height [dict get $amp top] \
         pins {} ops [list [list cell head_amp 0 0 Xamp]]]
     set amp_nets [dict create IN C IBIAS IBIAS OUT VOUT VDD VDD VSS VSS]
@@ -849,26 +860,374 @@ proc leymo::layout::draw::main {head_elements amp_elements} {
         lassign $exit net x
         dict lappend amp_item pins [list [dict get $amp_nets $net] $x [dict get $amp top]]
     }
-    set lower [place_row [list $ring {*}$lower_items $amp_item] 0 [dict create [expr {[llength $lower_items] + 1}] 100]]
+    set units [head_units $head_elements $amp_item]
+    set caps [capacitors $head_elements 0 0]
+    load sampling_head
 
+    # row width with the least bounding box
     set labels [dict create VIN 1 VBIAS 2 VCLAMP 3 IBIAS 4 SCLK 5 VOUT 6 VDD 7 VSS 8 A "" B "" C "" M "" N "" G ""]
-    set ring_x [expr {-[rule ring_margin] - [rule tap] / 2 - 40}]
-    set side [list [list VSS $ring_x]]
-    set upper [place_row $upper_items [rule ring_margin] $gaps]
-    set result [block_layout $lower $upper $caps $side $labels]
-    run_ops [dict get $result ops]
-    lassign [dict get $result ring] rx1 ry1 rx2 ry2
+    set widest 0
+    set total 0
+    foreach unit $units {
+        foreach item [dict get $unit items] {
+            set widest [expr {max($widest, [dict get $item width])}]
+            incr total [expr {[dict get $item width] + [rule pitch_gap]}]
+        }
+    }
+    set best ""
+    for {set width [expr {$widest + 600}]} {$width <= $total / 2} {incr width 200} {
+        set plan [stack_layout [fill_rows $units $width] $caps $labels]
+        if {$best eq "" || [dict get $plan area] < [dict get $best area]} {
+            set best $plan
+        }
+    }
+    if {$best eq ""} {
+        set best [stack_layout [fill_rows $units $total] $caps $labels]
+    }
+
+    run_ops [dict get $best ops]
+    lassign [dict get $best ring] rx1 ry1 rx2 ry2
     run_ops [ring_ops psd psc $rx1 $ry1 $rx2 $ry2]
     set width [expr {($rx2 - $rx1 + [rule tap]) / 200.0}]
     set height [expr {($ry2 - $ry1 + [rule tap]) / 200.0}]
+    puts "head_layout: [dict get $best rows] rows, tracks [join [dict get $best tracks] { }], [dict get $best links] links"
     puts "head_layout: bbox $width x $height um, [format %.0f [expr {$width * $height}]] um2"
-    foreach {key value} [dict get $result areas] {
+    foreach {key value} [dict get $best areas] {
         puts "head_layout: $key $value um2"
     }
     gds write sampling_head.gds
 }
 
-# m4 link position for a net in both channels, clear of every other met4 line
+# Device groups in placement order from the bottom row: phase generator, share bootstrap, track
+# bootstrap and switches, then the tall items together (MOS capacitors, input ring, follower)
+proc leymo::layout::draw::head_units {elements amp_item} {
+    set groups [dict create phase {} share {} track {} switch {}]
+    set input {}
+    foreach element $elements {
+        lassign [dict get $element pins] drain gate source bulk
+        set kind [dict get $element kind]
+        if {$kind eq "mim"} {
+            continue
+        }
+        if {$kind eq "nmos" && "VIN" in [list $drain $source]} {
+            lappend input $element
+            continue
+        }
+        set name [dict get $element name]
+        if {[regexp {^(MB|Cb$)} $name]} {
+            set group track
+        } elseif {[regexp {^(MS|Cs$)} $name]} {
+            set group share
+        } elseif {[regexp {^S} $name]} {
+            set group switch
+        } else {
+            set group phase
+        }
+        dict lappend groups $group [list $kind $bulk $element]
+    }
+    set units {}
+    set tall {}
+    dict for {group list} $groups {
+        foreach kind {nmos pmos} {
+            set by_bulk [dict create]
+            foreach entry $list {
+                lassign $entry entry_kind bulk element
+                if {$entry_kind ne $kind} {
+                    continue
+                }
+                # MOS capacitors keep their fingers whole and join the tall row
+                lassign [dict get $element pins] drain gate source
+                if {$drain eq $source} {
+                    set limit [expr {max([rule finger_max], [dict get $element width])}]
+                    lappend tall [dict create type n bulk $bulk items [list [mos_item $element lower $limit]]]
+                    continue
+                }
+                dict lappend by_bulk $bulk [mos_item $element lower]
+            }
+            dict for {bulk items} $by_bulk {
+                lappend units [dict create type [expr {$kind eq "nmos" ? "n" : "p"}] bulk $bulk items $items]
+            }
+        }
+    }
+    if {[llength $input] > 0} {
+        lappend tall [dict create type special bulk VSS items [list [nring_item [mos_items $input lower]]]]
+    }
+    lappend tall [dict create type special bulk VSS items [list $amp_item]]
+    return [concat $units $tall]
+}
+
+proc leymo::layout::draw::segment_gap {previous type} {
+    if {$previous eq "p" && $type eq "p"} {
+        return [to_grid 2.0]
+    }
+    return [to_grid 1.0]
+}
+
+# Rows of at most width: each a list of segments {type bulk items}; groups split where a row ends
+proc leymo::layout::draw::fill_rows {units width} {
+    set rows {}
+    set row {}
+    set x [rule ring_margin]
+    set previous ""
+    foreach unit $units {
+        set type [dict get $unit type]
+        set bulk [dict get $unit bulk]
+        set segment {}
+        foreach item [dict get $unit items] {
+            set need [dict get $item width]
+            if {[llength $segment] == 0} {
+                if {$type ne "special"} {
+                    incr need [rule pitch_gap]
+                }
+                if {$previous ne ""} {
+                    incr need [segment_gap $previous $type]
+                }
+            }
+            if {$x + $need > $width && ([llength $row] > 0 || [llength $segment] > 0)} {
+                if {[llength $segment] > 0} {
+                    lappend row [dict create type $type bulk $bulk items $segment]
+                }
+                lappend rows $row
+                set row {}
+                set segment {}
+                set previous ""
+                set x [rule ring_margin]
+                set need [dict get $item width]
+                if {$type ne "special"} {
+                    incr need [rule pitch_gap]
+                }
+            }
+            lappend segment $item
+            set x [expr {$x + $need}]
+            if {$type eq "special"} {
+                lappend row [dict create type $type bulk $bulk items $segment]
+                set segment {}
+                set previous $type
+            }
+        }
+        if {[llength $segment] > 0} {
+            lappend row [dict create type $type bulk $bulk items $segment]
+            set previous $type
+        }
+    }
+    if {[llength $row] > 0} {
+        lappend rows $row
+    }
+    return $rows
+}
+
+# One row at height base: tap strip under every group, n-well over the PMOS ones, pins up
+proc leymo::layout::draw::row_build {segments base} {
+    set ops {}
+    set wells {}
+    set pins {}
+    set top $base
+    set x [rule ring_margin]
+    set strip_y [expr {$base + 60 + [rule tap] / 2}]
+    set lift [expr {$base + 60 + [rule tap] + 2 * [rule row_gap]}]
+    set previous ""
+    foreach segment $segments {
+        set type [dict get $segment type]
+        if {$previous ne ""} {
+            incr x [segment_gap $previous $type]
+        }
+        set previous $type
+        if {$type eq "special"} {
+            foreach item [dict get $segment items] {
+                lappend ops {*}[shift_ops [dict get $item ops] $x $base]
+                lappend pins {*}[shift_pins [dict get $item pins] $x $base]
+                set top [expr {max($top, $base + [dict get $item height])}]
+                incr x [dict get $item width]
+            }
+            continue
+        }
+        set bulk [dict get $segment bulk]
+        set start $x
+        lappend pins [list $bulk [expr {$x + [rule bar] / 2}] $strip_y]
+        lappend ops [list via1 [expr {$x + [rule bar] / 2}] $strip_y]
+        incr x [rule pitch_gap]
+        set well_right 0
+        set well_top [expr {$strip_y + [rule tap] / 2 + 60}]
+        foreach item [dict get $segment items] {
+            lappend ops {*}[shift_ops [dict get $item ops] $x $lift]
+            lappend pins {*}[shift_pins [dict get $item pins] $x $lift]
+            set top [expr {max($top, $lift + [dict get $item height])}]
+            if {[dict exists $item well]} {
+                lassign [dict get $item well] wx1 wy1 wx2 wy2
+                set well_right [expr {max($well_right, $x + $wx2)}]
+                set well_top [expr {max($well_top, $lift + $wy2)}]
+            }
+            incr x [dict get $item width]
+        }
+        if {$type eq "n"} {
+            lappend ops {*}[strip_ops psd psc $start [expr {$x - [rule pitch_gap]}] $strip_y]
+        } else {
+            # well first: nwell painted over a tap would turn it into an n-tap
+            set right [expr {max($x - [rule pitch_gap] + 80, $well_right)}]
+            lappend wells [list rect nwell [expr {$start - 100}] $base $right $well_top]
+            lappend ops {*}[strip_ops nsd nsc $start [expr {$x - [rule pitch_gap]}] $strip_y]
+            set top [expr {max($top, $well_top)}]
+        }
+    }
+    return [dict create ops [concat $wells $ops] pins $pins top $top right $x]
+}
+
+# Rows stacked with a channel over each, nets in several channels joined on met4,
+# the capacitor block on top with its plates dropping to the last channel
+proc leymo::layout::draw::stack_layout {rows caps labels} {
+    set margin [expr {[rule ring_margin] + [rule tap] / 2}]
+    set ring_x [expr {-$margin - 40}]
+    set count [llength $rows]
+    set last [expr {$count - 1}]
+    set cap_pins [dict get $caps pins]
+
+    # tracks of each channel alone
+    set channel_pins {}
+    set index 0
+    foreach row $rows {
+        set pins [dict get [row_build $row 0] pins]
+        if {$index == 0} {
+            lappend pins [list VSS $ring_x]
+        }
+        if {$index == $last} {
+            lappend pins {*}$cap_pins
+        }
+        lappend channel_pins $pins
+        incr index
+    }
+    set where [dict create]
+    set spans {}
+    set index 0
+    foreach pins $channel_pins {
+        set span [dict get [assign_tracks $pins] span]
+        lappend spans $span
+        foreach net [dict keys $span] {
+            dict lappend where $net $index
+        }
+        incr index
+    }
+
+    # links between channels
+    set taken {}
+    foreach pin $cap_pins {
+        lappend taken [lindex $pin 1]
+    }
+    set links {}
+    foreach net [lsort [dict keys $where]] {
+        set list [dict get $where $net]
+        if {[llength $list] < 2} {
+            continue
+        }
+        set low -1000000
+        set high 1000000
+        foreach index $list {
+            lassign [dict get [lindex $spans $index] $net] a b
+            set low [expr {max($low, $a)}]
+            set high [expr {min($high, $b)}]
+        }
+        if {$low + 80 <= $high} {
+            set x [link_x [expr {$low + 40}] [expr {$high - 40}] $taken]
+        } else {
+            set x [link_x $high $low $taken]
+        }
+        lappend taken $x
+        lappend links [list $net $x $list]
+    }
+    set tracks {}
+    set index 0
+    foreach pins $channel_pins {
+        set fixed {}
+        if {$index == 0} {
+            lappend fixed VSS
+        }
+        if {$index == $last} {
+            foreach pin $cap_pins {
+                lappend fixed [lindex $pin 0]
+            }
+        }
+        foreach link $links {
+            lassign $link net x list
+            if {$index in $list} {
+                lappend pins [list $net $x]
+                lappend fixed $net
+            }
+        }
+        lappend tracks [assign_layers $pins $fixed]
+        incr index
+    }
+
+    # rows and channels upwards
+    set ops {}
+    set base 0
+    set right 0
+    set centres {}
+    set counts {}
+    set index 0
+    foreach row $rows {
+        set built [row_build $row $base]
+        lappend ops {*}[dict get $built ops]
+        set right [expr {max($right, [dict get $built right])}]
+        set row_top [dict get $built top]
+        set channel [lindex $tracks $index]
+        set named [dict create]
+        dict for {net port} $labels {
+            if {[dict exists $channel level $net]} {
+                dict set named $net $port
+                dict unset labels $net
+            }
+        }
+        set side {}
+        if {$index == 0} {
+            set side [list [list VSS $ring_x]]
+        }
+        lassign [channel_ops $channel $row_top {} {} {} {} {}] unused channel_top
+        set top {}
+        if {$index == $last} {
+            set top [shift_pins $cap_pins 0 $channel_top]
+        }
+        lassign [channel_ops $channel $row_top [dict get $built pins] {} $top $side $named] channel_ops
+        lappend ops {*}$channel_ops
+        lappend centres [track_centres $channel $row_top]
+        lappend counts [dict get $channel count]
+        dict for {net range} [dict get $channel span] {
+            set right [expr {max($right, [lindex $range 1])}]
+        }
+        set base $channel_top
+        incr index
+    }
+    if {[dict size $labels] > 0} {
+        error "layout: no track for [join [dict keys $labels] {, }]"
+    }
+    set wide [expr {[rule m4_stub] / 2}]
+    foreach link $links {
+        lassign $link net x list
+        set ys {}
+        foreach index $list {
+            set y [dict get [lindex $centres $index] $net]
+            lappend ys $y
+            lappend ops [list via3 $x $y]
+        }
+        lappend ops [list rect m4 [expr {$x - $wide}] [expr {[tcl::mathfunc::min {*}$ys] - $wide}] \
+            [expr {$x + $wide}] [expr {[tcl::mathfunc::max {*}$ys] + $wide}]]
+    }
+
+    # capacitors
+    set cap_base $base
+    lappend ops {*}[shift_ops [dict get $caps ops] 0 $cap_base]
+    set right [expr {max($right, [dict get $caps right])}]
+    set ring [list $ring_x [expr {-$margin}] [expr {$right + $margin}] [expr {[dict get $caps top] + $cap_base + $margin}]]
+    lassign $ring rx1 ry1 rx2 ry2
+    set area [expr {($rx2 - $rx1 + [rule tap]) * ($ry2 - $ry1 + [rule tap])}]
+    set areas {}
+    lassign [dict get $caps array] ax1 ay1 ax2 ay2
+    lappend areas array [format %.1f [expr {($ax2 - $ax1) * ($ay2 - $ay1) / 40000.0}]]
+    lassign [dict get $caps plates] ax1 ay1 ax2 ay2
+    lappend areas plates [format %.1f [expr {($ax2 - $ax1) * ($ay2 - $ay1) / 40000.0}]]
+    lappend areas devices [format %.1f [expr {$right * $cap_base / 40000.0}]]
+    return [dict create ops $ops ring $ring area $area areas $areas rows $count tracks $counts links [llength $links]]
+}
+
+# m4 link position for a net in several channels, clear of every other met4 line
 proc leymo::layout::draw::link_x {low high taken} {
     set clear [expr {[rule m4_stub] + 60}]
     set middle [expr {($low + $high) / 2}]
@@ -887,148 +1246,6 @@ proc leymo::layout::draw::link_x {low high taken} {
         }
     }
     error "layout: no room for a met4 link"
-}
-
-# Devices below and above two channels: the lower row rises to the lower channel,
-# the upper row drops to the upper one, and nets in both are joined on met4
-proc leymo::layout::draw::block_layout {lower upper caps side labels} {
-    lassign [row_geometry $lower 0] lower_ops lower_pins lower_top
-    lassign [row_geometry $upper 0] upper_ops_0 upper_pins_0 upper_height
-    foreach item $upper {
-        if {[dict exists $item strip]} {
-            lappend upper_pins_0 [list [dict get $item strip] [expr {[dict get $item x] + [rule bar] / 2}] 0]
-        }
-    }
-    set lower_nets [dict create]
-    foreach pin [concat $lower_pins $side] {
-        dict set lower_nets [lindex $pin 0] 1
-    }
-    set upper_nets [dict create]
-    foreach pin $upper_pins_0 {
-        dict set upper_nets [lindex $pin 0] 1
-    }
-    set top_low {}
-    set top_high {}
-    foreach pin [dict get $caps pins] {
-        if {[dict exists $upper_nets [lindex $pin 0]] || ![dict exists $lower_nets [lindex $pin 0]]} {
-            lappend top_high $pin
-            dict set upper_nets [lindex $pin 0] 1
-        } else {
-            lappend top_low $pin
-        }
-    }
-
-    # links between the channels
-    set taken {}
-    foreach pin [dict get $caps pins] {
-        lappend taken [lindex $pin 1]
-    }
-    set first [assign_tracks [concat $lower_pins $side $top_low]]
-    set second [assign_tracks [concat $upper_pins_0 $top_high]]
-    set links {}
-    foreach net [lsort [dict keys $lower_nets]] {
-        if {![dict exists $upper_nets $net]} {
-            continue
-        }
-        lassign [dict get $first span $net] a1 a2
-        lassign [dict get $second span $net] b1 b2
-        set low [expr {max($a1, $b1) + 40}]
-        set high [expr {min($a2, $b2) - 40}]
-        if {$low > $high} {
-            set low [expr {min($a2, $b2)}]
-            set high [expr {max($a1, $b1)}]
-        }
-        set x [link_x $low $high $taken]
-        lappend taken $x
-        lappend links [list $net $x]
-    }
-    set first [assign_tracks [concat $lower_pins $side $top_low $links]]
-    set second [assign_tracks [concat $upper_pins_0 $top_high $links]]
-    puts "head_layout: tracks [dict get $first count] below, [dict get $second count] above, [llength $links] links"
-
-    # heights: lower channel, upper channel, upper row
-    lassign [channel_ops $first $lower_top {} {} {} {} {}] unused middle
-    lassign [channel_ops $second $middle {} {} {} {} {}] unused upper_base
-    lassign [row_geometry $upper $upper_base] upper_ops upper_pins upper_top
-
-    # tap strips and wells of the upper row
-    set strip_y [expr {$upper_top + [rule row_gap] * 3 + [rule tap] / 2}]
-    set groups {}
-    set group ""
-    foreach item $upper {
-        if {[dict exists $item strip]} {
-            if {$group ne ""} {
-                lappend groups $group
-            }
-            set group [dict create net [dict get $item strip] x1 [dict get $item x] x2 [dict get $item x] wells {}]
-            lappend upper_pins [list [dict get $item strip] [expr {[dict get $item x] + [rule bar] / 2}] $strip_y]
-            lappend upper_ops [list via1 [expr {[dict get $item x] + [rule bar] / 2}] $strip_y]
-        } else {
-            dict set group x2 [expr {[dict get $item x] + [dict get $item width]}]
-            if {[dict exists $item well]} {
-                lassign [dict get $item well] wx1 wy1 wx2 wy2
-                dict lappend group wells [list [expr {$wx1 + [dict get $item x]}] [expr {$wy1 + $upper_base}] [expr {$wx2 + [dict get $item x]}] [expr {$wy2 + $upper_base}]]
-            }
-        }
-    }
-    lappend groups $group
-    set well_top [expr {$strip_y + [rule tap] / 2 + 60}]
-    foreach group $groups {
-        set x1 [expr {[dict get $group x1] - 100}]
-        set x2 [expr {[dict get $group x2] - [rule pitch_gap] + 80}]
-        lassign [bounds [dict get $group wells]] wx1 wy1 wx2 wy2
-        set x2 [expr {max($x2, $wx2)}]
-        lappend upper_ops [list rect nwell $x1 [expr {min($wy1, $upper_base)}] $x2 $well_top]
-        lappend upper_ops {*}[strip_ops nsd nsc [expr {$x1 + 60}] [expr {$x2 - 60}] $strip_y]
-    }
-
-    # capacitors above the wells
-    set cap_base [expr {$well_top + [to_grid 1.0]}]
-    set cap_ops [shift_ops [dict get $caps ops] 0 $cap_base]
-    set top_low [shift_pins $top_low 0 $cap_base]
-    set top_high [shift_pins $top_high 0 $cap_base]
-    set lower_labels [dict create]
-    set upper_labels [dict create]
-    dict for {net port} $labels {
-        if {[dict exists $first level $net]} {
-            dict set lower_labels $net $port
-        } elseif {[dict exists $second level $net]} {
-            dict set upper_labels $net $port
-        }
-    }
-    lassign [channel_ops $first $lower_top $lower_pins {} $top_low $side $lower_labels] channel_low
-    lassign [channel_ops $second $middle {} $upper_pins $top_high {} $upper_labels] channel_high
-    set centre_low [track_centres $first $lower_top]
-    set centre_high [track_centres $second $middle]
-    set link_ops {}
-    set wide [expr {[rule m4_stub] / 2}]
-    foreach link $links {
-        lassign $link net x
-        set y1 [dict get $centre_low $net]
-        set y2 [dict get $centre_high $net]
-        lappend link_ops [list rect m4 [expr {$x - $wide}] [expr {$y1 - $wide}] [expr {$x + $wide}] [expr {$y2 + $wide}]]
-        lappend link_ops [list via3 $x $y1] [list via3 $x $y2]
-    }
-
-    set right 0
-    foreach item [concat $lower $upper] {
-        set right [expr {max($right, [dict get $item x] + [dict get $item width])}]
-    }
-    set right [expr {max($right, [dict get $caps right])}]
-    foreach tracks [list $first $second] {
-        dict for {net range} [dict get $tracks span] {
-            set right [expr {max($right, [lindex $range 1])}]
-        }
-    }
-    set margin [expr {[rule ring_margin] + [rule tap] / 2}]
-    set ring [list [expr {-$margin - 40}] [expr {-$margin}] [expr {$right + $margin}] [expr {[dict get $caps top] + $cap_base + $margin}]]
-    set areas {}
-    lassign [dict get $caps array] ax1 ay1 ax2 ay2
-    lappend areas array [format %.1f [expr {($ax2 - $ax1) * ($ay2 - $ay1) / 40000.0}]]
-    lassign [dict get $caps plates] ax1 ay1 ax2 ay2
-    lappend areas plates [format %.1f [expr {($ax2 - $ax1) * ($ay2 - $ay1) / 40000.0}]]
-    lappend areas devices [format %.1f [expr {$right * $well_top / 40000.0}]]
-    return [dict create ops [concat $lower_ops $upper_ops $cap_ops $channel_low $channel_high $link_ops] ring $ring areas $areas]
 }
 
 proc leymo::layout::draw::track_centres {tracks base} {
