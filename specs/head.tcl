@@ -25,14 +25,18 @@ common {
     boost_fraction     0.85
     leakage_budget_mv  1.0
     parasitic_uncertainty 0.15
-    routing_a_ff       4
-    routing_b_ff       4
-    routing_g_ff       6
     vout_fall_fraction 0.25
 }
 
 kit sky130 {
     vdd                1.8
+
+    # wiring of the extracted head (Magic, rc) of the layout in stacked rows
+    routing_a_ff       41
+    routing_b_ff       61
+    routing_n_ff       14
+    routing_g_ff       40
+    routing_ohm        440
     injection_mv       8
     follower_width     20
     follower_length    0.5
@@ -44,8 +48,8 @@ kit sky130 {
     s2a_length         0.5
     s5_length          0.5
     share_width        4
-    logic_width_n      1
-    logic_width_p      2
+    logic_width_n      2
+    logic_width_p      4
     moscap_width       5
     moscap_length      2
     window_spread_sigma 3
@@ -53,6 +57,13 @@ kit sky130 {
 
 kit sg13g2 {
     vdd                1.2
+
+    # first estimates, until the SG13G2 head is laid out and extracted
+    routing_a_ff       4
+    routing_b_ff       4
+    routing_n_ff       4
+    routing_g_ff       6
+    routing_ohm        0
     injection_mv       6
     follower_width     20
     follower_length    0.5

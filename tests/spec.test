@@ -26,7 +26,7 @@ test spec-missing-file {a missing specification file fails} -body {
 } -returnCodes error -match glob -result {spec: cannot read *}
 
 test spec-negative-capacitance {a negative capacitance target names its field} -body {
-    leymo::spec::design sky130 [spec_copy negative {replace "routing_a_ff       4" "routing_a_ff       -4"}]
+    leymo::spec::design sky130 [spec_copy negative {replace "routing_a_ff       41" "routing_a_ff       -4"}]
 } -returnCodes error -result {spec: sky130: field 'routing_a_ff' must not be negative (-4)}
 
 test spec-zero-load {a zero load names its field} -body {

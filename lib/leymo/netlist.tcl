@@ -93,16 +93,12 @@ proc leymo::netlist::head_elements {design} {
     set strong_p [expr {$width_p * $driver}]
     set stack_n [expr {2 * $width_n}]
     lappend elements {*}[inverter PI SCLK SCLKB $width_n $width_p $lmin]
-    lappend elements {*}[nand PNT SCLK SFB T0 $stack_n $width_p $lmin]
+    lappend elements {*}[nand PNT SCLK SHRB T0 $stack_n $width_p $lmin]
     lappend elements {*}[inverter PT1 T0 TRK $strong_n $strong_p $lmin]
     lappend elements {*}[inverter PT2 TRK TRKB $strong_n $strong_p $lmin]
-    lappend elements {*}[inverter PT3 TRKB TD $width_n $width_p $lmin]
-    lappend elements {*}[inverter PT4 TD TFB $width_n $width_p $lmin]
-    lappend elements {*}[nand PNS SCLKB TFB S0 $stack_n $width_p $lmin]
+    lappend elements {*}[nand PNS SCLKB TRKB S0 $stack_n $width_p $lmin]
     lappend elements {*}[inverter PS1 S0 SHR $strong_n $strong_p $lmin]
     lappend elements {*}[inverter PS2 SHR SHRB $strong_n $strong_p $lmin]
-    lappend elements {*}[inverter PS3 SHRB SD $width_n $width_p $lmin]
-    lappend elements {*}[inverter PS4 SD SFB $width_n $width_p $lmin]
     return $elements
 }
 

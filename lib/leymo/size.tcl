@@ -183,7 +183,8 @@ proc leymo::size::size {spec limits tables} {
         set cj_p [expr {max($cj_p, [table_extreme $tables cj_pmos_ff_um $corner $span_low $span_high max])}]
     }
 
-    set source_ohm [dict get $spec source_ohm]
+    # the wiring of the track path is in series with the source
+    set source_ohm [expr {[dict get $spec source_ohm] + [dict get $spec routing_ohm]}]
     set bandwidth_target [expr {[dict get $spec bandwidth_factor] * [dict get $limits bandwidth] * 1e9}]
     set ron_worst 0
     foreach corner $corners {
@@ -216,7 +217,7 @@ proc leymo::size::size {spec limits tables} {
         # parasitics on A and B
         lassign [dict get $gates S2a] wn wp
         set cpa [expr {$cj_n * $s1_width + $cj_n * $wn + $cj_p * $wp + [dict get $spec routing_a_ff]}]
-        set cpb [dict get $spec routing_b_ff]
+        set cpb [expr {[dict get $spec routing_b_ff] + [dict get $spec routing_n_ff]}]
         foreach name {S2b S3 S4} {
             lassign [dict get $gates $name] wn wp
             set cpb [expr {$cpb + $cj_n * $wn + $cj_p * $wp}]
@@ -285,14 +286,25 @@ proc leymo::size::size {spec limits tables} {
         error "size: $kit: settling coefficient [dict get $design settling_a] exceeds settling_a_max"
     }
 
-    # 6. bootstraps
+    # 6. bootstraps; the precharge devices charge their capacitor in a fifth of the off phase
     set boost_fraction [dict get $spec boost_fraction]
     set cgate [fact $tables cgate_ff_um tt]
-    set half [expr {max($wmin, [round_grid [expr {$s1_width / 2.0}] $grid])}]
-    set bootstrap [bootstrap_sizes $s1_width $wmin $lmin $grid]
+    set phase_ns [expr {(0.5 / ([dict get $spec clock_mhz] * 1e6) - [dict get $spec nonoverlap_ps] * 1e-12) * 1e9}]
+    set ron_p 0
+    set ron_n 0
+    foreach corner $corners {
+        set ron_p [expr {max($ron_p, [table_extreme $tables ron_pmos_ohm_um $corner $vdd $vdd max])}]
+        set ron_n [expr {max($ron_n, [table_extreme $tables ron_boost_ohm_um $corner 0 0 max])}]
+    }
+    set cb_ff 0
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set bootstrap [bootstrap_sizes $s1_width $wmin $lmin $grid $cb_ff $ron_p $ron_n $phase_ns]
+        lassign [dict get $bootstrap charge_p] precharge_width
+        set half [lindex [dict get $bootstrap input] 0]
+        set gate_ff [expr {$cgate * (2.0 * $s1_width + $half + $wmin) + $cj_n * $half + $cj_p * ($s1_width + $precharge_width) + [dict get $spec routing_g_ff]}]
+        set cb_ff [expr {[dict get $spec bootstrap_ratio] * $gate_ff}]
+    }
     dict set design bootstrap $bootstrap
-    set gate_ff [expr {$cgate * (2.0 * $s1_width + $half + $wmin) + $cj_n * $half + $cj_p * ($s1_width + $half) + [dict get $spec routing_g_ff]}]
-    set cb_ff [expr {[dict get $spec bootstrap_ratio] * $gate_ff}]
     dict set design cb_mos [mos_capacitor $spec $tables $corners $cb_ff]
     dict set design cb_ff $cb_ff
     dict set design gate_load_ff $gate_ff
@@ -304,17 +316,21 @@ proc leymo::size::size {spec limits tables} {
         lassign [dict get $gates $name] wn wp length
         set share_gate_um [expr {$share_gate_um + $wn * $length / $lmin}]
     }
-    set share_bootstrap [bootstrap_sizes $share $wmin $lmin $grid]
+    set cs_ff 0
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set share_bootstrap [bootstrap_sizes $share $wmin $lmin $grid $cs_ff $ron_p $ron_n $phase_ns]
+        lassign [dict get $share_bootstrap charge_p] precharge_width
+        set share_half [lindex [dict get $share_bootstrap input] 0]
+        set share_gate_ff [expr {$cgate * ($share_gate_um + $share_half + $wmin) + $cj_n * $share_half + $cj_p * ($share + $precharge_width) + [dict get $spec routing_g_ff]}]
+        set cs_ff [expr {[dict get $spec share_bootstrap_ratio] * $share_gate_ff}]
+    }
     dict set design share_bootstrap $share_bootstrap
-    set share_half [lindex [dict get $share_bootstrap input] 0]
-    set share_gate_ff [expr {$cgate * ($share_gate_um + $share_half + $wmin) + $cj_n * $share_half + $cj_p * ($share + $share_half) + [dict get $spec routing_g_ff]}]
-    set cs_ff [expr {[dict get $spec share_bootstrap_ratio] * $share_gate_ff}]
     dict set design cs_mos [mos_capacitor $spec $tables $corners $cs_ff]
     dict set design cs_ff $cs_ff
     dict set design share_boost_predicted [expr {$cs_ff / ($cs_ff + $share_gate_ff)}]
 
     # share settling at the worst corner and level of the window
-    set share_ns [expr {(0.5 / ([dict get $spec clock_mhz] * 1e6) - [dict get $spec nonoverlap_ps] * 1e-12) * 1e9}]
+    set share_ns $phase_ns
     set share_gate_v [expr {$vdd * (1.0 + [dict get $design share_boost_predicted])}]
     set capacitance_a [expr {$c1_real + $cpa}]
     set capacitance_b [expr {$c2_real + $cpb + $c3_ff}]
@@ -345,7 +361,7 @@ proc leymo::size::size {spec limits tables} {
     # logic and follower
     set width_n [dict get $spec logic_width_n]
     set width_p [dict get $spec logic_width_p]
-    dict set design logic [list $width_n $width_p 4]
+    dict set design logic [list $width_n $width_p 3]
     set fingers [expr {int([dict get $spec follower_fingers])}]
     dict set design amp [dict create \
         follower_finger [round_grid [expr {[dict get $spec follower_width] / $fingers}] $grid] \
@@ -388,11 +404,14 @@ proc leymo::size::mos_capacitor {spec tables corners capacitance} {
     return [list $width $length $fingers]
 }
 
-proc leymo::size::bootstrap_sizes {width wmin lmin grid} {
+proc leymo::size::bootstrap_sizes {width wmin lmin grid capacitance ron_p ron_n phase_ns} {
     set half [expr {max($wmin, [round_grid [expr {$width / 2.0}] $grid])}]
+    set charge_time [expr {$phase_ns * 1e-9 / 5.0}]
+    set precharge_p [expr {max($half, [ceil_grid [expr {$ron_p * $capacitance * 1e-15 / $charge_time}] $grid])}]
+    set precharge_n [expr {max($half, [ceil_grid [expr {$ron_n * $capacitance * 1e-15 / $charge_time}] $grid])}]
     return [dict create \
-        charge_p [list $half $lmin] \
-        bottom   [list $half $lmin] \
+        charge_p [list $precharge_p $lmin] \
+        bottom   [list $precharge_n $lmin] \
         input    [list $half $lmin] \
         top      [list $width $lmin] \
         hold     [list $wmin $lmin] \
@@ -498,7 +517,7 @@ proc leymo::size::leakage {design tables} {
     lassign [dict get $design gates S2a] s2a_n s2a_p s2a_l
     lassign [dict get $design gates S5] s5_n s5_p s5_l
     set ron [table_extreme $tables ron_boost_ohm_um ff_hot [dict get $design limits span_low] [dict get $design limits span_high] max]
-    set path_ohm [expr {[dict get $spec source_ohm] + 2.0 * $ron / [dict get $design s1_width]}]
+    set path_ohm [expr {[dict get $spec source_ohm] + [dict get $spec routing_ohm] + 2.0 * $ron / [dict get $design s1_width]}]
     set result [dict create budget_mv [dict get $spec leakage_budget_mv]]
     foreach end {low high} {
         set per_um [expr {abs([fact $tables leak_nmos_long_a_um_$end ff_hot])}]

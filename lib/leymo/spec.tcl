@@ -7,7 +7,7 @@ namespace eval leymo::spec {
         noise_fraction noise_temp_c bandwidth_factor gain_sigma_fraction
         settling_a settling_a_max bootstrap_ratio share_bootstrap_ratio boost_fraction
         leakage_budget_mv parasitic_uncertainty
-        routing_a_ff routing_b_ff routing_g_ff vout_fall_fraction
+        routing_a_ff routing_b_ff routing_n_ff routing_g_ff routing_ohm vout_fall_fraction
         vdd injection_mv follower_width follower_length follower_fingers
         mirror_width mirror_length sink_ratio switch_length s2a_length
         s5_length share_width logic_width_n logic_width_p window_spread_sigma
@@ -74,6 +74,7 @@ proc leymo::spec::design {kit {path ""}} {
         if {$name eq $kit} {
             set found 1
         }
+        set body [join [lsearch -all -inline -not -regexp [split $body \n] {^\s*#}] \n]
         if {[catch {dict size $body}] || [llength $body] % 2} {
             error "spec: $path: block '$name' is not a list of field and value"
         }
