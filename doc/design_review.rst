@@ -90,3 +90,56 @@ First review
      - Cap at VDD and a wider follower.
      - The window cap at VDD in the sizing, with tests of the cap and of the worst corner in both
        orders (``tests/size.test``).
+
+Second review
+-------------
+
+A second reading of the plan raised three cases. Each was run as the shortest simulation that shows it,
+with the decks of ``studies/review/run.tcl`` (results in ``studies/review/README.md``) and the hand
+analysis of ``bin/leymo size``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - S2a cannot meet both its leakage budget and the share time. With plain transmission gates the
+       hand analysis gives a share time constant of 7.6 ns at ss_cold on SKY130 (the gates are nearly
+       off near 1.05 V) against 0.94 ns of share, and a simulation at ss_cold leaves 12% of the charge
+       behind with VIN at -0.3 V. The leakage half did not hold on SKY130 in simulation (0.32 mV shift
+       of A at ff_hot), although the hand analysis, which scales the short-channel leakage table by
+       length, had predicted 5.7 mV.
+     - high
+     - S5, S2a, S2b and S4 take their NMOS gate from a second bootstrap, GS, near 1.9 VDD in share;
+       S5 and S2a lose their PMOS, so no device on A or M leaks from VIN above VDD. A sizing step
+       prints the share time constant at the worst corner and window level against the share time,
+       and the shift of A at ff_hot.
+     - The share and leakage lines of ``bin/leymo size``; the leakage tests of ``tests/size.test``;
+       ``studies/review/run.tcl case1``, which moves 99% or more of the charge at ss_cold at both
+       span ends with the current netlist. On SG13G2 the leakage half still holds (34 mV predicted
+       shift at ff_hot with VIN at -0.3 V, through the NMOS of S2a); that head is not laid out yet.
+   * - S2
+     - VOUT can be too slow for the dwell: a 10 uA sink slews 1 pF at 10 mV/ns, so a full-span fall
+       takes longer than the 64 ns dwell.
+     - high
+     - The sink is sized so that VOUT falls across the window within a quarter of the dwell (sink
+       ratio 6, 60 uA on SKY130). The tool stops when the ratio falls short.
+     - The sizing's VOUT-fall check with tests just past and inside the limit (``tests/size.test``);
+       ``studies/review/run.tcl case2``: settled within 0.1 mV 22 ns after a full-window fall at tt
+       and ss_cold, against 100 ns with a 10 uA sink. The falling step in the calibration bench is
+       not built yet.
+   * - S3
+     - The cascoded bootstrap pull-down exceeds the voltage limit: with VIN = VDD + 0.3 V its top
+       device sees 2.6 V to 2.8 V drain to source on SKY130 against 1.98 V.
+     - medium
+     - Not fixed. A staged turn-off (G first shorted to the bottom plate, then pulled to VSS) held
+       that device to 1.87 V in a study run, but several other devices of both bootstraps still
+       exceed the limit gate to bulk (3.3 V to 3.7 V), so the case stays open with the device-voltage
+       report.
+     - Still open: ``studies/review/run.tcl case3`` shows the case; the device-voltage report is on
+       the pending list.

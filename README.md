@@ -12,6 +12,13 @@ and S1b. On the falling edge of SCLK the switches open, and after a non-overlap 
 with C2 (preset to VBIAS) and C3. C3 holds the result for an NMOS source follower, whose output is VOUT.
 The input span, -0.3 V to VDD + 0.3 V, is compressed by the gain g into the follower's window.
 
+Two bootstraps drive the switches. The first holds the gate G of S1a and S1b near VIN + 0.85 VDD in
+track. The second lifts the share gate GS near 1.9 VDD in share, so that the NMOS of S5, S2a, S2b and
+S4 still conducts at the top of the window at ss_cold, where plain transmission gates at 1.8 V are
+nearly off. Both bootstrap capacitors are NMOS capacitors; C1, C2 and C3 are MIM capacitors. The design
+review and what covers each of its findings are in `doc/design_review.rst`, and the sign-off results
+with their CPU time in `doc/signoff.rst`.
+
 ## Commands
 
 | Command | What it does |

@@ -1,6 +1,23 @@
 # Review cases: share settling, follower slew and bootstrap voltages
 
-These are short ngspice runs on the SKY130 head, each aimed at one case of the second review of the plan. `tclsh studies/review/run.tcl case1 case2 case3 sky130` writes the decks into `build/studies/review/<kit>/`, runs ngspice there (one thread, two runs at a time) and prints `name = value` lines. The numbers below come from the `designs/sky130` netlists with 4 µm S1 devices, MIM plates for Cb and Cs, and the share bootstrap on VCLAMP (S2a and S5 as NMOS devices on the boosted gate GS, S2b and S4 with their NMOS on GS). The sizing has since moved to 2.06 µm S1 devices, MOS capacitors for Cb and Cs and a share bootstrap on VDD, so the tables below must be run again on those netlists. VBIAS and VCLAMP were 1.35 V (0.75 VDD), because the sizing could not read the SKY130 tables at the time of the run (it now gives 1.59 V). SG13G2 was not run, because its sizing stopped on the same table fault.
+These are short ngspice runs on the SKY130 head, each aimed at one case of the second review of the plan. `tclsh studies/review/run.tcl case1 case2 case3 sky130` writes the decks into `build/studies/review/<kit>/`, runs ngspice there (one thread, two runs at a time) and prints `name = value` lines.
+
+## Case 1 on the current netlist
+
+Run of `tclsh studies/review/run.tcl case1 sky130` on the netlists of commit "Phase generator without the extra delay pair ..." (S1 at 2.74 um, S5 and S2a as NMOS on the share gate GS from the share bootstrap on VDD, S2b and S4 with their NMOS on GS, VBIAS and VCLAMP at 1.565 V). The "plain" variant puts every share switch back on SHR and SHRB as a transmission gate.
+
+| Variant | VIN V | tau A ns | A moved | C error mV | shift of A mV |
+|---|---|---|---|---|---|
+| current (GS near 1.9 VDD) | -0.3 | 0.079 | 1.001 | -0.97 | 0.32 |
+| current (GS near 1.9 VDD) | 2.1 | 0.071 | 0.990 | -0.99 | 0.093 |
+| plain gates on SHR, SHRB | -0.3 | 5.7 | 0.878 | 27.0 | 0.32 |
+| plain gates on SHR, SHRB | 2.1 | 0.16 | 0.998 | -0.18 | 0.13 |
+
+With the current netlist both halves of the case are met on SKY130: the share moves 99% or more of the charge at ss_cold at both span ends, and the shift of A at ff_hot stays at 0.32 mV against the 1 mV budget. The plain gates leave 12% of the charge behind at -0.3 V, where the shared level (1.23 V) sits in their dead zone at ss_cold. Every variant still puts a gate 3.3 V to 3.4 V above the bulk (S5n on GS) against the 1.98 V limit, which the device-voltage report, not built yet, is to hold.
+
+## Earlier runs
+
+The tables below come from the `designs/sky130` netlists with 4 µm S1 devices, MIM plates for Cb and Cs, and the share bootstrap on VCLAMP (S2a and S5 as NMOS devices on the boosted gate GS, S2b and S4 with their NMOS on GS), with VBIAS and VCLAMP at 1.35 V (0.75 VDD). The case 3 variants there drive MBD2 from TFB, a net of the earlier phase generator that the current one no longer has, so case 3 must be adapted before it runs again. SG13G2 was not run.
 
 Every bench drives the head as the plan's bench environment does (VIN through 50 Ω, VBIAS and VCLAMP through 200 Ω, 500 MHz SCLK with 30 ps edges, 1 pF on VOUT). Two head instances in each deck take VIN at -0.3 V and at 2.1 V.
 
