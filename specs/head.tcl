@@ -45,6 +45,7 @@ kit sky130 {
     mirror_length      1
     sink_ratio         6
     switch_length      0.15
+    s2a_width          4
     s2a_length         0.5
     s5_length          0.5
     share_width        4
@@ -72,7 +73,8 @@ kit sg13g2 {
     mirror_length      1
     sink_ratio         6
     switch_length      0.13
-    s2a_length         0.5
+    s2a_width          0.5
+    s2a_length         0.13
     s5_length          0.5
     share_width        4
     logic_width_n      0.5

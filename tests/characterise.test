@@ -4,8 +4,37 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set cases [file join $test_root tests cases characterise]
 
+# Faulty tables, each made from the valid one by one edit
+set faulty [test_scratch characterise-cases]
+proc case_edit {name edit} {
+    set handle [open [file join $::cases valid.tcl]]
+    set lines [split [read $handle] \n]
+    close $handle
+    lassign $edit kind pattern replacement
+    set result {}
+    foreach line $lines {
+        if {[string match $pattern $line]} {
+            switch -- $kind {
+                drop {continue}
+                replace {set line $replacement}
+                after {lappend result $line; set line $replacement}
+            }
+        }
+        lappend result $line
+    }
+    write_text [file join $::faulty $name.tcl] [join $result \n]
+}
+case_edit falling_x {replace {table ron_tg_ohm_um tt *} {table ron_tg_ohm_um tt {0 0 3 30 1 10}}}
+case_edit missing_corner {drop {* ss_cold *}}
+case_edit missing_table {drop {table vth_nmos_v ff_hot *}}
+case_edit nan_value {replace {table follower_vout_v ff_hot *} {table follower_vout_v ff_hot {0 0 1 NaN 3 30}}}
+case_edit non_numeric {replace {fact cgate_ff_um ff_hot *} {fact cgate_ff_um ff_hot 1.5e}}
+case_edit odd_table {replace {table cj_nmos_ff_um ss_cold *} {table cj_nmos_ff_um ss_cold {0 0 1 10 3}}}
+case_edit unknown_keyword {after {fact moscap_ff_um2 tt *} {value cgate_ff_um tt 1.5}}
+
 proc load_case {name} {
-    leymo::characterise::load sky130 [file join $::cases $name.tcl]
+    set folder [expr {$name eq "valid" ? $::cases : $::faulty}]
+    leymo::characterise::load sky130 [file join $folder $name.tcl]
 }
 
 proc close_to {value expected {tolerance 1e-9}} {

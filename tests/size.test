@@ -143,4 +143,21 @@ test size-area-table {the area table adds up} -body {
     expr {abs([dict get $area array] + [dict get $area plates] + [dict get $area devices] + [dict get $area rings] - [dict get $area total]) < 1e-6}
 } -result 1
 
+test size-sg13g2-ktc-hand {the SG13G2 C3 against kT / C3 / g^2 at 125 C, worked out here} -body {
+    set design [leymo::size::run sg13g2]
+    set gain [dict get $design gain]
+    # k T at 398.15 K is 5.4971e-21 J; the V3 noise budget is 0.7 * 0.5 mV * g
+    set budget [expr {0.7 * 0.5e-3 * $gain}]
+    set hand [expr {5.4971e-21 / ($budget * $budget) * 1e15}]
+    expr {abs([dict get $design c3_ff] - $hand) / $hand < 0.002 ? "ok" : "C3 [dict get $design c3_ff] fF, hand $hand fF"}
+} -result ok
+
+test size-sg13g2-noise-prediction {the predicted noise at ff_hot is sqrt(kT/C3)/g with that corner's MIM density} -body {
+    set design [leymo::size::run sg13g2]
+    set c3 [dict get $design predictions ff_hot c3_ff]
+    set hand [expr {sqrt(5.4971e-21 / ($c3 * 1e-15)) / [dict get $design gain] * 1e3}]
+    set noise [dict get $design predictions ff_hot noise_mv]
+    expr {abs($noise - $hand) / $hand < 0.002 && $noise <= 0.7 * 0.5 * 1.001 ? "ok" : "noise $noise mV, hand $hand mV"}
+} -result ok
+
 cleanupTests

@@ -168,57 +168,67 @@ test track-ac-rc {AC on the linear head gives 3.979 GHz within 1%} -body {
     list $status [close_to [dict get [figures $output] bw_ac_ghz] 3.979 0.01]
 } -result {0 1}
 
-# Schematic head at the three corners
+# Schematic heads of both kits at the three corners
 
-set netlist [write_text [file join $scratch netlist.spice] [join [list \
-    "* schematic netlists of the head" \
-    ".include \"[file join $test_root designs sky130 head_amp.spice]\"" \
-    ".include \"[file join $test_root designs sky130 sampling_head.spice]\""] \n]\n]
-
-set limits [leymo::spec::limits sky130]
-foreach corner {tt ff_hot ss_cold} {
-    set facts [leymo::spec::corner $limits $corner]
-    set models [leymo::kit::model_lines sky130 [dict get $facts process] \
-        [leymo::kit::corner_passives sky130 $facts]]
-    set headers($corner) [write_header $corner $models [dict get $facts temp]]
-}
-
-# One run for each corner, shared by its tests
-proc corner_run {corner} {
-    if {![info exists ::runs($corner)]} {
-        set ::runs($corner) [bench schematic_$corner $::netlist $::headers($corner)]
-        write_text [file join $::scratch schematic_$corner.out] [lindex $::runs($corner) 1]\n
+set kit_vdd [dict create sky130 1.8 sg13g2 1.2]
+foreach kit {sky130 sg13g2} {
+    set netlists($kit) [write_text [file join $scratch netlist_$kit.spice] [join [list \
+        "* schematic netlists of the head" \
+        ".include \"[file join $test_root designs $kit head_amp.spice]\"" \
+        ".include \"[file join $test_root designs $kit sampling_head.spice]\""] \n]\n]
+    set limits [leymo::spec::limits $kit]
+    foreach corner {tt ff_hot ss_cold} {
+        set facts [leymo::spec::corner $limits $corner]
+        set models [leymo::kit::model_lines $kit [dict get $facts process] \
+            [leymo::kit::corner_passives $kit $facts]]
+        set text [join $models \n]
+        append text "\n.temp [dict get $facts temp]\n.param vdd=[dict get $kit_vdd $kit]\n"
+        set headers($kit,$corner) [write_text [file join $scratch $kit.$corner.header.spice] $text]
     }
-    return $::runs($corner)
+}
+set netlist $netlists(sky130)
+set headers(tt) $headers(sky130,tt)
+
+# One run for each kit and corner, shared by its tests
+proc corner_run {kit corner} {
+    if {![info exists ::runs($kit,$corner)]} {
+        set ::runs($kit,$corner) [run_leymo bench track --header $::headers($kit,$corner) \
+            --netlist $::netlists($kit) --dir [file join $::scratch schematic_${kit}_$corner] \
+            --vdd [dict get $::kit_vdd $kit] --kit $kit]
+        write_text [file join $::scratch schematic_${kit}_$corner.out] [lindex $::runs($kit,$corner) 1]\n
+    }
+    return $::runs($kit,$corner)
 }
 
-foreach corner {tt ff_hot ss_cold} {
-    test track-$corner-runs "the schematic head at $corner prints seven levels and the worst-case figures" -body {
-        lassign [corner_run $corner] status output
-        set values [figures $output]
-        list $status [llength [dict keys $values]] [lrange [dict keys $values] end-1 end]
-    } -result {0 23 {bw_ghz boost_min_v}}
+foreach kit {sky130 sg13g2} {
+    foreach corner {tt ff_hot ss_cold} {
+        test track-$kit-$corner-runs "the $kit schematic head at $corner prints seven levels and the worst-case figures" -body {
+            lassign [corner_run $kit $corner] status output
+            set values [figures $output]
+            list $status [llength [dict keys $values]] [lrange [dict keys $values] end-1 end]
+        } -result {0 23 {bw_ghz boost_min_v}}
 
-    test track-$corner-lowest "bw_ghz and boost_min_v at $corner are the least over the levels" -body {
-        set values [figures [lindex [corner_run $corner] 1]]
-        set bandwidths [lmap index {1 2 3 4 5 6 7} {dict get $values bw_ghz_$index}]
-        set boosts [lmap index {1 2 3 4 5 6 7} {dict get $values boost_${index}_v}]
-        list [expr {[dict get $values bw_ghz] == [tcl::mathfunc::min {*}$bandwidths]}] \
-            [expr {[dict get $values boost_min_v] == [tcl::mathfunc::min {*}$boosts]}]
-    } -result {1 1}
+        test track-$kit-$corner-lowest "bw_ghz and boost_min_v of $kit at $corner are the least over the levels" -body {
+            set values [figures [lindex [corner_run $kit $corner] 1]]
+            set bandwidths [lmap index {1 2 3 4 5 6 7} {dict get $values bw_ghz_$index}]
+            set boosts [lmap index {1 2 3 4 5 6 7} {dict get $values boost_${index}_v}]
+            list [expr {[dict get $values bw_ghz] == [tcl::mathfunc::min {*}$bandwidths]}] \
+                [expr {[dict get $values boost_min_v] == [tcl::mathfunc::min {*}$boosts]}]
+        } -result {1 1}
 
-    # The boosted-gate check of the design
-    for {set index 1} {$index <= 7} {incr index} {
-        test track-$corner-boost-$index "the gate drive at level $index at $corner is at least 0.8 VDD" -body {
-            set values [figures [lindex [corner_run $corner] 1]]
-            set boost [dict get $values boost_${index}_v]
-            expr {$boost >= 0.8 * $vdd ? "ok" : "boost $boost V"}
-        } -result ok
+        # The boosted-gate check of the design
+        for {set index 1} {$index <= 7} {incr index} {
+            test track-$kit-$corner-boost-$index "the gate drive of $kit at level $index at $corner is at least 0.8 VDD" -body {
+                set values [figures [lindex [corner_run $kit $corner] 1]]
+                set boost [dict get $values boost_${index}_v]
+                expr {$boost >= 0.8 * [dict get $kit_vdd $kit] ? "ok" : "boost $boost V"}
+            } -result ok
+        }
     }
 }
 
 test track-tt-ac {AC with the gate forced to VIN plus the boost agrees with the step fit within 30% at tt} -body {
-    set values [figures [lindex [corner_run tt] 1]]
+    set values [figures [lindex [corner_run sky130 tt] 1]]
     set worst [lindex [leymo::fit::lowest [lmap index {1 2 3 4 5 6 7} {
         list $index [dict get $values bw_ghz_$index]}]] 0]
     lassign [run_leymo bench track_ac --header $headers(tt) --netlist $netlist \

@@ -196,7 +196,7 @@ proc leymo::size::size {spec limits tables} {
     set s1_width [expr {4.0 * $wmin}]
     set gates [dict create \
         S5  [list $wmin 0 [dict get $spec s5_length]] \
-        S2a [list $share 0 [dict get $spec s2a_length]] \
+        S2a [list [dict get $spec s2a_width] 0 [dict get $spec s2a_length]] \
         S2b [list $share [expr {2 * $share}] $lmin] \
         S4  [list $share [expr {2 * $share}] $lmin] \
         S6  [list [expr {$share / 2.0}] $share $lmin] \

@@ -9,7 +9,7 @@ namespace eval leymo::spec {
         leakage_budget_mv parasitic_uncertainty
         routing_a_ff routing_b_ff routing_n_ff routing_g_ff routing_ohm vout_fall_fraction
         vdd injection_mv follower_width follower_length follower_fingers
-        mirror_width mirror_length sink_ratio switch_length s2a_length
+        mirror_width mirror_length sink_ratio switch_length s2a_width s2a_length
         s5_length share_width logic_width_n logic_width_p window_spread_sigma
         moscap_width moscap_length
     }
@@ -20,7 +20,7 @@ namespace eval leymo::spec {
         bandwidth_factor gain_sigma_fraction settling_a settling_a_max
         bootstrap_ratio share_bootstrap_ratio boost_fraction leakage_budget_mv vdd
         follower_width follower_length follower_fingers mirror_width
-        mirror_length sink_ratio switch_length s2a_length s5_length
+        mirror_length sink_ratio switch_length s2a_width s2a_length s5_length
         share_width logic_width_n logic_width_p vout_fall_fraction
         moscap_width moscap_length
     }
