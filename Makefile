@@ -46,7 +46,8 @@ test:
 	tclsh tests/all.tcl
 
 # tests, then every sign-off configuration whole; each configuration counts as one case
-check:
+# the area and guard-ring tests read the SKY130 layout, so it is built first
+check: build/sky130/sampling_head.gds
 	@tclsh tests/all.tcl; tests=$$?; \
 	passed=0; failed=0; \
 	for config in $(CONFIGS); do \

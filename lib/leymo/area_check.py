@@ -1,0 +1,183 @@
+# Layout areas of the sampling head, read from its GDS by the Python that has klayout.db
+
+import argparse
+import os
+import sys
+from collections import Counter
+
+import klayout.db as db
+
+# Kit layer tables
+#
+# sg13g2 draws taps on Activ with the devices, so its rings have no layer of their own
+# and are left unmeasured.
+
+KITS = {
+    "sky130": {
+        "mim": [(89, 44)],
+        "tap": [(65, 44)],
+        "well": [(64, 20)],
+        "devices": [(65, 20), (66, 20), (64, 20)],
+    },
+    "sg13g2": {
+        "mim": [(36, 0)],
+        "tap": [],
+        "well": [(31, 0)],
+        "devices": [(5, 0), (31, 0)],
+    },
+}
+
+# The dummy ring alone holds eight units around a single active one.
+LEAST_ARRAY_UNITS = 9
+
+
+class CannotRun(Exception):
+    pass
+
+
+def load(path, cell_name):
+    if not os.path.isfile(path):
+        raise CannotRun("no layout file %s" % path)
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise CannotRun("cannot read %s: %s" % (path, str(error).splitlines()[0]))
+    if not layout.has_cell(cell_name):
+        raise CannotRun("no cell %s in %s" % (cell_name, path))
+    return layout, layout.cell(cell_name)
+
+
+def region(layout, cell, layers):
+    merged = db.Region()
+    for number, datatype in layers:
+        index = layout.find_layer(number, datatype)
+        if index is not None:
+            merged += db.Region(cell.begin_shapes_rec(index))
+    return merged.merged()
+
+
+def um2(layout, box):
+    return box.width() * box.height() * layout.dbu * layout.dbu
+
+
+def hole_box(polygon, index):
+    return db.Polygon(list(polygon.each_point_hole(index))).bbox()
+
+
+def largest_hole(polygon):
+    return max((hole_box(polygon, index) for index in range(polygon.holes())), key=lambda box: box.area())
+
+
+def say(*fields):
+    print("area_check: " + " ".join(str(field) for field in fields))
+
+
+def not_measured(part, reason):
+    say("part", part, "none", reason)
+
+
+# MIM array and plates
+
+def capacitors(layout, cell, kit):
+    shapes = list(region(layout, cell, kit["mim"]).each())
+    if not shapes:
+        not_measured("array", "no MIM shapes")
+        not_measured("plates", "no MIM shapes")
+        return
+    sizes = Counter((shape.bbox().width(), shape.bbox().height()) for shape in shapes)
+    unit, count = sizes.most_common(1)[0]
+    if count < LEAST_ARRAY_UNITS:
+        not_measured("array", "no %d MIM units of one size" % LEAST_ARRAY_UNITS)
+        not_measured("plates", "array units not found")
+        return
+
+    array = db.Box()
+    plates = []
+    for shape in shapes:
+        box = shape.bbox()
+        if (box.width(), box.height()) == unit:
+            array += box
+        else:
+            plates.append(box)
+    say("part", "array", "%.3f" % um2(layout, array),
+        "MIM bbox of %d units of %.2f x %.2f um" % (count, unit[0] * layout.dbu, unit[1] * layout.dbu))
+    if plates:
+        say("part", "plates", "%.3f" % sum(um2(layout, box) for box in plates),
+            "MIM bbox of %d plate%s" % (len(plates), "" if len(plates) == 1 else "s"))
+    else:
+        not_measured("plates", "no MIM plate besides the array")
+
+
+# Rings
+#
+# The outer ring counts from the cell edge to the inner edge of its tap, so the implant
+# beyond the tap is in it. An inner ring counts as the bbox of the well ring around it
+# less the well's opening, or its own tap band when no well ring holds it.
+
+def rings(layout, cell, kit, whole):
+    if not kit["tap"]:
+        not_measured("rings", "kit has no tap layer")
+        return None
+    loops = [polygon for polygon in region(layout, cell, kit["tap"]).each() if polygon.holes() > 0]
+    if not loops:
+        not_measured("rings", "no closed tap ring")
+        return None
+    loops.sort(key=lambda polygon: polygon.bbox().area(), reverse=True)
+    outer = loops[0]
+    area = um2(layout, whole) - um2(layout, largest_hole(outer))
+    wells = [polygon for polygon in region(layout, cell, kit["well"]).each() if polygon.holes() > 0]
+    for loop in loops[1:]:
+        frame = loop
+        for well in wells:
+            if loop.bbox().inside(well.bbox()):
+                frame = well
+                break
+        area += um2(layout, frame.bbox()) - um2(layout, largest_hole(frame))
+    say("part", "rings", "%.3f" % area, "outer tap ring and %d inner ring%s" % (len(loops) - 1, "" if len(loops) == 2 else "s"))
+    return outer.bbox()
+
+
+def devices(layout, cell, kit):
+    shapes = region(layout, cell, kit["devices"])
+    if shapes.is_empty():
+        not_measured("devices", "no device shapes")
+        return
+    say("part", "devices", "%.3f" % um2(layout, shapes.bbox()), "bbox of the device rows")
+
+
+def measure(kit_name, path, cell_name):
+    if kit_name not in KITS:
+        raise CannotRun("no layer table for kit %s" % kit_name)
+    kit = KITS[kit_name]
+    layout, cell = load(path, cell_name)
+    whole = cell.bbox()
+    if whole.empty():
+        raise CannotRun("cell %s is empty" % cell_name)
+    say("cell", "%.3f" % (whole.width() * layout.dbu), "%.3f" % (whole.height() * layout.dbu))
+    capacitors(layout, cell, kit)
+    devices(layout, cell, kit)
+    outline = rings(layout, cell, kit, whole)
+    if outline is not None:
+        say("ring", "%.3f" % (outline.width() * layout.dbu), "%.3f" % (outline.height() * layout.dbu))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Layout areas of the sampling head")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--gds", required=True)
+    parser.add_argument("--cell", default="sampling_head")
+    arguments = parser.parse_args()
+    try:
+        measure(arguments.kit, arguments.gds, arguments.cell)
+    except CannotRun as error:
+        print("area_check: cannot run: %s" % error, file=sys.stderr)
+        return 2
+    except Exception as error:
+        print("area_check: cannot run: %s: %s" % (type(error).__name__, error), file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
