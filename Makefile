@@ -6,6 +6,7 @@ export PDK_ROOT PYTHON_EXE
 
 LEYMO = tclsh bin/leymo
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC_SG13G2 = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sky130 sg13g2 check test characterise clean
@@ -14,7 +15,7 @@ all: sky130 sg13g2
 
 sky130: build/sky130/size.txt designs/sky130/sampling_head.spice build/sky130/sampling_head.gds
 
-sg13g2: build/sg13g2/size.txt designs/sg13g2/sampling_head.spice
+sg13g2: build/sg13g2/size.txt designs/sg13g2/sampling_head.spice build/sg13g2/sampling_head.gds
 
 # hand analysis
 build/%/size.txt: kits/%/tables.tcl specs/head.tcl signoff/head_%.limits.toml lib/leymo/*.tcl
@@ -36,6 +37,15 @@ build/sky130/sampling_head.gds: layout/sky130/sampling_head.tcl
 	rm -f build/sky130/sampling_head.gds build/sky130/head_amp.gds
 	cd build/sky130 && $(MAGIC) ../../layout/sky130/sampling_head.tcl > magic.log 2>&1 < /dev/null
 	test -s build/sky130/sampling_head.gds && test -s build/sky130/head_amp.gds
+
+layout/sg13g2/sampling_head.tcl: build/sg13g2/size.txt
+	$(LEYMO) layout sg13g2
+
+build/sg13g2/sampling_head.gds: layout/sg13g2/sampling_head.tcl
+	mkdir -p build/sg13g2
+	rm -f build/sg13g2/sampling_head.gds build/sg13g2/head_amp.gds
+	cd build/sg13g2 && $(MAGIC_SG13G2) ../../layout/sg13g2/sampling_head.tcl > magic.log 2>&1 < /dev/null
+	test -s build/sg13g2/sampling_head.gds && test -s build/sg13g2/head_amp.gds
 
 # kit tables; slow, run after a kit or model change and commit the result
 characterise:

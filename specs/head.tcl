@@ -53,22 +53,26 @@ kit sky130 {
     logic_width_p      4
     moscap_width       5
     moscap_length      2
+    c3_moscap          0
     window_spread_sigma 3
 }
 
 kit sg13g2 {
     vdd                1.2
 
-    # first estimates, until the SG13G2 head is laid out and extracted
-    routing_a_ff       4
-    routing_b_ff       4
-    routing_n_ff       4
-    routing_g_ff       6
-    routing_ohm        0
+    # wiring of the first extracted head (Magic, rc)
+    routing_a_ff       36
+    routing_b_ff       45
+    routing_n_ff       18
+    routing_g_ff       48
+    routing_ohm        170
+
+    # area levers, doc/area.rst
+    c3_moscap          1
     injection_mv       6
-    follower_width     20
+    follower_width     40
     follower_length    0.5
-    follower_fingers   4
+    follower_fingers   8
     mirror_width       4
     mirror_length      1
     sink_ratio         6

@@ -7,7 +7,7 @@
 # ron_pmos_ohm_um is the PMOS alone, gate at 0 V and bulk at VDD, from the mean of its drain and source currents.
 # It stops at 1e+15 ohm um, because below that the off PMOS current is lost in the model's numerical floor.
 # Mismatch figures come from 40 samples of the kit's tt mismatch models at 27 C, repeated for every corner.
-# The follower device is diode-connected at 62.58 uA, and the MIM pairs are 10 um square.
+# The follower device is diode-connected at 63.04 uA, and the MIM pairs are 10 um square.
 # A sigma from 40 samples carries a statistical error of about 11%.
 fact cgate_ff_um tt 1.99347
 fact cgate_ff_um ff_hot 2.03336
@@ -15,27 +15,27 @@ fact cgate_ff_um ss_cold 1.95293
 fact moscap_ff_um2 tt 11.9479
 fact moscap_ff_um2 ff_hot 12.2291
 fact moscap_ff_um2 ss_cold 11.6628
-fact follower_gain_peak tt 0.857
-fact follower_gain_peak ff_hot 0.8476
-fact follower_gain_peak ss_cold 0.8645
-fact follower_window_low_v tt 0.434541
-fact follower_window_low_v ff_hot 0.374535
-fact follower_window_low_v ss_cold 0.493048
+fact follower_gain_peak tt 0.8627
+fact follower_gain_peak ff_hot 0.8526
+fact follower_gain_peak ss_cold 0.8704
+fact follower_window_low_v tt 0.388293
+fact follower_window_low_v ff_hot 0.312457
+fact follower_window_low_v ss_cold 0.456189
 fact follower_window_high_v tt 1.2
 fact follower_window_high_v ff_hot 1.2
 fact follower_window_high_v ss_cold 1.2
-fact follower_sink_ua tt 62.5824
-fact follower_sink_ua ff_hot 66.1603
-fact follower_sink_ua ss_cold 59.0181
-fact follower_gm_us tt 940.662
-fact follower_gm_us ff_hot 761.099
-fact follower_gm_us ss_cold 1093.56
-fact follower_gmb_us tt 93.6973
-fact follower_gmb_us ff_hot 78.1134
-fact follower_gmb_us ss_cold 107.083
-fact follower_vth_sigma_mv tt 0.993543
-fact follower_vth_sigma_mv ff_hot 0.993543
-fact follower_vth_sigma_mv ss_cold 0.993543
+fact follower_sink_ua tt 63.0401
+fact follower_sink_ua ff_hot 66.6328
+fact follower_sink_ua ss_cold 59.4445
+fact follower_gm_us tt 1193.18
+fact follower_gm_us ff_hot 957.437
+fact follower_gm_us ss_cold 1407.22
+fact follower_gmb_us tt 117.126
+fact follower_gmb_us ff_hot 96.6905
+fact follower_gmb_us ss_cold 136.223
+fact follower_vth_sigma_mv tt 0.706585
+fact follower_vth_sigma_mv ff_hot 0.706585
+fact follower_vth_sigma_mv ss_cold 0.706585
 fact leak_tg_a_um_low tt 4.96162e-07
 fact leak_tg_a_um_low ff_hot 7.04222e-06
 fact leak_tg_a_um_low ss_cold 5.90602e-09
@@ -75,9 +75,9 @@ table cj_nmos_ff_um ss_cold {-0.3 1.09961 -0.15 1.04859 0 1.0109 0.15 0.979534 0
 table cj_pmos_ff_um tt {-0.3 0.616266 -0.15 0.631181 0 0.647463 0.15 0.665281 0.3 0.684811 0.45 0.706237 0.6 0.72974 0.75 0.75552 0.9 0.783859 1.05 0.815318 1.2 0.851234 1.35 0.89574 1.5 1.01457}
 table cj_pmos_ff_um ff_hot {-0.3 0.606724 -0.15 0.622015 0 0.638722 0.15 0.657021 0.3 0.677107 0.45 0.699204 0.6 0.723583 0.75 0.750623 0.9 0.780959 1.05 0.815898 1.2 0.859826 1.35 0.96317 1.5 1.26348}
 table cj_pmos_ff_um ss_cold {-0.3 0.627908 -0.15 0.642619 0 0.658672 0.15 0.676238 0.3 0.695497 0.45 0.716627 0.6 0.739792 0.75 0.765128 0.9 0.792778 1.05 0.823017 1.2 0.856625 1.35 0.895768 1.5 0.947317}
-table follower_vout_v tt {0 1.00624e-05 0.05 4.76701e-05 0.1 0.000225823 0.15 0.00104218 0.2 0.00428843 0.25 0.0134355 0.3 0.0305148 0.35 0.0550902 0.4 0.0865618 0.45 0.124068 0.5 0.165266 0.55 0.207526 0.6 0.250015 0.65 0.292604 0.7 0.335266 0.75 0.377984 0.8 0.420749 0.85 0.463549 0.9 0.506374 0.95 0.549215 1 0.592063 1.05 0.634909 1.1 0.677744 1.15 0.720559 1.2 0.763347}
-table follower_vout_v ff_hot {0 0.00162325 0.05 0.0047196 0.1 0.0118562 0.15 0.0246282 0.2 0.0432277 0.25 0.0673138 0.3 0.096505 0.35 0.130495 0.4 0.168607 0.45 0.209291 0.5 0.250965 0.55 0.292954 0.6 0.335082 0.65 0.377294 0.7 0.419568 0.75 0.461885 0.8 0.504234 0.85 0.546601 0.9 0.588977 0.95 0.631349 1 0.673707 1.05 0.716042 1.1 0.758342 1.15 0.800596 1.2 0.842791}
-table follower_vout_v ss_cold {0 2.01315e-08 0.05 1.26587e-07 0.1 9.29968e-07 0.15 7.0304e-06 0.2 5.3498e-05 0.25 0.000401601 0.3 0.0026758 0.35 0.0117741 0.4 0.0308978 0.45 0.0591088 0.5 0.0954371 0.55 0.136928 0.6 0.179606 0.65 0.222457 0.7 0.265391 0.75 0.308393 0.8 0.351452 0.85 0.39456 0.9 0.437708 0.95 0.480887 1 0.524088 1.05 0.567304 1.1 0.610526 1.15 0.653745 1.2 0.696955}
+table follower_vout_v tt {0 2.01049e-05 0.05 9.51883e-05 0.1 0.000448583 0.15 0.00202411 0.2 0.00777935 0.25 0.021901 0.3 0.0453021 0.35 0.0765343 0.4 0.113935 0.45 0.155258 0.5 0.197869 0.55 0.240743 0.6 0.283713 0.65 0.326744 0.7 0.36982 0.75 0.412927 0.8 0.456052 0.85 0.499184 0.9 0.54231 0.95 0.58542 1 0.628503 1.05 0.671548 1.1 0.714546 1.15 0.757489 1.2 0.800368}
+table follower_vout_v ff_hot {0 0.00313598 0.05 0.00866342 0.1 0.020142 0.15 0.0386539 0.2 0.0637221 0.25 0.09436 0.3 0.129738 0.35 0.168865 0.4 0.21019 0.45 0.252326 0.5 0.294716 0.55 0.337214 0.6 0.379775 0.65 0.422375 0.7 0.464995 0.75 0.507621 0.8 0.550239 0.85 0.592835 0.9 0.635397 0.95 0.677913 1 0.720373 1.05 0.762765 1.1 0.805082 1.15 0.847314 1.2 0.889453}
+table follower_vout_v ss_cold {0 3.65479e-08 0.05 2.49457e-07 0.1 1.85615e-06 0.15 1.40532e-05 0.2 0.000106767 0.25 0.000791041 0.3 0.00492631 0.35 0.0189297 0.4 0.0445533 0.45 0.0792094 0.5 0.120088 0.55 0.16304 0.6 0.206271 0.65 0.249588 0.7 0.292965 0.75 0.336392 0.8 0.379856 0.85 0.423348 0.9 0.466858 0.95 0.510374 1 0.553887 1.05 0.597386 1.1 0.640864 1.15 0.68431 1.2 0.727717}
 table vth_nmos_v tt {0 0.49261 0.1 0.504935 0.2 0.516603 0.3 0.527846 0.4 0.538282 0.5 0.548668 0.6 0.558256 0.7 0.567887 0.8 0.57688 0.9 0.585794 1 0.594369 1.1 0.602568 1.2 0.610853}
 table vth_nmos_v ff_hot {0 0.383056 0.1 0.397257 0.2 0.410592 0.3 0.422855 0.4 0.434631 0.5 0.445742 0.6 0.456289 0.7 0.466498 0.8 0.476184 0.9 0.485616 1 0.494683 1.1 0.503397 1.2 0.512015}
 table vth_nmos_v ss_cold {0 0.5749 0.1 0.585981 0.2 0.59646 0.3 0.606662 0.4 0.616279 0.5 0.625686 0.6 0.634722 0.7 0.643351 0.8 0.651999 0.9 0.659855 1 0.668228 1.1 0.67592 1.2 0.683474}

@@ -77,7 +77,11 @@ proc leymo::netlist::head_elements {design} {
     set unit [dict get $design unit_side]
     lappend elements [element C1 mim {A VSS} $unit $unit [dict get $design c1_units]]
     lappend elements [element C2 mim {B VSS} $unit $unit [dict get $design c2_units]]
-    lappend elements [element C3 mim {C VSS} {*}[dict get $design c3_plate]]
+    if {[dict exists $design c3_mos]} {
+        lappend elements [element C3 nmos {VSS C VSS VSS} {*}[dict get $design c3_mos]]
+    } else {
+        lappend elements [element C3 mim {C VSS} {*}[dict get $design c3_plate]]
+    }
 
     # bootstraps: S1's gate G follows VIN in track, the share gate GS sits near 2 VDD in share, so
     # that the share switches conduct up to the top of the window

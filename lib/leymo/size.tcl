@@ -277,8 +277,12 @@ proc leymo::size::size {spec limits tables} {
 
     # C3 after quantisation, so that the noise holds with the gain that was built
     set c3_ff [expr {max($c3_ff, [c3_for_noise $gain $noise_limit [dict get $spec noise_fraction] $temperature])}]
-    set side [square_side $tables $corners $c3_ff $grid [leymo::kit::get $kit mim_min_side]]
-    dict set design c3_plate [list $side $side]
+    if {[dict get $spec c3_moscap]} {
+        dict set design c3_mos [mos_capacitor $spec $tables $corners $c3_ff]
+    } else {
+        set side [square_side $tables $corners $c3_ff $grid [leymo::kit::get $kit mim_min_side]]
+        dict set design c3_plate [list $side $side]
+    }
     dict set design c3_ff $c3_ff
     set total_real [expr {$c1_real + $cpa + $c2_real + $cpb}]
     dict set design settling_a [expr {$c3_ff / ($c3_ff + $total_real)}]
@@ -378,7 +382,12 @@ proc leymo::size::size {spec limits tables} {
         set tau [expr {($source_ohm + 2.0 * $ron / $s1_width) * ($c1_real + $cpa) * 1e-15}]
         dict set predictions $corner bw_ghz [expr {1.0 / (2.0 * $pi * $tau) / 1e9}]
         set corner_temp [expr {[dict get [leymo::spec::corner $limits $corner] temp] + 273.15}]
-        set c3_corner [mim_ff $tables $corner {*}[dict get $design c3_plate]]
+        if {[dict exists $design c3_mos]} {
+            lassign [dict get $design c3_mos] width length fingers
+            set c3_corner [expr {[fact $tables moscap_ff_um2 $corner] * $width * $length * $fingers}]
+        } else {
+            set c3_corner [mim_ff $tables $corner {*}[dict get $design c3_plate]]
+        }
         dict set predictions $corner c3_ff $c3_corner
         dict set predictions $corner noise_mv [expr {sqrt($boltzmann * $corner_temp / ($c3_corner * 1e-15)) / $gain * 1e3}]
     }
@@ -540,8 +549,10 @@ proc leymo::size::area {design tables} {
     set extra [leymo::kit::get $kit mim_pitch_extra]
     set array_um2 [dict get $design array_um2]
     set plates 0
-    lassign [dict get $design c3_plate] width length
-    set plates [expr {($width + $extra) * ($length + $extra)}]
+    if {[dict exists $design c3_plate]} {
+        lassign [dict get $design c3_plate] width length
+        set plates [expr {($width + $extra) * ($length + $extra)}]
+    }
     set devices 0
     foreach element [concat [leymo::netlist::head_elements $design] [leymo::netlist::amp_elements $design]] {
         if {[dict get $element kind] eq "mim"} {
@@ -577,7 +588,11 @@ proc leymo::size::report {design} {
     lappend lines "|---|---|---|"
     lappend lines [format "| C1 | %.1f | %d units of %.2f um |" [dict get $design c1_ff] [dict get $design c1_units] [dict get $design unit_side]]
     lappend lines [format "| C2 | %.1f | %d units of %.2f um |" [dict get $design c2_ff] [dict get $design c2_units] [dict get $design unit_side]]
-    lappend lines [format "| C3 | %.1f | plate %s um |" [dict get $design c3_ff] [join [dict get $design c3_plate] " x "]]
+    if {[dict exists $design c3_mos]} {
+        lappend lines [format "| C3 | %.1f | NMOS capacitor, %d fingers of %s um |" [dict get $design c3_ff] [lindex [dict get $design c3_mos] 2] [join [lrange [dict get $design c3_mos] 0 1] " x "]]
+    } else {
+        lappend lines [format "| C3 | %.1f | plate %s um |" [dict get $design c3_ff] [join [dict get $design c3_plate] " x "]]
+    }
     lappend lines [format "| Cb | %.1f | NMOS capacitor, %d fingers of %s um |" [dict get $design cb_ff] [lindex [dict get $design cb_mos] 2] [join [lrange [dict get $design cb_mos] 0 1] " x "]]
     lappend lines [format "| Cs | %.1f | NMOS capacitor, %d fingers of %s um |" [dict get $design cs_ff] [lindex [dict get $design cs_mos] 2] [join [lrange [dict get $design cs_mos] 0 1] " x "]]
     lappend lines [format "| CpA | %.1f | estimate |" [dict get $design cpa_ff]]

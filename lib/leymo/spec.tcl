@@ -11,7 +11,7 @@ namespace eval leymo::spec {
         vdd injection_mv follower_width follower_length follower_fingers
         mirror_width mirror_length sink_ratio switch_length s2a_width s2a_length
         s5_length share_width logic_width_n logic_width_p window_spread_sigma
-        moscap_width moscap_length
+        moscap_width moscap_length c3_moscap
     }
     # Fields that must be above zero; the rest must be zero or more
     variable positive_fields {
@@ -119,6 +119,9 @@ proc leymo::spec::validate {kit fields} {
         if {[dict get $fields $field] > 1} {
             error "spec: $kit: field '$field' is a fraction and must not exceed 1"
         }
+    }
+    if {[dict get $fields c3_moscap] ni {0 1}} {
+        error "spec: $kit: field 'c3_moscap' must be 0 (MIM plate) or 1 (NMOS capacitor)"
     }
     set kit_vdd [leymo::kit::get $kit vdd]
     if {abs([dict get $fields vdd] - $kit_vdd) > 1e-9} {

@@ -1,0 +1,88 @@
+Area of the SG13G2 head
+=======================
+
+The specification holds the SG13G2 head to 2,500 um2 and the SKY130 head to 4,000 um2, as the bounding
+box of ``sampling_head``. The SKY130 head fits (3,392.6 um2 in sign-off). The SG13G2 head does not yet:
+the committed design measures 2,807.7 um2 in ``signoff run signoff/head_sg13g2.toml``, 12% over, and the
+row ``head_sg13g2:spec:area`` stays on the pending list with that figure.
+
+Where the area goes
+-------------------
+
+The first SG13G2 layout, drawn from the sizing with the wiring allowances of the plan (4 fF on A and B,
+6 fF on G, no wiring resistance) and a MIM plate for C3, measured 3,904.8 um2 in sign-off. Magic's log
+splits it as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - um2
+   * - C1 and C2 array, 36 sites for 14 units with the dummy ring and the TopMetal1 lanes of A and B
+     - 1,231
+   * - C3 plate
+     - 326
+   * - devices and routing channels, three rows
+     - 1,892
+   * - rings and margins
+     - about 450
+
+The array costs most for what it holds. On this kit the MIM sits between Metal5 and TopMetal1, and
+TopMetal1 needs 1.64 um of width and space, so every gap between unit rows carries one lane and the site
+pitch grows to 3.88 um by 7.16 um. The devices and channels come second, because the head has two
+bootstraps and the routing channels hold six to seven tracks in each row.
+
+Attempts
+--------
+
+Each attempt changes the design numbers of ``specs/head.tcl`` in a copy of the tree, reruns the sizing,
+the netlists and the Magic layout (``make sg13g2``), and reads the bounding box from Magic's log. The
+first four used the plan's wiring allowances. The fifth is the committed design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Levers
+     - Sizing
+     - Bounding box
+   * - 0
+     - none (a = 0.6, C3 a MIM plate, follower 20 um)
+     - g 0.352, C1 59 fF, C2 79 fF, C3 363 fF
+     - 3,897 um2 (64.3 x 60.6 um)
+   * - 1
+     - C3 as an NMOS capacitor
+     - as 0, C3 in 4 fingers of 4 x 2 um
+     - 3,359 um2 (46.8 x 71.8 um)
+   * - 2
+     - a = 0.75, C3 a MIM plate
+     - g 0.328, C1 31 fF, C2 31 fF, C3 417 fF, a 0.784
+     - 3,341 um2 (51.2 x 65.3 um)
+   * - 3
+     - a = 0.75 and C3 as an NMOS capacitor
+     - as 2, C3 in 5 fingers
+     - 2,737 um2 (32.9 x 83.1 um)
+   * - 4
+     - as 3, with a 40 um follower in 8 fingers (window 0.456 V to 1.2 V)
+     - g 0.355, C1 26 fF, C2 13 fF, C3 357 fF, a 0.794
+     - 2,510 um2 (29.0 x 86.4 um)
+   * - 5
+     - wiring corrected once from the extracted head of attempt 0 (A 36 fF, B 45 fF, N 18 fF, G and P
+       48 fF, 170 ohm in the track path); a back to 0.6; C3 as an NMOS capacitor; 40 um follower
+     - g 0.343, C1 23.5 fF, C2 23.5 fF, C3 382 fF, Cb 675 fF, S1 3.82 um
+     - 2,800 um2 (28.4 x 98.7 um); 2,807.7 um2 in sign-off
+
+Attempt 4 came within 0.4% of the limit, but it rested on wiring allowances that the extracted layout
+does not bear out. With the measured wiring, CpB alone (45 fF on B and 18 fF on N, besides the junctions)
+exceeds the C2 share that a = 0.75 leaves (the sizing stops with C2 at -47 fF), so a returns to 0.6.
+The 48 fF on G and P then ask for a larger bootstrap capacitor (675 fF against 259 fF), and that capacitor
+and the longer rows set the committed figure.
+
+What is left
+------------
+
+Three levers are not tried yet: a tighter unit pitch that the deck accepts (A and B on Metal5 under the
+array instead of TopMetal1 lanes), a floorplan with a better aspect ratio than 28 um by 99 um (the writer
+picks the row width of the least bounding box, but the tall MOS capacitors and the array set the width),
+and less wiring on G and P, which would shrink Cb. The row stays open until one of them brings the head
+under 2,500 um2; no row or limit is eased for it.
