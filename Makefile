@@ -56,8 +56,8 @@ test:
 	tclsh tests/all.tcl
 
 # tests, then every sign-off configuration whole; each configuration counts as one case
-# the area and guard-ring tests read the SKY130 layout, so it is built first
-check: build/sky130/sampling_head.gds
+# the area and guard-ring tests read both layouts, so they are built first
+check: build/sky130/sampling_head.gds build/sg13g2/sampling_head.gds
 	@tclsh tests/all.tcl; tests=$$?; \
 	passed=0; failed=0; \
 	for config in $(CONFIGS); do \

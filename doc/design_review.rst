@@ -57,8 +57,9 @@ First review
      - high
      - Only C1 and C2 in the array; C3 and Cb as plates or MOS capacitors; a wider follower; the area
        table held against the layout.
-     - The area table of ``bin/leymo size sg13g2``. The SG13G2 layout and the check of the table
-       against it are not built yet.
+     - The area table of ``bin/leymo size KIT``, held against the layout by ``bin/leymo area KIT``
+       (within 15%) and its tests; the area row in sign-off. The SG13G2 head measures 2,807.7 um2 and
+       stays open; the attempts are in ``doc/area.rst``.
    * - R6
      - The CI budget did not close: the noise bench alone took about 62 CPU-minutes over both kits.
      - high

@@ -147,4 +147,16 @@ test area-not-measured {a part without its layer is printed as not measured} -bo
     dict get $measured parts rings
 } -result {area {} measure {not measured: kit has no tap layer}}
 
+test area-sg13g2-total {the SG13G2 head's bounding box is read and held to the prediction} -body {
+    set layout [file join $::test_root build sg13g2 sampling_head.gds]
+    if {![file exists $layout]} {
+        error "missing $layout, the Makefile builds it before the tests"
+    }
+    set result [leymo::area::run sg13g2 $layout]
+    set total [lindex [dict get $result rows] end]
+    puts [format "area-sg13g2-total: predicted %.1f um2, layout %.1f um2, %+.1f %%" \
+        [dict get $total predicted] [dict get $total layout] [dict get $total difference_pct]]
+    dict get $result within
+} -result 1
+
 cleanupTests

@@ -171,27 +171,36 @@ test guard_ring-no_s1a {no NMOS between VIN and M} -body {
     run_check --kit sky130 --gds [file join $cases no_s1a.gds] --cell sampling_head
 } -match glob -result {2 *cannot run: no S1a*}
 
-# Generated head
+# Generated heads of both kits
 
-test guard_ring-real {generated sky130 head passes} -body {
-    require_real
-    summary [run_check --kit sky130 --gds $real --cell sampling_head]
-} -result $all_pass
+foreach kit {sky130 sg13g2} {
+    set real [file join $root build $kit sampling_head.gds]
+    set suffix [expr {$kit eq "sky130" ? "" : "-$kit"}]
 
-test guard_ring-real-cut {generated head with a 2 um slice cut from the P+ ring} -body {
-    require_real
-    set copy [file join $cases real_cut.gds]
-    exec $python $generator cut $real $copy sampling_head
-    set result [summary [run_check --kit sky130 --gds $copy --cell sampling_head]]
-    list [lindex $result 0] [lsearch -inline $result {p_ring closed *}] [lindex $result end]
-} -result {1 {p_ring closed FAIL} FAIL}
+    test guard_ring-real$suffix "generated $kit head passes" -body {
+        require_real
+        summary [run_check --kit $kit --gds $real --cell sampling_head]
+    } -result $all_pass
 
-test guard_ring-real-relabel {generated head with its VSS net renamed} -body {
-    require_real
-    set copy [file join $cases real_relabel.gds]
-    exec $python $generator relabel $real $copy sampling_head
-    set result [summary [run_check --kit sky130 --gds $copy --cell sampling_head]]
-    list [lindex $result 0] [lsearch -inline $result {p_ring on *}] [lindex $result end]
-} -result {1 {p_ring on VSS FAIL} FAIL}
+    test guard_ring-real-cut$suffix "generated $kit head with a 2 um slice cut from the P+ ring" -body {
+        require_real
+        set copy [file join $cases real_cut_$kit.gds]
+        exec $python $generator cut $real $copy sampling_head $kit
+        set result [summary [run_check --kit $kit --gds $copy --cell sampling_head]]
+        list [lindex $result 0] [lsearch -inline $result {p_ring closed *}] [lindex $result end]
+    } -result {1 {p_ring closed FAIL} FAIL}
+
+    test guard_ring-real-relabel$suffix "generated $kit head with its VSS net renamed" -body {
+        require_real
+        set copy [file join $cases real_relabel_$kit.gds]
+        exec $python $generator relabel $real $copy sampling_head $kit
+        set result [summary [run_check --kit $kit --gds $copy --cell sampling_head]]
+        list [lindex $result 0] [lsearch -inline $result {p_ring on *}] [lindex $result end]
+    } -result {1 {p_ring on VSS FAIL} FAIL}
+
+    test guard_ring-real-missing$suffix "a missing $kit head GDS cannot be checked" -body {
+        lindex [run_check --kit $kit --gds [file join $cases absent_$kit.gds] --cell sampling_head] 0
+    } -result 2
+}
 
 cleanupTests

@@ -14,6 +14,14 @@ LAYERS = {
 LABEL = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 PIN = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 
+# The generated heads of each kit: the P+ tap, its contact stack and a label layer
+HEAD_LAYERS = {
+    "sky130": {"tap": (65, 44), "psdm": (94, 20), "nwell": (64, 20),
+               "cut": [(65, 44), (66, 44), (67, 20)], "met1": (68, 20), "label": (68, 5)},
+    "sg13g2": {"tap": (1, 0), "psdm": (14, 0), "nwell": (31, 0),
+               "cut": [(1, 0), (6, 0), (8, 0)], "met1": (8, 0), "label": (8, 25)},
+}
+
 CONTACT = 0.17
 IMPLANT = 0.125
 WELL = 0.18
@@ -239,14 +247,14 @@ def flat_top(path, cell_name):
     return layout, cell
 
 
-def layer_region(layout, cell, name):
-    return db.Region(cell.shapes(layout.layer(*LAYERS[name])))
+def layer_region(layout, cell, layer):
+    return db.Region(cell.shapes(layout.layer(*layer)))
 
 
-def ring_slice(layout, cell):
+def ring_slice(layout, cell, layers):
     # largest P+ tap loop, crossed at the middle of its hole on the left side
-    ptap = (layer_region(layout, cell, "tap") & layer_region(layout, cell, "psdm")) \
-        - layer_region(layout, cell, "nwell")
+    ptap = (layer_region(layout, cell, layers["tap"]) & layer_region(layout, cell, layers["psdm"])) \
+        - layer_region(layout, cell, layers["nwell"])
     loops = [polygon for polygon in ptap.merged().each() if polygon.holes() > 0]
     if not loops:
         raise SystemExit("make_cases: no P+ tap loop to cut")
@@ -261,14 +269,15 @@ def ring_slice(layout, cell):
     return db.Box(crossing.left - margin, middle - half, crossing.right + margin, middle + half)
 
 
-def cut_ring(source, target, cell_name):
+def cut_ring(source, target, cell_name, kit="sky130"):
+    layers = HEAD_LAYERS[kit]
     layout, cell = flat_top(source, cell_name)
-    window = db.Region(ring_slice(layout, cell))
+    window = db.Region(ring_slice(layout, cell, layers))
     removed = 0
-    for name in ("tap", "licon", "li1"):
-        index = layout.layer(*LAYERS[name])
+    for layer in layers["cut"]:
+        index = layout.layer(*layer)
         region = db.Region(cell.shapes(index))
-        if name == "tap":
+        if layer == layers["tap"]:
             removed = (region & window).area()
         cell.shapes(index).clear()
         cell.shapes(index).insert(region - window)
@@ -277,7 +286,8 @@ def cut_ring(source, target, cell_name):
     layout.write(target)
 
 
-def relabel(source, target, cell_name):
+def relabel(source, target, cell_name, kit="sky130"):
+    layers = HEAD_LAYERS[kit]
     layout = db.Layout()
     layout.read(source)
     if not layout.has_cell(cell_name):
@@ -295,8 +305,8 @@ def relabel(source, target, cell_name):
     # VSS must still name some net, or the check cannot run at all
     box = cell.dbbox()
     x, y = box.right + 5.0, box.top + 5.0
-    cell.shapes(layout.layer(*LAYERS["met1"])).insert(db.DBox(x, y, x + 1.0, y + 1.0))
-    cell.shapes(layout.layer(*LABEL["met1"])).insert(
+    cell.shapes(layout.layer(*layers["met1"])).insert(db.DBox(x, y, x + 1.0, y + 1.0))
+    cell.shapes(layout.layer(*layers["label"])).insert(
         db.DText("VSS", db.DTrans(db.DVector(x + 0.5, y + 0.5))))
     layout.write(target)
 
@@ -304,12 +314,12 @@ def relabel(source, target, cell_name):
 def main(arguments):
     if len(arguments) == 2 and arguments[0] == "cases":
         write_cases(arguments[1])
-    elif len(arguments) == 4 and arguments[0] == "cut":
+    elif len(arguments) in (4, 5) and arguments[0] == "cut":
         cut_ring(*arguments[1:])
-    elif len(arguments) == 4 and arguments[0] == "relabel":
+    elif len(arguments) in (4, 5) and arguments[0] == "relabel":
         relabel(*arguments[1:])
     else:
-        raise SystemExit("usage: make_cases.py cases OUTDIR | cut IN OUT CELL | relabel IN OUT CELL")
+        raise SystemExit("usage: make_cases.py cases OUTDIR | cut IN OUT CELL [KIT] | relabel IN OUT CELL [KIT]")
 
 
 if __name__ == "__main__":
