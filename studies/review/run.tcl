@@ -908,7 +908,10 @@ proc review::main {arguments} {
     }
 }
 
-if {[catch {review::main $argv} message]} {
-    puts stderr $message
-    exit 1
+# the tests source this file for its measures and run nothing
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {review::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
 }
