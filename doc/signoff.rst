@@ -1,70 +1,89 @@
-Sign-off of the SKY130 head
-===========================
+Sign-off of the heads
+=====================
 
-``make check`` runs ``signoff run signoff/head_sky130.toml`` whole on what ``make`` has just built. The
-configuration includes the locked specification table, names the two cells (``sampling_head`` and
-``head_amp``) with their GDS from the Magic script and their schematic netlists, extracts them with
-parasitics ``rc`` and runs the track bench on the extracted head at the three locked corners. Rows whose
-bench is not built yet stand in ``signoff/pending``, so the verdict is SIGNOFF OPEN, not a sign-off.
+``make check`` runs ``signoff run`` whole on ``signoff/head_sky130.toml`` and
+``signoff/head_sg13g2.toml``, on what ``make`` has just built. Each configuration includes its locked
+specification table, names the two cells (``sampling_head`` and ``head_amp``) with their GDS from the
+Magic script and their schematic netlists, extracts them with parasitics ``rc``, runs the track bench on
+the extracted head at the three locked corners and plants the fault ``switch_quarter``. Rows whose bench
+is not built yet, and the SG13G2 area, stand in ``signoff/pending``, so both verdicts are SIGNOFF OPEN,
+not a sign-off.
 
 Results
 -------
 
-The figures below are from the run of ``.ci/run`` on a clean clone of main (commit "Phase generator
-without the extra delay pair ...", 8 cores, 8.1 minutes wall, 17.9 CPU-minutes in all).
+The figures below are from the run of ``.ci/run`` on a clean clone of main at commit "SG13G2 head:
+layout branch of the writer ..." (8 cores, 13.7 minutes wall, 33.0 CPU-minutes in all, tests included).
 
 .. list-table::
    :header-rows: 1
 
    * - Item
-     - Result
-   * - drc, both cells (KLayout deck and Magic's full rules)
+     - SKY130
+     - SG13G2
+   * - drc, both cells (KLayout deck; on SKY130 also Magic's full rules; on SG13G2 main and extra rules)
+     - pass
      - pass
    * - lvs, both cells
      - pass
-   * - pex
-     - pass (wiring 442 fF in ``sampling_head``, 27 fF in ``head_amp``)
+     - pass
+   * - pex, wiring of ``sampling_head``
+     - pass, 442 fF
+     - pass, 347 fF
    * - area (bounding box)
      - 3,392.6 um2, limit 4,000 um2
-   * - bandwidth, worst input level
-     - 2.063 GHz at tt, 2.322 GHz at ff_hot, 1.869 GHz at ss_cold; limit 1.0 GHz
-   * - boosted gate drive V(G) - VIN, least level
-     - 1.537 V at tt, 1.620 V at ff_hot, 1.519 V at ss_cold; 0.8 VDD is 1.44 V
+     - 2,807.7 um2, limit 2,500 um2 (open, ``doc/area.rst``)
+   * - bandwidth at the worst level, tt / ff_hot / ss_cold
+     - 2.063 / 2.322 / 1.869 GHz, limit 1.0 GHz
+     - 3.365 / 3.888 / 2.792 GHz, limit 2.0 GHz
+   * - least V(G) - VIN in held track, tt / ff_hot / ss_cold
+     - 1.537 / 1.620 / 1.519 V, 0.8 VDD is 1.44 V
+     - 1.048 / 1.122 / 1.029 V, 0.8 VDD is 0.96 V
    * - fault ``switch_quarter`` (S1 at a quarter width)
-     - caught: 0.508 GHz at tt, 0.598 GHz at ff_hot, 0.440 GHz at ss_cold
+     - caught
+     - caught
    * - rows without a bench
      - span_low, span_high, their 40-sample rows, gain_mismatch, noise, residual (pending)
+     - the same
 
 CPU time against the plan's budget
 ----------------------------------
 
-The plan budgets the first extracted SG13G2 run and expects SKY130 to run about three times faster.
 The track bench is one head, clocked for 14 cycles and then held in track while VIN visits the seven
-levels, so its time is one extracted head for 64 ns of simulated time (KLU solver).
+levels, so its time is one extracted head for 64 ns of simulated time. SKY130 uses the KLU solver, which
+gave the same waveforms as the default one in a third of the time; SG13G2 stays on the default solver,
+as its kit recommends. The figures are ngspice CPU seconds from each run folder's ``cpu.log`` and the
+check times of ``report.json``.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Runs
-     - CPU-minutes, this run
+     - SKY130, CPU-minutes
+     - SG13G2, CPU-minutes
      - Plan budget, SG13G2
    * - drc, lvs, pex
      - 1
-     - 0.4
+     - 0.3
+     - 0.3
      - 5
    * - track
      - 3 corners
-     - 6.3 (126 s a corner)
+     - 6.4
+     - 7.2
      - 3
    * - planted fault ``switch_quarter``
      - rebuild, drc and lvs of the copy, track at 3 corners
-     - 11.5 for the benches; the slow head is run a second time over a longer window
+     - 9.4 (the slow head is run again over a longer window at two corners)
+     - 6.2
      - 20 for four faults
    * - tcltest suites
-     - 228 cases
-     - 3.1 (the track suite simulates the schematic at three corners)
+     - every suite, both kits
+     - not measured apart
+     -
      - on top
 
-The track bench takes twice the plan's figure for SG13G2, where SKY130 was expected to need a third of
-it. Most of its time is the 28 ns of clocking of the extracted head; the levels in held track cost less.
+The track bench takes twice to three times the plan's figure. Most of its time is the 28 ns of clocking
+of the extracted head; the levels in held track cost less. The whole CI run stays well inside its hour
+on two cores (33 CPU-minutes in all).
