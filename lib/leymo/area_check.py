@@ -7,6 +7,10 @@ from collections import Counter
 
 import klayout.db as db
 
+# the guard-ring check reads layouts the same way
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from guard_ring import CannotRun, load  # noqa: E402
+
 # Kit layer tables
 #
 # sg13g2 draws taps on Activ with the devices, so its rings have no layer of their own
@@ -29,23 +33,6 @@ KITS = {
 
 # The dummy ring alone holds eight units around a single active one.
 LEAST_ARRAY_UNITS = 9
-
-
-class CannotRun(Exception):
-    pass
-
-
-def load(path, cell_name):
-    if not os.path.isfile(path):
-        raise CannotRun("no layout file %s" % path)
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CannotRun("cannot read %s: %s" % (path, str(error).splitlines()[0]))
-    if not layout.has_cell(cell_name):
-        raise CannotRun("no cell %s in %s" % (cell_name, path))
-    return layout, layout.cell(cell_name)
 
 
 def region(layout, cell, layers):
