@@ -122,8 +122,10 @@ analysis of ``bin/leymo size``.
        and the shift of A at ff_hot.
      - The share and leakage lines of ``bin/leymo size``; the leakage tests of ``tests/size.test``;
        ``studies/review/run.tcl case1``, which moves 99% or more of the charge at ss_cold at both
-       span ends with the current netlist. On SG13G2 the leakage half still holds (34 mV predicted
-       shift at ff_hot with VIN at -0.3 V, through the NMOS of S2a); that head is not laid out yet.
+       span ends with the current netlist. On SG13G2 both halves still hold in the hand analysis, so the
+       case stays open there: a 3.9 mV shift of A at ff_hot with VIN at -0.3 V (the kit's NMOS leaks
+       about 7 uA/um at 0.3 V of gate drive, so S2a is 0.5 um wide), and a share time constant of
+       0.19 ns, more than a seventh of the share.
    * - S2
      - VOUT can be too slow for the dwell: a 10 uA sink slews 1 pF at 10 mV/ns, so a full-span fall
        takes longer than the 64 ns dwell.
