@@ -15,7 +15,8 @@ The input span, -0.3 V to VDD + 0.3 V, is compressed by the gain g into the foll
 Two bootstraps drive the switches. The first holds the gate G of S1a and S1b near VIN + 0.85 VDD in
 track. The second lifts the share gate GS near 1.9 VDD in share, so that the NMOS of S5, S2a, S2b and
 S4 still conducts at the top of the window at ss_cold, where plain transmission gates at 1.8 V are
-nearly off. Both bootstrap capacitors are NMOS capacitors; C1, C2 and C3 are MIM capacitors. The design
+nearly off. Both bootstrap capacitors are NMOS capacitors. C1 and C2 are MIM capacitors, and so is C3 on
+SKY130; on SG13G2 C3 is an NMOS capacitor, to save area. The design
 review and what covers each of its findings are in `doc/design_review.rst`, and the sign-off results
 with their CPU time in `doc/signoff.rst`.
 
