@@ -45,7 +45,7 @@ test fit-rc-ngspice {an RC of 1 kohm and 100 fF simulated with the bench's step 
     set stop [expr {$step_time + 3e-9}]
     set data [file join $folder rc.txt]
     set lines [list "* RC step for the fit test" \
-        "Vin source 0 [leymo::bench::step_pwl 0.9 $step_time]" \
+        "Vin source 0 PWL(0 0.9 $step_time 0.9 [expr {$step_time + 1e-12}] 0.91)" \
         "R1 source a 1k" "C1 a 0 100f"]
     lappend lines {*}[leymo::bench::fine_step_lines $step_time]
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "save v(a)" \

@@ -145,14 +145,6 @@ proc leymo::bench::clock_pwl {design vdd} {
     return [list "PWL([join $points])" $held]
 }
 
-# Input step with its 1 ps edge
-proc leymo::bench::step_pwl {level step_time} {
-    variable step_v
-    variable step_edge_s
-    return [format "PWL(0 %s %s %s %s %s)" [number $level] [number $step_time] [number $level] \
-        [number [expr {$step_time + $step_edge_s}]] [number [expr {$level + $step_v}]]]
-}
-
 proc leymo::bench::tran_line {stop start} {
     variable fine_step_s
     variable coarse_step_s

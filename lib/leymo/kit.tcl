@@ -3,7 +3,6 @@
 namespace eval leymo::kit {
     variable facts [dict create \
         sky130 [dict create \
-            pdk sky130A \
             signoff_kit sky130 \
             vdd 1.8 \
             nmos sky130_fd_pr__nfet_01v8 \
@@ -11,15 +10,12 @@ namespace eval leymo::kit {
             mim sky130_fd_pr__cap_mim_m3_1 \
             lmin 0.15 \
             wmin 0.42 \
-            grid 0.005 \
             mim_min_side 2.0 \
             mim_pitch_extra 1.27 \
             device_area_factor 3.0 \
             ring_width 1.2 \
-            magic_prefix sky130::sky130_fd_pr__ \
             units um] \
         sg13g2 [dict create \
-            pdk ihp-sg13g2 \
             signoff_kit ihp-sg13g2 \
             vdd 1.2 \
             nmos sg13_lv_nmos \
@@ -27,12 +23,10 @@ namespace eval leymo::kit {
             mim cap_cmim \
             lmin 0.13 \
             wmin 0.15 \
-            grid 0.005 \
             mim_min_side 1.14 \
             mim_pitch_extra 1.6 \
             device_area_factor 3.0 \
             ring_width 1.2 \
-            magic_prefix sg13g2:: \
             units m]]
 }
 
