@@ -3,14 +3,16 @@ Area of the SG13G2 head
 
 The specification holds the SG13G2 head to 2,500 um2 and the SKY130 head to 4,000 um2, as the bounding
 box of ``sampling_head``. The SKY130 head fits (3,392.6 um2 in sign-off). The SG13G2 head does not yet:
-the committed design measures 2,807.7 um2 in ``signoff run signoff/head_sg13g2.toml``, 12% over, and the
+the committed design measures 2,807.7 um2 in ``signoff run signoff/head_sg13g2.toml`` (the CI run at
+commit "SG13G2 head: layout branch of the writer ..."), 12% over, and the
 row ``head_sg13g2:spec:area`` stays on the pending list with that figure.
 
 Where the area goes
 -------------------
 
 The first SG13G2 layout, drawn from the sizing with the wiring allowances of the plan (4 fF on A and B,
-6 fF on G, no wiring resistance) and a MIM plate for C3, measured 3,904.8 um2 in sign-off. Magic's log
+6 fF on G, no wiring resistance) and a MIM plate for C3, measured 3,904.8 um2 in a whole sign-off run of
+that layout before commit "SG13G2 head: layout branch of the writer ..." (attempt 0 below). Magic's log
 splits it as follows.
 
 .. list-table::

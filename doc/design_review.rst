@@ -96,8 +96,13 @@ Second review
 -------------
 
 A second reading of the plan raised three cases. Each was run as the shortest simulation that shows it,
-with the decks of ``studies/review/run.tcl`` (results in ``studies/review/README.md``) and the hand
-analysis of ``bin/leymo size``.
+with the decks of ``studies/review/run.tcl`` (results in ``studies/review/README.md``, which names the
+netlist of each run) and the hand analysis of ``bin/leymo size``. The figures below come from these
+runs: the 7.6 ns and 5.7 mV from ``bin/leymo size sky130`` with plain transmission gates and the first
+kit tables (the sizing code of the first commit); the 12% and 0.32 mV from ``run.tcl case1 sky130`` on
+the netlist of commit "Phase generator without the extra delay pair ..."; the SG13G2 figures from
+``bin/leymo size sg13g2`` at commit "SG13G2 head: layout branch of the writer ..."; the figures of S2
+and S3 from ``run.tcl case2`` and ``case3`` on the earlier SKY130 netlist that the study note names.
 
 .. list-table::
    :header-rows: 1
