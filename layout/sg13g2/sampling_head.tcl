@@ -500,7 +500,7 @@ proc head::head_units {elements amp_item} {
                 lassign [dict get $element pins] drain gate source
                 if {$drain eq $source} {
                     set limit [expr {max([rule finger_max], [dict get $element width])}]
-                    lappend tall [dict create type n bulk $bulk items [list [mos_item $element lower $limit]]]
+                    lappend tall [dict create type [expr {$kind eq "nmos" ? "n" : "p"}] bulk $bulk items [list [mos_item $element lower $limit]]]
                     continue
                 }
                 dict lappend by_bulk $bulk [mos_item $element lower]
@@ -936,7 +936,7 @@ proc head::run_ops ops {
 }
 
 proc head::segment_gap {previous type} {
-    if {$previous eq "p" && $type eq "p"} {
+    if {"p" in [list $previous $type] && $previous ne "n" && $type ne "n"} {
         return [to_grid 2.4]
     }
     return [to_grid 1.0]
@@ -1186,7 +1186,7 @@ set head::head_elements {
     {name C1 kind mim pins {A VSS} width 2.89 length 2.89 multiplier 2}
     {name C2 kind mim pins {B VSS} width 2.89 length 2.89 multiplier 2}
     {name C3 kind nmos pins {VSS C VSS VSS} width 4 length 2 multiplier 5}
-    {name Cb kind nmos pins {Q P Q VSS} width 4 length 2 multiplier 8}
+    {name Cb kind pmos pins {P Q P P} width 4 length 2 multiplier 8}
     {name MBP kind pmos pins {P G VDD P} width 7.61 length 0.13 multiplier 1}
     {name MBQ kind nmos pins {Q TRKB VSS VSS} width 3.25 length 0.13 multiplier 1}
     {name MBI kind nmos pins {Q G VIN VSS} width 1.91 length 0.13 multiplier 1}
@@ -1196,7 +1196,7 @@ set head::head_elements {
     {name MBHP kind pmos pins {H TRK VDD P} width 0.15 length 0.13 multiplier 1}
     {name MBD1 kind nmos pins {G VDD X VSS} width 1.91 length 0.13 multiplier 1}
     {name MBD2 kind nmos pins {X TRKB VSS VSS} width 1.91 length 0.13 multiplier 1}
-    {name Cs kind nmos pins {QS PS QS VSS} width 4 length 2 multiplier 4}
+    {name Cs kind pmos pins {PS QS PS PS} width 4 length 2 multiplier 4}
     {name MSP kind pmos pins {PS GS VDD PS} width 3.77 length 0.13 multiplier 1}
     {name MSQ kind nmos pins {QS SHRB VSS VSS} width 2 length 0.13 multiplier 1}
     {name MSI kind nmos pins {QS GS VDD VSS} width 2 length 0.13 multiplier 1}

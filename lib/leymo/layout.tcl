@@ -1026,7 +1026,7 @@ proc leymo::layout::draw::head_units {elements amp_item} {
                 lassign [dict get $element pins] drain gate source
                 if {$drain eq $source} {
                     set limit [expr {max([rule finger_max], [dict get $element width])}]
-                    lappend tall [dict create type n bulk $bulk items [list [mos_item $element lower $limit]]]
+                    lappend tall [dict create type [expr {$kind eq "nmos" ? "n" : "p"}] bulk $bulk items [list [mos_item $element lower $limit]]]
                     continue
                 }
                 dict lappend by_bulk $bulk [mos_item $element lower]
@@ -1043,8 +1043,9 @@ proc leymo::layout::draw::head_units {elements amp_item} {
     return [concat $units $tall]
 }
 
+# Wells of two PMOS groups, or of a PMOS group and the input ring, keep the well spacing
 proc leymo::layout::draw::segment_gap {previous type} {
-    if {$previous eq "p" && $type eq "p"} {
+    if {"p" in [list $previous $type] && $previous ne "n" && $type ne "n"} {
         return [to_grid [kit well_gap]]
     }
     return [to_grid 1.0]

@@ -85,10 +85,11 @@ proc leymo::netlist::head_elements {design} {
 
     # bootstraps: S1's gate G follows VIN in track, the share gate GS sits near 2 VDD in share, so
     # that the share switches conduct up to the top of the window
-    # bootstrap capacitors are NMOS in inversion, gate on the top plate
-    lappend elements [element Cb nmos {Q P Q VSS} {*}[dict get $design cb_mos]]
+    # bootstrap capacitors are PMOS in inversion in a well of their own on the top plate, so that the
+    # well's junction loads the top plate and the bottom plate carries only the gate
+    lappend elements [element Cb pmos {P Q P P} {*}[dict get $design cb_mos]]
     lappend elements {*}[bootstrap MB [dict get $design bootstrap] VIN G P Q H X TRK TRKB]
-    lappend elements [element Cs nmos {QS PS QS VSS} {*}[dict get $design cs_mos]]
+    lappend elements [element Cs pmos {PS QS PS PS} {*}[dict get $design cs_mos]]
     lappend elements {*}[bootstrap MS [dict get $design share_bootstrap] VDD GS PS QS HS XS SHR SHRB]
 
     # phase generator
