@@ -20,10 +20,21 @@ common {
     gain_sigma_fraction 0.7
     settling_a         0.6
     settling_a_max     0.8
-    bootstrap_ratio    8
+    boost_fraction     0.82
     share_bootstrap_ratio 4
-    boost_fraction     0.85
     leakage_budget_mv  1.0
+
+    # clocked requirements: G - VIN at least 0.8 VDD within the first third of track
+    gate_drive_fraction 0.8
+    gate_rise_fraction 0.3333
+    track_error_pct    1.0
+    rise_margin        0.8
+    turn_off_ratio     1
+    precharge_taus     2
+    phase_effort       4
+    bootstrap_widest   30
+    share_bootstrap_widest 12
+
     parasitic_uncertainty 0.15
     vout_fall_fraction 0.25
 }
@@ -35,8 +46,30 @@ kit sky130 {
     routing_a_ff       41
     routing_b_ff       61
     routing_n_ff       14
-    routing_g_ff       40
+    routing_g_ff       25
     routing_ohm        440
+    routing_p_ff       19
+    routing_q_ff       26
+    routing_h_ff       7
+    routing_gs_ff      33
+    routing_ps_ff      14
+    routing_qs_ff      22
+    routing_hs_ff      6
+    routing_trk_ff     42
+    routing_trkb_ff    42
+    routing_shr_ff     31
+    routing_shrb_ff    48
+    routing_t0_ff      20
+    routing_s0_ff      20
+    routing_sclkb_ff   21
+    # n-well of a PMOS bootstrap capacitor on its top plate, for each fF of the capacitor
+    well_ff_per_ff     0.028
+
+    # phases and rise of G on the extracted head at ss_cold, track bench; 0 until measured
+    measured_track_ps  0
+    measured_share_ps  0
+    measured_gap_ps    0
+    measured_g_rise_ps 0
     injection_mv       8
     follower_width     20
     follower_length    0.5
@@ -64,8 +97,30 @@ kit sg13g2 {
     routing_a_ff       36
     routing_b_ff       45
     routing_n_ff       18
-    routing_g_ff       48
+    routing_g_ff       20
     routing_ohm        170
+    routing_p_ff       17
+    routing_q_ff       13
+    routing_h_ff       4
+    routing_gs_ff      19
+    routing_ps_ff      7
+    routing_qs_ff      11
+    routing_hs_ff      4
+    routing_trk_ff     30
+    routing_trkb_ff    30
+    routing_shr_ff     16
+    routing_shrb_ff    26
+    routing_t0_ff      11
+    routing_s0_ff      15
+    routing_sclkb_ff   9
+    # Magic's SG13G2 extraction puts no well capacitance on the top plate
+    well_ff_per_ff     0
+
+    # phases and rise of G on the extracted head at ss_cold, track bench; 0 until measured
+    measured_track_ps  0
+    measured_share_ps  0
+    measured_gap_ps    0
+    measured_g_rise_ps 0
 
     # area levers, doc/area.rst
     c3_moscap          1

@@ -4,6 +4,8 @@
 # The long-channel leakage uses an NMOS of the S2a length, 0.13 um.
 # vth_nmos_v is the gate-source voltage where the drain current reaches 1e-07 A times W/L with 0.01 V from drain to source and the bulk at 0 V.
 # It is interpolated in log current on a 0.02 V gate sweep at every source voltage.
+# isat_boost_ua_um has the boosted switch's gate drive with its drain half a supply above its source.
+# idsat_nmos_ua_um and idsat_pmos_ua_um have gate and drain at full supply; pmoscap_ff_um2 is a PMOS in inversion with at least 0.8 VDD across it.
 # ron_pmos_ohm_um is the PMOS alone, gate at 0 V and bulk at VDD, from the mean of its drain and source currents.
 # It stops at 1e+15 ohm um, because below that the off PMOS current is lost in the model's numerical floor.
 # Mismatch figures come from 40 samples of the kit's tt mismatch models at 27 C, repeated for every corner.
@@ -15,6 +17,15 @@ fact cgate_ff_um ss_cold 1.95293
 fact moscap_ff_um2 tt 11.9479
 fact moscap_ff_um2 ff_hot 12.2291
 fact moscap_ff_um2 ss_cold 11.6628
+fact pmoscap_ff_um2 tt 12.2159
+fact pmoscap_ff_um2 ff_hot 12.3604
+fact pmoscap_ff_um2 ss_cold 12.0331
+fact idsat_nmos_ua_um tt 454.434
+fact idsat_nmos_ua_um ff_hot 492.012
+fact idsat_nmos_ua_um ss_cold 383.124
+fact idsat_pmos_ua_um tt 205.112
+fact idsat_pmos_ua_um ff_hot 255.696
+fact idsat_pmos_ua_um ss_cold 176.69
 fact follower_gain_peak tt 0.8627
 fact follower_gain_peak ff_hot 0.8526
 fact follower_gain_peak ss_cold 0.8704
@@ -63,8 +74,8 @@ fact mim_perimeter_ff_um ss_cold 0.039975
 fact mim_match_pct_um tt 1.27487
 fact mim_match_pct_um ff_hot 1.27487
 fact mim_match_pct_um ss_cold 1.27487
-table ron_boost_ohm_um tt {-0.3 723.188 -0.15 762.058 0 800.556 0.15 838.995 0.3 877.603 0.45 916.555 0.6 955.997 0.75 996.054 0.9 1036.83 1.05 1078.42 1.2 1120.91 1.35 1164.4 1.5 1210.14}
-table ron_boost_ohm_um ff_hot {-0.3 851.48 -0.15 882.223 0 911.916 0.15 940.983 0.3 969.716 0.45 999.221 0.6 1027.73 0.75 1056.4 0.9 1085.32 1.05 1114.55 1.2 1144.15 1.35 1174.2 1.5 1204.74}
+table ron_boost_ohm_um tt {-0.3 723.188 -0.15 762.058 0 800.556 0.15 838.995 0.3 877.603 0.45 916.555 0.6 955.997 0.75 996.054 0.9 1036.83 1.05 1078.42 1.2 1120.91 1.35 1164.4 1.5 1208.96}
+table ron_boost_ohm_um ff_hot {-0.3 851.48 -0.15 882.223 0 911.916 0.15 940.983 0.3 969.716 0.45 998.311 0.6 1026.92 0.75 1055.67 0.9 1084.63 1.05 1113.91 1.2 1143.55 1.35 1173.63 1.5 1204.74}
 table ron_boost_ohm_um ss_cold {-0.3 714.061 -0.15 764.133 0 814.324 0.15 864.937 0.3 916.204 0.45 968.322 0.6 1021.47 0.75 1075.78 0.9 1131.42 1.05 1188.51 1.2 1247.19 1.35 1307.59 1.5 1369.85}
 table ron_tg_ohm_um tt {0 621.562 0.1 724.134 0.2 885.747 0.3 1162.79 0.4 1696.83 0.5 2798.46 0.6 4121.88 0.7 3717.28 0.8 2476 0.9 1774.34 1 1396.4 1.1 1168.44 1.2 1018.37}
 table ron_tg_ohm_um ff_hot {0 758.989 0.1 847.657 0.2 976.618 0.3 1171.3 0.4 1444.36 0.5 1737.96 0.6 1954.9 0.7 1970.93 0.8 1730.33 0.9 1404.45 1 1162.23 1.1 998.57 1.2 883.423}
@@ -84,3 +95,6 @@ table vth_nmos_v ss_cold {0 0.5749 0.1 0.585981 0.2 0.59646 0.3 0.606662 0.4 0.6
 table ron_pmos_ohm_um tt {0 4.50329e+11 0.1 2.05864e+10 0.2 8.6556e+08 0.3 3.62963e+07 0.4 1.55829e+06 0.5 95951.6 0.6 18888.7 0.7 8159.04 0.8 4919.27 0.9 3509.98 1 2761.76 1.1 2311.04 1.2 2014.5}
 table ron_pmos_ohm_um ff_hot {0 5.15962e+08 0.1 4.76485e+07 0.2 4.32616e+06 0.3 418095 0.4 59543 0.5 17397.2 0.6 8269.77 0.7 5068.32 0.8 3591.44 0.9 2786.71 1 2296.43 1.1 1972.72 1.2 1745.52}
 table ron_pmos_ohm_um ss_cold {0 3.97109e+13 0.1 2.36186e+13 0.2 1.03546e+12 0.3 1.65861e+10 0.4 2.56731e+08 0.5 4.01832e+06 0.6 99297.2 0.7 15828.7 0.8 6910 0.9 4281.34 1 3131.32 1.1 2514.23 1.2 2138.17}
+table isat_boost_ua_um tt {-0.3 295.686 -0.15 277.296 0 260.802 0.15 245.872 0.3 232.254 0.45 219.758 0.6 208.232 0.75 197.554 0.9 187.627 1.05 178.368 1.2 169.709 1.35 161.591 1.5 153.964}
+table isat_boost_ua_um ff_hot {-0.3 324.092 -0.15 308.344 0 294.076 0.15 281.02 0.3 268.976 0.45 257.798 0.6 247.368 0.75 237.596 0.9 228.404 1.05 219.734 1.2 211.536 1.35 203.764 1.5 196.193}
+table isat_boost_ua_um ss_cold {-0.3 239.746 -0.15 222.7 0 207.516 0.15 193.868 0.3 181.511 0.45 170.255 0.6 159.947 0.75 150.468 0.9 141.717 1.05 133.612 1.2 126.083 1.35 119.072 1.5 112.528}

@@ -25,7 +25,7 @@ namespace eval leymo::characterise {
     variable diffusion {sky130 0.29}
 
     variable fact_names {
-        cgate_ff_um moscap_ff_um2
+        cgate_ff_um moscap_ff_um2 pmoscap_ff_um2 idsat_nmos_ua_um idsat_pmos_ua_um
         follower_gain_peak follower_window_low_v follower_window_high_v
         follower_sink_ua follower_gm_us follower_gmb_us follower_vth_sigma_mv
         leak_tg_a_um_low leak_tg_a_um_high leak_nmos_a_um_low leak_nmos_a_um_high
@@ -34,7 +34,7 @@ namespace eval leymo::characterise {
     }
     variable table_names {
         ron_boost_ohm_um ron_tg_ohm_um cj_nmos_ff_um cj_pmos_ff_um follower_vout_v
-        vth_nmos_v ron_pmos_ohm_um
+        vth_nmos_v ron_pmos_ohm_um isat_boost_ua_um
     }
 
     variable pipes
@@ -117,6 +117,16 @@ proc leymo::characterise::corner_deck {kit corner design limits} {
         "Ebg bg1 0 bin 0 1" "Vbg bg bg1 DC $boost" \
         [device $kit nmos bst {bd bg bs 0} $width [dict get $design switch_length]]
 
+    # the same device in saturation, drain half a supply above its source
+    lappend lines "Ebsd bsd1 0 bin 0 1" "Vbsd bsd bsd1 DC [expr {$vdd / 2.0}]" \
+        "Ebss bss1 0 bin 0 1" "Vbss bss bss1 DC 0" \
+        "Ebsg bsg1 0 bin 0 1" "Vbsg bsg bsg1 DC $boost" \
+        [device $kit nmos bsat {bsd bsg bss 0} $width [dict get $design switch_length]]
+
+    # saturation current of plain devices at full drive
+    lappend lines "Vnsat nsd 0 DC $vdd" [device $kit nmos nsat {nsd vdd 0 0} $width $lmin] \
+        "Vpsat psd 0 DC 0" [device $kit pmos psat {psd 0 vdd vdd} $width $lmin]
+
     # transmission gate
     lappend lines "" "Vtg tin 0 DC 0" \
         "Etd td1 0 tin 0 1" "Vtd td td1 DC 0.005" \
@@ -168,7 +178,9 @@ proc leymo::characterise::corner_deck {kit corner design limits} {
     lappend lines "" "Vcg cg 0 DC $vdd AC 1" \
         [device $kit nmos cg {0 cg 0 0} $width $lmin] \
         "Vmc mc 0 DC $vdd AC 1" \
-        [device $kit nmos mc {0 mc 0 0} $moscap_side $moscap_side]
+        [device $kit nmos mc {0 mc 0 0} $moscap_side $moscap_side] \
+        "Vpc pc 0 DC 0 AC 1" \
+        [device $kit pmos pc {vdd pc vdd vdd} $moscap_side $moscap_side]
 
     # MIM plates
     set index 0
@@ -191,7 +203,9 @@ proc leymo::characterise::corner_deck {kit corner design limits} {
 
     # analyses
     set step [expr {($high - $low) / ($levels - 1.0)}]
-    lappend lines "" ".control" "op"
+    lappend lines "" ".control" "op" \
+        "let current = -i(vnsat)" "echo idsat_nmos = \$&current" \
+        "let current = i(vpsat)" "echo idsat_pmos = \$&current"
     foreach end {low high} {
         lappend lines "let leak = -i(vf${end}n)" "echo leak_nmos_$end = \$&leak" \
             "let leak = -i(vf${end}t)" "echo leak_tg_$end = \$&leak" \
@@ -199,6 +213,7 @@ proc leymo::characterise::corner_deck {kit corner design limits} {
     }
     lappend lines "dc vbst $low $high $step" \
         "let current = -i(vbd)" "echo boost_vin = \$&v(bin)" "echo boost_current = \$&current" \
+        "let current = -i(vbsd)" "echo saturation_current = \$&current" \
         "dc vtg 0 $vdd [expr {$vdd / ($levels - 1.0)}]" \
         "let current = -i(vtd)" "echo tg_vin = \$&v(tin)" "echo tg_current = \$&current" \
         "let current = (i(vps) - i(vpd)) / 2" "echo pmos_vin = \$&v(tin)" "echo pmos_current = \$&current" \
@@ -209,10 +224,11 @@ proc leymo::characterise::corner_deck {kit corner design limits} {
     set moscap_levels [levels [expr {0.55 * $vdd}] $vdd $levels]
     foreach level [levels $low $high $levels] moscap $moscap_levels {
         lappend lines "alter vcn dc = $level" "alter vcp dc = $level" "alter vmc dc = $moscap" \
-            "ac lin 1 $ac_hz $ac_hz" \
+            "alter vpc dc = [expr {$vdd - $moscap}]" "ac lin 1 $ac_hz $ac_hz" \
             "let cn = -imag(i(vcn)) / (2 * pi * $ac_hz)" "let cp = -imag(i(vcp)) / (2 * pi * $ac_hz)" \
-            "let cm = -imag(i(vmc)) / (2 * pi * $ac_hz)" \
-            "echo cj_nmos = $level \$&cn" "echo cj_pmos = $level \$&cp" "echo moscap = $moscap \$&cm"
+            "let cm = -imag(i(vmc)) / (2 * pi * $ac_hz)" "let cq = -imag(i(vpc)) / (2 * pi * $ac_hz)" \
+            "echo cj_nmos = $level \$&cn" "echo cj_pmos = $level \$&cp" "echo moscap = $moscap \$&cm" \
+            "echo pmoscap = $moscap \$&cq"
     }
     lappend lines "let cg = -imag(i(vcg)) / (2 * pi * $ac_hz)" "echo cgate = \$&cg"
     set index 0
@@ -550,6 +566,25 @@ proc leymo::characterise::measure_corner {output limits vdd lmin} {
         expr {[lindex $row 1] * 1e15 / ($moscap_side * $moscap_side)}
     }]
     dict set facts moscap_ff_um2 [tcl::mathfunc::min {*}$densities]
+    # bootstrap capacitors hold nearly a full supply, so only the top of the sweep counts
+    set densities {}
+    foreach row [rows $output pmoscap $levels] {
+        lassign $row level capacitance
+        if {$level >= 0.8 * $vdd - 1e-9} {
+            lappend densities [expr {$capacitance * 1e15 / ($moscap_side * $moscap_side)}]
+        }
+    }
+    dict set facts pmoscap_ff_um2 [tcl::mathfunc::min {*}$densities]
+
+    # saturation currents
+    dict set facts idsat_nmos_ua_um [expr {1e6 * [single $output idsat_nmos] / $width}]
+    dict set facts idsat_pmos_ua_um [expr {1e6 * [single $output idsat_pmos] / $width}]
+    set pairs {}
+    foreach level [levels [dict get $limits span_low] [dict get $limits span_high] $levels] \
+            current [single $output saturation_current $levels] {
+        lappend pairs $level [expr {1e6 * $current / $width}]
+    }
+    dict set tables isat_boost_ua_um $pairs
 
     # follower
     set points [expr {$follower_steps + 1}]
@@ -767,6 +802,8 @@ proc leymo::characterise::format_tables {kit results mismatch current} {
     lappend lines [format "# vth_nmos_v is the gate-source voltage where the drain current reaches %g A times W/L with %g V from drain to source and the bulk at 0 V." \
         $vth_density $vth_vds]
     lappend lines [format "# It is interpolated in log current on a %g V gate sweep at every source voltage." $vth_step]
+    lappend lines "# isat_boost_ua_um has the boosted switch's gate drive with its drain half a supply above its source."
+    lappend lines "# idsat_nmos_ua_um and idsat_pmos_ua_um have gate and drain at full supply; pmoscap_ff_um2 is a PMOS in inversion with at least 0.8 VDD across it."
     lappend lines "# ron_pmos_ohm_um is the PMOS alone, gate at 0 V and bulk at VDD, from the mean of its drain and source currents."
     lappend lines [format "# It stops at %g ohm um, because below that the off PMOS current is lost in the model's numerical floor." \
         $ron_ceiling]

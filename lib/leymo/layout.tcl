@@ -62,6 +62,12 @@ namespace eval leymo::layout::draw {
     namespace path ::leymo::layout
 }
 
+# Widest finger of a switch device, um
+proc leymo::layout::finger_max {kit} {
+    variable kits
+    return [dict get [dict get $kits $kit rules] finger_max]
+}
+
 proc leymo::layout::kit {name} {
     variable kits
     variable current

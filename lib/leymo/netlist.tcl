@@ -42,7 +42,7 @@ proc leymo::netlist::bootstrap {prefix sizes reference gate top bottom hold casc
         [element ${prefix}I nmos [list $bottom $gate $reference VSS] {*}[dict get $sizes input]] \
         [element ${prefix}T pmos [list $gate $hold $top $top] {*}[dict get $sizes top]] \
         [element ${prefix}H1 nmos [list $hold $gate $bottom VSS] {*}[dict get $sizes hold]] \
-        [element ${prefix}H2 nmos [list $hold $on $bottom VSS] {*}[dict get $sizes hold]] \
+        [element ${prefix}H2 nmos [list $hold $on $bottom VSS] {*}[dict get $sizes start]] \
         [element ${prefix}HP pmos [list $hold $on VDD $top] {*}[dict get $sizes release]] \
         [element ${prefix}D1 nmos [list $gate VDD $cascode VSS] {*}[dict get $sizes pull]] \
         [element ${prefix}D2 nmos [list $cascode $off VSS VSS] {*}[dict get $sizes pull]]]
@@ -93,17 +93,15 @@ proc leymo::netlist::head_elements {design} {
     lappend elements {*}[bootstrap MS [dict get $design share_bootstrap] VDD GS PS QS HS XS SHR SHRB]
 
     # phase generator
-    lassign [dict get $design logic] width_n width_p driver
-    set strong_n [expr {$width_n * $driver}]
-    set strong_p [expr {$width_p * $driver}]
-    set stack_n [expr {2 * $width_n}]
-    lappend elements {*}[inverter PI SCLK SCLKB $width_n $width_p $lmin]
-    lappend elements {*}[nand PNT SCLK SHRB T0 $stack_n $width_p $lmin]
-    lappend elements {*}[inverter PT1 T0 TRK $strong_n $strong_p $lmin]
-    lappend elements {*}[inverter PT2 TRK TRKB $strong_n $strong_p $lmin]
-    lappend elements {*}[nand PNS SCLKB TRKB S0 $stack_n $width_p $lmin]
-    lappend elements {*}[inverter PS1 S0 SHR $strong_n $strong_p $lmin]
-    lappend elements {*}[inverter PS2 SHR SHRB $strong_n $strong_p $lmin]
+    set logic [dict get $design logic]
+    lappend elements {*}[inverter PI SCLK SCLKB {*}[dict get $logic PI] $lmin]
+    lappend elements {*}[inverter PD SCLKB SCLKD {*}[dict get $logic PD] $lmin]
+    lappend elements {*}[nand PNT SCLKD SHRB T0 {*}[dict get $logic PNT] $lmin]
+    lappend elements {*}[inverter PT1 T0 TRK {*}[dict get $logic PT1] $lmin]
+    lappend elements {*}[inverter PT2 TRK TRKB {*}[dict get $logic PT2] $lmin]
+    lappend elements {*}[nand PNS SCLKB TRKB S0 {*}[dict get $logic PNS] $lmin]
+    lappend elements {*}[inverter PS1 S0 SHR {*}[dict get $logic PS1] $lmin]
+    lappend elements {*}[inverter PS2 SHR SHRB {*}[dict get $logic PS2] $lmin]
     return $elements
 }
 

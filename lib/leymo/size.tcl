@@ -121,7 +121,8 @@ proc leymo::size::square_side {tables corners capacitance grid minimum} {
     return [ceil_grid $side $grid]
 }
 
-proc leymo::size::size {spec limits tables} {
+# A second pass follows when the track phase leaves too little time to settle at the row's bandwidth
+proc leymo::size::size {spec limits tables {bandwidth_target ""}} {
     variable boltzmann
     variable pi
     set kit [dict get $spec kit]
@@ -185,7 +186,12 @@ proc leymo::size::size {spec limits tables} {
 
     # the wiring of the track path is in series with the source
     set source_ohm [expr {[dict get $spec source_ohm] + [dict get $spec routing_ohm]}]
-    set bandwidth_target [expr {[dict get $spec bandwidth_factor] * [dict get $limits bandwidth] * 1e9}]
+    set row_target [expr {[dict get $spec bandwidth_factor] * [dict get $limits bandwidth] * 1e9}]
+    if {$bandwidth_target eq ""} {
+        set bandwidth_target $row_target
+    }
+    dict set design bandwidth_target_ghz [expr {$bandwidth_target / 1e9}]
+    dict set design bandwidth_row_target_ghz [expr {$row_target / 1e9}]
     set ron_worst 0
     foreach corner $corners {
         set ron_worst [expr {max($ron_worst, [table_extreme $tables ron_boost_ohm_um $corner $span_low $span_high max])}]
@@ -290,51 +296,13 @@ proc leymo::size::size {spec limits tables} {
         error "size: $kit: settling coefficient [dict get $design settling_a] exceeds settling_a_max"
     }
 
-    # 6. bootstraps; the precharge devices charge their capacitor in a fifth of the off phase
+    # 6. phase generator and bootstraps, timed at the slowest corner
+    set design [clocked_timing $design $spec $limits $tables $corners]
     set boost_fraction [dict get $spec boost_fraction]
-    set cgate [fact $tables cgate_ff_um tt]
-    set phase_ns [expr {(0.5 / ([dict get $spec clock_mhz] * 1e6) - [dict get $spec nonoverlap_ps] * 1e-12) * 1e9}]
-    set ron_p 0
-    set ron_n 0
-    foreach corner $corners {
-        set ron_p [expr {max($ron_p, [table_extreme $tables ron_pmos_ohm_um $corner $vdd $vdd max])}]
-        set ron_n [expr {max($ron_n, [table_extreme $tables ron_boost_ohm_um $corner 0 0 max])}]
-    }
-    set cb_ff 0
-    for {set pass 0} {$pass < 3} {incr pass} {
-        set bootstrap [bootstrap_sizes $s1_width $wmin $lmin $grid $cb_ff $ron_p $ron_n $phase_ns]
-        lassign [dict get $bootstrap charge_p] precharge_width
-        set half [lindex [dict get $bootstrap input] 0]
-        set gate_ff [expr {$cgate * (2.0 * $s1_width + $half + $wmin) + $cj_n * $half + $cj_p * ($s1_width + $precharge_width) + [dict get $spec routing_g_ff]}]
-        set cb_ff [expr {[dict get $spec bootstrap_ratio] * $gate_ff}]
-    }
-    dict set design bootstrap $bootstrap
-    dict set design cb_mos [mos_capacitor $spec $tables $corners $cb_ff]
-    dict set design cb_ff $cb_ff
-    dict set design gate_load_ff $gate_ff
-    dict set design boost_predicted [expr {$cb_ff / ($cb_ff + $gate_ff)}]
-
-    # share gate GS: the NMOS of S5, S2a, S2b and S4
-    set share_gate_um 0
-    foreach name {S5 S2a S2b S4} {
-        lassign [dict get $gates $name] wn wp length
-        set share_gate_um [expr {$share_gate_um + $wn * $length / $lmin}]
-    }
-    set cs_ff 0
-    for {set pass 0} {$pass < 3} {incr pass} {
-        set share_bootstrap [bootstrap_sizes $share $wmin $lmin $grid $cs_ff $ron_p $ron_n $phase_ns]
-        lassign [dict get $share_bootstrap charge_p] precharge_width
-        set share_half [lindex [dict get $share_bootstrap input] 0]
-        set share_gate_ff [expr {$cgate * ($share_gate_um + $share_half + $wmin) + $cj_n * $share_half + $cj_p * ($share + $precharge_width) + [dict get $spec routing_g_ff]}]
-        set cs_ff [expr {[dict get $spec share_bootstrap_ratio] * $share_gate_ff}]
-    }
-    dict set design share_bootstrap $share_bootstrap
-    dict set design cs_mos [mos_capacitor $spec $tables $corners $cs_ff]
-    dict set design cs_ff $cs_ff
-    dict set design share_boost_predicted [expr {$cs_ff / ($cs_ff + $share_gate_ff)}]
+    set share_ns [expr {[dict get $design clocked share_ps] * 1e-3}]
+    dict set design share_boost_predicted [dict get $design clocked share_boost]
 
     # share settling at the worst corner and level of the window
-    set share_ns $phase_ns
     set share_gate_v [expr {$vdd * (1.0 + [dict get $design share_boost_predicted])}]
     set capacitance_a [expr {$c1_real + $cpa}]
     set capacitance_b [expr {$c2_real + $cpb + $c3_ff}]
@@ -362,10 +330,7 @@ proc leymo::size::size {spec limits tables} {
     dict set design share_ns $share_ns
     dict set design share_settled [expr {7.0 * $share_tau_ns <= $share_ns}]
 
-    # logic and follower
-    set width_n [dict get $spec logic_width_n]
-    set width_p [dict get $spec logic_width_p]
-    dict set design logic [list $width_n $width_p 3]
+    # follower
     set fingers [expr {int([dict get $spec follower_fingers])}]
     dict set design amp [dict create \
         follower_finger [round_grid [expr {[dict get $spec follower_width] / $fingers}] $grid] \
@@ -398,6 +363,15 @@ proc leymo::size::size {spec limits tables} {
 
     # 9. area
     dict set design area [area $design $tables]
+
+    # tracking: what the step leaves after the gate has risen must settle within the error limit
+    set settle_ps [expr {[dict get $design clocked track_ps] * (1.0 - [dict get $spec gate_rise_fraction])}]
+    set tracking [expr {[dict get $spec bandwidth_factor] * log(100.0 / [dict get $spec track_error_pct]) \
+        / (2.0 * $pi * $settle_ps * 1e-12)}]
+    dict set design bandwidth_tracking_ghz [expr {$tracking / 1e9}]
+    if {$tracking > 1.01 * $bandwidth_target} {
+        return [size $spec $limits $tables $tracking]
+    }
     return $design
 }
 
@@ -413,19 +387,169 @@ proc leymo::size::mos_capacitor {spec tables corners capacitance} {
     return [list $width $length $fingers]
 }
 
-proc leymo::size::bootstrap_sizes {width wmin lmin grid capacitance ron_p ron_n phase_ns} {
-    set half [expr {max($wmin, [round_grid [expr {$width / 2.0}] $grid])}]
-    set charge_time [expr {$phase_ns * 1e-9 / 5.0}]
-    set precharge_p [expr {max($half, [ceil_grid [expr {$ron_p * $capacitance * 1e-15 / $charge_time}] $grid])}]
-    set precharge_n [expr {max($half, [ceil_grid [expr {$ron_n * $capacitance * 1e-15 / $charge_time}] $grid])}]
-    return [dict create \
-        charge_p [list $precharge_p $lmin] \
-        bottom   [list $precharge_n $lmin] \
-        input    [list $half $lmin] \
-        top      [list $width $lmin] \
-        hold     [list $wmin $lmin] \
-        release  [list $wmin $lmin] \
-        pull     [list $half $lmin]]
+# Phase generator and both bootstraps. The track phase and the rise budgets come from the
+# measured phases where the spec holds them, else from the phase generator's prediction.
+proc leymo::size::clocked_timing {design spec limits tables corners} {
+    set kit [dict get $design kit]
+    set vdd [dict get $design vdd]
+    set lmin [leymo::kit::get $kit lmin]
+    set wmin [leymo::kit::get $kit wmin]
+    set grid 0.01
+    set gates [dict get $design gates]
+    set span_low [dict get $limits span_low]
+    set span_high [dict get $limits span_high]
+    set half_ps [expr {0.5e6 / [dict get $spec clock_mhz]}]
+
+    # slowest corner by PMOS drive
+    set slow ""
+    foreach corner $corners {
+        if {$slow eq "" || [fact $tables idsat_pmos_ua_um $corner] < [fact $tables idsat_pmos_ua_um $slow]} {
+            set slow $corner
+        }
+    }
+    set cj_n 0
+    set cj_p 0
+    foreach corner $corners {
+        set cj_n [expr {max($cj_n, [table_extreme $tables cj_nmos_ff_um $corner $span_low $span_high max])}]
+        set cj_p [expr {max($cj_p, [table_extreme $tables cj_pmos_ff_um $corner $span_low $span_high max])}]
+    }
+    set cgate [fact $tables cgate_ff_um $slow]
+
+    # gate widths on G and GS, at the minimum length
+    set track_gate_um [expr {2.0 * [dict get $design s1_width] * [dict get $design s1_length] / $lmin}]
+    set share_gate_um 0
+    foreach name {S5 S2a S2b S4} {
+        lassign [dict get $gates $name] width_n width_p length
+        set share_gate_um [expr {$share_gate_um + $width_n * $length / $lmin}]
+    }
+    set well [dict get $spec well_ff_per_ff]
+    set track_routing [dict create gate [dict get $spec routing_g_ff] top [dict get $spec routing_p_ff] \
+        bottom [dict get $spec routing_q_ff] hold [dict get $spec routing_h_ff] well $well]
+    set share_routing [dict create gate [dict get $spec routing_gs_ff] top [dict get $spec routing_ps_ff] \
+        bottom [dict get $spec routing_qs_ff] hold [dict get $spec routing_hs_ff] well $well]
+    set drive [dict get $spec gate_drive_fraction]
+    set fraction [dict get $spec boost_fraction]
+    set factor [leymo::kit::get $kit device_area_factor]
+    set density 1e9
+    foreach corner $corners {
+        set density [expr {min($density, [fact $tables pmoscap_ff_um2 $corner])}]
+    }
+    set finger_width [dict get $spec moscap_width]
+    set finger_length [dict get $spec moscap_length]
+    set cost_model [dict create per_um [expr {$factor * ($lmin + 1.5)}] \
+        per_ff [expr {$factor * ($finger_width + 1.0) * ($finger_length + 1.5) / ($density * $finger_width * $finger_length)}] \
+        fold [list leymo::size::foldable $kit]]
+    set turn_off [dict get $spec turn_off_ratio]
+    set margin [dict get $spec rise_margin]
+    set third [dict get $spec gate_rise_fraction]
+
+    # phases first with the minimum bootstraps, then both again with the bootstraps they lead to
+    set track_widths [dict create start $wmin release $wmin bottom $wmin pull $wmin]
+    set share_widths $track_widths
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set loads [dict create \
+            TRK [expr {$cgate * ([lindex [dict get $gates S3] 0] + [lindex [dict get $gates S6] 0] \
+                + [dict get $track_widths start] + [dict get $track_widths release]) + [dict get $spec routing_trk_ff]}] \
+            TRKB [expr {$cgate * ([lindex [dict get $gates S3] 1] + [lindex [dict get $gates S6] 1] \
+                + [dict get $track_widths bottom] + [dict get $track_widths pull]) + [dict get $spec routing_trkb_ff]}] \
+            SHR [expr {$cgate * ([dict get $share_widths start] + [dict get $share_widths release]) \
+                + [dict get $spec routing_shr_ff]}] \
+            SHRB [expr {$cgate * ([lindex [dict get $gates S2b] 1] + [lindex [dict get $gates S4] 1] \
+                + [dict get $share_widths bottom] + [dict get $share_widths pull]) + [dict get $spec routing_shrb_ff]}] \
+            T0 [dict get $spec routing_t0_ff] S0 [dict get $spec routing_s0_ff] SCLKB [dict get $spec routing_sclkb_ff] \
+            SCLKD [dict get $spec routing_sclkb_ff]]
+        set logic [leymo::timing::size_phases $tables $slow [dict get $spec logic_width_n] [dict get $spec logic_width_p] \
+            $loads [dict get $spec phase_effort] $wmin [list leymo::size::foldable $kit]]
+        set predicted [dict create]
+        set stage_delays [dict create]
+        foreach corner $corners {
+            set driven [leymo::timing::phase_capacitance $tables $corner $logic $loads $cj_n $cj_p]
+            set delays [leymo::timing::phase_delays $tables $corner $vdd $logic $driven [dict get $spec edge_ps]]
+            dict set predicted $corner [leymo::timing::phases $half_ps $delays]
+            dict set stage_delays $corner $delays
+        }
+
+        # phases the budgets rest on
+        set track_ps [dict get $predicted $slow track_ps]
+        set share_ps [dict get $predicted $slow share_ps]
+        if {[dict get $spec measured_track_ps] > 0} {
+            set track_ps [dict get $spec measured_track_ps]
+        }
+        if {[dict get $spec measured_share_ps] > 0} {
+            set share_ps [dict get $spec measured_share_ps]
+        }
+        set precharge_ps [expr {(2.0 * $half_ps - $track_ps) / [dict get $spec precharge_taus]}]
+        set track_edge [dict get $stage_delays $slow PT1]
+        set share_edge [dict get $stage_delays $slow PS1]
+
+        set track [leymo::timing::size_bootstrap $tables $slow $vdd $span_high $drive $fraction 0 \
+            [expr {$margin * $third * $track_ps}] $track_gate_um $track_routing $wmin $grid $cj_n $cj_p \
+            $precharge_ps $turn_off $track_edge $cost_model [dict get $spec bootstrap_widest]]
+        set share [leymo::timing::size_bootstrap $tables $slow $vdd $vdd $drive $fraction \
+            [dict get $spec share_bootstrap_ratio] [expr {$margin * $third * $share_ps}] $share_gate_um $share_routing $wmin $grid $cj_n $cj_p \
+            $precharge_ps $turn_off $share_edge $cost_model [dict get $spec share_bootstrap_widest]]
+        set track_widths [dict get $track widths]
+        set share_widths [dict get $share widths]
+    }
+
+    # rise at every corner at both span ends; GS rises on VDD
+    set rises [dict create]
+    foreach corner $corners {
+        foreach {name reference bootstrap} [list track_high $span_high $track track_low $span_low $track share $vdd $share] {
+            set loads [leymo::timing::bootstrap_loads $tables $corner [dict get $bootstrap widths] \
+                [expr {$name eq "share" ? $share_gate_um : $track_gate_um}] \
+                [expr {$name eq "share" ? $share_routing : $track_routing}] $cj_n $cj_p \
+                [dict get $bootstrap capacitor_ff]]
+            set edge [dict get $stage_delays $corner [expr {$name eq "share" ? "PS1" : "PT1"}]]
+            dict set rises $corner $name [leymo::timing::gate_rise $tables $corner $vdd $reference \
+                [expr {$name eq "share" ? [dict get $share drive] : $drive}] \
+                [dict get $bootstrap capacitor_ff] [dict get $bootstrap widths] $loads $edge]
+        }
+    }
+
+    # netlist records
+    foreach {key bootstrap} [list bootstrap $track share_bootstrap $share] {
+        set record [dict create]
+        dict for {name width} [dict get $bootstrap widths] {
+            dict set record $name [list $width $lmin]
+        }
+        dict set design $key $record
+    }
+    set cb_ff [dict get $track capacitor_ff]
+    set cs_ff [dict get $share capacitor_ff]
+    dict set design cb_ff $cb_ff
+    dict set design cs_ff $cs_ff
+    dict set design cb_mos [pmos_capacitor $spec $tables $corners $cb_ff]
+    dict set design cs_mos [pmos_capacitor $spec $tables $corners $cs_ff]
+    dict set design logic $logic
+    dict set design clocked [dict create slow $slow phases $predicted rises $rises stage_delays $stage_delays \
+        track_ps $track_ps share_ps $share_ps precharge_ps $precharge_ps \
+        track_loads [dict get $track loads] share_loads [dict get $share loads] \
+        rise_budget_ps [expr {$third * $track_ps}] share_rise_budget_ps [expr {$third * $share_ps}] \
+        boost_high [leymo::timing::boost_level $vdd $span_high $cb_ff [dict get $track loads]] \
+        share_boost [expr {[leymo::timing::boost_level $vdd $vdd $cs_ff [dict get $share loads]] / $vdd}]]
+    dict set design boost_predicted [expr {[dict get $design clocked boost_high] / $vdd}]
+    return $design
+}
+
+# Width that the layout folds into equal fingers on the 5 nm grid, at or above the given width
+proc leymo::size::foldable {kit width} {
+    set most [leymo::layout::finger_max $kit]
+    set count [expr {max(1, int(ceil($width / $most - 1e-9)))}]
+    set finger [expr {ceil($width / $count * 200.0 - 1e-6) / 200.0}]
+    return [expr {round($count * $finger * 1000.0) / 1000.0}]
+}
+
+# PMOS capacitor of equal fingers in inversion: {finger width, length, fingers}
+proc leymo::size::pmos_capacitor {spec tables corners capacitance} {
+    set density 1e9
+    foreach corner $corners {
+        set density [expr {min($density, [fact $tables pmoscap_ff_um2 $corner])}]
+    }
+    set width [dict get $spec moscap_width]
+    set length [dict get $spec moscap_length]
+    set fingers [expr {max(1, int(ceil($capacitance / ($density * $width * $length))))}]
+    return [list $width $length $fingers]
 }
 
 # On-resistance of a share switch at a node voltage: an NMOS on the boosted share gate, scaled from the
@@ -593,15 +717,17 @@ proc leymo::size::report {design} {
     } else {
         lappend lines [format "| C3 | %.1f | plate %s um |" [dict get $design c3_ff] [join [dict get $design c3_plate] " x "]]
     }
-    lappend lines [format "| Cb | %.1f | NMOS capacitor, %d fingers of %s um |" [dict get $design cb_ff] [lindex [dict get $design cb_mos] 2] [join [lrange [dict get $design cb_mos] 0 1] " x "]]
-    lappend lines [format "| Cs | %.1f | NMOS capacitor, %d fingers of %s um |" [dict get $design cs_ff] [lindex [dict get $design cs_mos] 2] [join [lrange [dict get $design cs_mos] 0 1] " x "]]
+    lappend lines [format "| Cb | %.1f | PMOS capacitor on P, %d fingers of %s um |" [dict get $design cb_ff] [lindex [dict get $design cb_mos] 2] [join [lrange [dict get $design cb_mos] 0 1] " x "]]
+    lappend lines [format "| Cs | %.1f | PMOS capacitor on PS, %d fingers of %s um |" [dict get $design cs_ff] [lindex [dict get $design cs_mos] 2] [join [lrange [dict get $design cs_mos] 0 1] " x "]]
     lappend lines [format "| CpA | %.1f | estimate |" [dict get $design cpa_ff]]
     lappend lines [format "| CpB | %.1f | estimate |" [dict get $design cpb_ff]]
     lappend lines ""
     lappend lines [format "%-34s %.3f" "settling coefficient a" [dict get $design settling_a]]
     lappend lines [format "%-34s %.2f um / %.2f um" "S1a and S1b width / length" [dict get $design s1_width] [dict get $design s1_length]]
+    lappend lines [format "%-34s %.2f GHz (row %.2f GHz, tracking %.2f GHz)" "bandwidth target" \
+        [dict get $design bandwidth_target_ghz] [dict get $design bandwidth_row_target_ghz] [dict get $design bandwidth_tracking_ghz]]
     lappend lines [format "%-34s %.3f ns against %.3f ns of share (%s)" "share time constant, worst" [dict get $design share_tau_ns] [dict get $design share_ns] [expr {[dict get $design share_settled] ? "7 tau met" : "7 tau NOT MET"}]]
-    lappend lines [format "%-34s %.2f of VDD" "bootstrap drive predicted" [dict get $design boost_predicted]]
+    lappend lines [format "%-34s %.2f of VDD at VIN = %.2f V" "bootstrap drive predicted" [dict get $design boost_predicted] [dict get $design limits span_high]]
     lappend lines [format "%-34s %.3f V" "share gate GS predicted" [dict get $design share_gate_v]]
     lappend lines [format "%-34s %.3f %% (sigma of g)" "gain mismatch predicted" [expr {[dict get $design gain_sigma] * 100}]]
     lappend lines ""
@@ -616,6 +742,7 @@ proc leymo::size::report {design} {
     dict for {corner values} [dict get $design predictions] {
         lappend lines [format "| %s | %.2f | %.3f | %.1f |" $corner [dict get $values bw_ghz] [dict get $values noise_mv] [dict get $values c3_ff]]
     }
+    lappend lines "" {*}[clocked_report $design]
     set leak [dict get $design leakage]
     lappend lines ""
     lappend lines [format "%-34s %.3f uA / %.3f uA" "track leakage into A, ff_hot, low / high" [dict get $leak current_low_ua] [dict get $leak current_high_ua]]
@@ -629,5 +756,142 @@ proc leymo::size::report {design} {
         lappend lines [format "| %s | %.0f |" $part [dict get $area $part]]
     }
     lappend lines [format "| limit | %.0f |" [dict get $design limits area]]
+    lappend lines "" "| Budget | Figure | Limit | State |" "|---|---|---|---|"
+    set listed [budget_rows]
+    foreach budget [budgets $design] {
+        lassign $budget name figure limit met
+        set state [expr {$met ? "met" : "NOT MET"}]
+        if {"budget_[dict get $design kit]_$name" in $listed} {
+            append state ", listed"
+        }
+        lappend lines "| $name | $figure | $limit | $state |"
+    }
     return [join $lines \n]
+}
+
+# Phases, loads and rise of both bootstraps
+proc leymo::size::clocked_report {design} {
+    set clocked [dict get $design clocked]
+    set spec [dict get $design spec]
+    set slow [dict get $clocked slow]
+    set lines {}
+    lappend lines "| Phase figure, ps | [join [dict keys [dict get $clocked phases]] { | }] | measured, ss_cold |"
+    lappend lines "|---[string repeat |--- [dict size [dict get $clocked phases]]]|---|"
+    foreach {name measured} {track_ps measured_track_ps share_ps measured_share_ps \
+            gap_track_share_ps measured_gap_ps gap_share_track_ps measured_gap_ps} {
+        set row "| [string map {_ps "" _ " "} $name] |"
+        dict for {corner phases} [dict get $clocked phases] {
+            append row [format " %.0f |" [dict get $phases $name]]
+        }
+        set value [dict get $spec $measured]
+        append row [expr {$value > 0 ? [format " %.0f |" $value] : " not measured |"}]
+        lappend lines $row
+    }
+    lappend lines "" "| Stage | NMOS W um | PMOS W um |" "|---|---|---|"
+    dict for {name size} [dict get $design logic] {
+        lappend lines [format "| %s | %.2f | %.2f |" $name {*}$size]
+    }
+    lappend lines "" "| Bootstrap device | G (track) W um | GS (share) W um |" "|---|---|---|"
+    foreach {key device} {charge_p P bottom Q input I top T hold H1 start H2 release HP pull D1,D2} {
+        lappend lines [format "| MB%s / MS%s | %.2f | %.2f |" $device $device \
+            [lindex [dict get $design bootstrap $key] 0] [lindex [dict get $design share_bootstrap $key] 0]]
+    }
+    lappend lines "" "| Bootstrap load at $slow, fF | G (track) | GS (share) |" "|---|---|---|"
+    foreach {key text} {gate "gate to ground" channel "gate to channels" top "top plate" bottom "bottom plate" hold "hold node"} {
+        lappend lines [format "| %s | %.1f | %.1f |" $text [dict get $clocked track_loads $key] [dict get $clocked share_loads $key]]
+    }
+    lappend lines "" [format "| Rise to %.2f VDD above the reference, ps | VIN = %.2f V | VIN = %.2f V | GS on VDD |" \
+        [dict get $spec gate_drive_fraction] [dict get $design limits span_high] [dict get $design limits span_low]] "|---|---|---|---|"
+    dict for {corner rises} [dict get $clocked rises] {
+        set row "| $corner |"
+        foreach name {track_high track_low share} {
+            append row [format " %.0f |" [dict get $rises $name total_ps]]
+        }
+        lappend lines $row
+    }
+    lappend lines [format "| budget, a third of the phase at %s | %.0f | %.0f | %.0f |" $slow \
+        [dict get $clocked rise_budget_ps] [dict get $clocked rise_budget_ps] [dict get $clocked share_rise_budget_ps]]
+    set measured [dict get $spec measured_g_rise_ps]
+    lappend lines [format "| measured on the extracted head, %s | %s | | |" $slow \
+        [expr {$measured > 0 ? [format %.0f $measured] : "not measured"}]]
+    return $lines
+}
+
+# Budgets that the sizing holds: {name figure limit met}
+proc leymo::size::budgets {design} {
+    set spec [dict get $design spec]
+    set clocked [dict get $design clocked]
+    set slow [dict get $clocked slow]
+    set result {}
+    set rise [dict get $clocked rises $slow track_high total_ps]
+    lappend result [list gate_rise [format "%.0f ps at %s" $rise $slow] \
+        [format "%.0f ps" [dict get $clocked rise_budget_ps]] [expr {$rise <= [dict get $clocked rise_budget_ps]}]]
+    set rise [dict get $clocked rises $slow share total_ps]
+    lappend result [list share_rise [format "%.0f ps at %s" $rise $slow] \
+        [format "%.0f ps" [dict get $clocked share_rise_budget_ps]] [expr {$rise <= [dict get $clocked share_rise_budget_ps]}]]
+    set least Inf
+    dict for {corner phases} [dict get $clocked phases] {
+        foreach name {gap_track_share_ps gap_share_track_ps} {
+            if {[dict get $phases $name] < $least} {
+                set least [dict get $phases $name]
+                set where $corner
+            }
+        }
+    }
+    lappend result [list gap [format "%.0f ps at %s" $least $where] [format "%.0f ps" [dict get $spec nonoverlap_ps]] \
+        [expr {$least >= [dict get $spec nonoverlap_ps]}]]
+    if {[dict get $spec measured_gap_ps] > 0} {
+        lappend result [list gap_measured [format "%.0f ps" [dict get $spec measured_gap_ps]] \
+            [format "%.0f ps" [dict get $spec nonoverlap_ps]] [expr {[dict get $spec measured_gap_ps] >= [dict get $spec nonoverlap_ps]}]]
+    }
+    lappend result [list share_settling [format "7 x %.3f ns" [dict get $design share_tau_ns]] \
+        [format "%.3f ns" [dict get $design share_ns]] [dict get $design share_settled]]
+    set leak [dict get $design leakage]
+    lappend result [list leakage [format "%.3f mV" [expr {max([dict get $leak shift_low_mv], [dict get $leak shift_high_mv])}]] \
+        [format "%.1f mV" [dict get $leak budget_mv]] [dict get $leak within_budget]]
+    return $result
+}
+
+# Budgets listed as misses in signoff/pending: leymo:miss:budget_KIT_NAME
+proc leymo::size::budget_rows {{path ""}} {
+    if {$path eq ""} {
+        set path [file join $leymo::spec::project_root signoff pending]
+    }
+    if {![file readable $path]} {
+        error "size: cannot read $path"
+    }
+    set handle [open $path]
+    set rows {}
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^leymo:miss:(budget_\S+)} $line -> name]} {
+            lappend rows $name
+        }
+    }
+    close $handle
+    return $rows
+}
+
+# Unmet budgets without a row, and rows whose budget is met: each is a one-line problem
+proc leymo::size::budget_problems {design {path ""}} {
+    set kit [dict get $design kit]
+    set listed [budget_rows $path]
+    set problems {}
+    set names {}
+    foreach budget [budgets $design] {
+        lassign $budget name figure limit met
+        lappend names budget_${kit}_$name
+        set row "leymo:miss:budget_${kit}_$name"
+        if {!$met && "budget_${kit}_$name" ni $listed} {
+            lappend problems "budget $name not met ($figure against $limit) and not listed as $row"
+        }
+        if {$met && "budget_${kit}_$name" in $listed} {
+            lappend problems "budget $name is met ($figure against $limit); remove its row $row"
+        }
+    }
+    foreach row $listed {
+        if {[string match "budget_${kit}_*" $row] && $row ni $names} {
+            lappend problems "row leymo:miss:$row names no budget of the sizing"
+        }
+    }
+    return $problems
 }
