@@ -28,9 +28,9 @@ common {
     gate_drive_fraction 0.8
     gate_rise_fraction 0.3333
     track_error_pct    1.0
-    rise_margin        0.8
+    rise_margin        0.9
     turn_off_ratio     1
-    precharge_taus     2
+    precharge_taus     3
     phase_effort       4
     bootstrap_widest   30
     share_bootstrap_widest 12
@@ -92,6 +92,9 @@ kit sky130 {
 
 kit sg13g2 {
     vdd                1.2
+
+    # the boost reached in a clocked schematic run sat 4% below the charge-sharing estimate
+    boost_fraction     0.86
 
     # wiring of the first extracted head (Magic, rc)
     routing_a_ff       36

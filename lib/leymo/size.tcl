@@ -478,7 +478,9 @@ proc leymo::size::clocked_timing {design spec limits tables corners} {
         if {[dict get $spec measured_share_ps] > 0} {
             set share_ps [dict get $spec measured_share_ps]
         }
-        set precharge_ps [expr {(2.0 * $half_ps - $track_ps) / [dict get $spec precharge_taus]}]
+        set window_ps [expr {2.0 * $half_ps - $track_ps}]
+        set precharge_ps [expr {$window_ps / [dict get $spec precharge_taus]}]
+        dict set cost_model window_ps $window_ps
         set track_edge [dict get $stage_delays $slow PT1]
         set share_edge [dict get $stage_delays $slow PS1]
 
@@ -500,6 +502,7 @@ proc leymo::size::clocked_timing {design spec limits tables corners} {
                 [expr {$name eq "share" ? $share_gate_um : $track_gate_um}] \
                 [expr {$name eq "share" ? $share_routing : $track_routing}] $cj_n $cj_p \
                 [dict get $bootstrap capacitor_ff]]
+            dict set loads level [dict get $bootstrap loads level]
             set edge [dict get $stage_delays $corner [expr {$name eq "share" ? "PS1" : "PT1"}]]
             dict set rises $corner $name [leymo::timing::gate_rise $tables $corner $vdd $reference \
                 [expr {$name eq "share" ? [dict get $share drive] : $drive}] \

@@ -22,17 +22,18 @@ proc leymo::timing::lookup {tables name corner x} {
 }
 
 # Capacitance of the bootstrap nodes, fF. Widths are those of the devices of netlist::bootstrap;
-# gate_um is the gate width that the boosted gate drives. The gates of the switches, MBI and MBH1 face
-# channels that sit at the reference once they conduct, so they are kept apart (channel) from what the
-# gate sees to ground (gate). The junctions of MBT sit in the well on P and move with it.
+# gate_um is the gate width that the boosted gate drives. Gates whose channel sits at the reference,
+# or at a rail and turns off as the gate rises (the switches, MBI, MBH1, MBP), are kept apart
+# (channel) from what the gate sees to ground through junctions and wires (gate): only the latter is
+# lifted with the reference. The junctions of MBT sit in the well on P and move with it.
 proc leymo::timing::bootstrap_loads {tables corner widths gate_um routing cj_n cj_p capacitor} {
     set cgate [fact $tables cgate_ff_um $corner]
     set well [dict get $routing well]
     set fixed [expr {$cj_p * ([dict get $widths charge_p] + [dict get $widths release]) + [dict get $routing top]}]
     dict with widths {}
     return [dict create \
-        gate [expr {$cgate * $charge_p + $cj_n * $pull + [dict get $routing gate]}] \
-        channel [expr {$cgate * ($gate_um + $input + $hold)}] \
+        gate [expr {$cj_n * $pull + [dict get $routing gate]}] \
+        channel [expr {$cgate * ($gate_um + $input + $hold + $charge_p)}] \
         top [expr {$fixed + $well * $capacitor}] top_fixed $fixed well $well \
         bottom [expr {$cj_n * ($input + $bottom + $hold + $start) + [dict get $routing bottom]}] \
         hold [expr {$cgate * $top + $cj_n * ($hold + $start) + $cj_p * $release + [dict get $routing hold]}]]
@@ -41,19 +42,43 @@ proc leymo::timing::bootstrap_loads {tables corner widths gate_um routing cj_n c
 # Gate minus reference once the bottom plate has reached the reference, by charge sharing. The
 # capacitance to ground is lifted by the reference; the channel side holds no charge in hold.
 proc leymo::timing::boost_level {vdd reference capacitor loads} {
+    set level [precharged $vdd $loads]
     set ground [expr {[dict get $loads top] + [dict get $loads gate]}]
     set total [expr {$capacitor + $ground + [dict get $loads channel]}]
-    return [expr {($vdd * ($capacitor + [dict get $loads top]) - $reference * $ground) / $total}]
+    return [expr {($level * ($capacitor + [dict get $loads top]) - $reference * $ground) / $total}]
+}
+
+# Voltage on the capacitor at the end of the precharge: VDD unless the loads carry a lower level
+proc leymo::timing::precharged {vdd loads} {
+    if {[dict exists $loads level]} {
+        return [dict get $loads level]
+    }
+    return $vdd
+}
+
+# Level that the precharge reaches from cycle to cycle: each turn-off leaves the capacitor at about
+# the boost that it held, and the precharge closes the rest with its time constant within the window
+proc leymo::timing::precharge_level {vdd reference capacitor loads tau_ps window_ps} {
+    set remain [expr {exp(-$window_ps / $tau_ps)}]
+    set level $vdd
+    for {set pass 0} {$pass < 20} {incr pass} {
+        dict set loads level $level
+        set after [expr {[boost_level $vdd $reference $capacitor $loads] \
+            + $reference * [dict get $loads top] / ($capacitor + [dict get $loads top])}]
+        set level [expr {$vdd - ($vdd - min($vdd, $after)) * $remain}]
+    }
+    return $level
 }
 
 # Least capacitor that holds the gate drive at the given fraction of VDD with the reference at its top
 # The capacitor's own well loads the top plate in proportion to the capacitor, which the closed form
 # takes out of the capacitor's share; a well too heavy for any capacitor gives Inf.
 proc leymo::timing::capacitor_for {vdd reference fraction loads} {
+    set level [precharged $vdd $loads]
     set top [dict get $loads top_fixed]
     set ground [expr {$top + [dict get $loads gate]}]
-    set need [expr {$reference * $ground + $fraction * $vdd * ($ground + [dict get $loads channel]) - $vdd * $top}]
-    set share [expr {$vdd * (1.0 - $fraction) - [dict get $loads well] * ($reference + $fraction * $vdd - $vdd)}]
+    set need [expr {$reference * $ground + $fraction * $vdd * ($ground + [dict get $loads channel]) - $level * $top}]
+    set share [expr {$level - $fraction * $vdd - [dict get $loads well] * ($reference + $fraction * $vdd - $level)}]
     if {$share <= 0} {
         return Inf
     }
@@ -165,8 +190,10 @@ proc leymo::timing::complete_bootstrap {tables corner vdd reference drive fracti
         pull $wmin] $given]
     set top [dict get $given top]
     set capacitor 0.0
-    for {set pass 0} {$pass < 4} {incr pass} {
+    set level $vdd
+    for {set pass 0} {$pass < 5} {incr pass} {
         set loads [bootstrap_loads $tables $corner $widths $gate_um $routing $cj_n $cj_p $capacitor]
+        dict set loads level $level
         set capacitor [bootstrap_capacitor $vdd $reference $fraction $capacitor_ratio $loads]
         if {$capacitor == Inf} {
             set capacitor 1e5
@@ -174,7 +201,10 @@ proc leymo::timing::complete_bootstrap {tables corner vdd reference drive fracti
         set start_budget [expr {max(0.05 * $budget_ps, $start_share * $budget_ps - 0.5 * $edge_ps)}]
         set start [expr {[dict get $loads hold] * 0.5 * $vdd / ($idsat_n * $start_budget * 1e-3)}]
         set pull [expr {2.0 * $turn_off_ratio * $top * $idsat_p / $idsat_n}]
-        set release [expr {$turn_off_ratio * $wmin * $idsat_n / $idsat_p}]
+        # MBHP lifts the hold node at turn-off within half the rise budget, so that MBT lets go of the
+        # top plate before the precharge starts
+        set release [expr {max($turn_off_ratio * $wmin * $idsat_n / $idsat_p, \
+            [dict get $loads hold] * 0.5 * $vdd / ($idsat_p * 0.5 * $budget_ps * 1e-3))}]
 
         # precharge resistance split about as the square root of the two devices' resistance
         set charge_p [expr {$ron_p * 1.5 * $capacitor * 1e-15 / ($precharge_ps * 1e-12)}]
@@ -185,13 +215,19 @@ proc leymo::timing::complete_bootstrap {tables corner vdd reference drive fracti
         foreach name {top input} {
             dict set widths $name [{*}[dict get $cost_model fold] [dict get $given $name]]
         }
+        if {$capacitor < 1e5} {
+            set tau [expr {($ron_p / [dict get $widths charge_p] + $ron_n / [dict get $widths bottom]) * $capacitor * 1e-3}]
+            set level [precharge_level $vdd $reference $capacitor $loads $tau [dict get $cost_model window_ps]]
+        }
     }
     set loads [bootstrap_loads $tables $corner $widths $gate_um $routing $cj_n $cj_p $capacitor]
+    dict set loads level $level
     set capacitor [bootstrap_capacitor $vdd $reference $fraction $capacitor_ratio $loads]
     if {$capacitor == Inf} {
         set capacitor 1e5
     }
     set loads [bootstrap_loads $tables $corner $widths $gate_um $routing $cj_n $cj_p $capacitor]
+    dict set loads level $level
     if {$capacitor_ratio > 0} {
         set drive [expr {min($drive, 0.9 * [boost_level $vdd $reference $capacitor $loads] / $vdd)}]
     }
