@@ -25,8 +25,9 @@ First review
      - high
      - Bandwidth from a clocked transient held in track, a 10 mV step at seven levels; Ron from that
        state or from a table with the gate forced to its boosted level.
-     - The track bench (``bin/leymo bench track``), run by sign-off at three corners; the test that
-       the boosted gate drive is at least 0.8 VDD at every level (``tests/track.test``). The noise
+     - The track bench (``bin/leymo bench track``), run by sign-off at three corners. It keeps the
+       clock running at every level and prints the time that G takes to reach VIN + 0.8 VDD and the
+       least V(G) - VIN over the track phase, checked on stand-ins in ``tests/track.test``. The noise
        bench is not built yet.
    * - R2
      - S2 and S5 off in track with VIN on one side leak tens of uA at ff and 125 C, which moves the C2

@@ -49,11 +49,16 @@ layout branch of the writer ..." (8 cores, 13.7 minutes wall, 33.0 CPU-minutes i
 CPU time against the plan's budget
 ----------------------------------
 
-The track bench is one head, clocked for 14 cycles and then held in track while VIN visits the seven
-levels, so its time is one extracted head for 64 ns of simulated time. SKY130 uses the KLU solver, which
-gave the same waveforms as the default one in a third of the time; SG13G2 stays on the default solver,
-as its kit recommends. The figures are ngspice CPU seconds from each run folder's ``cpu.log`` and the
-check times of ``report.json``.
+The track bench is one head whose clock runs for the whole run: two warm-up cycles, then an arrival,
+a reference and a step cycle at each of the seven levels, 46.5 ns of simulated time. SKY130 uses the
+KLU solver, which gave the same waveforms as the default one in a third of the time; SG13G2 stays on
+the default solver, as its kit recommends. The figures are ngspice CPU seconds from each run folder's
+``cpu.log`` and the check times of ``report.json``.
+
+The track rows below were measured with the earlier bench, which clocked the head for 14 cycles and
+then held it in track while VIN visited the levels (64 ns). On the extracted heads at ss_cold the
+clocked bench takes 275 s (SKY130) and 310 s (SG13G2) of ngspice CPU, against 145 s and 151 s for the
+earlier one, because every one of its cycles is clocked.
 
 .. list-table::
    :header-rows: 1
@@ -84,6 +89,6 @@ check times of ``report.json``.
      -
      - on top
 
-The track bench takes twice to three times the plan's figure. Most of its time is the 28 ns of clocking
-of the extracted head; the levels in held track cost less. The whole CI run stays well inside its hour
-on two cores (33 CPU-minutes in all).
+The held-track bench took twice to three times the plan's figure, most of it in the 28 ns of clocking
+of the extracted head, and the whole CI run stayed well inside its hour on two cores (33 CPU-minutes in
+all). The clocked bench about doubles the track rows again.

@@ -1,148 +1,159 @@
-# Step-response fit, bandwidth and least-value pick
+# Windowed step fit and figure picking
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# First-order step sampled every $spacing from -100 ps to $end
-proc exponential {tau step {spacing 1e-12} {end 3e-9} {base 0.9}} {
+# Error of a first-order step from 10 mV at time 0, sampled every $spacing from -100 ps to $end,
+# held from $hold on
+proc decay {tau {spacing 1e-12} {end 1e-9} {hold 1} {initial 0.01}} {
     set times {}
-    set values {}
+    set errors {}
     for {set time -100e-12} {$time <= $end + 1e-18} {set time [expr {$time + $spacing}]} {
         lappend times $time
-        lappend values [expr {$time <= 0 ? $base : $base + $step * (1 - exp(-$time / $tau))}]
+        lappend errors [expr {$time <= 0 ? $initial : $initial * exp(-min($time, $hold) / $tau)}]
     }
-    return [list $times $values]
+    return [list $times $errors]
 }
 
-# Adds a ramp of $size over the last 10% of the window
-proc with_tail_ramp {times values size} {
-    set end [lindex $times end]
-    set start [expr {0.9 * $end}]
-    set result {}
-    foreach time $times value $values {
-        if {$time > $start} {
-            set value [expr {$value + $size * ($time - $start) / ($end - $start)}]
-        }
-        lappend result $value
-    }
-    return $result
+proc close_to {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
-test fit-exact {an exact exponential of 50 ps gives its time constant within 0.5%} -body {
-    lassign [exponential 50e-12 0.01] times values
-    set tau [leymo::fit::step_tau $times $values 0]
-    expr {abs($tau - 50e-12) / 50e-12 < 0.005}
+test fit-exact {an exact exponential of 50 ps gives 3.1831 GHz within 0.5%} -body {
+    # 1 / (2 pi 50 ps) = 3.1831 GHz
+    lassign [decay 50e-12] times errors
+    close_to [leymo::fit::window_bandwidth $times $errors 0 1e-9] 3.1831 0.005
 } -result 1
 
-test fit-falling {a falling step gives the same time constant} -body {
-    lassign [exponential 50e-12 -0.01] times values
-    set tau [leymo::fit::step_tau $times $values 0]
-    expr {abs($tau - 50e-12) / 50e-12 < 0.005}
-} -result 1
-
-test fit-rc-ngspice {an RC of 1 kohm and 100 fF simulated with the bench's step gives 1.5915 GHz within 2%} -body {
+test fit-rc-ngspice {an RC of 1 kohm and 100 fF simulated with the bench's fine step gives 1.5915 GHz within 2%} -body {
     # tau = 1e3 * 100e-15 = 100 ps, so 1 / (2 pi 100 ps) = 1.5915 GHz
     set folder [test_scratch fit_rc]
     set step_time 1e-9
-    set stop [expr {$step_time + 3e-9}]
+    set stop [expr {$step_time + 1e-9}]
     set data [file join $folder rc.txt]
     set lines [list "* RC step for the fit test" \
         "Vin source 0 PWL(0 0.9 $step_time 0.9 [expr {$step_time + 1e-12}] 0.91)" \
         "R1 source a 1k" "C1 a 0 100f"]
-    lappend lines {*}[leymo::bench::fine_step_lines $step_time]
+    lappend lines {*}[leymo::bench::fine_step_lines [list [list [expr {$step_time - 10e-12}] $stop]]]
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "save v(a)" \
         [leymo::bench::tran_line $stop 0] "wrdata $data v(a)" ".endc" ".end"
     write_text [file join $folder rc.cir] [join $lines \n]\n
     leymo::bench::ngspice [file join $folder rc.cir] $folder sky130
     lassign [leymo::bench::read_columns $data {v(a)}] times values
-    set bandwidth [leymo::fit::bandwidth_ghz [leymo::fit::step_tau $times $values $step_time]]
-    expr {abs($bandwidth - 1.5915) / 1.5915 < 0.02 ? "ok" : $bandwidth}
+    set errors [lmap value $values {expr {0.91 - $value}}]
+    set bandwidth [leymo::fit::window_bandwidth $times $errors $step_time [expr {$stop - 1e-12}]]
+    expr {[close_to $bandwidth 1.5915 0.02] ? "ok" : $bandwidth}
 } -result ok
 
-# Limits: points in the band, step size, settling
+# Fitted band against the bound of the window. The error is held from 200 ps on, so the bound,
+# ln(e0 / e(200 ps)) / (2 pi 1 ns) = 4 / (2 pi 1 ns) = 0.6366 GHz, differs from the fit.
 
-test fit-points-four {four points between 80% and 10% of the step fail} -body {
-    lassign [exponential 50e-12 0.01 25e-12] times values
-    leymo::fit::step_tau $times $values 0
-} -returnCodes error -match glob -result {*only 4 points*}
-
-test fit-points-five {five points between 80% and 10% of the step are enough} -body {
-    lassign [exponential 50e-12 0.01 20e-12] times values
-    expr {abs([leymo::fit::step_tau $times $values 0] - 50e-12) / 50e-12 < 0.005}
+test fit-points-four {four points between 80% and 10% of the initial error give the bound of the window} -body {
+    # the band of a 50 ps decay is 11.2 ps to 115 ps, which holds 25, 50, 75 and 100 ps
+    lassign [decay 50e-12 25e-12 1e-9 200e-12] times errors
+    close_to [leymo::fit::window_bandwidth $times $errors 0 1e-9] 0.6366 0.005
 } -result 1
 
-test fit-step-small {a step of 0.5 mV fails} -body {
-    lassign [exponential 50e-12 0.5e-3] times values
-    leymo::fit::step_tau $times $values 0
-} -returnCodes error -match glob -result {*below 1 mV*}
-
-test fit-step-under {a step of 0.95 mV fails} -body {
-    lassign [exponential 50e-12 0.95e-3] times values
-    leymo::fit::step_tau $times $values 0
-} -returnCodes error -match glob -result {*below 1 mV*}
-
-test fit-step-over {a step of 1.05 mV is fitted} -body {
-    lassign [exponential 50e-12 1.05e-3] times values
-    expr {abs([leymo::fit::step_tau $times $values 0] - 50e-12) / 50e-12 < 0.005}
+test fit-points-five {five points between 80% and 10% of the initial error are fitted} -body {
+    # 20, 40, 60, 80 and 100 ps
+    lassign [decay 50e-12 20e-12 1e-9 200e-12] times errors
+    close_to [leymo::fit::window_bandwidth $times $errors 0 1e-9] 3.1831 0.005
 } -result 1
 
-test fit-unsettled {a response still moving by 1.2% of the step in the last 10% fails} -body {
-    lassign [exponential 50e-12 0.01] times values
-    leymo::fit::step_tau $times [with_tail_ramp $times $values 1.2e-4] 0
-} -returnCodes error -match glob -result {*not settled*}
-
-test fit-settled {a response moving by 0.8% of the step in the last 10% is fitted} -body {
-    lassign [exponential 50e-12 0.01] times values
-    expr {abs([leymo::fit::step_tau $times [with_tail_ramp $times $values 0.8e-4] 0] - 50e-12) / 50e-12 < 0.05}
+test fit-bound-exact {a decay too slow to reach the band gives its own bandwidth from the bound} -body {
+    # tau = 4 ns leaves 78% of the error after 1 ns; 1 / (2 pi 4 ns) = 0.039789 GHz
+    lassign [decay 4e-9] times errors
+    close_to [leymo::fit::window_bandwidth $times $errors 0 1e-9] 0.039789 0.001
 } -result 1
 
-test fit-unsettled-slow {a time constant too long for the window fails as unsettled} -body {
-    lassign [exponential 1e-9 0.01] times values
-    catch {leymo::fit::step_tau $times $values 0} message options
-    dict get $options -errorcode
-} -result {LEYMO FIT UNSETTLED}
+test fit-bound-rising {an error that ends above its initial value gives 0} -body {
+    lassign [decay 50e-12] times errors
+    set errors [lmap time $times error $errors {expr {$time <= 0 ? $error : 0.01001}}]
+    leymo::fit::window_bandwidth $times $errors 0 1e-9
+} -result 0.0
+
+test fit-bound-just-below {an error that ends at 99.9% of its initial value gives ln(1 / 0.999) / (2 pi 1 ns)} -body {
+    # 0.0010005 / 6.2832e-9 = 1.5924e-4 GHz
+    lassign [decay 50e-12] times errors
+    set errors [lmap time $times error $errors {expr {$time <= 0 ? $error : 0.00999}}]
+    close_to [leymo::fit::window_bandwidth $times $errors 0 1e-9] 1.5924e-4 0.001
+} -result 1
+
+test fit-no-decay {points in the band that do not decay give the bound of the window} -body {
+    # the error falls to 50% at once and then creeps up to 60%: ln(1 / 0.6) / (2 pi 1 ns) = 0.081300 GHz
+    lassign [decay 50e-12] times errors
+    set errors [lmap time $times error $errors {expr {$time <= 0 ? $error : 0.005 + 0.001 * $time / 1e-9}}]
+    close_to [leymo::fit::window_bandwidth $times $errors 0 1e-9] 0.081300 0.001
+} -result 1
+
+test fit-window-end {points after the window end are not fitted} -body {
+    # held from 200 ps on, but the window ends at 150 ps, so the fit sees the pure decay
+    lassign [decay 50e-12 1e-12 1e-9 200e-12] times errors
+    close_to [leymo::fit::window_bandwidth $times $errors 0 150e-12] 3.1831 0.005
+} -result 1
+
+# Sign and size of the error before the step
+
+test fit-negative {an error that starts below zero gives the same bandwidth} -body {
+    lassign [decay 50e-12 1e-12 1e-9 1 -0.01] times errors
+    close_to [leymo::fit::window_bandwidth $times $errors 0 1e-9] 3.1831 0.005
+} -result 1
+
+test fit-no-initial-error {no error before the step gives 0} -body {
+    lassign [decay 50e-12 1e-12 1e-9 1 0] times errors
+    leymo::fit::window_bandwidth $times $errors 0 1e-9
+} -result 0.0
+
+test fit-no-error-left {too few points and no error left at the window end fail} -body {
+    leymo::fit::window_bandwidth {-1e-10 0 5e-10 1e-9} {0.01 0.01 0 0} 0 1e-9
+} -returnCodes error -match glob -result {*no error left*}
 
 # Garbled input
 
 test fit-unequal {unequal lists fail} -body {
-    lassign [exponential 50e-12 0.01] times values
-    leymo::fit::step_tau $times [lrange $values 1 end] 0
+    lassign [decay 50e-12] times errors
+    leymo::fit::window_bandwidth $times [lrange $errors 1 end] 0 1e-9
 } -returnCodes error -match glob -result {*times against*}
 
 test fit-garbled-value {a value that is not a number fails} -body {
-    lassign [exponential 50e-12 0.01] times values
-    leymo::fit::step_tau $times [lreplace $values 500 500 0.905x] 0
+    lassign [decay 50e-12] times errors
+    leymo::fit::window_bandwidth $times [lreplace $errors 500 500 0.005x] 0 1e-9
 } -returnCodes error -match glob -result {*not a finite number*}
 
 test fit-garbled-nan {a NaN value fails} -body {
-    lassign [exponential 50e-12 0.01] times values
-    leymo::fit::step_tau $times [lreplace $values 500 500 NaN] 0
+    lassign [decay 50e-12] times errors
+    leymo::fit::window_bandwidth $times [lreplace $errors 500 500 NaN] 0 1e-9
 } -returnCodes error -match glob -result {*not a finite number*}
 
+test fit-garbled-end {a window end that is not a number fails} -body {
+    lassign [decay 50e-12] times errors
+    leymo::fit::window_bandwidth $times $errors 0 1ns
+} -returnCodes error -match glob -result {*window end '1ns' is not a number*}
+
 test fit-time-order {times that do not rise fail} -body {
-    lassign [exponential 50e-12 0.01] times values
+    lassign [decay 50e-12] times errors
     set swapped [lreplace $times 300 301 [lindex $times 301] [lindex $times 300]]
-    leymo::fit::step_tau $swapped $values 0
+    leymo::fit::window_bandwidth $swapped $errors 0 1e-9
 } -returnCodes error -match glob -result {*do not rise*}
 
-test fit-no-initial {a window that starts after the step fails} -body {
-    lassign [exponential 50e-12 0.01] times values
-    leymo::fit::step_tau [lrange $times 200 end] [lrange $values 200 end] 0
+test fit-no-initial {samples that start after the step fail} -body {
+    lassign [decay 50e-12] times errors
+    leymo::fit::window_bandwidth [lrange $times 200 end] [lrange $errors 200 end] 0 1e-9
 } -returnCodes error -match glob -result {*no sample at or before*}
 
+test fit-no-final {samples that stop before the window end fail} -body {
+    lassign [decay 50e-12] times errors
+    leymo::fit::window_bandwidth $times $errors 0 2e-9
+} -returnCodes error -match glob -result {*no sample at or after the window end*}
+
+test fit-window-reversed {a window that ends at the step fails} -body {
+    lassign [decay 50e-12] times errors
+    leymo::fit::window_bandwidth $times $errors 0 0
+} -returnCodes error -match glob -result {*not after the step*}
+
 test fit-empty {empty lists fail} -body {
-    leymo::fit::step_tau {} {} 0
+    leymo::fit::window_bandwidth {} {} 0 1e-9
 } -returnCodes error -match glob -result {*no sample*}
 
-# Bandwidth
-
-test fit-bandwidth {100 ps is 1.5915 GHz} -body {
-    format %.4f [leymo::fit::bandwidth_ghz 100e-12]
-} -result 1.5915
-
-test fit-bandwidth-garbled {a time constant that is zero or not a number fails} -body {
-    list [catch {leymo::fit::bandwidth_ghz 0}] [catch {leymo::fit::bandwidth_ghz 1e-10s}]
-} -result {1 1}
-
-# Least value
+# Least and greatest
 
 test fit-lowest-second {the least is picked when it comes second} -body {
     leymo::fit::lowest {{level_1 2.31} {level_2 1.67}}
@@ -152,12 +163,20 @@ test fit-lowest-first {the least is picked when it comes first} -body {
     leymo::fit::lowest {{level_2 1.67} {level_1 2.31}}
 } -result {level_2 1.67}
 
+test fit-greatest-second {the greatest is picked when it comes second} -body {
+    leymo::fit::greatest {{level_1 1.67} {level_2 2.31}}
+} -result {level_2 2.31}
+
+test fit-greatest-first {the greatest is picked when it comes first} -body {
+    leymo::fit::greatest {{level_2 2.31} {level_1 1.67}}
+} -result {level_2 2.31}
+
 test fit-lowest-empty {nothing to pick from fails} -body {
     leymo::fit::lowest {}
 } -returnCodes error -match glob -result {*no values*}
 
-test fit-lowest-garbled {a value that is not a number fails} -body {
-    leymo::fit::lowest {{level_1 2.31} {level_2 fast}}
+test fit-greatest-garbled {a value that is not a number fails} -body {
+    leymo::fit::greatest {{level_1 2.31} {level_2 fast}}
 } -returnCodes error -match glob -result {*not a finite number*}
 
 test fit-lowest-shape {a pair without its value fails} -body {

@@ -2,16 +2,17 @@
 
 namespace eval leymo::bench {
     variable level_count 7
+    variable warm_up_cycles 2
     variable step_v 0.01
     variable step_edge_s 1e-12
-    variable fine_step_s 1e-12
+    variable step_offset_s 0.55e-9
+    variable move_start_s 0.5e-9
+    variable move_s 0.1e-9
+    variable fine_step_s 2e-12
     variable fine_before_s 10e-12
-    variable fine_after_s 0.3e-9
+    variable fine_after_fall_s 0.3e-9
     variable coarse_step_s 20e-12
-    variable held_before_step_s 1.5e-9
-    variable move_s 0.5e-9
-    variable window_s 3e-9
-    variable settle_taus 10
+    variable head_nets {A G C TRK SHR}
     variable last_cpu_s 0
 }
 
@@ -128,21 +129,18 @@ proc leymo::bench::number {value} {
     return [format %.9g $value]
 }
 
-# Clock: settle_cycles full cycles, then held high (track)
-proc leymo::bench::clock_pwl {design vdd} {
+# Clock for the whole run, each cycle a low (share) half and then a high (track) half
+proc leymo::bench::clock_pwl {design vdd cycles} {
     set period [expr {1e-6 / [dict get $design clock_mhz]}]
     set edge [expr {[dict get $design edge_ps] * 1e-12}]
     set points [list 0 0]
-    for {set cycle 0} {$cycle <= [dict get $design settle_cycles]} {incr cycle} {
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
         set rise [expr {$cycle * $period + $period / 2.0}]
-        lappend points [number $rise] 0 [number [expr {$rise + $edge}]] [number $vdd]
-        if {$cycle < [dict get $design settle_cycles]} {
-            set fall [expr {($cycle + 1) * $period}]
-            lappend points [number $fall] [number $vdd] [number [expr {$fall + $edge}]] 0
-        }
+        set fall [expr {($cycle + 1) * $period}]
+        lappend points [number $rise] 0 [number [expr {$rise + $edge}]] [number $vdd] \
+            [number $fall] [number $vdd] [number [expr {$fall + $edge}]] 0
     }
-    set held [lindex $points end-1]
-    return [list "PWL([join $points])" $held]
+    return "PWL([join $points])"
 }
 
 proc leymo::bench::tran_line {stop start} {
@@ -151,19 +149,18 @@ proc leymo::bench::tran_line {stop start} {
     return [format "tran %s %s %s %s" [number $fine_step_s] [number $stop] [number $start] [number $coarse_step_s]]
 }
 
-# ngspice takes one maximum step for the whole run, and 1 ps over the clock cycles as well costs
-# about seven times the CPU. So a dummy source with a corner every 1 ps holds the step near the
-# input step only, because the time step must land on every PWL corner.
-proc leymo::bench::fine_step_lines {steps} {
+# ngspice takes one maximum step for the whole run. A dummy source with a corner every fine step
+# holds the step small in the given windows only, because the time step must land on every PWL
+# corner. On the extracted SKY130 head at ss_cold, corners every 2 ps took 275 s of CPU against
+# 480 s at 1 ps, for the same figures to three digits.
+proc leymo::bench::fine_step_lines {windows} {
     variable fine_step_s
-    variable fine_before_s
-    variable fine_after_s
     set points {}
-    set count [expr {int(round(($fine_before_s + $fine_after_s) / $fine_step_s))}]
-    foreach step_time $steps {
+    foreach window $windows {
+        lassign $window start end
+        set count [expr {int(round(($end - $start) / $fine_step_s))}]
         for {set index 0} {$index <= $count} {incr index} {
-            set time [expr {$step_time - $fine_before_s + $index * $fine_step_s}]
-            lappend points [number $time] [expr {$index % 2}]
+            lappend points [number [expr {$start + $index * $fine_step_s}]] [expr {$index % 2}]
         }
     }
     return [list "Vfine_step fine_step 0 PWL([join $points])" "Rfine_step fine_step 0 1k"]
@@ -279,118 +276,301 @@ proc leymo::bench::read_columns {path names} {
     return $columns
 }
 
-# Track bench: step at A in held track at seven input levels
+# Track bench: the clock runs throughout, and each level gets an arrival cycle, a reference cycle
+# and a step cycle with a 10 mV step on VIN inside its track phase
 proc leymo::bench::track {args} {
-    variable window_s
-    variable settle_taus
-    set settings [settings $args]
-
-    # A slow head is simulated again over a longer window, so that it still gets its figure.
-    set window $window_s
-    for {set attempt 0} {$attempt < 3} {incr attempt} {
-        if {[catch {track_once $settings $window} result options]} {
-            if {[dict get $options -errorcode] ne {LEYMO FIT UNSETTLED}} {
-                return -options $options $result
-            }
-            set window [expr {4 * $window}]
-            continue
-        }
-        set needed [expr {$settle_taus * [dict get $result tau_max]}]
-        if {$needed <= $window} {
-            return [dict get $result figures]
-        }
-        set window [expr {ceil(1.25 * $needed / 0.5e-9) * 0.5e-9}]
-    }
-    error [format "bench: the response at A is not settled within %.3g ns" [expr {$window * 1e9}]]
-}
-
-# One head: clocked, then held in track while VIN visits each level and takes its step there.
-# One head in turn costs about a seventh of seven heads side by side once the netlist is extracted.
-proc leymo::bench::track_once {settings window} {
-    variable held_before_step_s
-    variable move_s
+    variable warm_up_cycles
     variable step_v
     variable step_edge_s
+    variable step_offset_s
+    variable move_start_s
+    variable move_s
+    variable fine_before_s
+    variable fine_after_fall_s
+    variable last_cpu_s
+    set settings [settings $args]
     set kit [dict get $settings kit]
     set vdd [dict get $settings vdd]
     set dir [dict get $settings dir]
     set design [leymo::spec::design $kit]
     set levels [input_levels $kit]
-    lassign [clock_pwl $design $vdd] clock held
+    check_nets [dict get $settings netlist]
+    set period [expr {1e-6 / [dict get $design clock_mhz]}]
+    set edge [expr {[dict get $design edge_ps] * 1e-12}]
 
-    # input: a move to each level, a wait, the step, the window
+    # input and fine-step windows, cycle by cycle. The arrival cycle tracks the move, so that the
+    # reference and the step cycle both begin with a share at the level.
     set points [list 0 [number [lindex $levels 0]]]
-    set steps {}
-    set time $held
-    set first 1
+    set windows {}
+    set plan {}
+    set cycle $warm_up_cycles
+    set previous ""
     foreach level $levels {
-        if {!$first} {
-            lappend points [number $time] [number [expr {$previous + $step_v}]] \
-                [number [expr {$time + $move_s}]] [number $level]
+        if {$previous ne ""} {
+            set move [expr {$cycle * $period + $move_start_s}]
+            lappend points [number $move] [number [expr {$previous + $step_v}]] \
+                [number [expr {$move + $move_s}]] [number $level]
         }
-        set step_time [expr {$time + $held_before_step_s}]
+        set reference [expr {$cycle + 1}]
+        set step_cycle [expr {$cycle + 2}]
+        set step_time [expr {$step_cycle * $period + ($period + $edge) / 2.0 + $step_offset_s}]
         lappend points [number $step_time] [number $level] \
             [number [expr {$step_time + $step_edge_s}]] [number [expr {$level + $step_v}]]
-        lappend steps $step_time
-        set time [expr {$step_time + $window}]
+
+        # same corner offsets in both cycles, so that no interpolation enters the difference
+        set start [expr {$step_time - $fine_before_s}]
+        set end [expr {($step_cycle + 1) * $period + $fine_after_fall_s}]
+        lappend windows [list [expr {$start - $period}] [expr {$end - $period}]] [list $start $end]
+        lappend plan [list $level $reference $step_time]
         set previous $level
-        set first 0
+        incr cycle 3
     }
-    set stop $time
-    set start [expr {[lindex $steps 0] - 0.2e-9}]
+    set stop [expr {$cycle * $period + $move_start_s}]
+    set saved_from [expr {($warm_up_cycles + 1) * $period}]
 
     set lines [list "* track bench, generated by leymo bench track"]
-    lappend lines {*}[shared_lines $settings $design $clock]
+    lappend lines {*}[shared_lines $settings $design [clock_pwl $design $vdd $cycle]]
     lappend lines {*}[solver_lines $kit]
-    lappend lines {*}[fine_step_lines $steps]
+    lappend lines {*}[fine_step_lines $windows]
     lappend lines "" {*}[instance_lines $design 1 "PWL([join $points])"]
-    set vectors {v(xdut1.a) v(xdut1.g) v(vin1)}
+    set vectors {v(xdut1.a) v(xdut1.g) v(xdut1.c) v(xdut1.trk) v(xdut1.shr) v(vin1) v(vin_source1)}
     set data [file join $dir track.txt]
     file delete $data
     lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "save [join $vectors]" [tran_line $stop $start] "wrdata $data [join $vectors]" ".endc" ".end"
+        "save [join $vectors]" [tran_line $stop $saved_from] "wrdata $data [join $vectors]" ".endc" ".end"
     set deck [file join $dir track.cir]
     set handle [open $deck w]
     puts $handle [join $lines \n]
     close $handle
 
     set log [ngspice $deck $dir $kit]
-    lassign [read_columns $data $vectors] times node_a node_g node_in
-    if {[lindex $times end] < $stop * (1 - 1e-6)} {
-        error "bench: track run ends at [lindex $times end] s, before $stop s (see $log)"
+    cpu_note $dir track
+    set waves {}
+    foreach name {time a g c trk shr vin source} column [read_columns $data $vectors] {
+        dict set waves $name $column
+    }
+    if {[lindex [dict get $waves time] end] < $stop * (1 - 1e-6)} {
+        error "bench: track run ends at [lindex [dict get $waves time] end] s, before $stop s (see $log)"
     }
 
-    set figures {}
-    set bandwidths {}
-    set boosts {}
-    set tau_max 0
-    set index 0
-    foreach level $levels step_time $steps {
-        incr index
-        set first [lsearch -sorted -real -bisect $times [expr {$step_time - 0.1e-9}]]
-        set before [lsearch -sorted -real -bisect $times $step_time]
-        set last [lsearch -sorted -real -bisect $times [expr {$step_time + $window}]]
-        if {$first < 0 || $before < 0} {
-            error "bench: no sample before the step at level $index"
-        }
-        set slice_t [lrange $times $first $last]
-        set slice_a [lrange $node_a $first $last]
-        if {[catch {leymo::fit::step_tau $slice_t $slice_a $step_time} tau options]} {
-            return -code error -errorcode [dict get $options -errorcode] \
-                "bench: level $index ([number $level] V): $tau"
-        }
-        set tau_max [expr {max($tau_max, $tau)}]
-        set bandwidth [leymo::fit::bandwidth_ghz $tau]
-        set boost [expr {[lindex $node_g $before] - [lindex $node_in $before]}]
-        lappend bandwidths [list $index $bandwidth]
-        lappend boosts [list $index $boost]
-        lappend figures level_${index}_v [format %.4g $level] \
-            bw_ghz_$index [format %.4g $bandwidth] boost_${index}_v [format %.4g $boost]
+    # figures of each level, then the worst of each kind
+    set kinds {
+        bw_ghz bw_ghz_% lowest
+        g_rise_ps g_rise_ps_% greatest
+        g_rise_fraction g_rise_fraction_% greatest
+        boost_min_v boost_%_v lowest
+        track_error_pct track_error_pct_% greatest
+        share_error_pct share_error_pct_% greatest
+        track_ps track_ps_% lowest
+        share_ps share_ps_% lowest
+        gap_track_share_ps gap_track_share_ps_% lowest
+        gap_share_track_ps gap_share_track_ps_% lowest
     }
-    lappend figures bw_ghz [format %.4g [lindex [leymo::fit::lowest $bandwidths] 1]] \
-        boost_min_v [format %.4g [lindex [leymo::fit::lowest $boosts] 1]]
-    cpu_note $dir track
-    return [dict create figures $figures tau_max $tau_max]
+    set figures {}
+    set values {}
+    set index 0
+    foreach step $plan {
+        incr index
+        lassign $step level reference step_time
+        set measured [track_level $waves $index $level $reference $step_time [list $period $edge $vdd]]
+        lappend figures level_${index}_v [format %.4g $level]
+        foreach {kind pattern pick} $kinds {
+            set value [format %.4g [dict get $measured $kind]]
+            lappend figures [string map [list % $index] $pattern] $value
+            dict lappend values $kind [list $index $value]
+        }
+    }
+    foreach {kind pattern pick} $kinds {
+        lappend figures $kind [lindex [leymo::fit::$pick [dict get $values $kind]] 1]
+    }
+    lappend figures sim_ns [format %.4g [expr {$stop * 1e9}]] cpu_s [format %.4g $last_cpu_s]
+    return $figures
+}
+
+# Figures of one level. Edges are 50% crossings of the head's own TRK and SHR, each looked for
+# after the SCLK edge that causes it, so that overlapping phases give a negative gap.
+proc leymo::bench::track_level {waves index level reference step_time timing} {
+    variable step_v
+    lassign $timing period edge vdd
+    set times [dict get $waves time]
+    set node_a [dict get $waves a]
+    set node_c [dict get $waves c]
+    set half [expr {$vdd / 2.0}]
+    set where "level $index ([number $level] V)"
+
+    # phases of the reference cycle and the share that follows it
+    set clock_rise [expr {$reference * $period + $period / 2.0}]
+    set clock_fall [expr {($reference + 1) * $period}]
+    set track_rise [edge_after $times [dict get $waves trk] $half rise $clock_rise TRK $where]
+    set track_fall [edge_after $times [dict get $waves trk] $half fall $clock_fall TRK $where]
+    set share_before [edge_after $times [dict get $waves shr] $half fall $clock_rise SHR $where]
+    set share_rise [edge_after $times [dict get $waves shr] $half rise $clock_fall SHR $where]
+    set share_fall [edge_after $times [dict get $waves shr] $half fall [expr {$clock_rise + $period}] SHR $where]
+    set step_fall [edge_after $times [dict get $waves trk] $half fall [expr {$clock_fall + $period}] TRK $where]
+    set track [expr {$track_fall - $track_rise}]
+    set figures [dict create track_ps [expr {$track * 1e12}] \
+        share_ps [expr {($share_fall - $share_rise) * 1e12}] \
+        gap_track_share_ps [expr {($share_rise - $track_fall) * 1e12}] \
+        gap_share_track_ps [expr {($track_rise - $share_before) * 1e12}]]
+
+    # boosted gate over the reference track phase
+    set node_g [dict get $waves g]
+    set node_in [dict get $waves vin]
+    set target [expr {0.8 * $vdd}]
+    set boost_start [expr {$track_rise + $track / 3.0}]
+    set samples {}
+    foreach time [list $track_rise $boost_start $track_fall] {
+        lappend samples [list $time [difference_at $times $node_g $node_in $time]]
+    }
+    for {set point [expr {[lsearch -sorted -real -bisect $times $track_rise] + 1}]} \
+        {[lindex $times $point] < $track_fall} {incr point} {
+        lappend samples [list [lindex $times $point] [expr {[lindex $node_g $point] - [lindex $node_in $point]}]]
+    }
+    set samples [lsort -real -index 0 $samples]
+    set g_rise ""
+    set boost ""
+    set previous ""
+    foreach sample $samples {
+        lassign $sample time drive
+        if {$g_rise eq "" && $drive >= $target} {
+            if {$previous eq ""} {
+                set g_rise $time
+            } else {
+                lassign $previous previous_time previous_drive
+                set g_rise [expr {$previous_time
+                    + ($target - $previous_drive) * ($time - $previous_time) / ($drive - $previous_drive)}]
+            }
+        }
+        if {$time >= $boost_start && ($boost eq "" || $drive < $boost)} {
+            set boost $drive
+        }
+        set previous $sample
+    }
+    if {$g_rise eq ""} {
+        set g_rise $track_fall
+    }
+    dict set figures g_rise_ps [expr {($g_rise - $track_rise) * 1e12}]
+    dict set figures g_rise_fraction [expr {($g_rise - $track_rise) / $track}]
+    dict set figures boost_min_v $boost
+
+    # tracking and share errors
+    set driven [sample_at $times [dict get $waves source] $track_fall]
+    dict set figures track_error_pct [error_pct [expr {[sample_at $times $node_a $track_fall] - $driven}] \
+        [expr {$driven - [sample_at $times $node_a $track_rise]}]]
+    dict set figures share_error_pct [error_pct [difference_at $times $node_a $node_c $share_fall] \
+        [difference_at $times $node_a $node_c $share_rise]]
+
+    # step against the same phase of the reference cycle, up to the sampling edge
+    set first [lsearch -sorted -real -bisect $times $step_time]
+    set last [lsearch -sorted -real -bisect $times $step_fall]
+    if {$first < 0} {
+        error "bench: $where: no sample before the step"
+    }
+    if {[lindex $times $last] < $step_fall} {
+        incr last
+    }
+    set window_times [lrange $times $first $last]
+    set errors {}
+    foreach time $window_times value [lrange $node_a $first $last] {
+        lappend errors [expr {$step_v - ($value - [sample_at $times $node_a [expr {$time - $period}]])}]
+    }
+    if {[catch {leymo::fit::window_bandwidth $window_times $errors $step_time $step_fall} bandwidth]} {
+        error "bench: $where: $bandwidth"
+    }
+    dict set figures bw_ghz $bandwidth
+    return $figures
+}
+
+# Error left at the end of a phase, in percent of the step it started from or of 0.1 V
+proc leymo::bench::error_pct {end start} {
+    return [expr {100.0 * abs($end) / max(abs($start), 0.1)}]
+}
+
+# First crossing of level in the given sense after a time
+proc leymo::bench::edge_after {times values level sense after net where} {
+    set point [lsearch -sorted -real -bisect $times $after]
+    set point [expr {max($point, 0)}]
+    set sign [expr {$sense eq "rise" ? 1 : -1}]
+    set previous_time [lindex $times $point]
+    set previous_value [lindex $values $point]
+    foreach time [lrange $times $point+1 end] value [lrange $values $point+1 end] {
+        if {$sign * ($previous_value - $level) < 0 && $sign * ($value - $level) >= 0} {
+            return [expr {$previous_time
+                + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    set word [expr {$sense eq "rise" ? "rising" : "falling"}]
+    error [format "bench: %s: no %s edge of %s after %.4g ns" $where $word $net [expr {$after * 1e9}]]
+}
+
+# Linear interpolation at a time within the samples
+proc leymo::bench::sample_at {times values time} {
+    set point [lsearch -sorted -real -bisect $times $time]
+    if {$point < 0 || $point >= [llength $times] - 1} {
+        if {$point >= 0 && [lindex $times $point] == $time} {
+            return [lindex $values $point]
+        }
+        error [format "bench: no sample at %.6g ns" [expr {$time * 1e9}]]
+    }
+    set before [lindex $times $point]
+    set after [lindex $times $point+1]
+    set value [lindex $values $point]
+    return [expr {$value + ([lindex $values $point+1] - $value) * ($time - $before) / ($after - $before)}]
+}
+
+proc leymo::bench::difference_at {times first second time} {
+    return [expr {[sample_at $times $first $time] - [sample_at $times $second $time]}]
+}
+
+# Nets that the bench probes, looked for in sampling_head itself
+proc leymo::bench::check_nets {path} {
+    variable head_nets
+    set nets {}
+    set inside 0
+    set nested 0
+    set found 0
+    foreach line [netlist_lines $path] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {!$inside} {
+            if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq "sampling_head"} {
+                set inside 1
+                set found 1
+                foreach word [lrange $words 2 end] {
+                    dict set nets $word 1
+                }
+            }
+            continue
+        }
+        switch -- [lindex $words 0] {
+            .subckt {
+                incr nested
+            }
+            .ends {
+                if {$nested == 0} {
+                    set inside 0
+                } else {
+                    incr nested -1
+                }
+            }
+            default {
+                if {$nested == 0 && ![string match {[*.]*} [lindex $words 0]]} {
+                    foreach word [lrange $words 1 end] {
+                        dict set nets $word 1
+                    }
+                }
+            }
+        }
+    }
+    if {!$found} {
+        error "bench: [file tail $path] holds no subcircuit sampling_head"
+    }
+    foreach net $head_nets {
+        if {![dict exists $nets [string tolower $net]]} {
+            error "bench: sampling_head in [file tail $path] has no net $net"
+        }
+    }
 }
 
 # KLU gives the same waveforms on the extracted SKY130 head in a third of the time; the IHP

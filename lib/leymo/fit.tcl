@@ -10,15 +10,22 @@ proc leymo::fit::number_list {name values} {
     }
 }
 
-# Time constant of a first-order step response starting at t0
-proc leymo::fit::step_tau {times values t0} {
-    if {[llength $times] != [llength $values]} {
-        error "fit: [llength $times] times against [llength $values] values"
+# Bandwidth in GHz of an error decaying from the step time to the window end. With fewer than
+# five points in the fitted band, or no decay in them, the figure is the one that the window
+# bounds, so that a slow or dead head gets a low figure rather than an error.
+proc leymo::fit::window_bandwidth {times errors step_time end_time} {
+    if {[llength $times] != [llength $errors]} {
+        error "fit: [llength $times] times against [llength $errors] values"
     }
     number_list times $times
-    number_list values $values
-    if {![string is double -strict $t0]} {
-        error "fit: step time '$t0' is not a number"
+    number_list errors $errors
+    foreach {name value} [list "step time" $step_time "window end" $end_time] {
+        if {![string is double -strict $value]} {
+            error "fit: $name '$value' is not a number"
+        }
+    }
+    if {$end_time <= $step_time} {
+        error "fit: the window ends at $end_time, not after the step at $step_time"
     }
     set previous ""
     foreach time $times {
@@ -28,87 +35,87 @@ proc leymo::fit::step_tau {times values t0} {
         set previous $time
     }
 
-    # initial value
+    # error before the step and at the window end
     set initial ""
-    foreach time $times value $values {
-        if {$time > $t0} {
+    set final ""
+    foreach time $times error $errors {
+        if {$time <= $step_time} {
+            set initial $error
+        } elseif {$time >= $end_time} {
+            if {$initial eq ""} {
+                break
+            }
+            set final [expr {$previous_error + ($error - $previous_error) \
+                * ($end_time - $previous_time) / ($time - $previous_time)}]
             break
         }
-        set initial $value
+        set previous_time $time
+        set previous_error $error
     }
     if {$initial eq ""} {
-        error "fit: no sample at or before the step time $t0"
+        error "fit: no sample at or before the step time $step_time"
     }
-    set end [lindex $times end]
-    if {$end <= $t0} {
-        error "fit: no sample after the step time $t0"
+    if {$final eq ""} {
+        error "fit: no sample at or after the window end $end_time"
     }
-
-    # final value and its settling
-    set tail_start [expr {$end - 0.1 * ($end - $t0)}]
-    set tail {}
-    foreach time $times value $values {
-        if {$time >= $tail_start} {
-            lappend tail $value
-        }
-    }
-    set final [expr {[tcl::mathop::+ {*}$tail] / double([llength $tail])}]
-    set step [expr {$final - $initial}]
-    if {abs($step) < 1e-3} {
-        error [format "fit: step of %.3g mV is below 1 mV" [expr {$step * 1e3}]]
-    }
-    set movement [expr {[tcl::mathfunc::max {*}$tail] - [tcl::mathfunc::min {*}$tail]}]
-    if {$movement > 0.01 * abs($step)} {
-        return -code error -errorcode {LEYMO FIT UNSETTLED} [format \
-            "fit: not settled, the last 10%% of the window moves by %.2f%% of the step" \
-            [expr {100.0 * $movement / abs($step)}]]
+    if {$initial == 0} {
+        return 0.0
     }
 
-    # line through ln(remaining error)
+    # line through ln|e| in the band
     set count 0
     set sum_t 0.0
     set sum_y 0.0
     set sum_tt 0.0
     set sum_ty 0.0
-    foreach time $times value $values {
-        if {$time <= $t0} {
+    foreach time $times error $errors {
+        if {$time <= $step_time || $time > $end_time} {
             continue
         }
-        set remaining [expr {abs($final - $value) / abs($step)}]
+        set remaining [expr {abs($error / $initial)}]
         if {$remaining > 0.8 || $remaining < 0.1} {
             continue
         }
-        set shifted [expr {$time - $t0}]
-        set y [expr {log(abs($final - $value))}]
+        set shifted [expr {$time - $step_time}]
+        set y [expr {log(abs($error))}]
         incr count
         set sum_t [expr {$sum_t + $shifted}]
         set sum_y [expr {$sum_y + $y}]
         set sum_tt [expr {$sum_tt + $shifted * $shifted}]
         set sum_ty [expr {$sum_ty + $shifted * $y}]
     }
-    if {$count < 5} {
-        error "fit: only $count points between 80% and 10% of the step (5 needed)"
+    set pi [expr {acos(-1)}]
+    if {$count >= 5} {
+        set spread [expr {$count * $sum_tt - $sum_t * $sum_t}]
+        if {$spread > 0} {
+            set slope [expr {($count * $sum_ty - $sum_t * $sum_y) / $spread}]
+            if {$slope < 0} {
+                return [expr {-$slope / (2.0 * $pi) / 1e9}]
+            }
+        }
     }
-    set spread [expr {$count * $sum_tt - $sum_t * $sum_t}]
-    if {$spread <= 0} {
-        error "fit: the fitted points do not span any time"
-    }
-    set slope [expr {($count * $sum_ty - $sum_t * $sum_y) / $spread}]
-    if {$slope >= 0} {
-        error "fit: the remaining error does not decay"
-    }
-    return [expr {-1.0 / $slope}]
-}
 
-proc leymo::fit::bandwidth_ghz {tau} {
-    if {![string is double -strict $tau] || $tau <= 0} {
-        error "fit: time constant '$tau' is not a positive number"
+    # bound from the window
+    if {abs($final) >= abs($initial)} {
+        return 0.0
     }
-    return [expr {1.0 / (2.0 * acos(-1) * $tau) / 1e9}]
+    if {$final == 0} {
+        error "fit: only $count points in the band, and no error left at the window end"
+    }
+    return [expr {log(abs($initial) / abs($final)) / (2.0 * $pi * ($end_time - $step_time)) / 1e9}]
 }
 
 # Least of {label value} pairs
 proc leymo::fit::lowest {pairs} {
+    return [pick $pairs <]
+}
+
+# Greatest of {label value} pairs
+proc leymo::fit::greatest {pairs} {
+    return [pick $pairs >]
+}
+
+proc leymo::fit::pick {pairs order} {
     if {[llength $pairs] == 0} {
         error "fit: no values to pick from"
     }
@@ -119,7 +126,7 @@ proc leymo::fit::lowest {pairs} {
         }
         lassign $pair label value
         number_list "value of $label" [list $value]
-        if {$best eq "" || $value < [lindex $best 1]} {
+        if {$best eq "" || [tcl::mathop::$order $value [lindex $best 1]]} {
             set best [list $label $value]
         }
     }

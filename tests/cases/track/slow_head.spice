@@ -1,14 +1,18 @@
-* Linear stand-in of the head with a slow track path: 4.95 kohm and 200 fF from VIN to A
+* Clocked stand-in with a slow track path: 4.95 kohm into 200 fF
+.include "phases.spice"
 
 .subckt sampling_head VIN VBIAS VCLAMP IBIAS SCLK VOUT VDD VSS
-Rs1 VIN A 4.95k
+Xphases SCLK TRK SHR VDD VSS clocked_phases
+S1 VIN A TRK VSS track_switch
 C1 A VSS 200f
-Egate gate_drive gate_base VIN VSS 1
+Bgate gate_drive VSS V = V(VIN) + 1.5 * min(1, 2 * V(TRK) / V(VDD))
 Rgate G gate_drive 1k
-Vboost gate_base VSS 1.5
+S2 A C SHR VSS share_switch
+C3 C VSS 400f
+Eout VOUT VSS C VSS 1
 Rbias VBIAS VSS 10k
 Rclamp VCLAMP VSS 10k
 Ribias IBIAS VSS 10k
-Rclock SCLK VSS 10k
-Rout VOUT VSS 1meg
+.model track_switch sw vt=0.9 vh=0 ron=4.95k roff=1e12
+.model share_switch sw vt=0.9 vh=0 ron=1875 roff=1e12
 .ends sampling_head
