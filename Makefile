@@ -9,7 +9,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 MAGIC_SG13G2 = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sky130 sg13g2 check test characterise clean
+.PHONY: all sky130 sg13g2 check check-clocked test characterise clean
 
 all: sky130 sg13g2
 
@@ -55,7 +55,12 @@ characterise:
 test:
 	tclsh tests/all.tcl
 
-# tests, then every sign-off configuration whole; each configuration counts as one case
+# clocked requirements on the track runs that sign-off left in build/signoff
+check-clocked:
+	$(LEYMO) check-clocked sky130 sg13g2
+
+# tests, then every sign-off configuration whole, then the clocked check on the track runs
+# that sign-off has just written; each configuration and the clocked check count as one case
 # the area and guard-ring tests read both layouts, so they are built first
 check: build/sky130/sampling_head.gds build/sg13g2/sampling_head.gds
 	@tclsh tests/all.tcl; tests=$$?; \
@@ -64,10 +69,12 @@ check: build/sky130/sampling_head.gds build/sg13g2/sampling_head.gds
 	    echo "== signoff run $$config"; \
 	    if signoff run $$config; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
 	done; \
+	echo "== leymo check-clocked"; \
+	if $(LEYMO) check-clocked sky130 sg13g2; then clocked=1; else clocked=0; fi; \
 	read test_passed test_failed test_missed < build/tests/counts; \
 	echo "signoff: $$passed configurations passed or open, $$failed failed"; \
-	echo "$$((test_passed + passed)) passed, $$((test_failed + failed)) failed"; \
-	test $$tests -eq 0 -a $$failed -eq 0
+	echo "$$((test_passed + passed + clocked)) passed, $$((test_failed + failed + 1 - clocked)) failed"; \
+	test $$tests -eq 0 -a $$failed -eq 0 -a $$clocked -eq 1
 
 clean:
 	rm -rf build

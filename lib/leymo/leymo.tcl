@@ -7,7 +7,7 @@ namespace eval leymo::spec {
     variable project_root [file dirname [file dirname $::leymo::library]]
 }
 
-foreach part {kit toml spec characterise size netlist layout fit bench area_check} {
+foreach part {kit toml spec characterise size netlist layout fit bench area_check clocked} {
     set path [file join $::leymo::library $part.tcl]
     if {[file exists $path]} {
         source $path

@@ -1,0 +1,266 @@
+# Clocked requirements held on the track bench's sign-off runs
+
+namespace eval leymo::clocked {
+    variable level_count 7
+
+    # requirement, per-level figure, largest value allowed
+    variable requirements {
+        gate_rise    g_rise_fraction   1/3
+        track_error  track_error_pct   1.0
+    }
+}
+
+proc leymo::clocked::requirement_names {} {
+    variable requirements
+    set names {}
+    foreach {requirement figure bound} $requirements {
+        lappend names $requirement
+    }
+    return $names
+}
+
+proc leymo::clocked::limit {text} {
+    if {[regexp {^(\d+)/(\d+)$} $text -> numerator denominator] && $denominator > 0} {
+        return [expr {double($numerator) / $denominator}]
+    }
+    if {![string is double -strict $text]} {
+        error "clocked: limit '$text' is not a number"
+    }
+    return [expr {double($text)}]
+}
+
+# Figures of one command.log as name -> {value line text}
+proc leymo::clocked::read_log {path} {
+    if {![file isfile $path]} {
+        error "clocked: no command.log in [file dirname $path]"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set figures [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$} $line -> name value]} {
+            error "clocked: $path line $number: not 'name = number': $line"
+        }
+        if {[regexp -nocase {^[-+]?(nan|inf|infinity)$} $value]} {
+            error "clocked: $path line $number: $name is not a finite number ('$value')"
+        }
+        if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+            error "clocked: $path line $number: not 'name = number': $line"
+        }
+
+        # Tcl reads 08 as a bad octal and 007 as octal, so every number goes through scan.
+        set parsed [scan $value %g]
+        if {abs($parsed) > 1.7976931348623157e308} {
+            error "clocked: $path line $number: $name is not a finite number ('$value')"
+        }
+        if {[dict exists $figures $name]} {
+            error "clocked: $path line $number: $name repeats line [lindex [dict get $figures $name] 1]"
+        }
+        dict set figures $name [list $parsed $number $value]
+    }
+    return $figures
+}
+
+# Worst level of each requirement in one corner's figures, as requirement -> {value level text}
+proc leymo::clocked::corner_worst {path figures} {
+    variable level_count
+    variable requirements
+
+    # level count
+    set patterns [list {^level_(\d+)_v$}]
+    foreach {requirement figure bound} $requirements {
+        lappend patterns "^${figure}_(\\d+)\$"
+    }
+    set levels {}
+    foreach name [dict keys $figures] {
+        foreach pattern $patterns {
+            if {[regexp $pattern $name -> level] && [scan $level %d] ni $levels} {
+                lappend levels [scan $level %d]
+            }
+        }
+    }
+    if {[llength $levels] != $level_count} {
+        error "clocked: $path has [llength $levels] levels, expected $level_count"
+    }
+
+    # worst level of each figure
+    set result [dict create]
+    for {set level 1} {$level <= $level_count} {incr level} {
+        if {![dict exists $figures level_${level}_v]} {
+            error "clocked: $path has no level_${level}_v"
+        }
+    }
+    foreach {requirement figure bound} $requirements {
+        set worst ""
+        for {set level 1} {$level <= $level_count} {incr level} {
+            if {![dict exists $figures ${figure}_$level]} {
+                error "clocked: $path has no ${figure}_$level"
+            }
+            lassign [dict get $figures ${figure}_$level] value line text
+            if {$worst eq "" || $value > [lindex $worst 0]} {
+                set worst [list $value $level $text]
+            }
+        }
+
+        # The bench prints four significant figures, so a summary within one part
+        # in a thousand of the worst level is rounding, not disagreement.
+        if {[dict exists $figures $figure]} {
+            lassign [dict get $figures $figure] summary line summary_text
+            lassign $worst value level text
+            if {abs($summary - $value) > 1e-3 * max(abs($value), 1e-3)} {
+                error "clocked: $path line $line: $figure = $summary_text but level $level gives $text, so the bench and this check disagree"
+            }
+        }
+        dict set result $requirement $worst
+    }
+    return $result
+}
+
+# Rows leymo:clocked:KIT_REQUIREMENT of a pending file, as kit -> requirement -> reason
+proc leymo::clocked::pending_rows {path} {
+    if {![file readable $path]} {
+        error "clocked: cannot read pending file $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set rows [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp {^leymo:clocked:(\S+)\s*(.*)$} $line -> item reason]} {
+            continue
+        }
+        set kit ""
+        set requirement ""
+        regexp {^([^_]+)_(.+)$} $item -> kit requirement
+        if {$kit ni [leymo::kit::names]} {
+            error "clocked: $path line $number: unknown kit in leymo:clocked:$item"
+        }
+        if {$requirement ni [requirement_names]} {
+            error "clocked: $path line $number: unknown requirement in leymo:clocked:$item (known: [join [requirement_names] {, }])"
+        }
+        dict set rows $kit $requirement [string trim $reason]
+    }
+    return $rows
+}
+
+# Worst corner and level of every requirement for each kit, and its verdict
+proc leymo::clocked::run {args} {
+    variable requirements
+    set runs [file join $::leymo::spec::project_root build signoff]
+    set pending [file join $::leymo::spec::project_root signoff pending]
+
+    # options
+    set kits {}
+    while {[llength $args]} {
+        set args [lassign $args option]
+        switch -- $option {
+            --runs - --pending {
+                if {![llength $args]} {
+                    error "clocked: option '$option' has no value"
+                }
+                set args [lassign $args value]
+                set [string range $option 2 end] $value
+            }
+            default {
+                if {[string match -* $option]} {
+                    error "clocked: unknown option '$option' (known: --runs, --pending)"
+                }
+                lappend kits $option
+            }
+        }
+    }
+    if {![llength $kits]} {
+        set kits [leymo::kit::names]
+    }
+    foreach kit $kits {
+        if {$kit ni [leymo::kit::names]} {
+            error "clocked: unknown kit '$kit' (known: [join [leymo::kit::names] {, }])"
+        }
+    }
+    set listed [pending_rows $pending]
+
+    # worst over corners
+    set rows {}
+    foreach kit $kits {
+        set folder [file join $runs head_$kit spec track]
+        if {![file isdirectory $folder]} {
+            error "clocked: no track runs of $kit in $folder"
+        }
+        set worst [dict create]
+        foreach corner [dict get [leymo::spec::limits $kit] corners] {
+            set name [dict get $corner name]
+            if {![file isdirectory [file join $folder $name]]} {
+                error "clocked: no run of corner $name in $folder"
+            }
+            set path [file join $folder $name command.log]
+            set figures [read_log $path]
+            dict for {requirement found} [corner_worst $path $figures] {
+                lassign $found value level text
+                if {![dict exists $worst $requirement] || $value > [dict get $worst $requirement value]} {
+                    dict set worst $requirement [dict create corner $name level $level value $value text $text \
+                        level_v [lindex [dict get $figures level_${level}_v] 2]]
+                }
+            }
+        }
+
+        # verdict
+        foreach {requirement figure bound} $requirements {
+            set row [dict merge [dict get $worst $requirement] \
+                [dict create kit $kit requirement $requirement figure $figure limit $bound]]
+            set met [expr {[dict get $row value] <= [limit $bound]}]
+            set is_listed [dict exists $listed $kit $requirement]
+            if {$met && $is_listed} {
+                dict set row result "met, row listed"
+                dict set row problem "leymo:clocked:${kit}_$requirement is listed in $pending but met at every corner; remove its row"
+            } elseif {$met} {
+                dict set row result met
+            } elseif {$is_listed} {
+                dict set row result pending
+            } else {
+                dict set row result "NOT MET"
+            }
+            lappend rows $row
+        }
+    }
+
+    set counts [dict create met 0 pending 0 failed 0]
+    foreach row $rows {
+        switch -- [dict get $row result] {
+            met {dict incr counts met}
+            pending {dict incr counts pending}
+            default {dict incr counts failed}
+        }
+    }
+    return [dict merge $counts [dict create rows $rows runs $runs pending_file $pending]]
+}
+
+proc leymo::clocked::report {result} {
+    set lines {}
+    lappend lines "| Kit | Requirement | Worst corner | Level | Figure | Limit | Result |"
+    lappend lines "|---|---|---|---|---|---|---|"
+    foreach row [dict get $result rows] {
+        lappend lines [format "| %s | %s | %s | %d (%s V) | %s_%d = %s | at most %s | %s |" \
+            [dict get $row kit] [dict get $row requirement] [dict get $row corner] \
+            [dict get $row level] [dict get $row level_v] [dict get $row figure] [dict get $row level] \
+            [dict get $row text] [dict get $row limit] [dict get $row result]]
+    }
+    foreach row [dict get $result rows] {
+        if {[dict exists $row problem]} {
+            lappend lines "problem: [dict get $row problem]"
+        }
+    }
+    lappend lines [format "check-clocked: %d met, %d pending, %d failed" \
+        [dict get $result met] [dict get $result pending] [dict get $result failed]]
+    return [join $lines \n]
+}

@@ -25,12 +25,13 @@ with their CPU time in `doc/signoff.rst`.
 | Command | What it does |
 |---|---|
 | `make` | sizes both heads (`build/KIT/size.txt`), writes both kits' netlists (`designs/KIT/`), layout scripts (`layout/KIT/`) and GDS (`build/KIT/`) |
-| `make check` | runs the tcltest suites, then `signoff run` whole on every configuration in `signoff/`, on what `make` has just built; fails when a test or a run fails, and ends with a line `N passed, N failed` |
+| `make check` | runs the tcltest suites, then `signoff run` whole on every configuration in `signoff/`, on what `make` has just built, then `bin/leymo check-clocked` on their track runs; fails when a test, a run or the clocked check fails, and ends with a line `N passed, N failed` |
 | `make characterise` | reruns the kit characterisation and rewrites `kits/KIT/tables.tcl` (minutes; commit the result) |
 | `bin/leymo size KIT` | prints the hand analysis of one kit (sky130 or sg13g2) |
 | `bin/leymo netlist KIT`, `bin/leymo layout KIT` | write the netlists or the Magic script |
 | `bin/leymo area KIT` | the area table against the layout's bounding box |
 | `bin/leymo bench track` | the track bench, as sign-off runs it |
+| `bin/leymo check-clocked [--runs FOLDER] [KIT ...]`, `make check-clocked` | holds the clocked requirements at every level and corner of the track runs that sign-off left in `build/signoff/head_KIT/spec/track` (or `FOLDER/head_KIT/spec/track`) and ends with `check-clocked: N met, N pending, N failed`. A miss listed in `signoff/pending` as `leymo:clocked:KIT_REQUIREMENT` counts as pending |
 
 `.ci/run` installs the Debian packages it uses, checks that the machine's tools are there, and runs
 `make` and `make check` with an empty HOME. It prints `signoff/pending` at the end.
