@@ -12,13 +12,22 @@ and S1b. On the falling edge of SCLK the switches open, and after a non-overlap 
 with C2 (preset to VBIAS) and C3. C3 holds the result for an NMOS source follower, whose output is VOUT.
 The input span, -0.3 V to VDD + 0.3 V, is compressed by the gain g into the follower's window.
 
-Two bootstraps drive the switches. The first holds the gate G of S1a and S1b near VIN + 0.85 VDD in
-track. The second lifts the share gate GS near 1.9 VDD in share, so that the NMOS of S5, S2a, S2b and
-S4 still conducts at the top of the window at ss_cold, where plain transmission gates at 1.8 V are
-nearly off. Both bootstrap capacitors are NMOS capacitors. C1 and C2 are MIM capacitors, and so is C3 on
-SKY130; on SG13G2 C3 is an NMOS capacitor, to save area. The design
-review and what covers each of its findings are in `doc/design_review.rst`, and the sign-off results
-with their CPU time in `doc/signoff.rst`.
+Two bootstraps drive the switches. The first holds the gate G of S1a and S1b near VIN + 0.82 VDD in
+track (0.86 VDD on SG13G2). The second lifts the share gate GS near 1.8 VDD in share, so that the NMOS
+of S5, S2a, S2b and S4 still conducts at the top of the window at ss_cold, where plain transmission
+gates at 1.8 V are nearly off. Both bootstrap capacitors are PMOS capacitors in a well of their own on
+the top plate, so that the bottom plate, which the input lifts at the start of every track phase,
+carries only their gate. C1 and C2 are MIM capacitors, and so is C3 on SKY130; on SG13G2 C3 is an NMOS
+capacitor, to save area.
+
+The head runs at 500 MHz, so the bootstraps and the phase generator are sized for the track and share
+phases that the clock leaves them, with the loads of the extracted layout. The sizing predicts the
+phase lengths and gaps at every corner and the rise of G and GS, and holds each prediction against its
+budget: G must stand 0.8 VDD above VIN within the first third of the track phase at ss_cold with VIN at
+VDD + 0.3 V. The wiring of the extracted head (`bin/leymo wiring KIT NETLIST`) and the phases and rise
+that the track bench measures on it are fed back into `specs/head.tcl` once. The design review and
+what covers each of its findings are in `doc/design_review.rst`, and the sign-off results with their
+CPU time in `doc/signoff.rst`.
 
 ## Commands
 
@@ -27,10 +36,11 @@ with their CPU time in `doc/signoff.rst`.
 | `make` | sizes both heads (`build/KIT/size.txt`), writes both kits' netlists (`designs/KIT/`), layout scripts (`layout/KIT/`) and GDS (`build/KIT/`) |
 | `make check` | runs the tcltest suites, then `signoff run` whole on every configuration in `signoff/`, on what `make` has just built, then `bin/leymo check-clocked` on their track runs; fails when a test, a run or the clocked check fails, and ends with a line `N passed, N failed` |
 | `make characterise` | reruns the kit characterisation and rewrites `kits/KIT/tables.tcl` (minutes; commit the result) |
-| `bin/leymo size KIT` | prints the hand analysis of one kit (sky130 or sg13g2) |
+| `bin/leymo size KIT` | prints the hand analysis of one kit (sky130 or sg13g2), and exits non-zero when a budget that it prints is not met and not listed in `signoff/pending` as `leymo:miss:budget_KIT_NAME` |
+| `bin/leymo wiring KIT NETLIST` | prints the routing fields of `specs/head.tcl` from an extracted netlist of the present design |
 | `bin/leymo netlist KIT`, `bin/leymo layout KIT` | write the netlists or the Magic script |
 | `bin/leymo area KIT` | the area table against the layout's bounding box |
-| `bin/leymo bench track` | the track bench, as sign-off runs it |
+| `bin/leymo bench track` | the track bench, as sign-off runs it: the clock runs at 500 MHz throughout, and at each of seven levels a 10 mV step inside a track phase gives the bandwidth beside the clocked figures (G rise, tracking and share error, phase lengths and gaps) |
 | `bin/leymo check-clocked [--runs FOLDER] [KIT ...]`, `make check-clocked` | holds the clocked requirements at every level and corner of the track runs that sign-off left in `build/signoff/head_KIT/spec/track` (or `FOLDER/head_KIT/spec/track`) and ends with `check-clocked: N met, N pending, N failed`. A miss listed in `signoff/pending` as `leymo:clocked:KIT_REQUIREMENT` counts as pending |
 
 `.ci/run` installs the Debian packages it uses, checks that the machine's tools are there, and runs
