@@ -31,9 +31,10 @@ common {
     rise_margin        0.9
     turn_off_ratio     1
     precharge_taus     3
-    phase_effort       4
+    phase_effort       3
     bootstrap_widest   30
     share_bootstrap_widest 12
+    kick_mv            0.85
 
     parasitic_uncertainty 0.15
     vout_fall_fraction 0.25

@@ -453,10 +453,11 @@ proc leymo::bench::track_level {waves index level reference step_time timing} {
     dict set figures g_rise_fraction [expr {($g_rise - $track_rise) / $track}]
     dict set figures boost_min_v $boost
 
-    # tracking and share errors
-    set driven [sample_at $times [dict get $waves source] $track_fall]
-    dict set figures track_error_pct [error_pct [expr {[sample_at $times $node_a $track_fall] - $driven}] \
-        [expr {$driven - [sample_at $times $node_a $track_rise]}]]
+    # tracking and share errors; the tracking error is A against the head's own VIN pin, so that the
+    # source resistance's share of a kick at the edge does not count against the switches
+    set port [sample_at $times $node_in $track_fall]
+    dict set figures track_error_pct [error_pct [expr {[sample_at $times $node_a $track_fall] - $port}] \
+        [expr {$port - [sample_at $times $node_a $track_rise]}]]
     dict set figures share_error_pct [error_pct [difference_at $times $node_a $node_c $share_fall] \
         [difference_at $times $node_a $node_c $share_rise]]
 

@@ -447,17 +447,7 @@ proc leymo::size::clocked_timing {design spec limits tables corners} {
     set track_widths [dict create start $wmin release $wmin bottom $wmin pull $wmin]
     set share_widths $track_widths
     for {set pass 0} {$pass < 3} {incr pass} {
-        set loads [dict create \
-            TRK [expr {$cgate * ([lindex [dict get $gates S3] 0] + [lindex [dict get $gates S6] 0] \
-                + [dict get $track_widths start] + [dict get $track_widths release]) + [dict get $spec routing_trk_ff]}] \
-            TRKB [expr {$cgate * ([lindex [dict get $gates S3] 1] + [lindex [dict get $gates S6] 1] \
-                + [dict get $track_widths bottom] + [dict get $track_widths pull]) + [dict get $spec routing_trkb_ff]}] \
-            SHR [expr {$cgate * ([dict get $share_widths start] + [dict get $share_widths release]) \
-                + [dict get $spec routing_shr_ff]}] \
-            SHRB [expr {$cgate * ([lindex [dict get $gates S2b] 1] + [lindex [dict get $gates S4] 1] \
-                + [dict get $share_widths bottom] + [dict get $share_widths pull]) + [dict get $spec routing_shrb_ff]}] \
-            T0 [dict get $spec routing_t0_ff] S0 [dict get $spec routing_s0_ff] SCLKB [dict get $spec routing_sclkb_ff] \
-            SCLKD [dict get $spec routing_sclkb_ff]]
+        set loads [phase_loads $cgate $gates $track_widths $share_widths $spec 1.0]
         set logic [leymo::timing::size_phases $tables $slow [dict get $spec logic_width_n] [dict get $spec logic_width_p] \
             $loads [dict get $spec phase_effort] $wmin [list leymo::size::foldable $kit]]
         set predicted [dict create]
@@ -484,9 +474,19 @@ proc leymo::size::clocked_timing {design spec limits tables corners} {
         set track_edge [dict get $stage_delays $slow PT1]
         set share_edge [dict get $stage_delays $slow PS1]
 
+        # kick of MBH2 into VIN at the falling TRK edge: half its gate charge at full drive, spread
+        # over the sharpest edge of the corners, through the source resistance
+        set sharpest Inf
+        foreach corner $corners {
+            set sharpest [expr {min($sharpest, 2.0 * [dict get $stage_delays $corner PT1])}]
+        }
+        set charge_um [expr {0.5 * $cgate * $vdd}]
+        set track_cost [dict merge $cost_model [dict create start_widest [expr {max($wmin, \
+            [dict get $spec kick_mv] * 1e-3 * $sharpest * 1e3 / ([dict get $spec source_ohm] * $charge_um))}]]]
+
         set track [leymo::timing::size_bootstrap $tables $slow $vdd $span_high $drive $fraction 0 \
             [expr {$margin * $third * $track_ps}] $track_gate_um $track_routing $wmin $grid $cj_n $cj_p \
-            $precharge_ps $turn_off $track_edge $cost_model [dict get $spec bootstrap_widest]]
+            $precharge_ps $turn_off $track_edge $track_cost [dict get $spec bootstrap_widest]]
         set share [leymo::timing::size_bootstrap $tables $slow $vdd $vdd $drive $fraction \
             [dict get $spec share_bootstrap_ratio] [expr {$margin * $third * $share_ps}] $share_gate_um $share_routing $wmin $grid $cj_n $cj_p \
             $precharge_ps $turn_off $share_edge $cost_model [dict get $spec share_bootstrap_widest]]
@@ -541,6 +541,52 @@ proc leymo::size::foldable {kit width} {
     set count [expr {max(1, int(ceil($width / $most - 1e-9)))}]
     set finger [expr {ceil($width / $count * 200.0 - 1e-6) / 200.0}]
     return [expr {round($count * $finger * 1000.0) / 1000.0}]
+}
+
+# Loads of the phase nets, fF: the gates that each drives and its wiring, scaled
+proc leymo::size::phase_loads {cgate gates track share spec wiring} {
+    return [dict create \
+        TRK [expr {$cgate * ([lindex [dict get $gates S3] 0] + [lindex [dict get $gates S6] 0] \
+            + [dict get $track start] + [dict get $track release]) + $wiring * [dict get $spec routing_trk_ff]}] \
+        TRKB [expr {$cgate * ([lindex [dict get $gates S3] 1] + [lindex [dict get $gates S6] 1] \
+            + [dict get $track bottom] + [dict get $track pull]) + $wiring * [dict get $spec routing_trkb_ff]}] \
+        SHR [expr {$cgate * ([dict get $share start] + [dict get $share release]) \
+            + $wiring * [dict get $spec routing_shr_ff]}] \
+        SHRB [expr {$cgate * ([lindex [dict get $gates S2b] 1] + [lindex [dict get $gates S4] 1] \
+            + [dict get $share bottom] + [dict get $share pull]) + $wiring * [dict get $spec routing_shrb_ff]}] \
+        T0 [expr {$wiring * [dict get $spec routing_t0_ff]}] S0 [expr {$wiring * [dict get $spec routing_s0_ff]}] \
+        SCLKB [expr {$wiring * [dict get $spec routing_sclkb_ff]}] SCLKD [expr {$wiring * [dict get $spec routing_sclkb_ff]}]]
+}
+
+# Predicted rise of G for the sized devices with the wiring scaled (0 for the schematic netlist,
+# whose nets carry no wiring and whose capacitor has no well), at one corner and input level
+proc leymo::size::gate_rise_at {design corner reference wiring} {
+    set kit [dict get $design kit]
+    set spec [dict get $design spec]
+    set limits [dict get $design limits]
+    set tables [leymo::characterise::load $kit]
+    set vdd [dict get $design vdd]
+    set lmin [leymo::kit::get $kit lmin]
+    set cj_n 0
+    set cj_p 0
+    foreach name [corner_names $limits] {
+        set cj_n [expr {max($cj_n, [table_extreme $tables cj_nmos_ff_um $name [dict get $limits span_low] [dict get $limits span_high] max])}]
+        set cj_p [expr {max($cj_p, [table_extreme $tables cj_pmos_ff_um $name [dict get $limits span_low] [dict get $limits span_high] max])}]
+    }
+    set track [dict map {name size} [dict get $design bootstrap] {lindex $size 0}]
+    set share [dict map {name size} [dict get $design share_bootstrap] {lindex $size 0}]
+    set loads [phase_loads [fact $tables cgate_ff_um $corner] [dict get $design gates] $track $share $spec $wiring]
+    set logic [dict get $design logic]
+    set driven [leymo::timing::phase_capacitance $tables $corner $logic $loads $cj_n $cj_p]
+    set delays [leymo::timing::phase_delays $tables $corner $vdd $logic $driven [dict get $spec edge_ps]]
+    set routing [dict create gate [expr {$wiring * [dict get $spec routing_g_ff]}] \
+        top [expr {$wiring * [dict get $spec routing_p_ff]}] bottom [expr {$wiring * [dict get $spec routing_q_ff]}] \
+        hold [expr {$wiring * [dict get $spec routing_h_ff]}] well [expr {$wiring * [dict get $spec well_ff_per_ff]}]]
+    set gate_um [expr {2.0 * [dict get $design s1_width] * [dict get $design s1_length] / $lmin}]
+    set bootstrap [leymo::timing::bootstrap_loads $tables $corner $track $gate_um $routing $cj_n $cj_p [dict get $design cb_ff]]
+    dict set bootstrap level [dict get $design clocked track_loads level]
+    return [leymo::timing::gate_rise $tables $corner $vdd $reference [dict get $spec gate_drive_fraction] \
+        [dict get $design cb_ff] $track $bootstrap [dict get $delays PT1]]
 }
 
 # PMOS capacitor of equal fingers in inversion: {finger width, length, fingers}

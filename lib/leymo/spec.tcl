@@ -7,7 +7,7 @@ namespace eval leymo::spec {
         noise_fraction noise_temp_c bandwidth_factor gain_sigma_fraction
         settling_a settling_a_max boost_fraction share_bootstrap_ratio gate_drive_fraction gate_rise_fraction
         track_error_pct rise_margin turn_off_ratio precharge_taus phase_effort
-        bootstrap_widest share_bootstrap_widest
+        bootstrap_widest share_bootstrap_widest kick_mv
         leakage_budget_mv parasitic_uncertainty
         routing_a_ff routing_b_ff routing_n_ff routing_g_ff routing_ohm vout_fall_fraction
         routing_p_ff routing_q_ff routing_h_ff routing_gs_ff routing_ps_ff routing_qs_ff routing_hs_ff
@@ -24,7 +24,7 @@ namespace eval leymo::spec {
         bias_ohm clamp_ohm ibias_ua edge_ps load_pf noise_fraction
         bandwidth_factor gain_sigma_fraction settling_a settling_a_max
         boost_fraction share_bootstrap_ratio gate_drive_fraction gate_rise_fraction track_error_pct rise_margin turn_off_ratio
-        precharge_taus phase_effort bootstrap_widest share_bootstrap_widest leakage_budget_mv vdd
+        precharge_taus phase_effort bootstrap_widest share_bootstrap_widest kick_mv leakage_budget_mv vdd
         follower_width follower_length follower_fingers mirror_width
         mirror_length sink_ratio switch_length s2a_width s2a_length s5_length
         share_width logic_width_n logic_width_p vout_fall_fraction

@@ -200,11 +200,22 @@ proc leymo::timing::complete_bootstrap {tables corner vdd reference drive fracti
         }
         set start_budget [expr {max(0.05 * $budget_ps, $start_share * $budget_ps - 0.5 * $edge_ps)}]
         set start [expr {[dict get $loads hold] * 0.5 * $vdd / ($idsat_n * $start_budget * 1e-3)}]
+
+        # MBH2 turns off at the sampling edge with the bottom plate tied to VIN, and its channel and
+        # overlap charge kicks the source resistance; the widest MBH2 keeps that kick within its limit
+        if {[dict exists $cost_model start_widest]} {
+            set start [expr {min($start, [dict get $cost_model start_widest])}]
+        }
         set pull [expr {2.0 * $turn_off_ratio * $top * $idsat_p / $idsat_n}]
         # MBHP lifts the hold node at turn-off within half the rise budget, so that MBT lets go of the
         # top plate before the precharge starts
         set release [expr {max($turn_off_ratio * $wmin * $idsat_n / $idsat_p, \
             [dict get $loads hold] * 0.5 * $vdd / ($idsat_p * 0.5 * $budget_ps * 1e-3))}]
+
+        # MBHP starts to lift the hold node while TRK falls, so it kicks VIN as MBH2 does
+        if {[dict exists $cost_model start_widest]} {
+            set release [expr {min($release, [dict get $cost_model start_widest])}]
+        }
 
         # precharge resistance split about as the square root of the two devices' resistance
         set charge_p [expr {$ron_p * 1.5 * $capacitor * 1e-15 / ($precharge_ps * 1e-12)}]
