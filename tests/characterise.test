@@ -31,6 +31,10 @@ case_edit nan_value {replace {table follower_vout_v ff_hot *} {table follower_vo
 case_edit non_numeric {replace {fact cgate_ff_um ff_hot *} {fact cgate_ff_um ff_hot 1.5e}}
 case_edit odd_table {replace {table cj_nmos_ff_um ss_cold *} {table cj_nmos_ff_um ss_cold {0 0 1 10 3}}}
 case_edit unknown_keyword {after {fact moscap_ff_um2 tt *} {value cgate_ff_um tt 1.5}}
+case_edit missing_idsat {drop {fact idsat_pmos_ua_um ss_cold *}}
+case_edit missing_pmoscap {drop {fact pmoscap_ff_um2 tt *}}
+case_edit missing_isat {drop {table isat_boost_ua_um ff_hot *}}
+case_edit garbled_idsat {replace {fact idsat_nmos_ua_um tt *} {fact idsat_nmos_ua_um tt 500u}}
 
 proc load_case {name} {
     set folder [expr {$name eq "valid" ? $::cases : $::faulty}]
@@ -59,7 +63,7 @@ foreach kit {sky130 sg13g2} {
                 }
             }
             foreach {name count} {ron_boost_ohm_um 13 ron_tg_ohm_um 13 cj_nmos_ff_um 13 cj_pmos_ff_um 13
-                    follower_vout_v 25 vth_nmos_v 13 ron_pmos_ohm_um 13} {
+                    follower_vout_v 25 vth_nmos_v 13 ron_pmos_ohm_um 13 isat_boost_ua_um 13} {
                 set size [llength [dict get $tables table $name $corner]]
                 if {$size != 2 * $count} {
                     lappend missing "$name/$corner has [expr {$size / 2}] points"
@@ -91,6 +95,23 @@ foreach kit {sky130 sg13g2} {
             }
         }
         set missing
+    } -result {}
+
+    test characterise-saturation-$kit "$kit boosted saturation table spans the input span, PMOS drive below NMOS" -body {
+        set tables [leymo::characterise::load $kit]
+        set limits [leymo::spec::limits $kit]
+        set wrong {}
+        foreach corner {tt ff_hot ss_cold} {
+            set values [dict get $tables table isat_boost_ua_um $corner]
+            if {abs([lindex $values 0] - [dict get $limits span_low]) > 1e-9
+                    || abs([lindex $values end-1] - [dict get $limits span_high]) > 1e-9} {
+                lappend wrong "isat_boost_ua_um/$corner does not span the input"
+            }
+            if {[dict get $tables fact idsat_pmos_ua_um $corner] >= [dict get $tables fact idsat_nmos_ua_um $corner]} {
+                lappend wrong "idsat/$corner"
+            }
+        }
+        set wrong
     } -result {}
 
     test characterise-body-effect-$kit "$kit threshold rises with the source voltage and from ff_hot to ss_cold" -body {
@@ -173,6 +194,28 @@ test characterise-load-falling-x "a table whose x values fall fails" -body {
 test characterise-load-missing-table "a file without one new table at one corner fails" -body {
     load_case missing_table
 } -returnCodes error -match glob -result "*no table vth_nmos_v at corner ff_hot"
+
+test characterise-load-new-facts "the saturation currents, PMOS capacitor density and boosted saturation table load" -body {
+    set tables [load_case valid]
+    list [dict get $tables fact pmoscap_ff_um2 tt] [dict get $tables fact idsat_nmos_ua_um ff_hot] \
+        [dict get $tables fact idsat_pmos_ua_um ss_cold] [leymo::characterise::lookup $tables isat_boost_ua_um tt 2]
+} -result {7.25 500 190 265.0}
+
+test characterise-load-missing-idsat "a file without the PMOS saturation current at one corner fails" -body {
+    load_case missing_idsat
+} -returnCodes error -match glob -result "*no fact idsat_pmos_ua_um at corner ss_cold"
+
+test characterise-load-missing-pmoscap "a file without the PMOS capacitor density at one corner fails" -body {
+    load_case missing_pmoscap
+} -returnCodes error -match glob -result "*no fact pmoscap_ff_um2 at corner tt"
+
+test characterise-load-missing-isat "a file without the boosted saturation table at one corner fails" -body {
+    load_case missing_isat
+} -returnCodes error -match glob -result "*no table isat_boost_ua_um at corner ff_hot"
+
+test characterise-load-garbled-idsat "a saturation current with a unit letter fails" -body {
+    load_case garbled_idsat
+} -returnCodes error -match glob -result "*value '500u' is not a number"
 
 test characterise-load-nokit "an unknown kit fails" -body {
     leymo::characterise::load nokit
@@ -439,6 +482,39 @@ foreach kit {sky130 sg13g2} {
         set ratio [expr {$table / $estimate}]
         if {$ratio < 0.7 || $ratio > 1.3} {
             error [format "table %.1f, estimate %.1f ohm um" $table $estimate]
+        }
+        return ok
+    } -result ok
+}
+
+# Boosted Ron at the span's low end, from one operating point at the gate drive that the
+# characterisation deck applies: the committed table must be measured at the same drive.
+
+proc boosted_ron {kit} {
+    set design [leymo::spec::design $kit]
+    set limits [leymo::spec::limits $kit]
+    set low [dict get $limits span_low]
+    set gate [expr {$low + [dict get $design boost_fraction] * [dict get $design vdd]}]
+    set width $leymo::characterise::width
+    set folder [test_scratch characterise_boost_$kit]
+    write_text [file join $folder .spiceinit] [join [leymo::kit::spiceinit_lines $kit] \n]\n
+    set lines [list "* boosted switch at the span's low end" {*}[leymo::kit::model_lines $kit tt] ".temp 27" \
+        "Vd d 0 DC [expr {$low + 0.005}]" "Vs s 0 DC [expr {$low - 0.005}]" "Vg g 0 DC $gate" \
+        [leymo::characterise::device $kit nmos switch {d g s 0} $width [dict get $design switch_length]] \
+        ".control" "op" "let current = -i(vd)" "echo current = \$&current" ".endc" ".end"]
+    write_text [file join $folder deck.spice] [join $lines \n]\n
+    set output [lindex [leymo::characterise::run_decks [list $folder]] 0]
+    set current [leymo::characterise::single [leymo::characterise::parse $output] current]
+    return [expr {0.01 / $current * $width}]
+}
+
+foreach kit {sky130 sg13g2} {
+    test characterise-ron-drive-$kit "$kit boosted Ron at the span's low end within 1% of a fresh point at the spec's boost" -body {
+        set fresh [boosted_ron $kit]
+        set tables [leymo::characterise::load $kit]
+        set table [leymo::characterise::lookup $tables ron_boost_ohm_um tt [dict get [leymo::spec::limits $kit] span_low]]
+        if {abs($table / $fresh - 1.0) > 0.01} {
+            error [format "table %.1f, fresh point %.1f ohm um" $table $fresh]
         }
         return ok
     } -result ok

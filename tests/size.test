@@ -86,13 +86,37 @@ test size-parasitics-swapped {the same with CpB above CpA} -body {
     list [expr {abs($c1 / ($c1 + $c2) - [dict get $design gain]) < 1e-9}] [expr {[dict get $design cpb_ff] > [dict get $design cpa_ff]}]
 } -result {1 1}
 
-test size-bandwidth-target {the predicted worst-corner bandwidth meets 1.3 times the limit} -body {
-    set design [synthetic_design]
+proc worst_bandwidth {design} {
     set worst 1e9
     dict for {corner values} [dict get $design predictions] {
         set worst [expr {min($worst, [dict get $values bw_ghz])}]
     }
-    expr {$worst >= 1.3 * 1.0 && $worst < 1.3 * 1.15}
+    return $worst
+}
+
+test size-bandwidth-target {at a slow clock the predicted worst-corner bandwidth meets 1.3 times the limit} -body {
+    # 250 MHz leaves track long enough that the tracking target stays below the row's
+    set design [synthetic_design {} {clock_mhz 250}]
+    set worst [worst_bandwidth $design]
+    list [expr {$worst >= 1.3 * 1.0 && $worst < 1.3 * 1.15}] [expr {[dict get $design bandwidth_tracking_ghz] < 1.3}]
+} -result {1 1}
+
+set default_design [synthetic_design]
+
+test size-bandwidth-tracking {at 500 MHz the worst-corner bandwidth meets the tracking target, above the row's} -body {
+    set design $default_design
+    set target [dict get $design bandwidth_target_ghz]
+    set worst [worst_bandwidth $design]
+    list [expr {$target > 1.3 && abs($target - [dict get $design bandwidth_tracking_ghz]) < 0.01 * $target}] \
+        [expr {$worst >= $target && $worst < 1.15 * $target}]
+} -result {1 1}
+
+test size-bandwidth-tracking-hand {the tracking target against 1.3 ln(100 / 1%) / (2 pi 2/3 of track)} -body {
+    # at 825 ps of track: 1.3 * 4.6052 / (2 pi * 550 ps) = 1.732 GHz
+    set design $default_design
+    set settle [expr {[dict get $design clocked track_ps] * (1.0 - 0.3333) * 1e-12}]
+    set hand [expr {1.3 * 4.60517 / (2.0 * 3.14159265 * $settle) / 1e9}]
+    expr {abs([dict get $design bandwidth_tracking_ghz] - $hand) < 1e-4 * $hand}
 } -result 1
 
 test size-bandwidth-worst-corner {the switch width follows the corner with the highest resistance} -body {
@@ -159,5 +183,164 @@ test size-sg13g2-noise-prediction {the predicted noise at ff_hot is sqrt(kT/C3)/
     set noise [dict get $design predictions ff_hot noise_mv]
     expr {abs($noise - $hand) / $hand < 0.002 && $noise <= 0.7 * 0.5 * 1.001 ? "ok" : "noise $noise mV, hand $hand mV"}
 } -result ok
+
+# Clocked timing
+
+test size-slow-corner {the clocked figures rest on the corner of least PMOS drive, ss_cold here} -body {
+    dict get $default_design clocked slow
+} -result ss_cold
+
+test size-slow-corner-swapped {the same with ff_hot the weakest} -body {
+    dict get [synthetic_design {{fact idsat_pmos_ua_um ff_hot} 140 {fact idsat_pmos_ua_um ss_cold} 230}] clocked slow
+} -result ff_hot
+
+set capacitor_spec [dict create moscap_width 5 moscap_length 2]
+
+test size-pmos-capacitor {fingers of 5 x 2 um at the least density, 7.2 fF/um2 at tt: 72 fF each, 10 for 720 fF} -body {
+    set tables [synthetic_tables]
+    list [leymo::size::pmos_capacitor $capacitor_spec $tables {tt ff_hot ss_cold} 720] \
+        [leymo::size::pmos_capacitor $capacitor_spec $tables {tt ff_hot ss_cold} 720.5]
+} -result {{5 2 10} {5 2 11}}
+
+test size-pmos-capacitor-swapped {the least density is taken in either order of the corners} -body {
+    # 7.0 at ss_cold gives 70 fF a finger: 720 fF needs 11
+    set tables [synthetic_tables {{fact pmoscap_ff_um2 ss_cold} 7.0 {fact pmoscap_ff_um2 tt} 7.4}]
+    leymo::size::pmos_capacitor $capacitor_spec $tables {tt ff_hot ss_cold} 720
+} -result {5 2 11}
+
+test size-pmos-capacitor-missing {tables without the PMOS capacitor density fail} -body {
+    set tables [synthetic_tables]
+    dict unset tables fact pmoscap_ff_um2
+    leymo::size::pmos_capacitor $capacitor_spec $tables {tt ff_hot ss_cold} 720
+} -returnCodes error -result {size: kit table has no fact pmoscap_ff_um2 at tt}
+
+test size-foldable {widths fold into equal fingers on the 5 nm grid, at most 2.5 um each} -body {
+    # 2.505 um: two fingers of 1.255; 5.001 um: three of 1.67
+    lmap width {0.42 1.651 2.5 2.505 5.0 5.001} {leymo::size::foldable sky130 $width}
+} -result {0.42 1.655 2.5 2.51 5.0 5.01}
+
+test size-foldable-layout {the layout folds each such width into fingers whose sum is the width} -body {
+    set wrong {}
+    foreach width {0.42 1.651 2.5 2.505 5.0 5.001 10.87 29.99} {
+        set folded [leymo::size::foldable sky130 $width]
+        lassign [leymo::layout::draw::folding $folded 1 2.5] fingers finger
+        if {abs($fingers * $finger - $folded) > 1e-9 || $finger > 2.5 || $folded < $width
+                || $folded > $width + 0.005 * $fingers} {
+            lappend wrong "$width: $fingers x $finger for $folded"
+        }
+    }
+    set wrong
+} -result {}
+
+# Budgets, on the SKY130 sizing with every budget met to begin with
+
+set kit_design [leymo::size::run sky130]
+
+proc met_design {{edits {}}} {
+    set design $::kit_design
+    set slow [dict get $design clocked slow]
+    dict set design clocked rise_budget_ps 280
+    dict set design clocked share_rise_budget_ps 230
+    dict set design clocked rises $slow track_high total_ps 200
+    dict set design clocked rises $slow share total_ps 200
+    foreach corner [dict keys [dict get $design clocked phases]] {
+        dict set design clocked phases $corner gap_track_share_ps 200
+        dict set design clocked phases $corner gap_share_track_ps 200
+    }
+    dict set design share_tau_ns 0.05
+    dict set design share_settled 1
+    dict set design leakage within_budget 1
+    dict set design spec measured_gap_ps 0
+    foreach {path value} $edits {
+        dict set design {*}$path $value
+    }
+    return $design
+}
+
+proc budget_states {design} {
+    lmap budget [leymo::size::budgets $design] {list [lindex $budget 0] [lindex $budget 3]}
+}
+
+test size-budgets-met {every budget of a design that meets them} -body {
+    budget_states [met_design]
+} -result {{gate_rise 1} {share_rise 1} {gap 1} {share_settling 1} {leakage 1}}
+
+test size-budget-rise-edge {a rise at its budget is met, half a picosecond over it is not} -body {
+    set at [met_design {{clocked rises ss_cold track_high total_ps} 280 {clocked rises ss_cold share total_ps} 230}]
+    set over [met_design {{clocked rises ss_cold track_high total_ps} 280.5 {clocked rises ss_cold share total_ps} 230.5}]
+    list [lrange [budget_states $at] 0 1] [lrange [budget_states $over] 0 1] [lindex [leymo::size::budgets $over] 0]
+} -result {{{gate_rise 1} {share_rise 1}} {{gate_rise 0} {share_rise 0}} {gate_rise {280 ps at ss_cold} {280 ps} 0}}
+
+test size-budget-rise-slow-corner {the rise budgets hold the slow corner's rise, not a faster corner's} -body {
+    budget_states [met_design {{clocked rises tt track_high total_ps} 900 {clocked rises tt share total_ps} 900}]
+} -result {{gate_rise 1} {share_rise 1} {gap 1} {share_settling 1} {leakage 1}}
+
+test size-budget-gap-edge {the least gap at the non-overlap time is met, just below it is not} -body {
+    set at [met_design {{clocked phases tt gap_track_share_ps} 60}]
+    set under [met_design {{clocked phases tt gap_track_share_ps} 59.5}]
+    list [lindex [leymo::size::budgets $at] 2] [lindex [budget_states $under] 2]
+} -result {{gap {60 ps at tt} {60 ps} 1} {gap 0}}
+
+test size-budget-gap-least {the least gap of every corner and both gaps, one order} -body {
+    set design [met_design {{clocked phases tt gap_track_share_ps} 70 {clocked phases ff_hot gap_share_track_ps} 65}]
+    lrange [lindex [leymo::size::budgets $design] 2] 1 end
+} -result {{65 ps at ff_hot} {60 ps} 1}
+
+test size-budget-gap-least-swapped {the same, the other order} -body {
+    set design [met_design {{clocked phases tt gap_share_track_ps} 65 {clocked phases ff_hot gap_track_share_ps} 70}]
+    lrange [lindex [leymo::size::budgets $design] 2] 1 end
+} -result {{65 ps at tt} {60 ps} 1}
+
+test size-budget-gap-measured {a measured gap is a budget of its own once it is given} -body {
+    set short [met_design {{spec measured_gap_ps} 59}]
+    set long [met_design {{spec measured_gap_ps} 61}]
+    list [lindex [leymo::size::budgets $short] 3] [lindex [budget_states $long] 3]
+} -result {{gap_measured {59 ps} {60 ps} 0} {gap_measured 1}}
+
+test size-budget-settling-leakage {share settling and leakage take the sizing's own verdicts} -body {
+    budget_states [met_design {share_settled 0 {leakage within_budget} 0}]
+} -result {{gate_rise 1} {share_rise 1} {gap 1} {share_settling 0} {leakage 0}}
+
+# Rows of a scratch pending file
+set rows_folder [test_scratch size-rows]
+proc pending {name args} {
+    write_text [file join $::rows_folder $name] "[join [concat {{# open items}} $args] \n]\n"
+}
+
+test size-budget-rows {budget rows are read, other rows and comments are not} -body {
+    leymo::size::budget_rows [pending rows leymo:miss:budget_sky130_gap {leymo:miss:size-foo  a test} \
+        {leymo:next:liberty  next release} \
+        {leymo:miss:budget_sg13g2_leakage  other kit}]
+} -result {budget_sky130_gap budget_sg13g2_leakage}
+
+test size-budget-rows-missing {a missing pending file fails} -body {
+    leymo::size::budget_rows [file join $rows_folder absent]
+} -returnCodes error -match glob -result {size: cannot read *absent}
+
+test size-budget-problems-none {a design that meets every budget, with no rows, has no problem} -body {
+    leymo::size::budget_problems [met_design] [pending none]
+} -result {}
+
+test size-budget-problems-unlisted {a budget not met and not listed is a problem} -body {
+    leymo::size::budget_problems [met_design {{clocked rises ss_cold track_high total_ps} 280.5}] [pending unlisted]
+} -result {{budget gate_rise not met (280 ps at ss_cold against 280 ps) and not listed as leymo:miss:budget_sky130_gate_rise}}
+
+test size-budget-problems-listed {a budget not met with its row is no problem} -body {
+    leymo::size::budget_problems [met_design {{clocked rises ss_cold track_high total_ps} 280.5}] \
+        [pending listed {leymo:miss:budget_sky130_gate_rise  G rises late}]
+} -result {}
+
+test size-budget-problems-met-row {a row whose budget is met is a problem} -body {
+    leymo::size::budget_problems [met_design] [pending met {leymo:miss:budget_sky130_gap  gap short}]
+} -result {{budget gap is met (200 ps at tt against 60 ps); remove its row leymo:miss:budget_sky130_gap}}
+
+test size-budget-problems-unknown-row {a row naming no budget of the sizing is a problem, another kit's row is not} -body {
+    leymo::size::budget_problems [met_design] [pending unknown {leymo:miss:budget_sky130_gate_fall  no such budget} \
+        {leymo:miss:budget_sg13g2_gate_fall  other kit}]
+} -result {{row leymo:miss:budget_sky130_gate_fall names no budget of the sizing}}
+
+test size-budget-problems-missing {budget problems without a pending file fail} -body {
+    leymo::size::budget_problems [met_design] [file join $rows_folder absent]
+} -returnCodes error -match glob -result {size: cannot read *absent}
 
 cleanupTests

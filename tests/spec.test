@@ -53,6 +53,26 @@ test spec-settling-a {a settling coefficient at its maximum fails} -body {
     leymo::spec::design sky130 [spec_copy settling {replace "settling_a         0.6" "settling_a         0.8"}]
 } -returnCodes error -result {spec: sky130: field 'settling_a' must lie below settling_a_max}
 
+test spec-drive-at-boost {a gate drive fraction at the boost fraction fails, just below it reads} -body {
+    set below [leymo::spec::design sky130 [spec_copy drive_below {replace "gate_drive_fraction 0.8" "gate_drive_fraction 0.819"}]]
+    list [dict get $below gate_drive_fraction] \
+        [catch {leymo::spec::design sky130 [spec_copy drive_at {replace "gate_drive_fraction 0.8" "gate_drive_fraction 0.82"}]} message] $message
+} -result {0.819 1 {spec: sky130: field 'gate_drive_fraction' must lie below boost_fraction}}
+
+test spec-margin-past-one {a rise margin just past 1 fails as a fraction} -body {
+    leymo::spec::design sky130 [spec_copy margin {replace "rise_margin        0.8" "rise_margin        1.01"}]
+} -returnCodes error -result {spec: sky130: field 'rise_margin' is a fraction and must not exceed 1}
+
+test spec-measured-zero {measured phases may be zero until measured, never negative} -body {
+    set design [leymo::spec::design sky130]
+    list [dict get $design measured_track_ps] [dict get $design measured_g_rise_ps] \
+        [catch {leymo::spec::design sky130 [spec_copy measured {replace "measured_gap_ps    0" "measured_gap_ps    -1"}]} message] $message
+} -result {0 0 1 {spec: sky130: field 'measured_gap_ps' must not be negative (-1)}}
+
+test spec-missing-well {a kit block without the well of its bootstrap capacitors names the field} -body {
+    leymo::spec::design sky130 [spec_copy well {replace "    well_ff_per_ff     0.028\n" ""}]
+} -returnCodes error -result {spec: sky130: missing field 'well_ff_per_ff'}
+
 test spec-wrong-vdd {a supply that is not the kit's fails} -body {
     leymo::spec::design sky130 [spec_copy supply {replace "vdd                1.8" "vdd                1.2"}]
 } -returnCodes error -match glob -result {spec: sky130: field 'vdd' is 1.2*}

@@ -5,6 +5,15 @@ fact cgate_ff_um ss_cold 1.5
 fact moscap_ff_um2 tt 1.5
 fact moscap_ff_um2 ff_hot 1.5
 fact moscap_ff_um2 ss_cold 1.5
+fact pmoscap_ff_um2 tt 7.25
+fact pmoscap_ff_um2 ff_hot 7.25
+fact pmoscap_ff_um2 ss_cold 7.25
+fact idsat_nmos_ua_um tt 500
+fact idsat_nmos_ua_um ff_hot 500
+fact idsat_nmos_ua_um ss_cold 500
+fact idsat_pmos_ua_um tt 190
+fact idsat_pmos_ua_um ff_hot 190
+fact idsat_pmos_ua_um ss_cold 190
 fact follower_gain_peak tt 1.5
 fact follower_gain_peak ff_hot 1.5
 fact follower_gain_peak ss_cold 1.5
@@ -74,3 +83,6 @@ table vth_nmos_v ss_cold {0 0 1 10 3 30}
 table ron_pmos_ohm_um tt {0 0 1 10 3 30}
 table ron_pmos_ohm_um ff_hot {0 0 1 10 3 30}
 table ron_pmos_ohm_um ss_cold {0 0 1 10 3 30}
+table isat_boost_ua_um tt {0 300 1 280 3 250}
+table isat_boost_ua_um ff_hot {0 300 1 280 3 250}
+table isat_boost_ua_um ss_cold {0 300 1 280 3 250}

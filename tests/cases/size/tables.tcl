@@ -56,3 +56,15 @@ table ron_pmos_ohm_um ss_cold {0 1e6 0.9 1e5 1.8 2600}
 fact moscap_ff_um2 tt 7.6
 fact moscap_ff_um2 ff_hot 7.5
 fact moscap_ff_um2 ss_cold 7.4
+fact pmoscap_ff_um2 tt 7.2
+fact pmoscap_ff_um2 ff_hot 7.25
+fact pmoscap_ff_um2 ss_cold 7.3
+fact idsat_nmos_ua_um tt 500
+fact idsat_nmos_ua_um ff_hot 480
+fact idsat_nmos_ua_um ss_cold 450
+fact idsat_pmos_ua_um tt 190
+fact idsat_pmos_ua_um ff_hot 230
+fact idsat_pmos_ua_um ss_cold 150
+table isat_boost_ua_um tt {-0.3 350 0.9 280 2.1 250}
+table isat_boost_ua_um ff_hot {-0.3 310 0.9 260 2.1 250}
+table isat_boost_ua_um ss_cold {-0.3 350 0.9 260 2.1 225}
