@@ -30,7 +30,7 @@ common {
     track_error_pct    1.0
     rise_margin        0.9
     turn_off_ratio     1
-    precharge_taus     3
+    precharge_taus     2
     phase_effort       3
     bootstrap_widest   30
     share_bootstrap_widest 12
@@ -63,6 +63,7 @@ kit sky130 {
     routing_t0_ff      20
     routing_s0_ff      20
     routing_sclkb_ff   21
+    routing_sclkd_ff   15
     # n-well of a PMOS bootstrap capacitor on its top plate, for each fF of the capacitor
     well_ff_per_ff     0.028
 
@@ -117,6 +118,7 @@ kit sg13g2 {
     routing_t0_ff      11
     routing_s0_ff      15
     routing_sclkb_ff   9
+    routing_sclkd_ff   9
     # Magic's SG13G2 extraction puts no well capacitance on the top plate
     well_ff_per_ff     0
 

@@ -4,6 +4,7 @@
 # The long-channel leakage uses an NMOS of the S2a length, 0.13 um.
 # vth_nmos_v is the gate-source voltage where the drain current reaches 1e-07 A times W/L with 0.01 V from drain to source and the bulk at 0 V.
 # It is interpolated in log current on a 0.02 V gate sweep at every source voltage.
+# boost_drive_v is the gate drive above the source of ron_boost_ohm_um and isat_boost_ua_um.
 # isat_boost_ua_um has the boosted switch's gate drive with its drain half a supply above its source.
 # idsat_nmos_ua_um and idsat_pmos_ua_um have gate and drain at full supply; pmoscap_ff_um2 is a PMOS in inversion with at least 0.8 VDD across it.
 # ron_pmos_ohm_um is the PMOS alone, gate at 0 V and bulk at VDD, from the mean of its drain and source currents.
@@ -26,6 +27,9 @@ fact idsat_nmos_ua_um ss_cold 383.124
 fact idsat_pmos_ua_um tt 205.112
 fact idsat_pmos_ua_um ff_hot 255.696
 fact idsat_pmos_ua_um ss_cold 176.69
+fact boost_drive_v tt 1.032
+fact boost_drive_v ff_hot 1.032
+fact boost_drive_v ss_cold 1.032
 fact follower_gain_peak tt 0.8627
 fact follower_gain_peak ff_hot 0.8526
 fact follower_gain_peak ss_cold 0.8704
@@ -74,9 +78,9 @@ fact mim_perimeter_ff_um ss_cold 0.039975
 fact mim_match_pct_um tt 1.27487
 fact mim_match_pct_um ff_hot 1.27487
 fact mim_match_pct_um ss_cold 1.27487
-table ron_boost_ohm_um tt {-0.3 723.188 -0.15 762.058 0 800.556 0.15 838.995 0.3 877.603 0.45 916.555 0.6 955.997 0.75 996.054 0.9 1036.83 1.05 1078.42 1.2 1120.91 1.35 1164.4 1.5 1208.96}
-table ron_boost_ohm_um ff_hot {-0.3 851.48 -0.15 882.223 0 911.916 0.15 940.983 0.3 969.716 0.45 998.311 0.6 1026.92 0.75 1055.67 0.9 1084.63 1.05 1113.91 1.2 1143.55 1.35 1173.63 1.5 1204.74}
-table ron_boost_ohm_um ss_cold {-0.3 714.061 -0.15 764.133 0 814.324 0.15 864.937 0.3 916.204 0.45 968.322 0.6 1021.47 0.75 1075.78 0.9 1131.42 1.05 1188.51 1.2 1247.19 1.35 1307.59 1.5 1369.85}
+table ron_boost_ohm_um tt {-0.3 710.105 -0.15 747.281 0 784.053 0.15 820.723 0.3 857.509 0.45 894.581 0.6 932.074 0.75 970.103 0.9 1008.77 1.05 1048.17 1.2 1088.37 1.35 1129.46 1.5 1171.52}
+table ron_boost_ohm_um ff_hot {-0.3 840.538 -0.15 870.083 0 898.587 0.15 926.461 0.3 953.985 0.45 981.352 0.6 1008.71 0.75 1036.17 0.9 1063.82 1.05 1091.74 1.2 1119.99 1.35 1149.17 1.5 1178.22}
+table ron_boost_ohm_um ss_cold {-0.3 696.614 -0.15 744.256 0 791.941 0.15 839.955 0.3 888.521 0.45 937.821 0.6 988.017 0.75 1039.25 0.9 1091.64 1.05 1145.33 1.2 1200.43 1.35 1257.06 1.5 1315.33}
 table ron_tg_ohm_um tt {0 621.562 0.1 724.134 0.2 885.747 0.3 1162.79 0.4 1696.83 0.5 2798.46 0.6 4121.88 0.7 3717.28 0.8 2476 0.9 1774.34 1 1396.4 1.1 1168.44 1.2 1018.37}
 table ron_tg_ohm_um ff_hot {0 758.989 0.1 847.657 0.2 976.618 0.3 1171.3 0.4 1444.36 0.5 1737.96 0.6 1954.9 0.7 1970.93 0.8 1730.33 0.9 1404.45 1 1162.23 1.1 998.57 1.2 883.423}
 table ron_tg_ohm_um ss_cold {0 582.829 0.1 711.932 0.2 929.017 0.3 1335.56 0.4 2236.85 0.5 4937.44 0.6 15107.2 0.7 7854.81 0.8 3485.9 0.9 2162.25 1 1582.01 1.1 1270.29 1.2 1080.17}
@@ -95,6 +99,6 @@ table vth_nmos_v ss_cold {0 0.5749 0.1 0.585981 0.2 0.59646 0.3 0.606662 0.4 0.6
 table ron_pmos_ohm_um tt {0 4.50329e+11 0.1 2.05864e+10 0.2 8.6556e+08 0.3 3.62963e+07 0.4 1.55829e+06 0.5 95951.6 0.6 18888.7 0.7 8159.04 0.8 4919.27 0.9 3509.98 1 2761.76 1.1 2311.04 1.2 2014.5}
 table ron_pmos_ohm_um ff_hot {0 5.15962e+08 0.1 4.76485e+07 0.2 4.32616e+06 0.3 418095 0.4 59543 0.5 17397.2 0.6 8269.77 0.7 5068.32 0.8 3591.44 0.9 2786.71 1 2296.43 1.1 1972.72 1.2 1745.52}
 table ron_pmos_ohm_um ss_cold {0 3.97109e+13 0.1 2.36186e+13 0.2 1.03546e+12 0.3 1.65861e+10 0.4 2.56731e+08 0.5 4.01832e+06 0.6 99297.2 0.7 15828.7 0.8 6910 0.9 4281.34 1 3131.32 1.1 2514.23 1.2 2138.17}
-table isat_boost_ua_um tt {-0.3 295.686 -0.15 277.296 0 260.802 0.15 245.872 0.3 232.254 0.45 219.758 0.6 208.232 0.75 197.554 0.9 187.627 1.05 178.368 1.2 169.709 1.35 161.591 1.5 153.964}
-table isat_boost_ua_um ff_hot {-0.3 324.092 -0.15 308.344 0 294.076 0.15 281.02 0.3 268.976 0.45 257.798 0.6 247.368 0.75 237.596 0.9 228.404 1.05 219.734 1.2 211.536 1.35 203.764 1.5 196.193}
-table isat_boost_ua_um ss_cold {-0.3 239.746 -0.15 222.7 0 207.516 0.15 193.868 0.3 181.511 0.45 170.255 0.6 159.947 0.75 150.468 0.9 141.717 1.05 133.612 1.2 126.083 1.35 119.072 1.5 112.528}
+table isat_boost_ua_um tt {-0.3 305.308 -0.15 286.798 0 270.166 0.15 255.086 0.3 241.308 0.45 228.644 0.6 216.946 0.75 206.096 0.9 195.993 1.05 186.559 1.2 177.724 1.35 169.43 1.5 161.629}
+table isat_boost_ua_um ff_hot {-0.3 332.282 -0.15 316.544 0 302.26 0.15 289.172 0.3 277.082 0.45 265.848 0.6 255.352 0.75 245.506 0.9 236.236 1.05 227.482 1.2 219.196 1.35 211.126 1.5 203.668}
+table isat_boost_ua_um ss_cold {-0.3 249.22 -0.15 231.964 0 216.562 0.15 202.69 0.3 190.108 0.45 178.626 0.6 168.094 0.75 158.392 0.9 149.422 1.05 141.101 1.2 133.361 1.35 126.143 1.5 119.395}

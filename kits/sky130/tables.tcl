@@ -5,6 +5,7 @@
 # The long-channel leakage uses an NMOS of the S2a length, 0.5 um.
 # vth_nmos_v is the gate-source voltage where the drain current reaches 1e-07 A times W/L with 0.01 V from drain to source and the bulk at 0 V.
 # It is interpolated in log current on a 0.02 V gate sweep at every source voltage.
+# boost_drive_v is the gate drive above the source of ron_boost_ohm_um and isat_boost_ua_um.
 # isat_boost_ua_um has the boosted switch's gate drive with its drain half a supply above its source.
 # idsat_nmos_ua_um and idsat_pmos_ua_um have gate and drain at full supply; pmoscap_ff_um2 is a PMOS in inversion with at least 0.8 VDD across it.
 # ron_pmos_ohm_um is the PMOS alone, gate at 0 V and bulk at VDD, from the mean of its drain and source currents.
@@ -27,6 +28,9 @@ fact idsat_nmos_ua_um ss_cold 497.31
 fact idsat_pmos_ua_um tt 190.391
 fact idsat_pmos_ua_um ff_hot 227.914
 fact idsat_pmos_ua_um ss_cold 154.056
+fact boost_drive_v tt 1.476
+fact boost_drive_v ff_hot 1.476
+fact boost_drive_v ss_cold 1.476
 fact follower_gain_peak tt 0.8584
 fact follower_gain_peak ff_hot 0.854
 fact follower_gain_peak ss_cold 0.860933
@@ -75,9 +79,9 @@ fact mim_perimeter_ff_um ss_cold 0.2782
 fact mim_match_pct_um tt 0.700792
 fact mim_match_pct_um ff_hot 0.700792
 fact mim_match_pct_um ss_cold 0.700792
-table ron_boost_ohm_um tt {-0.3 830.084 -0.1 871.268 0.1 907.868 0.3 940.865 0.5 970.812 0.7 998.044 0.9 1022.78 1.1 1045.16 1.3 1065.3 1.5 1083.3 1.7 1099.22 1.9 1113.13 2.1 1125.08}
-table ron_boost_ohm_um ff_hot {-0.3 1184.91 -0.1 1237.77 0.1 1283.89 0.3 1323.84 0.5 1358.59 0.7 1388.77 0.9 1414.89 1.1 1437.27 1.3 1456.18 1.5 1471.85 1.7 1484.45 1.9 1494.15 2.1 1501.1}
-table ron_boost_ohm_um ss_cold {-0.3 755.042 -0.1 797.264 0.1 835.637 0.3 871.044 0.5 903.955 0.7 934.632 0.9 963.232 1.1 989.848 1.3 1014.54 1.5 1037.34 1.7 1058.28 1.9 1077.37 2.1 1094.62}
+table ron_boost_ohm_um tt {-0.3 864.76 -0.1 909.933 0.1 950.435 0.3 987.256 0.5 1020.95 0.7 1051.83 0.9 1080.1 1.1 1105.89 1.3 1129.3 1.5 1150.4 1.7 1169.24 1.9 1185.88 2.1 1200.35}
+table ron_boost_ohm_um ff_hot {-0.3 1229.59 -0.1 1286.88 0.1 1337.3 0.3 1381.32 0.5 1419.93 0.7 1453.76 0.9 1483.3 1.1 1508.87 1.3 1530.74 1.5 1549.12 1.7 1564.18 1.9 1576.08 2.1 1584.97}
+table ron_boost_ohm_um ss_cold {-0.3 789.82 -0.1 837.194 0.1 880.688 0.3 921.211 0.5 959.223 0.7 994.973 0.9 1028.6 1.1 1060.16 1.3 1089.69 1.5 1117.19 1.7 1142.65 1.9 1166.07 2.1 1187.42}
 table ron_tg_ohm_um tt {0 761.597 0.15 842.274 0.3 965.62 0.45 1171.76 0.6 1570.52 0.75 2605.54 0.9 7262.2 1.05 9150.27 1.2 4461.5 1.35 2926.94 1.5 2237.71 1.65 1857.76 1.8 1622.27}
 table ron_tg_ohm_um ff_hot {0 1095.64 0.15 1200.07 0.3 1354.19 0.45 1595.68 0.6 1988.72 0.75 2574.96 0.9 3374.59 1.05 3705.41 1.2 2920.49 1.35 2299.45 1.5 1921.37 1.65 1677.07 1.8 1510.04}
 table ron_tg_ohm_um ss_cold {0 680.131 0.15 765.561 0.3 897.797 0.45 1127.18 0.6 1612.63 0.75 3229.62 0.9 23244.2 1.05 76023.2 1.2 9256.28 1.35 4022.27 1.5 2655.51 1.65 2055.25 1.8 1725.41}
@@ -96,6 +100,6 @@ table vth_nmos_v ss_cold {0 0.797724 0.15 0.826439 0.3 0.851801 0.45 0.874396 0.
 table ron_pmos_ohm_um tt {0 2.44766e+14 0.15 1.13857e+12 0.3 8.397e+09 0.45 2.27345e+08 0.6 1.40799e+07 0.75 1.03647e+06 0.9 92162.8 1.05 18953.3 1.2 8957.38 1.35 5934.76 1.5 4557.47 1.65 3792.22 1.8 3315.76}
 table ron_pmos_ohm_um ff_hot {0 1.9171e+09 0.15 8.39835e+07 0.3 7.94405e+06 0.45 1.01083e+06 0.6 150777 0.75 33917.2 0.9 13937.4 1.05 8284.78 1.2 5900.48 1.35 4643.13 1.5 3890.9 1.65 3404.07 1.8 3070.86}
 table ron_pmos_ohm_um ss_cold {0 1e+15 0.15 1e+15 0.3 2.96381e+14 0.45 4.3232e+11 0.6 3.40046e+09 0.75 1.00431e+08 0.9 3.54685e+06 1.05 143013 1.2 18209.6 1.35 8132.33 1.5 5409.64 1.65 4198.72 1.8 3529.33}
-table isat_boost_ua_um tt {-0.3 356.696 -0.1 336.51 0.1 320.636 0.3 307.794 0.5 297.064 0.7 288.04 0.9 280.436 1.1 274.03 1.3 268.654 1.5 264.174 1.7 260.488 1.9 257.506 2.1 255.156}
-table isat_boost_ua_um ff_hot {-0.3 312.304 -0.1 297.972 0.1 286.246 0.3 276.532 0.5 269.336 0.7 263.974 0.9 259.698 1.1 256.344 1.3 253.788 1.5 251.928 1.7 250.69 1.9 250.006 2.1 249.826}
-table isat_boost_ua_um ss_cold {-0.3 349.328 -0.1 326.84 0.1 308.444 0.3 293.102 0.5 280.142 0.7 269.102 0.9 259.644 1.1 251.52 1.3 244.54 1.5 238.554 1.7 233.44 1.9 229.1 2.1 225.454}
+table isat_boost_ua_um tt {-0.3 331.16 -0.1 311.172 0.1 295.428 0.3 282.682 0.5 272.02 0.7 263.04 0.9 255.46 1.1 249.058 1.3 243.672 1.5 239.17 1.7 235.446 1.9 232.416 2.1 230.008}
+table isat_boost_ua_um ff_hot {-0.3 292.686 -0.1 278.532 0.1 266.918 0.3 257.276 0.5 250.09 0.7 244.712 0.9 240.396 1.1 236.986 1.3 234.354 1.5 232.406 1.7 231.064 1.9 230.268 2.1 229.962}
+table isat_boost_ua_um ss_cold {-0.3 321.848 -0.1 299.482 0.1 281.182 0.3 265.922 0.5 253.028 0.7 242.04 0.9 232.622 1.1 224.528 1.3 217.566 1.5 211.586 1.7 206.468 1.9 202.116 2.1 198.447}

@@ -25,7 +25,7 @@ namespace eval leymo::characterise {
     variable diffusion {sky130 0.29}
 
     variable fact_names {
-        cgate_ff_um moscap_ff_um2 pmoscap_ff_um2 idsat_nmos_ua_um idsat_pmos_ua_um
+        cgate_ff_um moscap_ff_um2 pmoscap_ff_um2 idsat_nmos_ua_um idsat_pmos_ua_um boost_drive_v
         follower_gain_peak follower_window_low_v follower_window_high_v
         follower_sink_ua follower_gm_us follower_gmb_us follower_vth_sigma_mv
         leak_tg_a_um_low leak_tg_a_um_high leak_nmos_a_um_low leak_nmos_a_um_high
@@ -203,7 +203,7 @@ proc leymo::characterise::corner_deck {kit corner design limits} {
 
     # analyses
     set step [expr {($high - $low) / ($levels - 1.0)}]
-    lappend lines "" ".control" "op" \
+    lappend lines "" ".control" "op" "echo boost_drive = $boost" \
         "let current = -i(vnsat)" "echo idsat_nmos = \$&current" \
         "let current = i(vpsat)" "echo idsat_pmos = \$&current"
     foreach end {low high} {
@@ -576,7 +576,8 @@ proc leymo::characterise::measure_corner {output limits vdd lmin} {
     }
     dict set facts pmoscap_ff_um2 [tcl::mathfunc::min {*}$densities]
 
-    # saturation currents
+    # saturation currents, and the gate drive of the boosted tables
+    dict set facts boost_drive_v [single $output boost_drive]
     dict set facts idsat_nmos_ua_um [expr {1e6 * [single $output idsat_nmos] / $width}]
     dict set facts idsat_pmos_ua_um [expr {1e6 * [single $output idsat_pmos] / $width}]
     set pairs {}
@@ -802,6 +803,7 @@ proc leymo::characterise::format_tables {kit results mismatch current} {
     lappend lines [format "# vth_nmos_v is the gate-source voltage where the drain current reaches %g A times W/L with %g V from drain to source and the bulk at 0 V." \
         $vth_density $vth_vds]
     lappend lines [format "# It is interpolated in log current on a %g V gate sweep at every source voltage." $vth_step]
+    lappend lines "# boost_drive_v is the gate drive above the source of ron_boost_ohm_um and isat_boost_ua_um."
     lappend lines "# isat_boost_ua_um has the boosted switch's gate drive with its drain half a supply above its source."
     lappend lines "# idsat_nmos_ua_um and idsat_pmos_ua_um have gate and drain at full supply; pmoscap_ff_um2 is a PMOS in inversion with at least 0.8 VDD across it."
     lappend lines "# ron_pmos_ohm_um is the PMOS alone, gate at 0 V and bulk at VDD, from the mean of its drain and source currents."

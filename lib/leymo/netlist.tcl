@@ -34,18 +34,29 @@ proc leymo::netlist::nand {name a b out width_n width_p length} {
 
 # Bootstrapped gate drive: in the off phase the capacitor's top plate is charged to VDD and its bottom
 # plate held at VSS; in the on phase the bottom plate follows the reference and the top plate drives the
-# gate. The pull-down is cascoded by a device with its gate on VDD.
-proc leymo::netlist::bootstrap {prefix sizes reference gate top bottom hold cascode on off} {
-    return [list \
-        [element ${prefix}P pmos [list $top $gate VDD $top] {*}[dict get $sizes charge_p]] \
-        [element ${prefix}Q nmos [list $bottom $off VSS VSS] {*}[dict get $sizes bottom]] \
+# gate. The pull-down is cascoded by a device with its gate on VDD. The bottom plate is released by its
+# own phase net (clear), so that it is not pulled down while MBI still ties it to the reference. Where
+# the top plate falls below VDD in the on phase (a reference below VSS), a second precharge device in a
+# VDD well, on the on phase, keeps VDD from charging it through the first (guard).
+proc leymo::netlist::bootstrap {prefix sizes reference gate top bottom hold cascode on off clear guard} {
+    set elements {}
+    if {$guard} {
+        lappend elements \
+            [element ${prefix}P pmos [list $top $gate ${prefix}_v $top] {*}[dict get $sizes charge_p]] \
+            [element ${prefix}PT pmos [list ${prefix}_v $on VDD VDD] {*}[dict get $sizes charge_p]]
+    } else {
+        lappend elements [element ${prefix}P pmos [list $top $gate VDD $top] {*}[dict get $sizes charge_p]]
+    }
+    lappend elements \
+        [element ${prefix}Q nmos [list $bottom $clear VSS VSS] {*}[dict get $sizes bottom]] \
         [element ${prefix}I nmos [list $bottom $gate $reference VSS] {*}[dict get $sizes input]] \
         [element ${prefix}T pmos [list $gate $hold $top $top] {*}[dict get $sizes top]] \
         [element ${prefix}H1 nmos [list $hold $gate $bottom VSS] {*}[dict get $sizes hold]] \
         [element ${prefix}H2 nmos [list $hold $on $bottom VSS] {*}[dict get $sizes start]] \
         [element ${prefix}HP pmos [list $hold $on VDD $top] {*}[dict get $sizes release]] \
         [element ${prefix}D1 nmos [list $gate VDD $cascode VSS] {*}[dict get $sizes pull]] \
-        [element ${prefix}D2 nmos [list $cascode $off VSS VSS] {*}[dict get $sizes pull]]]
+        [element ${prefix}D2 nmos [list $cascode $off VSS VSS] {*}[dict get $sizes pull]]
+    return $elements
 }
 
 # Every element of sampling_head, head_amp aside
@@ -88,9 +99,10 @@ proc leymo::netlist::head_elements {design} {
     # bootstrap capacitors are PMOS in inversion in a well of their own on the top plate, so that the
     # well's junction loads the top plate and the bottom plate carries only the gate
     lappend elements [element Cb pmos {P Q P P} {*}[dict get $design cb_mos]]
-    lappend elements {*}[bootstrap MB [dict get $design bootstrap] VIN G P Q H X TRK TRKB]
+    # Q of the track bootstrap is released to VSS in share, after MBI and S1 are off
+    lappend elements {*}[bootstrap MB [dict get $design bootstrap] VIN G P Q H X TRK TRKB SHR 0]
     lappend elements [element Cs pmos {PS QS PS PS} {*}[dict get $design cs_mos]]
-    lappend elements {*}[bootstrap MS [dict get $design share_bootstrap] VDD GS PS QS HS XS SHR SHRB]
+    lappend elements {*}[bootstrap MS [dict get $design share_bootstrap] VDD GS PS QS HS XS SHR SHRB SHRB 0]
 
     # phase generator
     set logic [dict get $design logic]

@@ -122,7 +122,7 @@ proc leymo::size::square_side {tables corners capacitance grid minimum} {
 }
 
 # A second pass follows when the track phase leaves too little time to settle at the row's bandwidth
-proc leymo::size::size {spec limits tables {bandwidth_target ""}} {
+proc leymo::size::size {spec limits tables {bandwidth_target ""} {pass 0}} {
     variable boltzmann
     variable pi
     set kit [dict get $spec kit]
@@ -315,7 +315,7 @@ proc leymo::size::size {spec limits tables {bandwidth_target ""}} {
             set path 0
             foreach name {S2a S2b S4} {
                 lassign [dict get $gates $name] wn wp length
-                set path [expr {$path + [share_switch_ohm $tables $corner $level $share_gate_v $boost_fraction $vdd $wn $wp $length $lmin]}]
+                set path [expr {$path + [share_switch_ohm $tables $corner $level $share_gate_v $vdd $wn $wp $length $lmin]}]
             }
             set tau [expr {$path * $series_ff * 1e-15 * 1e9}]
             if {$tau > $share_tau_ns} {
@@ -369,8 +369,8 @@ proc leymo::size::size {spec limits tables {bandwidth_target ""}} {
     set tracking [expr {[dict get $spec bandwidth_factor] * log(100.0 / [dict get $spec track_error_pct]) \
         / (2.0 * $pi * $settle_ps * 1e-12)}]
     dict set design bandwidth_tracking_ghz [expr {$tracking / 1e9}]
-    if {$tracking > 1.01 * $bandwidth_target} {
-        return [size $spec $limits $tables $tracking]
+    if {$tracking > 1.01 * $bandwidth_target && $pass < 2} {
+        return [size $spec $limits $tables $tracking [expr {$pass + 1}]]
     }
     return $design
 }
@@ -444,7 +444,7 @@ proc leymo::size::clocked_timing {design spec limits tables corners} {
     set third [dict get $spec gate_rise_fraction]
 
     # phases first with the minimum bootstraps, then both again with the bootstraps they lead to
-    set track_widths [dict create start $wmin release $wmin bottom $wmin pull $wmin]
+    set track_widths [dict create start $wmin release $wmin bottom $wmin pull $wmin charge_p $wmin]
     set share_widths $track_widths
     for {set pass 0} {$pass < 3} {incr pass} {
         set loads [phase_loads $cgate $gates $track_widths $share_widths $spec 1.0]
@@ -468,9 +468,12 @@ proc leymo::size::clocked_timing {design spec limits tables corners} {
         if {[dict get $spec measured_share_ps] > 0} {
             set share_ps [dict get $spec measured_share_ps]
         }
-        set window_ps [expr {2.0 * $half_ps - $track_ps}]
-        set precharge_ps [expr {$window_ps / [dict get $spec precharge_taus]}]
-        dict set cost_model window_ps $window_ps
+        # the track bootstrap's bottom plate is held at VSS in share only, the share bootstrap's in track
+        set precharge_ps [expr {$share_ps / [dict get $spec precharge_taus]}]
+        set share_precharge_ps [expr {$track_ps / [dict get $spec precharge_taus]}]
+        set share_cost [dict merge $cost_model [dict create window_ps $track_ps guard 0]]
+        dict set cost_model window_ps $share_ps
+        dict set cost_model guard 0
         set track_edge [dict get $stage_delays $slow PT1]
         set share_edge [dict get $stage_delays $slow PS1]
 
@@ -489,7 +492,7 @@ proc leymo::size::clocked_timing {design spec limits tables corners} {
             $precharge_ps $turn_off $track_edge $track_cost [dict get $spec bootstrap_widest]]
         set share [leymo::timing::size_bootstrap $tables $slow $vdd $vdd $drive $fraction \
             [dict get $spec share_bootstrap_ratio] [expr {$margin * $third * $share_ps}] $share_gate_um $share_routing $wmin $grid $cj_n $cj_p \
-            $precharge_ps $turn_off $share_edge $cost_model [dict get $spec share_bootstrap_widest]]
+            $share_precharge_ps $turn_off $share_edge $share_cost [dict get $spec share_bootstrap_widest]]
         set track_widths [dict get $track widths]
         set share_widths [dict get $share widths]
     }
@@ -526,7 +529,7 @@ proc leymo::size::clocked_timing {design spec limits tables corners} {
     dict set design cs_mos [pmos_capacitor $spec $tables $corners $cs_ff]
     dict set design logic $logic
     dict set design clocked [dict create slow $slow phases $predicted rises $rises stage_delays $stage_delays \
-        track_ps $track_ps share_ps $share_ps precharge_ps $precharge_ps \
+        track_ps $track_ps share_ps $share_ps precharge_ps $precharge_ps share_precharge_ps $share_precharge_ps \
         track_loads [dict get $track loads] share_loads [dict get $share loads] \
         rise_budget_ps [expr {$third * $track_ps}] share_rise_budget_ps [expr {$third * $share_ps}] \
         boost_high [leymo::timing::boost_level $vdd $span_high $cb_ff [dict get $track loads]] \
@@ -549,13 +552,13 @@ proc leymo::size::phase_loads {cgate gates track share spec wiring} {
         TRK [expr {$cgate * ([lindex [dict get $gates S3] 0] + [lindex [dict get $gates S6] 0] \
             + [dict get $track start] + [dict get $track release]) + $wiring * [dict get $spec routing_trk_ff]}] \
         TRKB [expr {$cgate * ([lindex [dict get $gates S3] 1] + [lindex [dict get $gates S6] 1] \
-            + [dict get $track bottom] + [dict get $track pull]) + $wiring * [dict get $spec routing_trkb_ff]}] \
-        SHR [expr {$cgate * ([dict get $share start] + [dict get $share release]) \
+            + [dict get $track pull]) + $wiring * [dict get $spec routing_trkb_ff]}] \
+        SHR [expr {$cgate * ([dict get $share start] + [dict get $share release] + [dict get $track bottom]) \
             + $wiring * [dict get $spec routing_shr_ff]}] \
         SHRB [expr {$cgate * ([lindex [dict get $gates S2b] 1] + [lindex [dict get $gates S4] 1] \
             + [dict get $share bottom] + [dict get $share pull]) + $wiring * [dict get $spec routing_shrb_ff]}] \
         T0 [expr {$wiring * [dict get $spec routing_t0_ff]}] S0 [expr {$wiring * [dict get $spec routing_s0_ff]}] \
-        SCLKB [expr {$wiring * [dict get $spec routing_sclkb_ff]}] SCLKD [expr {$wiring * [dict get $spec routing_sclkb_ff]}]]
+        SCLKB [expr {$wiring * [dict get $spec routing_sclkb_ff]}] SCLKD [expr {$wiring * [dict get $spec routing_sclkd_ff]}]]
 }
 
 # Predicted rise of G for the sized devices with the wiring scaled (0 for the schematic netlist,
@@ -603,10 +606,10 @@ proc leymo::size::pmos_capacitor {spec tables corners capacitance} {
 
 # On-resistance of a share switch at a node voltage: an NMOS on the boosted share gate, scaled from the
 # boosted-switch table by its overdrive, in parallel with a PMOS on VSS where there is one
-proc leymo::size::share_switch_ohm {tables corner level gate boost_fraction vdd width_n width_p length lmin} {
+proc leymo::size::share_switch_ohm {tables corner level gate vdd width_n width_p length lmin} {
     set threshold [interpolate [dict get $tables table vth_nmos_v $corner] [clamp_level $tables vth_nmos_v $corner $level]]
     set boosted [interpolate [dict get $tables table ron_boost_ohm_um $corner] $level]
-    set drive [expr {$boost_fraction * $vdd - $threshold}]
+    set drive [expr {[fact $tables boost_drive_v $corner] - $threshold}]
     set overdrive [expr {$gate - $level - $threshold}]
     set conductance 0.0
     if {$overdrive > 0.05 && $drive > 0.05} {
@@ -708,6 +711,21 @@ proc leymo::size::leakage {design tables} {
         dict set result shift_${end}_mv [expr {$current * $path_ohm * 1e3}]
         dict set result clamp_shift_${end}_mv [expr {$per_um * $s2a_n * [dict get $spec clamp_ohm] * 1e3}]
     }
+
+    # With VIN below VSS the top plate sits below VDD in track, so MBP conducts from VDD into the
+    # stack, which MBI holds at VIN: the current crosses the source resistance
+    set vdd [dict get $design vdd]
+    set low [dict get $design limits span_low]
+    set top [expr {$low + [leymo::timing::boost_level $vdd $low [dict get $design cb_ff] [dict get $design clocked track_loads]]}]
+    set drive [expr {$vdd - $top}]
+    set precharge 0.0
+    if {$drive > 0} {
+        set ron [leymo::characterise::lookup $tables ron_pmos_ohm_um ff_hot [expr {min($drive, $vdd)}]]
+        set precharge [expr {$drive * [lindex [dict get $design bootstrap charge_p] 0] / $ron}]
+    }
+    dict set result precharge_low_ua [expr {$precharge * 1e6}]
+    dict set result current_low_ua [expr {[dict get $result current_low_ua] + $precharge * 1e6}]
+    dict set result shift_low_mv [expr {[dict get $result shift_low_mv] + $precharge * [dict get $spec source_ohm] * 1e3}]
     dict set result within_budget [within_budget [dict get $result shift_low_mv] [dict get $result shift_high_mv] [dict get $result budget_mv]]
     return $result
 }
@@ -794,7 +812,8 @@ proc leymo::size::report {design} {
     lappend lines "" {*}[clocked_report $design]
     set leak [dict get $design leakage]
     lappend lines ""
-    lappend lines [format "%-34s %.3f uA / %.3f uA" "track leakage into A, ff_hot, low / high" [dict get $leak current_low_ua] [dict get $leak current_high_ua]]
+    lappend lines [format "%-34s %.3f uA / %.3f uA (MBP %.3f uA at the low end)" "track leakage into A, ff_hot, low / high" \
+        [dict get $leak current_low_ua] [dict get $leak current_high_ua] [dict get $leak precharge_low_ua]]
     lappend lines [format "%-34s %.3f mV / %.3f mV (budget %.1f mV, %s)" "shift of A, low / high" [dict get $leak shift_low_mv] [dict get $leak shift_high_mv] [dict get $leak budget_mv] [expr {[dict get $leak within_budget] ? "met" : "NOT MET"}]]
     lappend lines [format "%-34s %.3f mV / %.3f mV" "shift of N, clamped, low / high" [dict get $leak clamp_shift_low_mv] [dict get $leak clamp_shift_high_mv]]
     set area [dict get $design area]
@@ -849,7 +868,7 @@ proc leymo::size::clocked_report {design} {
     foreach {key text} {gate "gate to ground" channel "gate to channels" top "top plate" bottom "bottom plate" hold "hold node"} {
         lappend lines [format "| %s | %.1f | %.1f |" $text [dict get $clocked track_loads $key] [dict get $clocked share_loads $key]]
     }
-    lappend lines "" [format "| Rise to %.2f VDD above the reference, ps | VIN = %.2f V | VIN = %.2f V | GS on VDD |" \
+    lappend lines "" [format "| Rise, ps (G to %.2f VDD above VIN, GS to 0.9 of its boost) | VIN = %.2f V | VIN = %.2f V | GS on VDD |" \
         [dict get $spec gate_drive_fraction] [dict get $design limits span_high] [dict get $design limits span_low]] "|---|---|---|---|"
     dict for {corner rises} [dict get $clocked rises] {
         set row "| $corner |"

@@ -12,7 +12,7 @@ namespace eval leymo::spec {
         routing_a_ff routing_b_ff routing_n_ff routing_g_ff routing_ohm vout_fall_fraction
         routing_p_ff routing_q_ff routing_h_ff routing_gs_ff routing_ps_ff routing_qs_ff routing_hs_ff
         routing_trk_ff routing_trkb_ff routing_shr_ff routing_shrb_ff routing_t0_ff routing_s0_ff
-        routing_sclkb_ff well_ff_per_ff measured_track_ps measured_share_ps measured_gap_ps measured_g_rise_ps
+        routing_sclkb_ff routing_sclkd_ff well_ff_per_ff measured_track_ps measured_share_ps measured_gap_ps measured_g_rise_ps
         vdd injection_mv follower_width follower_length follower_fingers
         mirror_width mirror_length sink_ratio switch_length s2a_width s2a_length
         s5_length share_width logic_width_n logic_width_p window_spread_sigma

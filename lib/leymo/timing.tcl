@@ -110,7 +110,7 @@ proc leymo::timing::gate_rise {tables corner vdd reference drive capacitor width
         * $capacitor / ($capacitor + [dict get $loads top] + $lifted)}]
     set share [expr {$lifted / $stack}]
     set ron_top [expr {[lookup $tables ron_pmos_ohm_um $corner $vdd] / [dict get $widths top]}]
-    set table_drive [expr {0.85 * $vdd}]
+    set table_drive [fact $tables boost_drive_v $corner]
     set vth_table [dict get $tables table vth_nmos_v $corner]
     set vth_top [lindex $vth_table end-1]
     set end [expr {$reference - ($boost - $drive * $vdd)}]
@@ -218,7 +218,9 @@ proc leymo::timing::complete_bootstrap {tables corner vdd reference drive fracti
         }
 
         # precharge resistance split about as the square root of the two devices' resistance
-        set charge_p [expr {$ron_p * 1.5 * $capacitor * 1e-15 / ($precharge_ps * 1e-12)}]
+        # two precharge PMOS in series where the top plate is guarded
+        set series [expr {[dict get $cost_model guard] ? 2.0 : 1.0}]
+        set charge_p [expr {$series * $ron_p * 1.5 * $capacitor * 1e-15 / ($precharge_ps * 1e-12)}]
         set bottom [expr {$ron_n * 3.0 * $capacitor * 1e-15 / ($precharge_ps * 1e-12)}]
         foreach name {start pull release charge_p bottom} {
             dict set widths $name [{*}[dict get $cost_model fold] [expr {min($widest, max($wmin, [set $name]))}]]
@@ -227,7 +229,8 @@ proc leymo::timing::complete_bootstrap {tables corner vdd reference drive fracti
             dict set widths $name [{*}[dict get $cost_model fold] [dict get $given $name]]
         }
         if {$capacitor < 1e5} {
-            set tau [expr {($ron_p / [dict get $widths charge_p] + $ron_n / [dict get $widths bottom]) * $capacitor * 1e-3}]
+            set tau [expr {($series * $ron_p / [dict get $widths charge_p] + $ron_n / [dict get $widths bottom]) \
+                * $capacitor * 1e-3}]
             set level [precharge_level $vdd $reference $capacitor $loads $tau [dict get $cost_model window_ps]]
         }
     }
@@ -246,7 +249,7 @@ proc leymo::timing::complete_bootstrap {tables corner vdd reference drive fracti
     # cost: the sizing's area estimate of the devices and the capacitor
     set cost [expr {$capacitor * [dict get $cost_model per_ff]}]
     dict for {name width} $widths {
-        set count [expr {$name eq "pull" ? 2 : 1}]
+        set count [expr {$name eq "pull" || ($name eq "charge_p" && [dict get $cost_model guard]) ? 2 : 1}]
         set cost [expr {$cost + $count * ($width + 1.0) * [dict get $cost_model per_um]}]
     }
     return [dict create widths $widths capacitor_ff $capacitor loads $loads rise $rise cost $cost drive $drive]
@@ -302,7 +305,10 @@ proc leymo::timing::phase_capacitance {tables corner sizes loads cj_n cj_p} {
     dict for {name size} $sizes {
         lassign $size width_n width_p
         dict set input $name [expr {$cgate * ($width_n + $width_p)}]
-        dict set self $name [expr {$cj_n * $width_n + $cj_p * $width_p}]
+
+        # a NAND's output carries one NMOS drain and both PMOS drains
+        set drains [expr {[string match PN* $name] ? 2 : 1}]
+        dict set self $name [expr {$cj_n * $width_n + $drains * $cj_p * $width_p}]
     }
     set driven [dict create \
         PI [expr {[dict get $loads SCLKB] + [dict get $input PNS] + [dict get $input PD]}] \

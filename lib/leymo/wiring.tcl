@@ -20,6 +20,7 @@ namespace eval leymo::wiring {
         routing_t0_ff   t0    {}
         routing_s0_ff   s0    {}
         routing_sclkb_ff sclkb {}
+        routing_sclkd_ff sclkd {}
     }
 }
 
@@ -62,14 +63,17 @@ proc leymo::wiring::net {name} {
 # A SPICE number with an optional scale letter, or "" when it is none
 proc leymo::wiring::value {text} {
     set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 a 1e-18}
+    set value ""
     if {[string is double -strict $text]} {
-        return $text
-    }
-    if {[regexp -nocase {^([-+0-9.eE]+)([fpnuma])$} $text -> number letter]
+        set value $text
+    } elseif {[regexp -nocase {^([-+0-9.eE]+)([fpnuma])$} $text -> number letter]
             && [string is double -strict $number]} {
-        return [expr {$number * [dict get $scales [string tolower $letter]]}]
+        set value [expr {$number * [dict get $scales [string tolower $letter]]}]
     }
-    return ""
+    if {$value eq "" || $value != $value || abs($value) == Inf} {
+        return ""
+    }
+    return $value
 }
 
 # Capacitance in fF from each net of the fields to every net that does not move with it
@@ -109,11 +113,16 @@ proc leymo::wiring::report {kit path} {
     set design [leymo::size::run $kit]
     set well [dict get $design spec well_ff_per_ff]
     set result [fields [capacitors $path]]
-    dict set result routing_p_ff [expr {[dict get $result routing_p_ff] - $well * [dict get $design cb_ff]}]
-    dict set result routing_ps_ff [expr {[dict get $result routing_ps_ff] - $well * [dict get $design cs_ff]}]
+    foreach {field key} {routing_p_ff cb_ff routing_ps_ff cs_ff} {
+        set rest [expr {[dict get $result $field] - $well * [dict get $design $key]}]
+        if {$rest < 0} {
+            error "wiring: $field: the well of [format %.0f [dict get $design $key]] fF exceeds the [format %.1f [dict get $result $field]] fF extracted; the netlist is not of the present design"
+        }
+        dict set result $field $rest
+    }
     set lines [list "    # wiring of the extracted head, from [file tail $path]"]
     dict for {field value} $result {
-        lappend lines [format "    %-18s %.0f" $field [expr {max(0.0, $value)}]]
+        lappend lines [format "    %-18s %.0f" $field $value]
     }
     return [join $lines \n]
 }
