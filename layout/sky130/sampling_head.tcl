@@ -31,16 +31,37 @@ proc head::array_shape count {
     return [lrange $best 0 1]
 }
 
-proc head::assign_layers {pins fixed} {
+proc head::assign_layers {pins fixed {below {}}} {
     set span [dict get [assign_tracks $pins] span]
     set remaining [lsort [dict keys $span]]
+    set separation [stub_slots]
     set level [dict create]
     set layer [dict create]
     set slot 0
     while {[llength $remaining] > 0} {
+        set ready {}
+        set waiting {}
+        foreach net $remaining {
+            set free 1
+            foreach pair $below {
+                lassign $pair first second
+                if {$second eq $net && (![dict exists $level $first] || [dict get $level $first] > $slot - $separation)} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
+                lappend ready $net
+            } else {
+                lappend waiting $net
+            }
+        }
+        if {$slot > [dict size $span] * ($separation + 1)} {
+            error "layout: stubs block each other in a channel"
+        }
         foreach metal {m1 m3} {
             set entries {}
-            foreach net $remaining {
+            foreach net $ready {
                 lappend entries [list $net {*}[dict get $span $net]]
             }
             set left {}
@@ -55,8 +76,9 @@ proc head::assign_layers {pins fixed} {
                 dict set layer $net $metal
                 set edge $high
             }
-            set remaining $left
+            set ready $left
         }
+        set remaining [concat $ready $waiting]
         incr slot
     }
     return [dict create span $span level $level layer $layer count $slot]
@@ -102,6 +124,66 @@ proc head::assign_tracks pins {
         incr count
     }
     return [dict create span $span level $level count $count]
+}
+
+proc head::band_add {band block starts} {
+    dict for {side x} $starts {
+        set units [dict get $block $side]
+        set first [lindex $units 0]
+        dict set first start $x
+        dict lappend band $side $first {*}[lrange $units 1 end]
+        dict set band ${side}_x [expr {$x + [units_width $units]}]
+        set final [lindex $units end]
+        dict set band ${side}_type [dict get $final type]/[dict get $final bulk]
+    }
+    return $band
+}
+
+proc head::band_fit {band block width} {
+    set starts [dict create]
+    foreach side {lower upper} {
+        set units [dict get $block $side]
+        if {[llength $units] == 0} {
+            continue
+        }
+        set start [dict get $band ${side}_x]
+        set previous [dict get $band ${side}_type]
+        if {$previous ne ""} {
+            set first [lindex $units 0]
+            incr start [segment_gap $previous [dict get $first type]/[dict get $first bulk]]
+        }
+        dict set starts $side $start
+    }
+    set aligned [dict create]
+    dict for {side start} $starts {
+        dict set aligned $side [tcl::mathfunc::max {*}[dict values $starts]]
+    }
+    foreach choice [list $aligned $starts] {
+        set fits 1
+        dict for {side start} $choice {
+            if {$start + [units_width [dict get $block $side]] > $width} {
+                set fits 0
+            }
+        }
+        if {$fits} {
+            return $choice
+        }
+    }
+    return ""
+}
+
+proc head::band_gap segments {
+    foreach segment $segments {
+        if {[dict get $segment type] eq "p"} {
+            return [to_grid 2.0]
+        }
+        foreach item [dict get $segment items] {
+            if {[dict get $item name] eq "nring"} {
+                return [to_grid 2.0]
+            }
+        }
+    }
+    return [rule ring_margin]
 }
 
 proc head::bounds rects {
@@ -319,19 +401,39 @@ proc head::channel_ops {tracks base lower upper top side labels} {
             lappend ops [list label $net $metal $x1 [expr {$y - $half}] [expr {$x1 + 2 * $half}] [expr {$y + $half}] [dict get $labels $net]]
         }
     }
+    # A stub end needs only the via's own enclosure where the stub itself meets the area rule. A stub
+    # that meets a stub of its net from the other row shares that one's via, because two vias would
+    # stand too close.
     set stub [expr {[rule via1] / 2}]
-    set pad [expr {[rule via2_m2] / 2}]
-    foreach pin $lower {
-        lassign $pin net x y
+    set least [expr {max([rule via2_m2], [rule via1_m2])}]
+    set most [expr {[rule track_pitch] - [rule stub_clear] + [rule via1] - [rule stub_pad] / 2}]
+    set vias [dict create]
+    foreach pin [concat [lmap pin $lower {list lower {*}$pin}] [lmap pin $upper {list upper {*}$pin}]] {
+        lassign $pin row net x y
         set track [dict get $centre $net]
-        lappend ops [list rect m2 [expr {$x - $stub}] [expr {$y - [rule via1_m2] / 2}] [expr {$x + $stub}] [expr {$track + $pad}]]
-        lappend ops [list [expr {[track_layer $tracks $net] eq "m1" ? "via1" : "via2"}] $x $track]
-    }
-    foreach pin $upper {
-        lassign $pin net x y
-        set track [dict get $centre $net]
-        lappend ops [list rect m2 [expr {$x - $stub}] [expr {$track - $pad}] [expr {$x + $stub}] [expr {$y + [rule via1_m2] / 2}]]
-        lappend ops [list [expr {[track_layer $tracks $net] eq "m1" ? "via1" : "via2"}] $x $track]
+        lassign [stub_via $tracks $net] via reach
+        if {$row eq "lower"} {
+            set end [expr {$y - [rule via1_m2] / 2}]
+        } else {
+            set end [expr {$y + [rule via1_m2] / 2}]
+        }
+        set reach [expr {max($reach, min($most, $least - abs($track - $end)))}]
+        set near [expr {$track + ($row eq "lower" ? $reach : -$reach)}]
+        lappend ops [list rect m2 [expr {$x - $stub}] [expr {min($end, $near)}] [expr {$x + $stub}] [expr {max($end, $near)}]]
+        set shared ""
+        if {[dict exists $vias $net]} {
+            foreach other [dict get $vias $net] {
+                if {abs($other - $x) < [rule stub_clear]} {
+                    set shared $other
+                }
+            }
+        }
+        if {$shared eq ""} {
+            lappend ops [list $via $x $track $reach]
+            dict lappend vias $net $x
+        } else {
+            lappend ops [list rect m2 [expr {min($x, $shared) - $stub}] [expr {$track - $reach}] [expr {max($x, $shared) + $stub}] [expr {$track + $reach}]]
+        }
     }
     set wide [expr {[rule m4_stub] / 2}]
     foreach pin $top {
@@ -349,9 +451,86 @@ proc head::channel_ops {tracks base lower upper top side labels} {
     return [list $ops [expr {$base + 2 * [rule row_gap] + [dict get $tracks count] * $pitch - ([rule track_pitch] - [rule track])}]]
 }
 
+proc head::cycle_nets pairs {
+    set nets {}
+    foreach pair $pairs {
+        lappend nets {*}$pair
+    }
+    set nets [lsort -unique $nets]
+    foreach direction {0 1} {
+        set changed 1
+        while {$changed} {
+            set changed 0
+            set linked [dict create]
+            foreach pair $pairs {
+                dict set linked [lindex $pair [expr {1 - $direction}]] 1
+            }
+            set kept {}
+            foreach net $nets {
+                if {[dict exists $linked $net]} {
+                    lappend kept $net
+                } else {
+                    set changed 1
+                }
+            }
+            set nets $kept
+            set pairs [lmap pair $pairs {
+                if {[lindex $pair 0] ni $nets || [lindex $pair 1] ni $nets} continue
+                set pair
+            }]
+        }
+    }
+    return $nets
+}
+
 proc head::draw_rect {layer x1 y1 x2 y2} {
     box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
     paint $layer
+}
+
+proc head::empty_band {} {
+    set margin [rule ring_margin]
+    return [dict create lower {} upper {} lower_x $margin upper_x $margin lower_type "" upper_type ""]
+}
+
+proc head::fill_bands {blocks width} {
+    set bands {}
+    foreach block $blocks {
+        set first [expr {[dict exists $block filler] ? 0 : max(0, [llength $bands] - 1)}]
+        set placed 0
+        for {set index $first} {$index < [llength $bands]} {incr index} {
+            set starts [band_fit [lindex $bands $index] $block $width]
+            if {$starts ne ""} {
+                lset bands $index [band_add [lindex $bands $index] $block $starts]
+                set placed 1
+                break
+            }
+        }
+        if {$placed} {
+            continue
+        }
+        set starts [band_fit [empty_band] $block $width]
+        if {$starts ne ""} {
+            lappend bands [band_add [empty_band] $block $starts]
+            continue
+        }
+        set lower [fill_rows [dict get $block lower] $width]
+        set upper [fill_rows [dict get $block upper] $width]
+        for {set index 0} {$index < max([llength $lower], [llength $upper])} {incr index} {
+            set band [empty_band]
+            foreach side {lower upper} {
+                set segments [lindex [set $side] $index]
+                if {[llength $segments] > 0} {
+                    dict set band $side $segments
+                    dict set band ${side}_x [expr {[rule ring_margin] + [units_width $segments]}]
+                    set final [lindex $segments end]
+                    dict set band ${side}_type [dict get $final type]/[dict get $final bulk]
+                }
+            }
+            lappend bands $band
+        }
+    }
+    return $bands
 }
 
 proc head::fill_rows {units width} {
@@ -370,7 +549,7 @@ proc head::fill_rows {units width} {
                     incr need [rule pitch_gap]
                 }
                 if {$previous ne ""} {
-                    incr need [segment_gap $previous $type]
+                    incr need [segment_gap $previous $type/$bulk]
                 }
             }
             if {$x + $need > $width && ([llength $row] > 0 || [llength $segment] > 0)} {
@@ -392,12 +571,12 @@ proc head::fill_rows {units width} {
             if {$type eq "special"} {
                 lappend row [dict create type $type bulk $bulk items $segment]
                 set segment {}
-                set previous $type
+                set previous $type/$bulk
             }
         }
         if {[llength $segment] > 0} {
             lappend row [dict create type $type bulk $bulk items $segment]
-            set previous $type
+            set previous $type/$bulk
         }
     }
     if {[llength $row] > 0} {
@@ -420,20 +599,47 @@ proc head::folding {width multiplier {limit 0}} {
     if {$limit == 0} {
         set limit [rule finger_max]
     }
-    set count [expr {int(ceil($width / $limit - 1e-9))}]
-    set most [expr {4 * $count}]
-    while {abs(round($width / $count * 200.0) - $width / $count * 200.0) > 1e-6 && $count < $most} {
-        incr count
+    set least [expr {int(ceil($width / $limit - 1e-9))}]
+    # a width that no nearby count divides on the grid is rounded at the least count, because every
+    # extra finger adds a column and its wiring (7.61 um once came out as 16 fingers)
+    set count $least
+    foreach trial [list $least [expr {$least + 1}]] {
+        if {abs(round($width / $trial * 200.0) - $width / $trial * 200.0) <= 1e-6} {
+            set count $trial
+            break
+        }
     }
     return [list [expr {$count * $multiplier}] [expr {round($width / $count * 200.0) / 200.0}]]
 }
 
-proc head::head_units {elements amp_item} {
-    set groups [dict create phase {} share {} track {} switch {}]
-    set input {}
+proc head::head_blocks {elements amp_item} {
+    # a gate's NMOS and PMOS take the same place along their rows
+    set sequence {
+        S1a MBI S1b MBH1 MBH2 MBD1 MBD2 MBQ MBP MBT MBHP Cb
+        MSI MSH1 MSH2 MSD1 MSD2 MSQ MSP MST MSHP Cs
+        PS2n PS2p PS1n PS1p PNSna PNSnb PNSpa PNSpb PIn PIp PNTna PNTnb PNTpa PNTpb PT1n PT1p PT2n PT2p
+        S3n S3p S4n S4p S2bn S2bp S6n S6p S5n S2an
+    }
+    set rank [dict create]
+    set index 0
+    foreach name $sequence {
+        dict set rank $name $index
+        incr index
+    }
+    set listed {}
     foreach element $elements {
+        set name [dict get $element name]
+        lappend listed [list [expr {[dict exists $rank $name] ? [dict get $rank $name] : 1000 + $index}] $element]
+        incr index
+    }
+
+    set groups [dict create share {} phase {} switch {} track {} hold {}]
+    set input {}
+    foreach entry [lsort -integer -index 0 $listed] {
+        set element [lindex $entry 1]
         lassign [dict get $element pins] drain gate source bulk
         set kind [dict get $element kind]
+        set name [dict get $element name]
         if {$kind eq "mim"} {
             continue
         }
@@ -441,47 +647,55 @@ proc head::head_units {elements amp_item} {
             lappend input $element
             continue
         }
-        set name [dict get $element name]
-        if {[regexp {^(MB|Cb$)} $name]} {
+        if {[regexp {^(MB|Cb$)} $name] || $gate eq "G"} {
             set group track
         } elseif {[regexp {^(MS|Cs$)} $name]} {
             set group share
         } elseif {[regexp {^S} $name]} {
             set group switch
+        } elseif {$drain eq $source} {
+            set group hold
         } else {
             set group phase
         }
-        dict lappend groups $group [list $kind $bulk $element]
+        dict lappend groups $group $element
     }
-    set units {}
-    set tall {}
+
+    set blocks {}
     dict for {group list} $groups {
-        foreach kind {nmos pmos} {
+        set rows [dict create lower {} upper {}]
+        if {$group eq "track" && [llength $input] > 0} {
+            dict lappend rows lower [dict create type special bulk VSS items [list [nring_item [mos_items $input lower]]]]
+        }
+        foreach kind {nmos pmos} side {lower upper} {
             set by_bulk [dict create]
-            foreach entry $list {
-                lassign $entry entry_kind bulk element
-                if {$entry_kind ne $kind} {
+            foreach element $list {
+                if {[dict get $element kind] ne $kind} {
                     continue
                 }
-                # MOS capacitors keep their fingers whole and join the tall row
-                lassign [dict get $element pins] drain gate source
+                # MOS capacitors keep their fingers whole
+                lassign [dict get $element pins] drain gate source bulk
+                set limit 0
                 if {$drain eq $source} {
                     set limit [expr {max([rule finger_max], [dict get $element width])}]
-                    lappend tall [dict create type [expr {$kind eq "nmos" ? "n" : "p"}] bulk $bulk items [list [mos_item $element lower $limit]]]
-                    continue
                 }
-                dict lappend by_bulk $bulk [mos_item $element lower]
+                dict lappend by_bulk $bulk [mos_item $element $side $limit]
             }
             dict for {bulk items} $by_bulk {
-                lappend units [dict create type [expr {$kind eq "nmos" ? "n" : "p"}] bulk $bulk items $items]
+                dict lappend rows $side [dict create type [expr {$kind eq "nmos" ? "n" : "p"}] bulk $bulk items $items]
             }
         }
+        if {[llength [dict get $rows lower]] + [llength [dict get $rows upper]] == 0} {
+            continue
+        }
+        set block [dict create name $group {*}$rows]
+        if {$group eq "hold"} {
+            dict set block filler 1
+        }
+        lappend blocks $block
     }
-    if {[llength $input] > 0} {
-        lappend tall [dict create type special bulk VSS items [list [nring_item [mos_items $input lower]]]]
-    }
-    lappend tall [dict create type special bulk VSS items [list $amp_item]]
-    return [concat $units $tall]
+    lappend blocks [dict create name amp lower [list [dict create type special bulk VSS items [list $amp_item]]] upper {}]
+    return $blocks
 }
 
 proc head::link_x {low high taken} {
@@ -521,29 +735,33 @@ proc head::main {head_elements amp_elements} {
         lassign $exit net x
         dict lappend amp_item pins [list [dict get $amp_nets $net] $x [dict get $amp top]]
     }
-    set units [head_units $head_elements $amp_item]
+    set blocks [head_blocks $head_elements $amp_item]
     set caps [capacitors $head_elements 0 0]
     load sampling_head
 
-    # row width with the least bounding box
-    set labels [dict create VIN 1 VBIAS 2 VCLAMP 3 IBIAS 4 SCLK 5 VOUT 6 VDD 7 VSS 8 A "" B "" C "" M "" N "" G ""]
+    # band width with the least bounding box
+    set labels [dict create VIN 1 VBIAS 2 VCLAMP 3 IBIAS 4 SCLK 5 VOUT 6 VDD 7 VSS 8  A "" B "" C "" M "" N "" G "" P "" Q "" H "" TRK "" TRKB "" SHR "" SHRB "" GS ""]
     set widest 0
     set total 0
-    foreach unit $units {
-        foreach item [dict get $unit items] {
-            set widest [expr {max($widest, [dict get $item width])}]
-            incr total [expr {[dict get $item width] + [rule pitch_gap]}]
+    foreach block $blocks {
+        foreach side {lower upper} {
+            foreach unit [dict get $block $side] {
+                foreach item [dict get $unit items] {
+                    set widest [expr {max($widest, [dict get $item width])}]
+                    incr total [expr {[dict get $item width] + [rule pitch_gap]}]
+                }
+            }
         }
     }
     set best ""
     for {set width [expr {$widest + 600}]} {$width <= $total / 2} {incr width 200} {
-        set plan [stack_layout [fill_rows $units $width] $caps $labels]
+        set plan [stack_layout [fill_bands $blocks $width] $caps $labels]
         if {$best eq "" || [dict get $plan area] < [dict get $best area]} {
             set best $plan
         }
     }
     if {$best eq ""} {
-        set best [stack_layout [fill_rows $units $total] $caps $labels]
+        set best [stack_layout [fill_bands $blocks $total] $caps $labels]
     }
 
     run_ops [dict get $best ops]
@@ -551,7 +769,7 @@ proc head::main {head_elements amp_elements} {
     run_ops [ring_ops psd psc $rx1 $ry1 $rx2 $ry2]
     set width [expr {($rx2 - $rx1 + [rule tap]) / 200.0}]
     set height [expr {($ry2 - $ry1 + [rule tap]) / 200.0}]
-    puts "head_layout: [dict get $best rows] rows, tracks [join [dict get $best tracks] { }], [dict get $best links] links"
+    puts "head_layout: [dict get $best rows] bands, tracks [join [dict get $best tracks] { }], [dict get $best links] links"
     puts "head_layout: bbox $width x $height um, [format %.0f [expr {$width * $height}]] um2"
     foreach {key value} [dict get $best areas] {
         puts "head_layout: $key $value um2"
@@ -615,17 +833,40 @@ proc head::mos_item {element side {limit 0}} {
             lappend high $rect
         }
     }
+    # straps of an upper item are the mirror image of those of a lower one
+    if {$side eq "lower"} {
+        set below 6
+        set above 6
+    } else {
+        set below 6
+        set above 6
+    }
     set straps {}
     foreach group [list $low $high] {
         if {[llength $group] == 0} {
             continue
         }
         lassign [bounds $group] gx1 gy1 gx2 gy2
-        lappend straps [list 0 [expr {$gy1 - 6}] [expr {$gx2 + 12 + $origin_x}] [expr {$gy2 + 6}]]
+        lappend straps [list 0 [expr {$gy1 - $below}] [expr {$gx2 + 12 + $origin_x}] [expr {$gy2 + $above}]]
     }
     lassign [bounds $straps] sx1 sy1 sx2 sy2
     set floor [expr {min([lindex $box 1], $sy1)}]
     set ceiling [expr {max([lindex $box 3], $sy2)}]
+
+    # via1 pads of the columns, which may stand past the cell on the channel side
+    set heights {}
+    foreach column $columns {
+        lassign $column x1 y1 x2 y2
+        set middle [expr {($y1 + $y2) / 2}]
+        if {$side eq "lower"} {
+            set y [expr {max($middle, $y2 + 12 - [rule via1_m1] / 2)}]
+        } else {
+            set y [expr {min($middle, $y1 - 12 + [rule via1_m1] / 2)}]
+        }
+        lappend heights $y
+        set floor [expr {min($floor, $y - [rule via1_m1] / 2)}]
+        set ceiling [expr {max($ceiling, $y + [rule via1_m1] / 2)}]
+    }
     set origin_y [expr {-$floor}]
 
     set ops [list [list cell $cell $origin_x $origin_y $name]]
@@ -646,20 +887,26 @@ proc head::mos_item {element side {limit 0}} {
     lappend pin_list [list $gate $bar_x $gate_y]
     lappend ops [list via1 $bar_x $gate_y]
     set index 0
-    foreach column $columns {
+    set pads {}
+    foreach column $columns y $heights {
         lassign $column x1 y1 x2 y2
         set x [expr {($x1 + $x2) / 2 + $origin_x}]
-        set middle [expr {($y1 + $y2) / 2}]
-        if {$side eq "lower"} {
-            set y [expr {max($middle, $y2 + 12 - [rule via1_m1] / 2)}]
-        } else {
-            set y [expr {min($middle, $y1 - 12 + [rule via1_m1] / 2)}]
-        }
         set net [expr {$index % 2 == 0 ? $drain : $source}]
-        lappend pin_list [list $net $x [expr {$y + $origin_y}]]
+        lappend pads [list $net $x [expr {$y + $origin_y}]]
         lappend ops [list via1 $x [expr {$y + $origin_y}]]
         incr index
     }
+
+    # MOS capacitor: its columns are joined on met2 over the device and leave by the first one
+    if {$drain eq $source && [llength $pads] > 1} {
+        lassign [lindex $pads 0] net x1 y
+        set x2 [lindex $pads end 1]
+        set half [expr {[rule via1] / 2}]
+        set tall [expr {[rule via1_m2] / 2}]
+        lappend ops [list rect m2 [expr {$x1 - $half}] [expr {$y - $tall}] [expr {$x2 + $half}] [expr {$y + $tall}]]
+        set pads [lrange $pads 0 0]
+    }
+    lappend pin_list {*}$pads
     set last [lindex $columns end]
     set width [expr {([lindex $last 0] + [lindex $last 2]) / 2 + $origin_x + [rule pitch_gap] - $bar_x}]
     set item [dict create name $name width $width height [expr {$ceiling - $floor}] pins $pin_list ops $ops]
@@ -676,6 +923,16 @@ proc head::mos_items {elements side {limit 0}} {
         lappend items [mos_item $element $side $limit]
     }
     return $items
+}
+
+proc head::net_weight net {
+    switch -- [string trimright $net +] {
+        G {return 10}
+        P - Q - H {return 6}
+        TRK - TRKB - SHR - SHRB - T0 - S0 {return 3}
+        GS - PS - QS - HS - A - B - C - M - N {return 2}
+    }
+    return 1
 }
 
 proc head::nring_item inner {
@@ -701,6 +958,65 @@ proc head::nring_item inner {
     lappend pins [list VDD $centre [expr {$inner_top + $centre}]]
     lappend ops [list via1 $centre [expr {$inner_top + $centre}]]
     return [dict create name nring width [expr {$width + [rule pitch_gap] + [rule bar] / 2}] height [expr {$inner_top + $band}] pins $pins ops $ops]
+}
+
+proc head::order_slots {tracks lower upper pairs} {
+    set count [dict get $tracks count]
+    set pull [lrepeat $count 0]
+    foreach pin $lower {
+        set net [lindex $pin 0]
+        set slot [dict get $tracks level $net]
+        lset pull $slot [expr {[lindex $pull $slot] + [net_weight $net]}]
+    }
+    foreach pin $upper {
+        set net [lindex $pin 0]
+        set slot [dict get $tracks level $net]
+        lset pull $slot [expr {[lindex $pull $slot] - [net_weight $net]}]
+    }
+    set before [lrepeat $count {}]
+    foreach pair $pairs {
+        lassign $pair first second
+        set from [dict get $tracks level $first]
+        set to [dict get $tracks level $second]
+        lset before $to [lsort -unique [concat [lindex $before $to] $from]]
+    }
+
+    # ready slot with the strongest pull first
+    set place [dict create]
+    set next 0
+    while {$next < $count} {
+        set best ""
+        for {set slot 0} {$slot < $count} {incr slot} {
+            if {[dict exists $place $slot]} {
+                continue
+            }
+            set free 1
+            foreach from [lindex $before $slot] {
+                if {![dict exists $place $from]} {
+                    set free 0
+                }
+            }
+            if {$free && ($best eq "" || [lindex $pull $slot] > [lindex $pull $best])} {
+                set best $slot
+            }
+        }
+        dict set place $best $next
+        incr next
+    }
+    foreach pair $pairs {
+        lassign $pair first second
+        set from [dict get $place [dict get $tracks level $first]]
+        set to [dict get $place [dict get $tracks level $second]]
+        if {$to - $from < [stub_slots]} {
+            return $tracks
+        }
+    }
+    set level [dict create]
+    dict for {net slot} [dict get $tracks level] {
+        dict set level $net [dict get $place $slot]
+    }
+    dict set tracks level $level
+    return $tracks
 }
 
 proc head::pattern {rows columns first second} {
@@ -778,17 +1094,28 @@ proc head::row_build {segments base} {
     set ops {}
     set wells {}
     set pins {}
-    set top $base
     set x [rule ring_margin]
     set strip_y [expr {$base + 60 + [rule tap] / 2}]
     set lift [expr {$base + 60 + [rule tap] + 2 * [rule row_gap]}]
+
+    # devices hang from the row top, next to the channel, however tall the row
+    set top $base
+    foreach segment $segments {
+        foreach item [dict get $segment items] {
+            set floor [expr {[dict get $segment type] eq "special" ? $base : $lift}]
+            set top [expr {max($top, $floor + [dict get $item height])}]
+        }
+    }
     set previous ""
     foreach segment $segments {
         set type [dict get $segment type]
         if {$previous ne ""} {
-            incr x [segment_gap $previous $type]
+            incr x [segment_gap $previous $type/[dict get $segment bulk]]
         }
-        set previous $type
+        if {[dict exists $segment start]} {
+            set x [expr {max($x, [dict get $segment start])}]
+        }
+        set previous $type/[dict get $segment bulk]
         if {$type eq "special"} {
             foreach item [dict get $segment items] {
                 lappend ops {*}[shift_ops [dict get $item ops] $x $base]
@@ -806,13 +1133,13 @@ proc head::row_build {segments base} {
         set well_right 0
         set well_top [expr {$strip_y + [rule tap] / 2 + 60}]
         foreach item [dict get $segment items] {
-            lappend ops {*}[shift_ops [dict get $item ops] $x $lift]
-            lappend pins {*}[shift_pins [dict get $item pins] $x $lift]
-            set top [expr {max($top, $lift + [dict get $item height])}]
+            set y [expr {$top - [dict get $item height]}]
+            lappend ops {*}[shift_ops [dict get $item ops] $x $y]
+            lappend pins {*}[shift_pins [dict get $item pins] $x $y]
             if {[dict exists $item well]} {
                 lassign [dict get $item well] wx1 wy1 wx2 wy2
                 set well_right [expr {max($well_right, $x + $wx2)}]
-                set well_top [expr {max($well_top, $lift + $wy2)}]
+                set well_top [expr {max($well_top, $y + $wy2)}]
             }
             incr x [dict get $item width]
         }
@@ -848,7 +1175,7 @@ proc head::rule name {
         bar 52 bar_offset 96 pitch_gap 96
         via1 52 via1_m1 64 via1_m2 64
         via2 56 via2_m2 74 track 68 track_pitch 128 track_end 40 track_min 160
-        via3 64 m4_stub 66 stub_clear 86 m3_space 60
+        via3 64 m4_stub 66 stub_clear 86 stub_pad 74 m3_space 60
         tap 100 tap_contact 34 ring_band 200 ring_margin 100
         row_gap 60 group_gap 300
     }
@@ -873,17 +1200,22 @@ proc head::run_ops ops {
                 erase $layer
             }
             via1 {
-                lassign $op kind x y
+                lassign $op kind x y reach
                 set half [expr {[rule via1] / 2}]
                 set wide [expr {[rule via1_m1] / 2}]
+                if {$reach eq ""} {
+                    set reach [expr {[rule via1_m2] / 2}]
+                }
                 draw_rect m1 [expr {$x - $half}] [expr {$y - $wide}] [expr {$x + $half}] [expr {$y + $wide}]
-                draw_rect m2 [expr {$x - $half}] [expr {$y - $wide}] [expr {$x + $half}] [expr {$y + $wide}]
+                draw_rect m2 [expr {$x - $half}] [expr {$y - $reach}] [expr {$x + $half}] [expr {$y + $reach}]
                 draw_rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
             }
             via2 {
-                lassign $op kind x y
+                lassign $op kind x y tall
                 set half [expr {[rule via2] / 2}]
-                set tall [expr {[rule via2_m2] / 2}]
+                if {$tall eq ""} {
+                    set tall [expr {[rule via2_m2] / 2}]
+                }
                 set track [expr {[rule track] / 2}]
                 draw_rect m2 [expr {$x - $half}] [expr {$y - $tall}] [expr {$x + $half}] [expr {$y + $tall}]
                 draw_rect m3 [expr {$x - $half - 6}] [expr {$y - $track}] [expr {$x + $half + 6}] [expr {$y + $track}]
@@ -910,8 +1242,13 @@ proc head::run_ops ops {
     }
 }
 
-proc head::segment_gap {previous type} {
-    if {"p" in [list $previous $type] && $previous ne "n" && $type ne "n"} {
+proc head::segment_gap {previous next} {
+    lassign [split $previous /] before before_bulk
+    lassign [split $next /] type bulk
+    if {$before eq "p" && $type eq "p" && $before_bulk eq $bulk} {
+        return 0
+    }
+    if {"p" in [list $before $type] && $before ne "n" && $type ne "n"} {
         return [to_grid 2.0]
     }
     return [to_grid 1.0]
@@ -931,7 +1268,7 @@ proc head::shift_ops {ops dx dy} {
             }
             via1 - via2 - via3 {
                 lassign $op kind x y
-                lappend moved [list $kind [expr {$x + $dx}] [expr {$y + $dy}]]
+                lappend moved [lreplace $op 1 2 [expr {$x + $dx}] [expr {$y + $dy}]]
             }
             label {
                 lassign $op kind text layer x1 y1 x2 y2 port
@@ -951,18 +1288,55 @@ proc head::shift_pins {pins dx dy} {
     return $moved
 }
 
-proc head::stack_layout {rows caps labels} {
+proc head::split_nets {lower upper} {
+    set split {}
+    while {1} {
+        set pairs [stub_pairs $lower $upper]
+        set knot [cycle_nets $pairs]
+        if {[llength $knot] == 0} {
+            break
+        }
+        set best ""
+        foreach net $knot {
+            set weight [net_weight $net]
+            if {$best eq "" || $weight < [lindex $best 1]} {
+                set best [list $net $weight]
+            }
+        }
+        set net [lindex $best 0]
+        set upper [lmap pin $upper {
+            if {[lindex $pin 0] eq $net} {
+                lset pin 0 $net+
+            }
+            set pin
+        }]
+        lappend split $net
+    }
+    return [list $upper $pairs $split]
+}
+
+proc head::stack_layout {bands caps labels} {
     set margin [expr {[rule ring_margin] + [rule tap] / 2}]
     set ring_x [expr {-$margin - 40}]
-    set count [llength $rows]
+    set count [llength $bands]
     set last [expr {$count - 1}]
     set cap_pins [dict get $caps pins]
 
-    # tracks of each channel alone
+    # pins of each channel from both rows
     set channel_pins {}
+    set channel_lower {}
+    set channel_upper {}
+    set pairs {}
+    set splits {}
     set index 0
-    foreach row $rows {
-        set pins [dict get [row_build $row 0] pins]
+    foreach band $bands {
+        set lower [dict get [row_build [dict get $band lower] 0] pins]
+        lassign [split_nets $lower [dict get [upper_build [dict get $band upper] 0] pins]] upper found split
+        lappend channel_lower $lower
+        lappend channel_upper $upper
+        lappend pairs $found
+        lappend splits $split
+        set pins [concat $lower $upper]
         if {$index == 0} {
             lappend pins [list VSS $ring_x]
         }
@@ -979,15 +1353,36 @@ proc head::stack_layout {rows caps labels} {
         set span [dict get [assign_tracks $pins] span]
         lappend spans $span
         foreach net [dict keys $span] {
-            dict lappend where $net $index
+            if {![string match *+ $net]} {
+                dict lappend where $net $index
+            }
         }
         incr index
     }
 
-    # links between channels
+    # jumpers between the two tracks of a split net, then links between channels
     set taken {}
     foreach pin $cap_pins {
         lappend taken [lindex $pin 1]
+    }
+    set jumpers {}
+    set index 0
+    foreach split $splits {
+        set span [lindex $spans $index]
+        foreach net $split {
+            lassign [dict get $span $net] a1 a2
+            lassign [dict get $span $net+] b1 b2
+            set low [expr {max($a1, $b1)}]
+            set high [expr {min($a2, $b2)}]
+            if {$low + 80 <= $high} {
+                set x [link_x [expr {$low + 40}] [expr {$high - 40}] $taken]
+            } else {
+                set x [link_x $high $low $taken]
+            }
+            lappend taken $x
+            lappend jumpers [list $net $x $index]
+        }
+        incr index
     }
     set links {}
     foreach net [lsort [dict keys $where]] {
@@ -1029,23 +1424,30 @@ proc head::stack_layout {rows caps labels} {
                 lappend fixed $net
             }
         }
-        lappend tracks [assign_layers $pins $fixed]
+        foreach jumper $jumpers {
+            lassign $jumper net x channel
+            if {$channel == $index} {
+                lappend pins [list $net $x] [list $net+ $x]
+                lappend fixed $net $net+
+            }
+        }
+        lappend tracks [assign_layers $pins $fixed [lindex $pairs $index]]
         incr index
     }
 
-    # rows and channels upwards
+    # bands upwards: lower row, channel, upper row
     set ops {}
     set base 0
     set right 0
     set centres {}
     set counts {}
     set index 0
-    foreach row $rows {
-        set built [row_build $row $base]
-        lappend ops {*}[dict get $built ops]
-        set right [expr {max($right, [dict get $built right])}]
-        set row_top [dict get $built top]
-        set channel [lindex $tracks $index]
+    foreach band $bands {
+        set lower [row_build [dict get $band lower] $base]
+        lappend ops {*}[dict get $lower ops]
+        set right [expr {max($right, [dict get $lower right])}]
+        set row_top [dict get $lower top]
+        set channel [order_slots [lindex $tracks $index] [lindex $channel_lower $index] [lindex $channel_upper $index] [lindex $pairs $index]]
         set named [dict create]
         dict for {net port} $labels {
             if {[dict exists $channel level $net]} {
@@ -1058,28 +1460,54 @@ proc head::stack_layout {rows caps labels} {
             set side [list [list VSS $ring_x]]
         }
         lassign [channel_ops $channel $row_top {} {} {} {} {}] unused channel_top
+        set upper_pins {}
+        if {[llength [dict get $band upper]] > 0} {
+            if {[band_gap [dict get $band lower]] > [rule ring_margin]} {
+                set channel_top [expr {max($channel_top, $row_top + [to_grid 2.0])}]
+            }
+            set upper [upper_build [dict get $band upper] $channel_top]
+            lappend ops {*}[dict get $upper ops]
+            set upper_pins {}
+            foreach pin [dict get $upper pins] renamed [lindex $channel_upper $index] {
+                lappend upper_pins [lreplace $pin 0 0 [lindex $renamed 0]]
+            }
+            set right [expr {max($right, [dict get $upper right])}]
+            set band_top [dict get $upper top]
+        } else {
+            set band_top $channel_top
+        }
         set top {}
         if {$index == $last} {
-            set top [shift_pins $cap_pins 0 $channel_top]
+            set top [shift_pins $cap_pins 0 $band_top]
         }
-        lassign [channel_ops $channel $row_top [dict get $built pins] {} $top $side $named] channel_ops
+        lassign [channel_ops $channel $row_top [dict get $lower pins] $upper_pins $top $side $named] channel_ops
         lappend ops {*}$channel_ops
         lappend centres [track_centres $channel $row_top]
         lappend counts [dict get $channel count]
         dict for {net range} [dict get $channel span] {
             set right [expr {max($right, [lindex $range 1])}]
         }
-        set base $channel_top
+        set base $band_top
+        if {$index < $last && [llength [dict get $band upper]] > 0} {
+            incr base [band_gap [dict get [lindex $bands [expr {$index + 1}]] lower]]
+        }
         incr index
     }
     if {[dict size $labels] > 0} {
         error "layout: no track for [join [dict keys $labels] {, }]"
     }
     set wide [expr {[rule m4_stub] / 2}]
+    foreach jumper $jumpers {
+        lassign $jumper net x index
+        lappend links [list [list $net $net+] $x [list $index $index]]
+    }
     foreach link $links {
-        lassign $link net x list
+        lassign $link nets x list
         set ys {}
-        foreach index $list {
+        foreach index $list net $nets {
+            if {$net eq ""} {
+                set net [lindex $nets 0]
+            }
             set y [dict get [lindex $centres $index] $net]
             lappend ys $y
             lappend ops [list via3 $x $y]
@@ -1119,6 +1547,33 @@ proc head::strip_ops {type contact x1 x2 y} {
     return $ops
 }
 
+proc head::stub_pairs {lower upper} {
+    set pairs {}
+    foreach pin $lower {
+        lassign $pin first x
+        foreach other $upper {
+            lassign $other second y
+            if {$first ne $second && abs($x - $y) < [rule stub_clear]} {
+                lappend pairs [list $first $second]
+            }
+        }
+    }
+    return [lsort -unique $pairs]
+}
+
+proc head::stub_slots {} {
+    set space [expr {[rule stub_clear] - [rule via1]}]
+    set pad [expr {min([rule stub_pad], max([rule via2_m2], [rule via1_m2]))}]
+    return [expr {int(ceil(double($pad + $space) / [rule track_pitch]))}]
+}
+
+proc head::stub_via {tracks net} {
+    if {[track_layer $tracks $net] eq "m1"} {
+        return [list via1 [expr {min([rule stub_pad], [rule via1_m2]) / 2}]]
+    }
+    return [list via2 [expr {min([rule stub_pad], [rule via2_m2]) / 2}]]
+}
+
 proc head::to_grid um {
     return [expr {int(round($um * 200.0))}]
 }
@@ -1136,6 +1591,73 @@ proc head::track_layer {tracks net} {
         return [dict get $tracks layer $net]
     }
     return m3
+}
+
+proc head::units_width units {
+    set width 0
+    set previous ""
+    foreach unit $units {
+        set type [dict get $unit type]
+        if {$previous ne ""} {
+            incr width [segment_gap $previous $type/[dict get $unit bulk]]
+        }
+        if {$type ne "special"} {
+            incr width [rule pitch_gap]
+        }
+        foreach item [dict get $unit items] {
+            incr width [dict get $item width]
+        }
+        set previous $type/[dict get $unit bulk]
+    }
+    return $width
+}
+
+proc head::upper_build {segments base} {
+    set height 0
+    foreach segment $segments {
+        foreach item [dict get $segment items] {
+            set height [expr {max($height, [dict get $item height])}]
+        }
+    }
+    set strip_y [expr {$base + $height + 2 * [rule row_gap] + [rule tap] / 2}]
+    set top [expr {$strip_y + [rule tap] / 2 + 60}]
+    set ops {}
+    set wells {}
+    set pins {}
+    set x [rule ring_margin]
+    set previous ""
+    foreach segment $segments {
+        set type [dict get $segment type]
+        if {$previous ne ""} {
+            incr x [segment_gap $previous $type/[dict get $segment bulk]]
+        }
+        if {[dict exists $segment start]} {
+            set x [expr {max($x, [dict get $segment start])}]
+        }
+        set previous $type/[dict get $segment bulk]
+        set bulk [dict get $segment bulk]
+        set start $x
+        lappend pins [list $bulk [expr {$x + [rule bar] / 2}] $strip_y]
+        lappend ops [list via1 [expr {$x + [rule bar] / 2}] $strip_y]
+        incr x [rule pitch_gap]
+        set well_right 0
+        foreach item [dict get $segment items] {
+            lappend ops {*}[shift_ops [dict get $item ops] $x $base]
+            lappend pins {*}[shift_pins [dict get $item pins] $x $base]
+            if {[dict exists $item well]} {
+                set well_right [expr {max($well_right, $x + [lindex [dict get $item well] 2])}]
+            }
+            incr x [dict get $item width]
+        }
+        if {$type eq "n"} {
+            lappend ops {*}[strip_ops psd psc $start [expr {$x - [rule pitch_gap]}] $strip_y]
+        } else {
+            set right [expr {max($x - [rule pitch_gap] + 80, $well_right)}]
+            lappend wells [list rect nwell [expr {$start - 100}] $base $right $top]
+            lappend ops {*}[strip_ops nsd nsc $start [expr {$x - [rule pitch_gap]}] $strip_y]
+        }
+    }
+    return [dict create ops [concat $wells $ops] pins $pins top $top right $x]
 }
 
 # elements
