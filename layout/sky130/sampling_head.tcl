@@ -451,6 +451,22 @@ proc head::channel_ops {tracks base lower upper top side labels} {
     return [list $ops [expr {$base + 2 * [rule row_gap] + [dict get $tracks count] * $pitch - ([rule track_pitch] - [rule track])}]]
 }
 
+proc head::column_ops {type contact x y1 y2} {
+    set half [expr {[rule tap] / 2}]
+    set cut [expr {[rule tap_contact] / 2}]
+    set ops {}
+    lappend ops [list rect $type [expr {$x - $half}] $y1 [expr {$x + $half}] $y2]
+    lappend ops [list rect $contact [expr {$x - $cut}] [expr {$y1 + 24}] [expr {$x + $cut}] [expr {$y2 - 24}]]
+    lappend ops [list rect li [expr {$x - $cut - 16}] [expr {$y1 + 8}] [expr {$x + $cut + 16}] [expr {$y2 - 8}]]
+    lappend ops [list rect mcon [expr {$x - $cut}] [expr {$y1 + 24}] [expr {$x + $cut}] [expr {$y2 - 24}]]
+    lappend ops [list rect m1 [expr {$x - $cut - 12}] [expr {$y1 + 12}] [expr {$x + $cut + 12}] [expr {$y2 - 12}]]
+    return $ops
+}
+
+proc head::column_width {} {
+    return [expr {64 + [rule tap] + [rule pitch_gap]}]
+}
+
 proc head::cycle_nets pairs {
     set nets {}
     foreach pair $pairs {
@@ -669,20 +685,43 @@ proc head::head_blocks {elements amp_item} {
         }
         foreach kind {nmos pmos} side {lower upper} {
             set by_bulk [dict create]
+            set capacitors [dict create]
             foreach element $list {
                 if {[dict get $element kind] ne $kind} {
                     continue
                 }
                 # MOS capacitors keep their fingers whole
                 lassign [dict get $element pins] drain gate source bulk
-                set limit 0
                 if {$drain eq $source} {
                     set limit [expr {max([rule finger_max], [dict get $element width])}]
+                    set item [mos_item $element $side $limit]
+                    # a long capacitor goes in pieces, each with its own tap column
+                    set pieces [expr {int(ceil(double([dict get $item width]) / (2 * [rule tap_reach])))}]
+                    set fingers [dict get $element multiplier]
+                    if {$pieces > 1 && $fingers >= $pieces} {
+                        for {set piece 0} {$piece < $pieces} {incr piece} {
+                            set share [expr {($piece + 1) * $fingers / $pieces - $piece * $fingers / $pieces}]
+                            set part [dict replace $element name [dict get $element name]_[expr {$piece + 1}] multiplier $share]
+                            dict lappend capacitors $bulk [mos_item $part $side $limit]
+                        }
+                    } else {
+                        dict lappend capacitors $bulk $item
+                    }
+                } else {
+                    dict lappend by_bulk $bulk [mos_item $element $side]
                 }
-                dict lappend by_bulk $bulk [mos_item $element $side $limit]
             }
+            set type [expr {$kind eq "nmos" ? "n" : "p"}]
             dict for {bulk items} $by_bulk {
-                dict lappend rows $side [dict create type [expr {$kind eq "nmos" ? "n" : "p"}] bulk $bulk items $items]
+                dict lappend rows $side [dict create type $type bulk $bulk items $items]
+                # a capacitor in the well of its own devices needs no tap strip of its own
+                if {[dict exists $capacitors $bulk] && $type eq "p"} {
+                    dict lappend rows $side [dict create type $type bulk $bulk items [dict get $capacitors $bulk] bare 1]
+                    dict unset capacitors $bulk
+                }
+            }
+            dict for {bulk items} $capacitors {
+                dict lappend rows $side [dict create type $type bulk $bulk items $items]
             }
         }
         if {[llength [dict get $rows lower]] + [llength [dict get $rows upper]] == 0} {
@@ -905,11 +944,15 @@ proc head::mos_item {element side {limit 0}} {
         set tall [expr {[rule via1_m2] / 2}]
         lappend ops [list rect m2 [expr {$x1 - $half}] [expr {$y - $tall}] [expr {$x2 + $half}] [expr {$y + $tall}]]
         set pads [lrange $pads 0 0]
+        set strap [list $x1 $x2 $y]
     }
     lappend pin_list {*}$pads
     set last [lindex $columns end]
     set width [expr {([lindex $last 0] + [lindex $last 2]) / 2 + $origin_x + [rule pitch_gap] - $bar_x}]
     set item [dict create name $name width $width height [expr {$ceiling - $floor}] pins $pin_list ops $ops]
+    if {[info exists strap]} {
+        dict set item strap $strap
+    }
     if {[dict exists $layers nwell]} {
         lassign [bounds [dict get $layers nwell]] wx1 wy1 wx2 wy2
         dict set item well [list [expr {$wx1 + $origin_x}] [expr {$wy1 + $origin_y}] [expr {$wx2 + $origin_x}] [expr {$wy2 + $origin_y}]]
@@ -1176,7 +1219,7 @@ proc head::rule name {
         via1 52 via1_m1 64 via1_m2 64
         via2 56 via2_m2 74 track 68 track_pitch 128 track_end 40 track_min 160
         via3 64 m4_stub 66 stub_clear 86 stub_pad 74 m3_space 60
-        tap 100 tap_contact 34 ring_band 200 ring_margin 100
+        tap 100 tap_contact 34 tap_reach 2400 ring_band 200 ring_margin 100
         row_gap 60 group_gap 300
     }
     return [dict get $rules $name]
@@ -1601,11 +1644,14 @@ proc head::units_width units {
         if {$previous ne ""} {
             incr width [segment_gap $previous $type/[dict get $unit bulk]]
         }
-        if {$type ne "special"} {
+        if {$type ne "special" && ![dict exists $unit bare]} {
             incr width [rule pitch_gap]
         }
         foreach item [dict get $unit items] {
             incr width [dict get $item width]
+            if {[dict exists $unit bare] && [dict exists $item strap]} {
+                incr width [column_width]
+            }
         }
         set previous $type/[dict get $unit bulk]
     }
@@ -1613,17 +1659,10 @@ proc head::units_width units {
 }
 
 proc head::upper_build {segments base} {
-    set height 0
-    foreach segment $segments {
-        foreach item [dict get $segment items] {
-            set height [expr {max($height, [dict get $item height])}]
-        }
-    }
-    set strip_y [expr {$base + $height + 2 * [rule row_gap] + [rule tap] / 2}]
-    set top [expr {$strip_y + [rule tap] / 2 + 60}]
     set ops {}
     set wells {}
     set pins {}
+    set top $base
     set x [rule ring_margin]
     set previous ""
     foreach segment $segments {
@@ -1636,25 +1675,52 @@ proc head::upper_build {segments base} {
         }
         set previous $type/[dict get $segment bulk]
         set bulk [dict get $segment bulk]
+        set bare [dict exists $segment bare]
         set start $x
-        lappend pins [list $bulk [expr {$x + [rule bar] / 2}] $strip_y]
-        lappend ops [list via1 [expr {$x + [rule bar] / 2}] $strip_y]
-        incr x [rule pitch_gap]
+        set height 0
+        foreach item [dict get $segment items] {
+            set height [expr {max($height, [dict get $item height])}]
+        }
+        set strip_y [expr {$base + $height + 2 * [rule row_gap] + [rule tap] / 2}]
+        if {!$bare} {
+            lappend pins [list $bulk [expr {$x + [rule bar] / 2}] $strip_y]
+            lappend ops [list via1 [expr {$x + [rule bar] / 2}] $strip_y]
+            incr x [rule pitch_gap]
+        }
         set well_right 0
+        set well_top $base
         foreach item [dict get $segment items] {
             lappend ops {*}[shift_ops [dict get $item ops] $x $base]
             lappend pins {*}[shift_pins [dict get $item pins] $x $base]
             if {[dict exists $item well]} {
-                set well_right [expr {max($well_right, $x + [lindex [dict get $item well] 2])}]
+                lassign [dict get $item well] wx1 wy1 wx2 wy2
+                set well_right [expr {max($well_right, $x + $wx2)}]
+                set well_top [expr {max($well_top, $base + $wy2)}]
             }
             incr x [dict get $item width]
+
+            # a bare capacitor ends in a tap column on its met2 strap, for the latch-up distance
+            if {$bare && [dict exists $item strap]} {
+                lassign [dict get $item strap] x1 x2 y
+                set column [expr {$x + [column_width] - [rule tap] / 2 - [rule pitch_gap]}]
+                lappend ops {*}[column_ops nsd nsc $column [expr {$base + 80}] [expr {$base + $y + 300}]]
+                lappend ops [list via1 $column [expr {$base + $y}]]
+                lappend ops [list rect m2 [expr {$x - [dict get $item width] + $x2}] [expr {$base + $y - [rule via1_m2] / 2}]  $column [expr {$base + $y + [rule via1_m2] / 2}]]
+                incr x [column_width]
+            }
         }
-        if {$type eq "n"} {
+        set right [expr {max($x - [rule pitch_gap] + 80, $well_right)}]
+        if {$bare} {
+            lappend wells [list rect nwell [expr {$start - 100}] $base $right $well_top]
+            set top [expr {max($top, $well_top)}]
+        } elseif {$type eq "n"} {
             lappend ops {*}[strip_ops psd psc $start [expr {$x - [rule pitch_gap]}] $strip_y]
+            set top [expr {max($top, $strip_y + [rule tap] / 2 + 60)}]
         } else {
-            set right [expr {max($x - [rule pitch_gap] + 80, $well_right)}]
-            lappend wells [list rect nwell [expr {$start - 100}] $base $right $top]
+            set strip_top [expr {$strip_y + [rule tap] / 2 + 60}]
+            lappend wells [list rect nwell [expr {$start - 100}] $base $right $strip_top]
             lappend ops {*}[strip_ops nsd nsc $start [expr {$x - [rule pitch_gap]}] $strip_y]
+            set top [expr {max($top, $strip_top)}]
         }
     }
     return [dict create ops [concat $wells $ops] pins $pins top $top right $x]
