@@ -186,6 +186,19 @@ proc head::band_gap segments {
     return [rule ring_margin]
 }
 
+proc head::band_key bands {
+    set key {}
+    foreach band $bands {
+        foreach side {lower upper} {
+            foreach segment [dict get $band $side] {
+                lappend key $side [expr {[dict exists $segment start] ? [dict get $segment start] : ""}]  [lmap item [dict get $segment items] {dict get $item name}]
+            }
+        }
+        lappend key |
+    }
+    return $key
+}
+
 proc head::bounds rects {
     set x1 1e9
     set y1 1e9
@@ -475,7 +488,11 @@ proc head::channel_ops {tracks base lower upper top side labels} {
         lappend ops [list via1 $x $track]
         lappend ops [list via2 $x $track]
     }
-    return [list $ops [expr {$base + 2 * [rule row_gap] + [dict get $tracks count] * $pitch - ([rule track_pitch] - [rule track])}]]
+    return [list $ops [channel_top $tracks $base]]
+}
+
+proc head::channel_top {tracks base} {
+    return [expr {$base + 2 * [rule row_gap] + [dict get $tracks count] * [rule track_pitch] - ([rule track_pitch] - [rule track])}]
 }
 
 proc head::column_ops {type contact x y1 y2} {
@@ -643,6 +660,18 @@ proc head::find_element {elements name} {
     error "layout: no element $name"
 }
 
+proc head::flip_block block {
+    foreach side {lower upper} {
+        set units {}
+        foreach unit [lreverse [dict get $block $side]] {
+            dict set unit items [lreverse [dict get $unit items]]
+            lappend units $unit
+        }
+        dict set block $side $units
+    }
+    return $block
+}
+
 proc head::folding {width multiplier {limit 0}} {
     set width [expr {double($width)}]
     if {$limit == 0} {
@@ -770,9 +799,27 @@ proc head::head_blocks {elements amp_item} {
     return $blocks
 }
 
-proc head::link_x {low high taken} {
+proc head::link_x {low high taken {spread 1}} {
     set clear [expr {[rule m4_stub] + 60}]
     set middle [expr {($low + $high) / 2}]
+    set best ""
+    for {set x [expr {min($low, $high)}]} {$spread && $x <= max($low, $high)} {incr x 24} {
+        set room [expr {3 * $clear}]
+        foreach other $taken {
+            set room [expr {min($room, abs($other - $x))}]
+        }
+        if {$room < $clear} {
+            continue
+        }
+        set score [list $room [expr {-abs($x - $middle)}]]
+        if {$best eq "" || [lindex $score 0] > [lindex $best 1 0]
+                || ([lindex $score 0] == [lindex $best 1 0] && [lindex $score 1] > [lindex $best 1 1])} {
+            set best [list $x $score]
+        }
+    }
+    if {$best ne ""} {
+        return [lindex $best 0]
+    }
     for {set step 0} {$step < 2000} {incr step} {
         set offset [expr {($step % 2 == 0 ? 1 : -1) * (($step + 1) / 2) * 24}]
         set x [expr {$middle + $offset}]
@@ -811,7 +858,6 @@ proc head::main {head_elements amp_elements} {
     set caps [capacitors $head_elements 0 0]
     load sampling_head
 
-    # band width with the least bounding box
     set labels [dict create VIN 1 VBIAS 2 VCLAMP 3 IBIAS 4 SCLK 5 VOUT 6 VDD 7 VSS 8  A "" B "" C "" M "" N "" G "" P "" Q "" H "" TRK "" TRKB "" SHR "" SHRB "" GS ""]
     set widest 0
     set total 0
@@ -825,16 +871,41 @@ proc head::main {head_elements amp_elements} {
             }
         }
     }
+
+    # Plans: the phase generator and the switches either way round, at band widths up to half as wide
+    # again as the capacitors. The cheapest wiring wins among the plans within 3 % of the least area;
+    # the search places links roughly, the drawing places them with care.
+    set plans {}
+    set limit [expr {min($total / 2, 3 * [dict get $caps right] / 2)}]
+    foreach flips {{} phase switch {phase switch}} {
+        set arranged {}
+        foreach block $blocks {
+            if {[dict get $block name] in $flips} {
+                set block [flip_block $block]
+            }
+            lappend arranged $block
+        }
+        set seen [dict create]
+        for {set width [expr {$widest + 600}]} {$width <= max($limit, $widest + 600)} {incr width 200} {
+            set bands [fill_bands $arranged $width]
+            set key [band_key $bands]
+            if {[dict exists $seen $key]} {
+                continue
+            }
+            dict set seen $key 1
+            set plan [stack_layout $bands $caps $labels 0]
+            dict set plan bands $bands
+            lappend plans $plan
+        }
+    }
+    set least [tcl::mathfunc::min {*}[lmap plan $plans {dict get $plan area}]]
     set best ""
-    for {set width [expr {$widest + 600}]} {$width <= $total / 2} {incr width 200} {
-        set plan [stack_layout [fill_bands $blocks $width] $caps $labels]
-        if {$best eq "" || [dict get $plan area] < [dict get $best area]} {
+    foreach plan $plans {
+        if {[dict get $plan area] <= 1.03 * $least && ($best eq "" || [dict get $plan cost] < [dict get $best cost])} {
             set best $plan
         }
     }
-    if {$best eq ""} {
-        set best [stack_layout [fill_bands $blocks $total] $caps $labels]
-    }
+    set best [stack_layout [dict get $best bands] $caps $labels]
 
     run_ops [dict get $best ops]
     lassign [dict get $best ring] rx1 ry1 rx2 ry2
@@ -995,9 +1066,10 @@ proc head::mos_items {elements side {limit 0}} {
 proc head::net_weight net {
     switch -- [string trimright $net +] {
         G {return 10}
-        P - Q - H {return 6}
+        P - Q - H - A - M {return 6}
+        B - C - N {return 5}
         TRK - TRKB - SHR - SHRB - T0 - S0 {return 3}
-        GS - PS - QS - HS - A - B - C - M - N {return 2}
+        GS - PS - QS - HS {return 2}
     }
     return 1
 }
@@ -1157,7 +1229,7 @@ proc head::ring_ops {type contact x1 y1 x2 y2} {
     return $ops
 }
 
-proc head::row_build {segments base} {
+proc head::row_build {segments base {draw 1}} {
     set ops {}
     set wells {}
     set pins {}
@@ -1185,7 +1257,9 @@ proc head::row_build {segments base} {
         set previous $type/[dict get $segment bulk]
         if {$type eq "special"} {
             foreach item [dict get $segment items] {
-                lappend ops {*}[shift_ops [dict get $item ops] $x $base]
+                if {$draw} {
+                    lappend ops {*}[shift_ops [dict get $item ops] $x $base]
+                }
                 lappend pins {*}[shift_pins [dict get $item pins] $x $base]
                 set top [expr {max($top, $base + [dict get $item height])}]
                 incr x [dict get $item width]
@@ -1201,7 +1275,9 @@ proc head::row_build {segments base} {
         set well_top [expr {$strip_y + [rule tap] / 2 + 60}]
         foreach item [dict get $segment items] {
             set y [expr {$top - [dict get $item height]}]
-            lappend ops {*}[shift_ops [dict get $item ops] $x $y]
+            if {$draw} {
+                lappend ops {*}[shift_ops [dict get $item ops] $x $y]
+            }
             lappend pins {*}[shift_pins [dict get $item pins] $x $y]
             if {[dict exists $item well]} {
                 lassign [dict get $item well] wx1 wy1 wx2 wy2
@@ -1383,7 +1459,7 @@ proc head::split_nets {lower upper} {
     return [list $upper $pairs $split]
 }
 
-proc head::stack_layout {bands caps labels} {
+proc head::stack_layout {bands caps labels {draw 1}} {
     set margin [expr {[rule ring_margin] + [rule tap] / 2}]
     set ring_x [expr {-$margin - 40}]
     set count [llength $bands]
@@ -1398,16 +1474,14 @@ proc head::stack_layout {bands caps labels} {
     set splits {}
     set index 0
     foreach band $bands {
-        set lower [dict get [row_build [dict get $band lower] 0] pins]
-        lassign [split_nets $lower [dict get [upper_build [dict get $band upper] 0] pins]] upper found split
+        set lower [dict get [row_build [dict get $band lower] 0 0] pins]
+        lassign [split_nets $lower [dict get [upper_build [dict get $band upper] 0 0] pins]] upper found split
         lappend channel_lower $lower
         lappend channel_upper $upper
         lappend pairs $found
         lappend splits $split
         set pins [concat $lower $upper]
-        if {$index == 0} {
-            lappend pins [list VSS $ring_x]
-        }
+        lappend pins [list VSS $ring_x]
         if {$index == $last} {
             lappend pins {*}$cap_pins
         }
@@ -1443,19 +1517,21 @@ proc head::stack_layout {bands caps labels} {
             set low [expr {max($a1, $b1)}]
             set high [expr {min($a2, $b2)}]
             if {$low + 80 <= $high} {
-                set x [link_x [expr {$low + 40}] [expr {$high - 40}] $taken]
+                set x [link_x [expr {$low + 40}] [expr {$high - 40}] $taken $draw]
             } else {
-                set x [link_x $high $low $taken]
+                set x [link_x $high $low $taken $draw]
             }
             lappend taken $x
             lappend jumpers [list $net $x $index]
         }
         incr index
     }
+    # every channel reaches the ring with its VSS track, so VSS needs no link; weighty nets go first
     set links {}
-    foreach net [lsort [dict keys $where]] {
+    set order [lsort -integer -decreasing -index 0 [lmap net [lsort [dict keys $where]] {list [net_weight $net] $net}]]
+    foreach net [lmap entry $order {lindex $entry 1}] {
         set list [dict get $where $net]
-        if {[llength $list] < 2} {
+        if {[llength $list] < 2 || $net eq "VSS"} {
             continue
         }
         set low -1000000
@@ -1466,9 +1542,9 @@ proc head::stack_layout {bands caps labels} {
             set high [expr {min($high, $b)}]
         }
         if {$low + 80 <= $high} {
-            set x [link_x [expr {$low + 40}] [expr {$high - 40}] $taken]
+            set x [link_x [expr {$low + 40}] [expr {$high - 40}] $taken $draw]
         } else {
-            set x [link_x $high $low $taken]
+            set x [link_x $high $low $taken $draw]
         }
         lappend taken $x
         lappend links [list $net $x $list]
@@ -1476,10 +1552,7 @@ proc head::stack_layout {bands caps labels} {
     set tracks {}
     set index 0
     foreach pins $channel_pins {
-        set fixed {}
-        if {$index == 0} {
-            lappend fixed VSS
-        }
+        set fixed VSS
         if {$index == $last} {
             foreach pin $cap_pins {
                 lappend fixed [lindex $pin 0]
@@ -1509,9 +1582,10 @@ proc head::stack_layout {bands caps labels} {
     set right 0
     set centres {}
     set counts {}
+    set cost 0.0
     set index 0
     foreach band $bands {
-        set lower [row_build [dict get $band lower] $base]
+        set lower [row_build [dict get $band lower] $base $draw]
         lappend ops {*}[dict get $lower ops]
         set right [expr {max($right, [dict get $lower right])}]
         set row_top [dict get $lower top]
@@ -1523,17 +1597,14 @@ proc head::stack_layout {bands caps labels} {
                 dict unset labels $net
             }
         }
-        set side {}
-        if {$index == 0} {
-            set side [list [list VSS $ring_x]]
-        }
-        lassign [channel_ops $channel $row_top {} {} {} {} {}] unused channel_top
+        set side [list [list VSS $ring_x]]
+        set channel_top [channel_top $channel $row_top]
         set upper_pins {}
         if {[llength [dict get $band upper]] > 0} {
             if {[band_gap [dict get $band lower]] > [rule ring_margin]} {
                 set channel_top [expr {max($channel_top, $row_top + [to_grid 2.4])}]
             }
-            set upper [upper_build [dict get $band upper] $channel_top]
+            set upper [upper_build [dict get $band upper] $channel_top $draw]
             lappend ops {*}[dict get $upper ops]
             set upper_pins {}
             foreach pin [dict get $upper pins] renamed [lindex $channel_upper $index] {
@@ -1548,12 +1619,19 @@ proc head::stack_layout {bands caps labels} {
         if {$index == $last} {
             set top [shift_pins $cap_pins 0 $band_top]
         }
-        lassign [channel_ops $channel $row_top [dict get $lower pins] $upper_pins $top $side $named] channel_ops
-        lappend ops {*}$channel_ops
-        lappend centres [track_centres $channel $row_top]
+        if {$draw} {
+            lappend ops {*}[lindex [channel_ops $channel $row_top [dict get $lower pins] $upper_pins $top $side $named] 0]
+        }
+        set centre [track_centres $channel $row_top]
+        lappend centres $centre
         lappend counts [dict get $channel count]
         dict for {net range} [dict get $channel span] {
             set right [expr {max($right, [lindex $range 1])}]
+            set cost [expr {$cost + [net_weight $net] * ([lindex $range 1] - [lindex $range 0])}]
+        }
+        foreach pin [concat [dict get $lower pins] $upper_pins $top] {
+            lassign $pin net x y
+            set cost [expr {$cost + [net_weight $net] * abs($y - [dict get $centre $net])}]
         }
         set base $band_top
         if {$index < $last && [llength [dict get $band upper]] > 0} {
@@ -1580,12 +1658,20 @@ proc head::stack_layout {bands caps labels} {
             lappend ys $y
             lappend ops [list via3 $x $y]
         }
-        lappend ops [list rect m4 [expr {$x - $wide}] [expr {[tcl::mathfunc::min {*}$ys] - $wide}]  [expr {$x + $wide}] [expr {[tcl::mathfunc::max {*}$ys] + $wide}]]
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        lappend ops [list rect m4 [expr {$x - $wide}] [expr {$low - $wide}] [expr {$x + $wide}] [expr {$high + $wide}]]
+        set cost [expr {$cost + [net_weight [lindex $nets 0]] * ($high - $low)}]
+    }
+    if {!$draw} {
+        set ops {}
     }
 
     # capacitors
     set cap_base $base
-    lappend ops {*}[shift_ops [dict get $caps ops] 0 $cap_base]
+    if {$draw} {
+        lappend ops {*}[shift_ops [dict get $caps ops] 0 $cap_base]
+    }
     set right [expr {max($right, [dict get $caps right])}]
     set ring [list $ring_x [expr {-$margin}] [expr {$right + $margin}] [expr {[dict get $caps top] + $cap_base + $margin}]]
     lassign $ring rx1 ry1 rx2 ry2
@@ -1596,7 +1682,7 @@ proc head::stack_layout {bands caps labels} {
     lassign [dict get $caps plates] ax1 ay1 ax2 ay2
     lappend areas plates [format %.1f [expr {($ax2 - $ax1) * ($ay2 - $ay1) / 40000.0}]]
     lappend areas devices [format %.1f [expr {$right * $cap_base / 40000.0}]]
-    return [dict create ops $ops ring $ring area $area areas $areas rows $count tracks $counts links [llength $links]]
+    return [dict create ops $ops ring $ring area $area areas $areas rows $count tracks $counts links [llength $links] cost $cost]
 }
 
 proc head::strip_item net {
@@ -1683,7 +1769,7 @@ proc head::units_width units {
     return $width
 }
 
-proc head::upper_build {segments base} {
+proc head::upper_build {segments base {draw 1}} {
     set ops {}
     set wells {}
     set pins {}
@@ -1715,7 +1801,9 @@ proc head::upper_build {segments base} {
         set well_right 0
         set well_top $base
         foreach item [dict get $segment items] {
-            lappend ops {*}[shift_ops [dict get $item ops] $x $base]
+            if {$draw} {
+                lappend ops {*}[shift_ops [dict get $item ops] $x $base]
+            }
             lappend pins {*}[shift_pins [dict get $item pins] $x $base]
             if {[dict exists $item well]} {
                 lassign [dict get $item well] wx1 wy1 wx2 wy2
