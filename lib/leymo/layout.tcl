@@ -1167,15 +1167,25 @@ proc leymo::layout::draw::main {head_elements amp_elements} {
         }
     }
 
-    # Plans: the phase generator and the switches either way round, at band widths up to half as wide
-    # again as the capacitors. The cheapest wiring wins among the plans within 3 % of the least area;
-    # the search places links roughly, the drawing places them with care.
+    # Plans: the switches under or over the track bootstrap, the phase generator and the switches
+    # either way round, at band widths up to half as wide again as the capacitors. The plan with the
+    # least wiring cost times the square root of its area over the least area wins, so that a larger
+    # plan has to save wiring for its size. The search places links roughly, the drawing with care.
     set plans {}
     set limit [expr {min($total / 2, 3 * [dict get $caps right] / 2)}]
-    foreach flips {{} phase switch {phase switch}} {
+    set named [dict create]
+    foreach block $blocks {
+        dict set named [dict get $block name] $block
+    }
+    foreach order {{share phase switch track hold amp} {share phase track switch hold amp}} {
+      foreach flips {{} phase switch {phase switch}} {
         set arranged {}
-        foreach block $blocks {
-            if {[dict get $block name] in $flips} {
+        foreach name $order {
+            if {![dict exists $named $name]} {
+                continue
+            }
+            set block [dict get $named $name]
+            if {$name in $flips} {
                 set block [flip_block $block]
             }
             lappend arranged $block
@@ -1192,14 +1202,17 @@ proc leymo::layout::draw::main {head_elements amp_elements} {
             dict set plan bands $bands
             lappend plans $plan
         }
+      }
     }
     set least [tcl::mathfunc::min {*}[lmap plan $plans {dict get $plan area}]]
     set best ""
     foreach plan $plans {
-        if {[dict get $plan area] <= 1.03 * $least && ($best eq "" || [dict get $plan cost] < [dict get $best cost])} {
-            set best $plan
+        set score [expr {[dict get $plan cost] * sqrt([dict get $plan area] / double($least))}]
+        if {$best eq "" || $score < [lindex $best 0]} {
+            set best [list $score $plan]
         }
     }
+    set best [lindex $best 1]
     set best [stack_layout [dict get $best bands] $caps $labels]
 
     run_ops [dict get $best ops]
@@ -1689,8 +1702,7 @@ proc leymo::layout::draw::net_weight {net} {
     switch -- [string trimright $net +] {
         G {return 10}
         P - Q - H - A - M {return 6}
-        B - C - N {return 5}
-        TRK - TRKB - SHR - SHRB - T0 - S0 {return 3}
+        TRK - TRKB - SHR - SHRB - T0 - S0 - B - C - N {return 3}
         GS - PS - QS - HS {return 2}
     }
     return 1
