@@ -80,11 +80,19 @@ exceeds the C2 share that a = 0.75 leaves (the sizing stops with C2 at -47 fF), 
 The 48 fF on G and P then ask for a larger bootstrap capacitor (675 fF against 259 fF), and that capacitor
 and the longer rows set the committed figure.
 
+Facing bands
+------------
+
+The layout writer later moved from rows with a channel over each to bands, each an NMOS row and a PMOS
+row facing one channel, with each bootstrap capacitor in the well of its own PMOS. That change aimed at
+the wiring on G, P, Q and H, and it also shortened the head: 2,755.9 um2 in
+``signoff run signoff/head_sg13g2.toml --only drc,lvs,pex`` at commit "Layout in facing bands ..." and
+its follow-ups, against 2,832.2 um2 just before them, with the sizing unchanged.
+
 What is left
 ------------
 
 Three levers are not tried yet: a tighter unit pitch that the deck accepts (A and B on Metal5 under the
-array instead of TopMetal1 lanes), a floorplan with a better aspect ratio than 28 um by 99 um (the writer
-picks the row width of the least bounding box, but the tall MOS capacitors and the array set the width),
-and less wiring on G and P, which would shrink Cb. The row stays open until one of them brings the head
+array instead of TopMetal1 lanes), a floorplan with a better aspect ratio than 31 um by 88 um (the array
+sets the width), and a smaller Cb now that G and P carry less wiring. The row stays open until one of them brings the head
 under 2,500 um2; no row or limit is eased for it.

@@ -883,31 +883,31 @@ proc head::main {head_elements amp_elements} {
         dict set named [dict get $block name] $block
     }
     foreach order {{share phase switch track hold amp} {share phase track switch hold amp}} {
-      foreach flips {{} phase switch {phase switch}} {
-        set arranged {}
-        foreach name $order {
-            if {![dict exists $named $name]} {
-                continue
+        foreach flips {{} phase switch {phase switch}} {
+            set arranged {}
+            foreach name $order {
+                if {![dict exists $named $name]} {
+                    continue
+                }
+                set block [dict get $named $name]
+                if {$name in $flips} {
+                    set block [flip_block $block]
+                }
+                lappend arranged $block
             }
-            set block [dict get $named $name]
-            if {$name in $flips} {
-                set block [flip_block $block]
+            set seen [dict create]
+            for {set width [expr {$widest + 600}]} {$width <= max($limit, $widest + 600)} {incr width 200} {
+                set bands [fill_bands $arranged $width]
+                set key [band_key $bands]
+                if {[dict exists $seen $key]} {
+                    continue
+                }
+                dict set seen $key 1
+                set plan [stack_layout $bands $caps $labels 0]
+                dict set plan bands $bands
+                lappend plans $plan
             }
-            lappend arranged $block
         }
-        set seen [dict create]
-        for {set width [expr {$widest + 600}]} {$width <= max($limit, $widest + 600)} {incr width 200} {
-            set bands [fill_bands $arranged $width]
-            set key [band_key $bands]
-            if {[dict exists $seen $key]} {
-                continue
-            }
-            dict set seen $key 1
-            set plan [stack_layout $bands $caps $labels 0]
-            dict set plan bands $bands
-            lappend plans $plan
-        }
-      }
     }
     set least [tcl::mathfunc::min {*}[lmap plan $plans {dict get $plan area}]]
     set best ""
@@ -1559,7 +1559,7 @@ proc head::stack_layout {bands caps labels {draw 1}} {
             set x [link_x $high $low $taken $draw]
         }
         lappend taken $x
-        lappend links [list $net $x $list]
+        lappend links [list [lrepeat [llength $list] $net] $x $list]
     }
     set tracks {}
     set index 0
@@ -1571,10 +1571,10 @@ proc head::stack_layout {bands caps labels {draw 1}} {
             }
         }
         foreach link $links {
-            lassign $link net x list
+            lassign $link nets x list
             if {$index in $list} {
-                lappend pins [list $net $x]
-                lappend fixed $net
+                lappend pins [list [lindex $nets 0] $x]
+                lappend fixed [lindex $nets 0]
             }
         }
         foreach jumper $jumpers {
@@ -1618,7 +1618,6 @@ proc head::stack_layout {bands caps labels {draw 1}} {
             }
             set upper [upper_build [dict get $band upper] $channel_top $draw]
             lappend ops {*}[dict get $upper ops]
-            set upper_pins {}
             foreach pin [dict get $upper pins] renamed [lindex $channel_upper $index] {
                 lappend upper_pins [lreplace $pin 0 0 [lindex $renamed 0]]
             }
@@ -1663,9 +1662,6 @@ proc head::stack_layout {bands caps labels {draw 1}} {
         lassign $link nets x list
         set ys {}
         foreach index $list net $nets {
-            if {$net eq ""} {
-                set net [lindex $nets 0]
-            }
             set y [dict get [lindex $centres $index] $net]
             lappend ys $y
             lappend ops [list via3 $x $y]

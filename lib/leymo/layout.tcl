@@ -789,7 +789,7 @@ proc leymo::layout::draw::strip_ops {type contact x1 x2 y} {
     return $ops
 }
 
-# Room of a tap column after a capacitor, whose last diffusion ends 0.3 um before the item
+# Room of the tap column after a bare capacitor: a 0.32 um gap, the column and a pitch gap
 proc leymo::layout::draw::column_width {} {
     return [expr {64 + [rule tap] + [rule pitch_gap]}]
 }
@@ -1178,31 +1178,31 @@ proc leymo::layout::draw::main {head_elements amp_elements} {
         dict set named [dict get $block name] $block
     }
     foreach order {{share phase switch track hold amp} {share phase track switch hold amp}} {
-      foreach flips {{} phase switch {phase switch}} {
-        set arranged {}
-        foreach name $order {
-            if {![dict exists $named $name]} {
-                continue
+        foreach flips {{} phase switch {phase switch}} {
+            set arranged {}
+            foreach name $order {
+                if {![dict exists $named $name]} {
+                    continue
+                }
+                set block [dict get $named $name]
+                if {$name in $flips} {
+                    set block [flip_block $block]
+                }
+                lappend arranged $block
             }
-            set block [dict get $named $name]
-            if {$name in $flips} {
-                set block [flip_block $block]
+            set seen [dict create]
+            for {set width [expr {$widest + 600}]} {$width <= max($limit, $widest + 600)} {incr width 200} {
+                set bands [fill_bands $arranged $width]
+                set key [band_key $bands]
+                if {[dict exists $seen $key]} {
+                    continue
+                }
+                dict set seen $key 1
+                set plan [stack_layout $bands $caps $labels 0]
+                dict set plan bands $bands
+                lappend plans $plan
             }
-            lappend arranged $block
         }
-        set seen [dict create]
-        for {set width [expr {$widest + 600}]} {$width <= max($limit, $widest + 600)} {incr width 200} {
-            set bands [fill_bands $arranged $width]
-            set key [band_key $bands]
-            if {[dict exists $seen $key]} {
-                continue
-            }
-            dict set seen $key 1
-            set plan [stack_layout $bands $caps $labels 0]
-            dict set plan bands $bands
-            lappend plans $plan
-        }
-      }
     }
     set least [tcl::mathfunc::min {*}[lmap plan $plans {dict get $plan area}]]
     set best ""
@@ -1228,9 +1228,9 @@ proc leymo::layout::draw::main {head_elements amp_elements} {
     gds write sampling_head.gds
 }
 
-# Device blocks from the bottom up: share bootstrap, phase generator, switches, track bootstrap with
-# the input ring, C3 and the follower. Each block puts its NMOS in a lower row and its PMOS, with the
-# bootstrap capacitor in their well, in an upper row, and both rows face one channel.
+# Device blocks: share bootstrap, phase generator, switches, track bootstrap with the input ring, C3
+# and the follower. Each block puts its NMOS in a lower row and its PMOS, with the bootstrap
+# capacitor in their well, in an upper row, and both rows face one channel.
 proc leymo::layout::draw::head_blocks {elements amp_item} {
     # a gate's NMOS and PMOS take the same place along their rows
     set sequence {
@@ -1697,7 +1697,7 @@ proc leymo::layout::draw::upper_build {segments base {draw 1}} {
     return [dict create ops [concat $wells $ops] pins $pins top $top right $x]
 }
 
-# Weight of a net's wiring when its channel slot is chosen
+# Weight of a net's wiring in the cost of a plan, the order of its slots and links and its splits
 proc leymo::layout::draw::net_weight {net} {
     switch -- [string trimright $net +] {
         G {return 10}
@@ -1785,9 +1785,9 @@ proc leymo::layout::draw::band_gap {segments} {
     return [rule ring_margin]
 }
 
-# Bands stacked with one channel each, nets in several channels joined on met4,
-# the capacitor block on top with its plates dropping to the last channel. The cost sums the
-# weighted lengths of tracks, stubs and links; without draw the plan has no ops.
+# Bands stacked with one channel each, nets in several channels joined on met4 and VSS through the
+# outer ring, the capacitor block on top with its plates dropping to the last channel. The cost sums
+# the weighted lengths of tracks, stubs and links; without draw the plan has no ops.
 proc leymo::layout::draw::stack_layout {bands caps labels {draw 1}} {
     set margin [expr {[rule ring_margin] + [rule tap] / 2}]
     set ring_x [expr {-$margin - 40}]
@@ -1876,7 +1876,7 @@ proc leymo::layout::draw::stack_layout {bands caps labels {draw 1}} {
             set x [link_x $high $low $taken $draw]
         }
         lappend taken $x
-        lappend links [list $net $x $list]
+        lappend links [list [lrepeat [llength $list] $net] $x $list]
     }
     set tracks {}
     set index 0
@@ -1888,10 +1888,10 @@ proc leymo::layout::draw::stack_layout {bands caps labels {draw 1}} {
             }
         }
         foreach link $links {
-            lassign $link net x list
+            lassign $link nets x list
             if {$index in $list} {
-                lappend pins [list $net $x]
-                lappend fixed $net
+                lappend pins [list [lindex $nets 0] $x]
+                lappend fixed [lindex $nets 0]
             }
         }
         foreach jumper $jumpers {
@@ -1935,7 +1935,6 @@ proc leymo::layout::draw::stack_layout {bands caps labels {draw 1}} {
             }
             set upper [upper_build [dict get $band upper] $channel_top $draw]
             lappend ops {*}[dict get $upper ops]
-            set upper_pins {}
             foreach pin [dict get $upper pins] renamed [lindex $channel_upper $index] {
                 lappend upper_pins [lreplace $pin 0 0 [lindex $renamed 0]]
             }
@@ -1980,9 +1979,6 @@ proc leymo::layout::draw::stack_layout {bands caps labels {draw 1}} {
         lassign $link nets x list
         set ys {}
         foreach index $list net $nets {
-            if {$net eq ""} {
-                set net [lindex $nets 0]
-            }
             set y [dict get [lindex $centres $index] $net]
             lappend ys $y
             lappend ops [list via3 $x $y]
@@ -2014,9 +2010,10 @@ proc leymo::layout::draw::stack_layout {bands caps labels {draw 1}} {
     return [dict create ops $ops ring $ring area $area areas $areas rows $count tracks $counts links [llength $links] cost $cost]
 }
 
-# m4 link position for a net in several channels, clear of every other met4 line. Inside the window
-# from low to high the spot farthest from the other lines wins, up to three spacings, because long
-# links side by side couple; a window with no room gives the nearest free spot outside it.
+# m4 link position for a net in several channels, clear of every other met4 line. With spread, the
+# spot inside the window from low to high farthest from the other lines wins, up to three spacings,
+# because long links side by side couple. Otherwise, or where the window has no room, the free spot
+# nearest its middle wins.
 proc leymo::layout::draw::link_x {low high taken {spread 1}} {
     set clear [expr {[rule m4_stub] + 60}]
     set middle [expr {($low + $high) / 2}]

@@ -50,15 +50,26 @@ the list of open items, which also holds every row, cell and fault of the specif
 `bin/leymo layout KIT` writes `layout/KIT/sampling_head.tcl`, which Magic runs in batch with the kit's
 own rc file. One writer serves both kits through a table of layers, rules and generator names. It draws
 every device with Magic's own generators (`sky130::sky130_fd_pr__nfet_01v8`, `pfet_01v8` and
-`cap_mim_m3_1`; `sg13g2::sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim`), places them in stacked rows with
-their routing channels, and draws C1 and C2 in a common-centroid array with a ring of dummy units on VSS,
-C3 as a plate (an NMOS capacitor on SG13G2), a P+ ring on VSS around the head and an N-well ring on VDD
-around the input switch. On SG13G2 every device from Magic's generators passes the kit's KLayout deck,
-main and extra rules, so no device is drawn with the kit's KLayout PCells; the generators' own via1
-columns are switched off there, because they would overlap the writer's via pads. `lib/leymo/guard_ring.py`
-(KLayout Python) checks both rings on the GDS, and `bin/leymo area KIT` holds the area table of the hand
-analysis against the layout's bounding box; `make check` runs both through their tests. The SG13G2 head
-is still over its area limit; `doc/area.rst` records the attempts.
+`cap_mim_m3_1`; `sg13g2::sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim`), places them in bands, and draws
+C1 and C2 in a common-centroid array with a ring of dummy units on VSS, C3 as a plate (an NMOS capacitor
+on SG13G2), a P+ ring on VSS around the head and an N-well ring on VDD around the input switch.
+
+The devices come in blocks: share bootstrap, phase generator, switches, and track bootstrap with the
+input ring and S1b. A block puts its NMOS in the lower row of a band and its PMOS in the upper row, both
+facing the band's one channel, so that the nets of a block (G, P, Q and H of the track bootstrap, for
+example) each take one track. The bootstrap capacitor lies in the well of its bootstrap's PMOS, with a
+tap column at its far end for the latch-up distance. Nets in several channels are joined by met4 links,
+and every channel reaches the outer ring with its VSS track. The writer tries the switches under and over
+the track bootstrap and the phase generator and switches either way round, costs each plan by its
+weighted wire lengths (G first, then P, Q, H, A and M) and keeps the cheapest for its area. G, P, Q, H,
+TRK, TRKB, SHR, SHRB and GS are labelled in the top cell beside the ports and A, B, C, M and N.
+
+On SG13G2 every device from Magic's generators passes the kit's KLayout deck, main and extra rules, so
+no device is drawn with the kit's KLayout PCells; the generators' own via1 columns are switched off there,
+because they would overlap the writer's via pads. `lib/leymo/guard_ring.py` (KLayout Python) checks both
+rings on the GDS, and `bin/leymo area KIT` holds the area table of the hand analysis against the layout's
+bounding box; `make check` runs both through their tests. The SG13G2 head is still over its area limit;
+`doc/area.rst` records the attempts.
 
 ## Folders
 
