@@ -28,7 +28,7 @@ common {
     gate_drive_fraction 0.8
     gate_rise_fraction 0.3333
     track_error_pct    1.0
-    rise_margin        0.9
+    rise_margin        1.0
     turn_off_ratio     1
     precharge_taus     2
     phase_effort       3
@@ -47,23 +47,23 @@ kit sky130 {
     routing_a_ff       41
     routing_b_ff       61
     routing_n_ff       14
-    routing_g_ff       25
+    routing_g_ff       16
     routing_ohm        440
-    routing_p_ff       19
-    routing_q_ff       26
-    routing_h_ff       7
-    routing_gs_ff      33
-    routing_ps_ff      14
-    routing_qs_ff      22
-    routing_hs_ff      6
-    routing_trk_ff     42
-    routing_trkb_ff    42
-    routing_shr_ff     31
-    routing_shrb_ff    48
-    routing_t0_ff      20
-    routing_s0_ff      20
-    routing_sclkb_ff   21
-    routing_sclkd_ff   15
+    routing_p_ff       3
+    routing_q_ff       27
+    routing_h_ff       3
+    routing_gs_ff      18
+    routing_ps_ff      7
+    routing_qs_ff      11
+    routing_hs_ff      3
+    routing_trk_ff     30
+    routing_trkb_ff    35
+    routing_shr_ff     33
+    routing_shrb_ff    38
+    routing_t0_ff      16
+    routing_s0_ff      15
+    routing_sclkb_ff   23
+    routing_sclkd_ff   12
     # n-well of a PMOS bootstrap capacitor on its top plate, for each fF of the capacitor
     well_ff_per_ff     0.028
 
@@ -102,22 +102,22 @@ kit sg13g2 {
     routing_a_ff       36
     routing_b_ff       45
     routing_n_ff       18
-    routing_g_ff       20
+    routing_g_ff       14
     routing_ohm        170
-    routing_p_ff       17
-    routing_q_ff       13
-    routing_h_ff       4
-    routing_gs_ff      19
-    routing_ps_ff      7
-    routing_qs_ff      11
-    routing_hs_ff      4
-    routing_trk_ff     30
-    routing_trkb_ff    30
-    routing_shr_ff     16
-    routing_shrb_ff    26
-    routing_t0_ff      11
-    routing_s0_ff      15
-    routing_sclkb_ff   9
+    routing_p_ff       7
+    routing_q_ff       19
+    routing_h_ff       3
+    routing_gs_ff      18
+    routing_ps_ff      2
+    routing_qs_ff      10
+    routing_hs_ff      3
+    routing_trk_ff     26
+    routing_trkb_ff    29
+    routing_shr_ff     29
+    routing_shrb_ff    27
+    routing_t0_ff      12
+    routing_s0_ff      14
+    routing_sclkb_ff   16
     routing_sclkd_ff   9
     # Magic's SG13G2 extraction puts no well capacitance on the top plate
     well_ff_per_ff     0

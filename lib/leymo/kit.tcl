@@ -11,6 +11,7 @@ namespace eval leymo::kit {
             lmin 0.15 \
             wmin 0.42 \
             mim_min_side 2.0 \
+            device_grid 0.005 \
             mim_pitch_extra 1.27 \
             device_area_factor 3.0 \
             ring_width 1.2 \
@@ -24,6 +25,7 @@ namespace eval leymo::kit {
             lmin 0.13 \
             wmin 0.15 \
             mim_min_side 1.14 \
+            device_grid 0.01 \
             mim_pitch_extra 1.6 \
             device_area_factor 3.0 \
             ring_width 1.2 \

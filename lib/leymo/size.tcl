@@ -538,11 +538,12 @@ proc leymo::size::clocked_timing {design spec limits tables corners} {
     return $design
 }
 
-# Width that the layout folds into equal fingers on the 5 nm grid, at or above the given width
+# Width that the layout folds into equal fingers on the kit's device grid, at or above the given width
 proc leymo::size::foldable {kit width} {
     set most [leymo::layout::finger_max $kit]
+    set steps [expr {1.0 / [leymo::kit::get $kit device_grid]}]
     set count [expr {max(1, int(ceil($width / $most - 1e-9)))}]
-    set finger [expr {ceil($width / $count * 200.0 - 1e-6) / 200.0}]
+    set finger [expr {ceil($width / $count * $steps - 1e-6) / $steps}]
     return [expr {round($count * $finger * 1000.0) / 1000.0}]
 }
 
