@@ -43,6 +43,10 @@ common {
 kit sky130 {
     vdd                1.8
 
+    # margins taken from the first clocked runs of the band layout, whose rise came out slower than predicted
+    boost_fraction     0.85
+    rise_margin        0.8
+
     # wiring of the extracted head (Magic, rc) of the layout in stacked rows
     routing_a_ff       41
     routing_b_ff       61
@@ -95,8 +99,10 @@ kit sky130 {
 kit sg13g2 {
     vdd                1.2
 
-    # the boost reached in a clocked schematic run sat 4% below the charge-sharing estimate
+    # the boost reached in a clocked schematic run sat 4% below the charge-sharing estimate, and the
+    # first clocked runs of the band layout rose slower than predicted
     boost_fraction     0.86
+    rise_margin        0.8
 
     # wiring of the first extracted head (Magic, rc)
     routing_a_ff       36

@@ -99,8 +99,7 @@ proc leymo::netlist::head_elements {design} {
     # bootstrap capacitors are PMOS in inversion in a well of their own on the top plate, so that the
     # well's junction loads the top plate and the bottom plate carries only the gate
     lappend elements [element Cb pmos {P Q P P} {*}[dict get $design cb_mos]]
-    # Q of the track bootstrap is released to VSS in share, after MBI and S1 are off
-    lappend elements {*}[bootstrap MB [dict get $design bootstrap] VIN G P Q H X TRK TRKB SHR 0]
+    lappend elements {*}[bootstrap MB [dict get $design bootstrap] VIN G P Q H X TRK TRKB TRKB 0]
     lappend elements [element Cs pmos {PS QS PS PS} {*}[dict get $design cs_mos]]
     lappend elements {*}[bootstrap MS [dict get $design share_bootstrap] VDD GS PS QS HS XS SHR SHRB SHRB 0]
 

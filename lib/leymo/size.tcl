@@ -468,11 +468,13 @@ proc leymo::size::clocked_timing {design spec limits tables corners} {
         if {[dict get $spec measured_share_ps] > 0} {
             set share_ps [dict get $spec measured_share_ps]
         }
-        # the track bootstrap's bottom plate is held at VSS in share only, the share bootstrap's in track
-        set precharge_ps [expr {$share_ps / [dict get $spec precharge_taus]}]
-        set share_precharge_ps [expr {$track_ps / [dict get $spec precharge_taus]}]
-        set share_cost [dict merge $cost_model [dict create window_ps $track_ps guard 0]]
-        dict set cost_model window_ps $share_ps
+        # each bootstrap recharges while its gate is low: all but the phase that it serves
+        set window_ps [expr {2.0 * $half_ps - $track_ps}]
+        set share_window_ps [expr {2.0 * $half_ps - $share_ps}]
+        set precharge_ps [expr {$window_ps / [dict get $spec precharge_taus]}]
+        set share_precharge_ps [expr {$share_window_ps / [dict get $spec precharge_taus]}]
+        set share_cost [dict merge $cost_model [dict create window_ps $share_window_ps guard 0]]
+        dict set cost_model window_ps $window_ps
         dict set cost_model guard 0
         set track_edge [dict get $stage_delays $slow PT1]
         set share_edge [dict get $stage_delays $slow PS1]
@@ -553,8 +555,8 @@ proc leymo::size::phase_loads {cgate gates track share spec wiring} {
         TRK [expr {$cgate * ([lindex [dict get $gates S3] 0] + [lindex [dict get $gates S6] 0] \
             + [dict get $track start] + [dict get $track release]) + $wiring * [dict get $spec routing_trk_ff]}] \
         TRKB [expr {$cgate * ([lindex [dict get $gates S3] 1] + [lindex [dict get $gates S6] 1] \
-            + [dict get $track pull]) + $wiring * [dict get $spec routing_trkb_ff]}] \
-        SHR [expr {$cgate * ([dict get $share start] + [dict get $share release] + [dict get $track bottom]) \
+            + [dict get $track bottom] + [dict get $track pull]) + $wiring * [dict get $spec routing_trkb_ff]}] \
+        SHR [expr {$cgate * ([dict get $share start] + [dict get $share release]) \
             + $wiring * [dict get $spec routing_shr_ff]}] \
         SHRB [expr {$cgate * ([lindex [dict get $gates S2b] 1] + [lindex [dict get $gates S4] 1] \
             + [dict get $share bottom] + [dict get $share pull]) + $wiring * [dict get $spec routing_shrb_ff]}] \
