@@ -35,6 +35,8 @@ case_edit missing_idsat {drop {fact idsat_pmos_ua_um ss_cold *}}
 case_edit missing_pmoscap {drop {fact pmoscap_ff_um2 tt *}}
 case_edit missing_isat {drop {table isat_boost_ua_um ff_hot *}}
 case_edit garbled_idsat {replace {fact idsat_nmos_ua_um tt *} {fact idsat_nmos_ua_um tt 500u}}
+case_edit missing_drive {drop {fact boost_drive_v ff_hot *}}
+case_edit garbled_drive {replace {fact boost_drive_v ss_cold *} {fact boost_drive_v ss_cold 1.476V}}
 
 proc load_case {name} {
     set folder [expr {$name eq "valid" ? $::cases : $::faulty}]
@@ -195,11 +197,12 @@ test characterise-load-missing-table "a file without one new table at one corner
     load_case missing_table
 } -returnCodes error -match glob -result "*no table vth_nmos_v at corner ff_hot"
 
-test characterise-load-new-facts "the saturation currents, PMOS capacitor density and boosted saturation table load" -body {
+test characterise-load-new-facts "the saturation currents, PMOS capacitor density, boosted gate drive and saturation table load" -body {
     set tables [load_case valid]
     list [dict get $tables fact pmoscap_ff_um2 tt] [dict get $tables fact idsat_nmos_ua_um ff_hot] \
-        [dict get $tables fact idsat_pmos_ua_um ss_cold] [leymo::characterise::lookup $tables isat_boost_ua_um tt 2]
-} -result {7.25 500 190 265.0}
+        [dict get $tables fact idsat_pmos_ua_um ss_cold] [dict get $tables fact boost_drive_v ff_hot] \
+        [leymo::characterise::lookup $tables isat_boost_ua_um tt 2]
+} -result {7.25 500 190 1.476 265.0}
 
 test characterise-load-missing-idsat "a file without the PMOS saturation current at one corner fails" -body {
     load_case missing_idsat
@@ -216,6 +219,14 @@ test characterise-load-missing-isat "a file without the boosted saturation table
 test characterise-load-garbled-idsat "a saturation current with a unit letter fails" -body {
     load_case garbled_idsat
 } -returnCodes error -match glob -result "*value '500u' is not a number"
+
+test characterise-load-missing-drive "a file without the boosted gate drive at one corner fails" -body {
+    load_case missing_drive
+} -returnCodes error -match glob -result "*no fact boost_drive_v at corner ff_hot"
+
+test characterise-load-garbled-drive "a boosted gate drive with a unit letter fails" -body {
+    load_case garbled_drive
+} -returnCodes error -match glob -result "*value '1.476V' is not a number"
 
 test characterise-load-nokit "an unknown kit fails" -body {
     leymo::characterise::load nokit
@@ -444,7 +455,7 @@ test characterise-run-nokit "characterising an unknown kit fails" -body {
 
 # Boosted switch against a linear-region estimate: mu Cox W / L and VTH come from two drain
 # currents at 0.5 and 0.6 VDD with 10 mV across, and the estimate is 1 / (mu Cox W / L (VGS - VTH))
-# at the boosted gate.
+# at the gate drive that the tables record.
 
 proc linear_estimate {kit} {
     set design [leymo::spec::design $kit]
@@ -471,7 +482,8 @@ proc linear_estimate {kit} {
     set vds 0.01
     set beta [expr {($second - $first) / (([lindex $gates 1] - [lindex $gates 0]) * $vds)}]
     set threshold [expr {[lindex $gates 0] - $first / ($beta * $vds)}]
-    set drive [expr {[dict get $design boost_fraction] * $vdd - $threshold}]
+    set boost [dict get [leymo::characterise::load $kit] fact boost_drive_v tt]
+    set drive [expr {$boost - $threshold}]
     return [expr {$width / ($beta * $drive)}]
 }
 
@@ -487,14 +499,14 @@ foreach kit {sky130 sg13g2} {
     } -result ok
 }
 
-# Boosted Ron at the span's low end, from one operating point at the gate drive that the
-# characterisation deck applies: the committed table must be measured at the same drive.
+# Boosted Ron at the span's low end, from one operating point at the gate drive that the tables
+# record: the committed table must have been measured at that drive.
 
 proc boosted_ron {kit} {
     set design [leymo::spec::design $kit]
     set limits [leymo::spec::limits $kit]
     set low [dict get $limits span_low]
-    set gate [expr {$low + [dict get $design boost_fraction] * [dict get $design vdd]}]
+    set gate [expr {$low + [dict get [leymo::characterise::load $kit] fact boost_drive_v tt]}]
     set width $leymo::characterise::width
     set folder [test_scratch characterise_boost_$kit]
     write_text [file join $folder .spiceinit] [join [leymo::kit::spiceinit_lines $kit] \n]\n
@@ -509,7 +521,7 @@ proc boosted_ron {kit} {
 }
 
 foreach kit {sky130 sg13g2} {
-    test characterise-ron-drive-$kit "$kit boosted Ron at the span's low end within 1% of a fresh point at the spec's boost" -body {
+    test characterise-ron-drive-$kit "$kit boosted Ron at the span's low end within 1% of a fresh point at the tables' gate drive" -body {
         set fresh [boosted_ron $kit]
         set tables [leymo::characterise::load $kit]
         set table [leymo::characterise::lookup $tables ron_boost_ohm_um tt [dict get [leymo::spec::limits $kit] span_low]]

@@ -119,6 +119,16 @@ test size-bandwidth-tracking-hand {the tracking target against 1.3 ln(100 / 1%) 
     expr {abs([dict get $design bandwidth_tracking_ghz] - $hand) < 1e-4 * $hand}
 } -result 1
 
+test size-bandwidth-pass-limit {a sizing at pass 1 takes one more pass for the tracking target, at pass 2 none} -body {
+    # the synthetic head tracks at about 1.68 GHz against the row's 1.3 GHz
+    set spec [leymo::spec::design sky130]
+    set limits [leymo::spec::limits sky130]
+    set tables [synthetic_tables]
+    set second [leymo::size::size $spec $limits $tables 1.3e9 1]
+    set last [leymo::size::size $spec $limits $tables 1.3e9 2]
+    list [expr {[dict get $second bandwidth_target_ghz] > 1.6}] [format %.2f [dict get $last bandwidth_target_ghz]]
+} -result {1 1.30}
+
 test size-bandwidth-worst-corner {the switch width follows the corner with the highest resistance} -body {
     # width over (C1 + CpA) follows the worst Ron: 2200 at ss_cold against 1300 at ff_hot
     set ratios {}
@@ -129,6 +139,31 @@ test size-bandwidth-worst-corner {the switch width follows the corner with the h
     set ratio [expr {[lindex $ratios 1] / [lindex $ratios 0]}]
     expr {$ratio > 1.5 && $ratio < 1.9}
 } -result 1
+
+test size-share-switch-hand {a share switch at 0.9 V with its gate at 1.8 VDD against a hand calculation} -body {
+    # NMOS: 800 ohm um scaled by (1.5 - 0.7) / (3.24 - 0.9 - 0.7) and by 0.5 / 0.15, over 4 um: 325.20 ohm
+    # a 4 um PMOS at 20000 ohm um beside it: 305.34 ohm
+    set tables [synthetic_tables]
+    list [format %.2f [leymo::size::share_switch_ohm $tables tt 0.9 3.24 1.8 4.0 0 0.5 0.15]] \
+        [format %.2f [leymo::size::share_switch_ohm $tables tt 0.9 3.24 1.8 4.0 4.0 0.5 0.15]]
+} -result {325.20 305.34}
+
+test size-share-switch-drive-limit {boosted tables taken 0.04 V above the threshold count the NMOS off, 0.06 V scale it} -body {
+    # 0.06 V: 800 * 0.06 / 1.64 * 0.5 / 0.15 / 4 = 24.39 ohm
+    list [leymo::size::share_switch_ohm [synthetic_tables {{fact boost_drive_v tt} 0.74}] tt 0.9 3.24 1.8 4.0 0 0.5 0.15] \
+        [format %.2f [leymo::size::share_switch_ohm [synthetic_tables {{fact boost_drive_v tt} 0.76}] tt 0.9 3.24 1.8 4.0 0 0.5 0.15]]
+} -result {1e12 24.39}
+
+test size-share-switch-missing-drive {tables without the gate drive of the boosted tables fail} -body {
+    set tables [synthetic_tables]
+    dict unset tables fact boost_drive_v
+    leymo::size::share_switch_ohm $tables tt 0.9 3.24 1.8 4.0 0 0.5 0.15
+} -returnCodes error -result {size: kit table has no fact boost_drive_v at tt}
+
+test size-share-switch-integer-point {a PMOS alone of whole microns on a whole-ohm table point conducts} -body {
+    # 20000 ohm um over 4 um: 5000 ohm
+    format %.1f [leymo::size::share_switch_ohm [synthetic_tables] tt 0.9 3.24 1.8 0 4 0.5 0.15]
+} -result 5000.0
 
 test size-gain-sigma {the predicted gain sigma stays below 70% of the limit} -body {
     set design [synthetic_design]
@@ -193,6 +228,29 @@ test size-slow-corner {the clocked figures rest on the corner of least PMOS driv
 test size-slow-corner-swapped {the same with ff_hot the weakest} -body {
     dict get [synthetic_design {{fact idsat_pmos_ua_um ff_hot} 140 {fact idsat_pmos_ua_um ss_cold} 230}] clocked slow
 } -result ff_hot
+
+# Widest MBH2 for the kick limit: kick_mv over the source resistance, with half the gate charge at
+# VDD (1.5 fF/um * 1.8 V / 2) spread over the sharpest TRK edge of the corners (2 PT1)
+proc kick_widest {design} {
+    set sharpest Inf
+    dict for {corner delays} [dict get $design clocked stage_delays] {
+        set sharpest [expr {min($sharpest, 2.0 * [dict get $delays PT1])}]
+    }
+    set widest [expr {[dict get $design spec kick_mv] * $sharpest / (50 * 0.5 * 1.5 * 1.8)}]
+    return [leymo::size::foldable sky130 [expr {max(0.42, $widest)}]]
+}
+
+test size-kick-limit {the track bootstrap's MBH2 and MBHP stop at the kick limit, the share bootstrap's do not} -body {
+    set results {}
+    foreach design [list $default_design [synthetic_design {} {kick_mv 0.3}] [synthetic_design {} {kick_mv 5}]] {
+        set widest [kick_widest $design]
+        set start [lindex [dict get $design bootstrap start] 0]
+        set release [lindex [dict get $design bootstrap release] 0]
+        lappend results [expr {$start == $widest ? "at" : $start < $widest ? "under" : "over"}] \
+            [expr {$release <= $widest}] [expr {[lindex [dict get $design share_bootstrap start] 0] > $widest}]
+    }
+    set results
+} -result {at 1 1 at 1 1 under 1 0}
 
 set capacitor_spec [dict create moscap_width 5 moscap_length 2]
 

@@ -53,11 +53,12 @@ test spec-settling-a {a settling coefficient at its maximum fails} -body {
     leymo::spec::design sky130 [spec_copy settling {replace "settling_a         0.6" "settling_a         0.8"}]
 } -returnCodes error -result {spec: sky130: field 'settling_a' must lie below settling_a_max}
 
-test spec-drive-at-boost {a gate drive fraction at the boost fraction fails, just below it reads} -body {
-    set below [leymo::spec::design sky130 [spec_copy drive_below {replace "gate_drive_fraction 0.8" "gate_drive_fraction 0.819"}]]
+test spec-drive-at-boost {a gate drive fraction at the kit's boost fraction fails, just below it reads} -body {
+    # the SKY130 block sets its own boost fraction, 0.85, over the common 0.82
+    set below [leymo::spec::design sky130 [spec_copy drive_below {replace "gate_drive_fraction 0.8" "gate_drive_fraction 0.849"}]]
     list [dict get $below gate_drive_fraction] \
-        [catch {leymo::spec::design sky130 [spec_copy drive_at {replace "gate_drive_fraction 0.8" "gate_drive_fraction 0.82"}]} message] $message
-} -result {0.819 1 {spec: sky130: field 'gate_drive_fraction' must lie below boost_fraction}}
+        [catch {leymo::spec::design sky130 [spec_copy drive_at {replace "gate_drive_fraction 0.8" "gate_drive_fraction 0.85"}]} message] $message
+} -result {0.849 1 {spec: sky130: field 'gate_drive_fraction' must lie below boost_fraction}}
 
 test spec-margin-past-one {a rise margin just past 1 fails as a fraction} -body {
     leymo::spec::design sky130 [spec_copy margin {replace "rise_margin        0.8" "rise_margin        1.01"}]
@@ -72,6 +73,16 @@ test spec-measured-zero {measured phases may be zero until measured, never negat
 test spec-missing-well {a kit block without the well of its bootstrap capacitors names the field} -body {
     leymo::spec::design sky130 [spec_copy well {replace "    well_ff_per_ff     0.028\n" ""}]
 } -returnCodes error -result {spec: sky130: missing field 'well_ff_per_ff'}
+
+test spec-missing-sclkd {a kit block without the wiring of SCLKD names the field} -body {
+    leymo::spec::design sky130 [spec_copy sclkd {replace "    routing_sclkd_ff   12\n" ""}]
+} -returnCodes error -result {spec: sky130: missing field 'routing_sclkd_ff'}
+
+test spec-zero-kick {a kick limit of zero fails, a small one reads} -body {
+    set small [leymo::spec::design sky130 [spec_copy kick_small {replace "kick_mv            0.85" "kick_mv            0.01"}]]
+    list [dict get $small kick_mv] \
+        [catch {leymo::spec::design sky130 [spec_copy kick_zero {replace "kick_mv            0.85" "kick_mv            0"}]} message] $message
+} -result {0.01 1 {spec: sky130: field 'kick_mv' must be above zero (0)}}
 
 test spec-wrong-vdd {a supply that is not the kit's fails} -body {
     leymo::spec::design sky130 [spec_copy supply {replace "vdd                1.8" "vdd                1.2"}]

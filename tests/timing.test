@@ -1,10 +1,11 @@
 # Clocked timing: bootstrap loads, boost, rise and the phase generator
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# Made-up tables at tt, round numbers near SKY130's
+# Made-up tables at tt, round numbers near SKY130's; the boosted tables are taken at 0.85 VDD
 proc made_tables {{edits {}}} {
     set tables [dict create \
-        fact [dict create cgate_ff_um {tt 1.5} idsat_nmos_ua_um {tt 500} idsat_pmos_ua_um {tt 200}] \
+        fact [dict create cgate_ff_um {tt 1.5} idsat_nmos_ua_um {tt 500} idsat_pmos_ua_um {tt 200} \
+            boost_drive_v {tt 1.53}] \
         table [dict create \
             ron_pmos_ohm_um {tt {0 1e6 0.9 20000 1.8 2500}} \
             ron_boost_ohm_um {tt {-0.3 600 0.9 800 2.1 1100}} \
@@ -36,7 +37,7 @@ proc close_to {value expected {tolerance 1e-6}} {
 # Loads
 
 test timing-loads-hand {each bootstrap node against a sum worked out by hand} -body {
-    # gate 1.5 * 2 + 1.0 * 3 + 11 = 17; channel 1.5 * (20 + 4 + 0.5) = 36.75
+    # gate 1.0 * 3 + 11 = 14; channel, MBP's gate included, 1.5 * (20 + 4 + 0.5 + 2) = 39.75
     # top 0.8 * (2 + 1) + 12 = 14.4, with the well 14.4 + 0.03 * 500 = 29.4
     # bottom 1.0 * (4 + 1.5 + 0.5 + 2.5) + 13 = 21.5; hold 1.5 * 5 + 1.0 * 3 + 0.8 * 1 + 14 = 25.3
     set devices [dict create charge_p 2 release 1 pull 3 top 5 input 4 hold 0.5 start 2.5 bottom 1.5]
@@ -45,7 +46,7 @@ test timing-loads-hand {each bootstrap node against a sum worked out by hand} -b
     lmap name {gate channel top_fixed top bottom hold well} {
         format %.2f [dict get $nodes $name]
     }
-} -result {17.00 36.75 14.40 29.40 21.50 25.30 0.03}
+} -result {14.00 39.75 14.40 29.40 21.50 25.30 0.03}
 
 test timing-loads-missing-fact {tables without the gate capacitance fail and name it} -body {
     set tables [made_tables]
@@ -68,6 +69,17 @@ test timing-capacitor-hand {least capacitor for 0.8 VDD against a hand calculati
     list [format %.2f [leymo::timing::capacitor_for 1.8 1.0 0.8 $loads]] \
         [format %.2f [leymo::timing::capacitor_for 1.8 1.0 0.8 [dict replace $loads well 0.05]]]
 } -result {273.33 300.00}
+
+test timing-boost-precharged {a precharge short of VDD lowers the boost and raises the capacitor} -body {
+    # boost (1.7 * 110 - 1.0 * 30) / 160 = 0.98125 V; capacitor need 1.0 * 30 + 1.44 * 60 - 1.7 * 10 = 99.4,
+    # share 1.7 - 1.44 = 0.26: 382.31 fF
+    # a level at 0.8 VDD leaves no share; 10 mV above it, need 101.9 over 0.01: 10190 fF
+    set precharged [dict replace $loads level 1.7]
+    list [close_to [leymo::timing::boost_level 1.8 1.0 100 $precharged] 0.98125] \
+        [format %.2f [leymo::timing::capacitor_for 1.8 1.0 0.8 $precharged]] \
+        [leymo::timing::capacitor_for 1.8 1.0 0.8 [dict replace $loads level 1.44]] \
+        [format %.0f [leymo::timing::capacitor_for 1.8 1.0 0.8 [dict replace $loads level 1.45]]]
+} -result {1 382.31 Inf 10190}
 
 test timing-capacitor-round-trip {the capacitor found for a fraction boosts to that fraction, its well included} -body {
     set results {}
@@ -103,27 +115,36 @@ test timing-rise-start-top {MBH2 and MBT steps from C * VDD/2 / (Idsat * W) and 
 } -result {1 1 1}
 
 test timing-rise-lift-hand {a lift at constant current against C * dV / I} -body {
-    # boost 1.8 * 170 / 200 = 1.53 V = 0.85 VDD, the drive that gate_rise scales the table from,
-    # so the current stays 100 uA/um * 2 um
+    # boost 1.8 * 170 / 200 = 1.53 V, the drive that the made-up tables record, so the current
+    # stays 100 uA/um * 2 um
     # the bottom plate rises to 1.63 - (1.53 - 0.9) = 1.0 V
     # stack 35 + 15 * 170 / 185 = 48.784 fF; 48.784 fF * 1.0 V / 200 uA = 243.92 ps
     set rise [leymo::timing::gate_rise [flat_tables] tt 1.8 1.63 0.5 170 $widths $flat_loads 20]
     list [close_to [dict get $rise lift_ps] 243.919 1e-5] [close_to [dict get $rise total_ps] [expr {55 + 54.5 + 243.919}] 1e-5]
 } -result {1 1}
 
-test timing-rise-table-drive {with the boost at the drive the kit tables are measured at, the lift runs at the table's current} -body {
-    # the characterisation deck drives the boosted switch's gate at this level; C is chosen so that
-    # 1.8 * C / (C + 30) equals it, and the reference so that the bottom plate rises 1.0 V
-    set limits [leymo::spec::limits sky130]
-    set deck [leymo::characterise::corner_deck sky130 [leymo::spec::corner $limits tt] [leymo::spec::design sky130] $limits]
-    regexp -line {^Vbsg bsg bsg1 DC (\S+)$} $deck -> table_drive
-    set capacitor [expr {30.0 * $table_drive / (1.8 - $table_drive)}]
-    set reference [expr {1.0 + $table_drive - 0.9}]
-    set stack [expr {35 + 15 * $capacitor / ($capacitor + 15)}]
-    set rise [leymo::timing::gate_rise [flat_tables] tt 1.8 $reference 0.5 $capacitor $widths $flat_loads 20]
-    set hand [expr {$stack * 1e-15 * 1.0 / 200e-6 * 1e12}]
-    expr {abs([dict get $rise lift_ps] - $hand) < 1e-3 * $hand ? "ok" : "lift [dict get $rise lift_ps] ps, table's current $hand ps at $table_drive V"}
-} -result ok
+test timing-rise-table-drive {with the boost at the drive that the tables record, the lift runs at the table's current} -body {
+    # C is chosen so that 1.8 * C / (C + 30) equals the recorded drive, and the reference so that
+    # the bottom plate rises 1.0 V; two drives, neither at 0.85 VDD
+    set results {}
+    foreach table_drive {1.476 1.6} {
+        set capacitor [expr {30.0 * $table_drive / (1.8 - $table_drive)}]
+        set reference [expr {1.0 + $table_drive - 0.9}]
+        set stack [expr {35 + 15 * $capacitor / ($capacitor + 15)}]
+        set rise [leymo::timing::gate_rise [flat_tables [list {fact boost_drive_v tt} $table_drive]] tt 1.8 $reference 0.5 \
+            $capacitor $widths $flat_loads 20]
+        set hand [expr {$stack * 1e-15 * 1.0 / 200e-6 * 1e12}]
+        lappend results [expr {abs([dict get $rise lift_ps] - $hand) < 1e-3 * $hand ? "ok" \
+            : "lift [dict get $rise lift_ps] ps, table's current $hand ps at $table_drive V"}]
+    }
+    set results
+} -result {ok ok}
+
+test timing-rise-missing-drive {tables without the gate drive of the boosted tables fail and name it} -body {
+    set tables [flat_tables]
+    dict unset tables fact boost_drive_v
+    leymo::timing::gate_rise $tables tt 1.8 1.63 0.5 170 $widths $flat_loads 20
+} -returnCodes error -result {timing: kit table has no fact boost_drive_v at tt}
 
 test timing-rise-slower-drops {a drop across MBT and a triode limit each slow the lift} -body {
     set flat [dict get [leymo::timing::gate_rise [flat_tables] tt 1.8 1.63 0.5 170 $widths $flat_loads 20] lift_ps]
@@ -160,7 +181,7 @@ test timing-rise-missing-table {tables without the boosted saturation current fa
 # Bootstrap search
 
 set routing [dict create gate 20 top 15 bottom 20 hold 5 well 0.028]
-set cost_model [dict create per_um 1.65 per_ff 0.25 fold unfolded]
+set cost_model [dict create per_um 1.65 per_ff 0.25 fold unfolded guard 0 window_ps 600]
 
 # Every candidate of the 13 by 13 grid of MBT and MBI widths from 1 um to 8 um, for a budget
 proc candidates {budget} {
@@ -230,7 +251,8 @@ test timing-search-budget-loose {a loose budget takes the cheapest of the many c
 } -result {1 1 1}
 
 test timing-complete-ratios {MBH2 takes its share of the budget, the pull-down pair and MBHP follow the turn-off ratio} -body {
-    # 8 um MBT at a turn-off ratio of 1: pull-down 2 * 8 * 200 / 500 = 6.4 um, MBHP 1 * 1 * 500 / 200 = 2.5 um
+    # 8 um MBT at a turn-off ratio of 1: pull-down 2 * 8 * 200 / 500 = 6.4 um, MBHP 1 * 1 * 500 / 200 = 2.5 um,
+    # above the 22.8 fF * 0.9 V / (200 uA/um * 75 ps) = 1.37 um that lifts the hold node in half the budget
     # with no edge MBH2 pulls the hold node half way in 15% of the 150 ps budget, 22.5 ps
     set candidate [leymo::timing::complete_bootstrap [made_tables] tt 1.8 2.1 0.8 0.82 0 150 20 $routing 1.0 0.01 \
         1.0 1.2 300 1 0 {top 8 input 4} $cost_model 8]
@@ -238,6 +260,18 @@ test timing-complete-ratios {MBH2 takes its share of the budget, the pull-down p
     list [format %.2f [dict get $devices pull]] [format %.2f [dict get $devices release]] \
         [expr {[dict get $devices start] > 1.0}] [format %.2f [dict get $candidate rise start_ps]]
 } -result {6.40 2.50 1 22.50}
+
+test timing-complete-kick-limit {MBH2 and MBHP stop at the widest that the kick allows, under it they keep their widths} -body {
+    # unheld, MBHP comes to 2.5 um and MBH2 to 1.83 um, or to about 1.75 um beside an MBHP held near that
+    set results {}
+    foreach widest {1.74 1.76 2.49 2.51} {
+        set candidate [leymo::timing::complete_bootstrap [made_tables] tt 1.8 2.1 0.8 0.82 0 150 20 $routing 1.0 0.01 \
+            1.0 1.2 300 1 0 {top 8 input 4} [dict replace $cost_model start_widest $widest] 8]
+        set devices [dict get $candidate widths]
+        lappend results [expr {abs([dict get $devices start] - $widest) < 1e-9}] [format %.2f [dict get $devices release]]
+    }
+    set results
+} -result {1 1.74 0 1.76 0 2.49 0 2.50}
 
 # Phase generator
 
@@ -254,13 +288,15 @@ test timing-phase-delays-hand {an inverter and a NAND stage against a hand calcu
     list [format %.3f [dict get $delays PI]] [format %.3f [dict get $delays PNT]]
 } -result {50.500 57.375}
 
-test timing-phase-capacitance-hand {the load of PI and of PT2 against a hand sum} -body {
+test timing-phase-capacitance-hand {the load of PI, PT2, the NAND PNT and PD on SCLKD against a hand sum} -body {
     # PI: SCLKB 10 + PNS 1.5 * 6 + PD 1.5 * 3 + own drains 1.0 * 2 + 0.8 * 4 = 28.7 fF
     # PT2: TRKB 40 + PNS 9 + own drains 1.0 * 3 + 0.8 * 6 = 56.8 fF
+    # PNT: T0 14 + PT1 1.5 * 9 + one NMOS and two PMOS drains 1.0 * 4 + 2 * 0.8 * 2 = 34.7 fF
+    # PD: SCLKD 12 + PNT 1.5 * 6 + own drains 1.0 * 1 + 0.8 * 2 = 23.6 fF
     set nets [dict create SCLKB 10 SCLKD 12 T0 14 S0 16 TRK 30 TRKB 40 SHR 50 SHRB 60]
     set driven [leymo::timing::phase_capacitance [made_tables] tt $sizes $nets 1.0 0.8]
-    list [format %.2f [dict get $driven PI]] [format %.2f [dict get $driven PT2]]
-} -result {28.70 56.80}
+    lmap name {PI PT2 PNT PD} {format %.2f [dict get $driven $name]}
+} -result {28.70 56.80 34.70 23.60}
 
 test timing-phase-effort {each stage drives its load with the stage effort, the NANDs with their logical effort} -body {
     set nets [dict create SCLKB 40 SCLKD 40 T0 30 S0 30 TRK 400 TRKB 300 SHR 350 SHRB 250]

@@ -14,6 +14,9 @@ fact idsat_nmos_ua_um ss_cold 500
 fact idsat_pmos_ua_um tt 190
 fact idsat_pmos_ua_um ff_hot 190
 fact idsat_pmos_ua_um ss_cold 190
+fact boost_drive_v tt 1.476
+fact boost_drive_v ff_hot 1.476
+fact boost_drive_v ss_cold 1.476
 fact follower_gain_peak tt 1.5
 fact follower_gain_peak ff_hot 1.5
 fact follower_gain_peak ss_cold 1.5

@@ -65,6 +65,9 @@ fact idsat_nmos_ua_um ss_cold 450
 fact idsat_pmos_ua_um tt 190
 fact idsat_pmos_ua_um ff_hot 230
 fact idsat_pmos_ua_um ss_cold 150
+fact boost_drive_v tt 1.5
+fact boost_drive_v ff_hot 1.5
+fact boost_drive_v ss_cold 1.5
 table isat_boost_ua_um tt {-0.3 350 0.9 280 2.1 250}
 table isat_boost_ua_um ff_hot {-0.3 310 0.9 260 2.1 250}
 table isat_boost_ua_um ss_cold {-0.3 350 0.9 260 2.1 225}

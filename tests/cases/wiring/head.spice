@@ -26,4 +26,5 @@ C21 SHRB VSS 20f
 c22 T0 VSS 10f
 C23 S0 VSS 12f
 C24 SCLKB VSS 9f
+C25 SCLKD VSS 11f
 .ends
