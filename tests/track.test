@@ -455,4 +455,13 @@ foreach kit {sky130 sg13g2} {
     }
 }
 
+# Rise of G against the sizing's prediction for the same devices without wiring
+
+test track-sky130-tt-rise "the rise of G on the SKY130 schematic head at tt and VIN = 2.1 V is within 1.5 times the prediction" -body {
+    set measured [dict get [figures [lindex [corner_run sky130 tt] 1]] g_rise_ps_7]
+    set predicted [dict get [leymo::size::gate_rise_at [leymo::size::run sky130] tt 2.1 0] total_ps]
+    set ratio [expr {$measured / $predicted}]
+    expr {$ratio >= 1.0 / 1.5 && $ratio <= 1.5 ? "ok" : [format "measured %.1f ps, predicted %.1f ps" $measured $predicted]}
+} -result ok
+
 cleanupTests
