@@ -1824,8 +1824,8 @@ proc head::upper_build {segments base {draw 1}} {
 
 # elements
 set head::head_elements {
-    {name S1a kind nmos pins {VIN G M VSS} width 2.91 length 0.15 multiplier 1}
-    {name S1b kind nmos pins {M G A VSS} width 2.91 length 0.15 multiplier 1}
+    {name S1a kind nmos pins {VIN G M VSS} width 4.57 length 0.15 multiplier 1}
+    {name S1b kind nmos pins {M G A VSS} width 4.57 length 0.15 multiplier 1}
     {name S6n kind nmos pins {N TRK VCLAMP VSS} width 2 length 0.15 multiplier 1}
     {name S6p kind pmos pins {N TRKB VCLAMP VDD} width 4 length 0.15 multiplier 1}
     {name S3n kind nmos pins {B TRK VBIAS VSS} width 2 length 0.15 multiplier 1}
@@ -1836,19 +1836,19 @@ set head::head_elements {
     {name S2bp kind pmos pins {N SHRB B VDD} width 8 length 0.15 multiplier 1}
     {name S4n kind nmos pins {B GS C VSS} width 4 length 0.15 multiplier 1}
     {name S4p kind pmos pins {B SHRB C VDD} width 8 length 0.15 multiplier 1}
-    {name C1 kind mim pins {A VSS} width 2.75 length 2.75 multiplier 2}
-    {name C2 kind mim pins {B VSS} width 2.75 length 2.75 multiplier 4}
-    {name C3 kind mim pins {C VSS} width 15.79 length 15.79 multiplier 1}
+    {name C1 kind mim pins {A VSS} width 2 length 2 multiplier 4}
+    {name C2 kind mim pins {B VSS} width 2 length 2 multiplier 10}
+    {name C3 kind mim pins {C VSS} width 16.43 length 16.43 multiplier 1}
     {name Cb kind pmos pins {P Q P P} width 5 length 2 multiplier 15}
-    {name MBP kind pmos pins {P G VDD P} width 9.72 length 0.15 multiplier 1}
-    {name MBQ kind nmos pins {Q TRKB VSS VSS} width 4.73 length 0.15 multiplier 1}
-    {name MBI kind nmos pins {Q G VIN VSS} width 21.06 length 0.15 multiplier 1}
-    {name MBT kind pmos pins {G H P P} width 10.325 length 0.15 multiplier 1}
+    {name MBP kind pmos pins {P G VDD P} width 10.05 length 0.15 multiplier 1}
+    {name MBQ kind nmos pins {Q TRKB VSS VSS} width 4.88 length 0.15 multiplier 1}
+    {name MBI kind nmos pins {Q G VIN VSS} width 14.73 length 0.15 multiplier 1}
+    {name MBT kind pmos pins {G H P P} width 14.73 length 0.15 multiplier 1}
     {name MBH1 kind nmos pins {H G Q VSS} width 0.42 length 0.15 multiplier 1}
     {name MBH2 kind nmos pins {H TRK Q VSS} width 1.345 length 0.15 multiplier 1}
     {name MBHP kind pmos pins {H TRK VDD P} width 1.345 length 0.15 multiplier 1}
-    {name MBD1 kind nmos pins {G VDD X VSS} width 6.405 length 0.15 multiplier 1}
-    {name MBD2 kind nmos pins {X TRKB VSS VSS} width 6.405 length 0.15 multiplier 1}
+    {name MBD1 kind nmos pins {G VDD X VSS} width 9.14 length 0.15 multiplier 1}
+    {name MBD2 kind nmos pins {X TRKB VSS VSS} width 9.14 length 0.15 multiplier 1}
     {name Cs kind pmos pins {PS QS PS PS} width 5 length 2 multiplier 5}
     {name MSP kind pmos pins {PS GS VDD PS} width 2.84 length 0.15 multiplier 1}
     {name MSQ kind nmos pins {QS SHRB VSS VSS} width 1.385 length 0.15 multiplier 1}
@@ -1859,26 +1859,26 @@ set head::head_elements {
     {name MSHP kind pmos pins {HS SHR VDD PS} width 1.785 length 0.15 multiplier 1}
     {name MSD1 kind nmos pins {GS VDD XS VSS} width 7.44 length 0.15 multiplier 1}
     {name MSD2 kind nmos pins {XS SHRB VSS VSS} width 7.44 length 0.15 multiplier 1}
-    {name PIn kind nmos pins {SCLKB SCLK VSS VSS} width 3.73 length 0.15 multiplier 1}
-    {name PIp kind pmos pins {SCLKB SCLK VDD VDD} width 7.455 length 0.15 multiplier 1}
-    {name PDn kind nmos pins {SCLKD SCLKB VSS VSS} width 2.15 length 0.15 multiplier 1}
-    {name PDp kind pmos pins {SCLKD SCLKB VDD VDD} width 4.3 length 0.15 multiplier 1}
-    {name PNTna kind nmos pins {T0 SCLKD PNT_x VSS} width 5.685 length 0.15 multiplier 1}
-    {name PNTnb kind nmos pins {PNT_x SHRB VSS VSS} width 5.685 length 0.15 multiplier 1}
-    {name PNTpa kind pmos pins {T0 SCLKD VDD VDD} width 5.685 length 0.15 multiplier 1}
-    {name PNTpb kind pmos pins {T0 SHRB VDD VDD} width 5.685 length 0.15 multiplier 1}
-    {name PT1n kind nmos pins {TRK T0 VSS VSS} width 4.97 length 0.15 multiplier 1}
-    {name PT1p kind pmos pins {TRK T0 VDD VDD} width 9.94 length 0.15 multiplier 1}
-    {name PT2n kind nmos pins {TRKB TRK VSS VSS} width 6.03 length 0.15 multiplier 1}
-    {name PT2p kind pmos pins {TRKB TRK VDD VDD} width 12.05 length 0.15 multiplier 1}
+    {name PIn kind nmos pins {SCLKB SCLK VSS VSS} width 3.74 length 0.15 multiplier 1}
+    {name PIp kind pmos pins {SCLKB SCLK VDD VDD} width 7.47 length 0.15 multiplier 1}
+    {name PDn kind nmos pins {SCLKD SCLKB VSS VSS} width 2.165 length 0.15 multiplier 1}
+    {name PDp kind pmos pins {SCLKD SCLKB VDD VDD} width 4.33 length 0.15 multiplier 1}
+    {name PNTna kind nmos pins {T0 SCLKD PNT_x VSS} width 5.76 length 0.15 multiplier 1}
+    {name PNTnb kind nmos pins {PNT_x SHRB VSS VSS} width 5.76 length 0.15 multiplier 1}
+    {name PNTpa kind pmos pins {T0 SCLKD VDD VDD} width 5.76 length 0.15 multiplier 1}
+    {name PNTpb kind pmos pins {T0 SHRB VDD VDD} width 5.76 length 0.15 multiplier 1}
+    {name PT1n kind nmos pins {TRK T0 VSS VSS} width 5.085 length 0.15 multiplier 1}
+    {name PT1p kind pmos pins {TRK T0 VDD VDD} width 10.175 length 0.15 multiplier 1}
+    {name PT2n kind nmos pins {TRKB TRK VSS VSS} width 6.36 length 0.15 multiplier 1}
+    {name PT2p kind pmos pins {TRKB TRK VDD VDD} width 12.72 length 0.15 multiplier 1}
     {name PNSna kind nmos pins {S0 SCLKB PNS_x VSS} width 5.91 length 0.15 multiplier 1}
     {name PNSnb kind nmos pins {PNS_x TRKB VSS VSS} width 5.91 length 0.15 multiplier 1}
     {name PNSpa kind pmos pins {S0 SCLKB VDD VDD} width 5.91 length 0.15 multiplier 1}
     {name PNSpb kind pmos pins {S0 TRKB VDD VDD} width 5.91 length 0.15 multiplier 1}
     {name PS1n kind nmos pins {SHR S0 VSS VSS} width 5.535 length 0.15 multiplier 1}
     {name PS1p kind pmos pins {SHR S0 VDD VDD} width 11.075 length 0.15 multiplier 1}
-    {name PS2n kind nmos pins {SHRB SHR VSS VSS} width 6.84 length 0.15 multiplier 1}
-    {name PS2p kind pmos pins {SHRB SHR VDD VDD} width 13.68 length 0.15 multiplier 1}
+    {name PS2n kind nmos pins {SHRB SHR VSS VSS} width 6.855 length 0.15 multiplier 1}
+    {name PS2p kind pmos pins {SHRB SHR VDD VDD} width 13.71 length 0.15 multiplier 1}
 }
 
 set head::amp_elements {

@@ -122,7 +122,7 @@ proc leymo::size::square_side {tables corners capacitance grid minimum} {
 }
 
 # A second pass follows when the track phase leaves too little time to settle at the row's bandwidth
-proc leymo::size::size {spec limits tables {bandwidth_target ""} {pass 0}} {
+proc leymo::size::size {spec limits tables {bandwidth_target ""} {round 0}} {
     variable boltzmann
     variable pi
     set kit [dict get $spec kit]
@@ -369,8 +369,8 @@ proc leymo::size::size {spec limits tables {bandwidth_target ""} {pass 0}} {
     set tracking [expr {[dict get $spec bandwidth_factor] * log(100.0 / [dict get $spec track_error_pct]) \
         / (2.0 * $pi * $settle_ps * 1e-12)}]
     dict set design bandwidth_tracking_ghz [expr {$tracking / 1e9}]
-    if {$tracking > 1.01 * $bandwidth_target && $pass < 2} {
-        return [size $spec $limits $tables $tracking [expr {$pass + 1}]]
+    if {$tracking > 1.01 * $bandwidth_target && $round < 2} {
+        return [size $spec $limits $tables $tracking [expr {$round + 1}]]
     }
     return $design
 }
@@ -620,7 +620,7 @@ proc leymo::size::share_switch_ohm {tables corner level gate vdd width_n width_p
     }
     if {$width_p > 0} {
         set pmos [interpolate [dict get $tables table ron_pmos_ohm_um $corner] [clamp_level $tables ron_pmos_ohm_um $corner $level]]
-        set conductance [expr {$conductance + $width_p / $pmos}]
+        set conductance [expr {$conductance + double($width_p) / $pmos}]
     }
     if {$conductance <= 0} {
         return 1e12
