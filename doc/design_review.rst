@@ -132,6 +132,13 @@ and S3 from ``run.tcl case2`` and ``case3`` on the earlier SKY130 netlist that t
        case stays open there: a 3.9 mV shift of A at ff_hot with VIN at -0.3 V (the kit's NMOS leaks
        about 7 uA/um at 0.3 V of gate drive, so S2a is 0.5 um wide), and a share time constant of
        0.19 ns, more than a seventh of the share.
+       Reopened on both kits by the clocked runs of the extracted heads (finding H3 below). The case
+       above was closed on SKY130 from a schematic run without wiring; on the extracted head at tt,
+       500 MHz, GS reached only 2.37 V to 2.41 V at the end of share against 3.24 V predicted and
+       A - C was -113 mV with VIN at -0.3 V, 7.6% of the step not shared; on SG13G2 at ss_cold GS
+       reached 1.66 V against 2.16 V and A - C was -132 mV. The track bench now prints the share
+       error at every level (``share_error_pct``); the share half is still open, and both kits list
+       its sizing budgets (``leymo:miss:budget_KIT_share_settling``) in ``signoff/pending``.
    * - S2
      - VOUT can be too slow for the dwell: a 10 uA sink slews 1 pF at 10 mV/ns, so a full-span fall
        takes longer than the 64 ns dwell.
@@ -152,3 +159,139 @@ and S3 from ``run.tcl case2`` and ``case3`` on the earlier SKY130 netlist that t
        report.
      - Still open: ``studies/review/run.tcl case3`` shows the case; the device-voltage report is on
        the pending list.
+
+Review of the first built heads
+-------------------------------
+
+Clocked studies of the extracted heads at 500 MHz (the plan's "Review of the first built heads") found
+that the committed heads did not follow VIN over the upper part of the span. The table keeps the two
+findings that the clocked track bench and the bootstrap and phase-generator sizing answer; the
+findings on the share half, the CI budget, the injected offset and the mismatch (H3 to H8) are the
+subject of the transfer, calibration and noise benches to come and are listed there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The clocked head did not follow VIN above mid-span: SKY130 extracted, tt, V3 moved by less
+       than 1 mV from VIN = 1.2 V to 2.1 V and A - VIN was -613 mV at the sampling edge with VIN at
+       2.1 V; SG13G2 extracted, ss_cold, G - VIN was -0.33 V at 1.5 V. The old track bench stopped the
+       clock and could not see it.
+     - high
+     - Bootstrap capacitors as PMOS capacitors on the top plate, so that the bottom plate that VIN
+       lifts carries only their gate; the bootstrap sized for the extracted loads of G, P, Q and H with
+       a predicted rise; the layout in facing bands, which cut the wiring of G by about 40%.
+     - The track bench clocked at every level (``bin/leymo bench track``), run by sign-off at three
+       corners, and ``make check-clocked``, which holds the rise of G and the tracking error at every
+       corner and level. Both requirements are still missed on both kits and stand in
+       ``signoff/pending`` as ``leymo:clocked:KIT_gate_rise`` and ``leymo:clocked:KIT_track_error``
+       with their best figures; ``doc/clocked.rst`` records the figures and attempts.
+   * - H2
+     - The phases were far shorter than the sizing assumed: extracted SG13G2 at ss_cold had gaps of
+       379 ps and 409 ps and a track phase of 477 ps, and G needed 400 ps to reach 0.8 VDD; SKY130 at
+       tt had gaps of 222 ps and 227 ps and a track phase of 705 ps.
+     - high
+     - The phase generator sized by stage effort against its extracted loads, with an inverter that
+       delays the track side's clock; phase lengths, gaps and rise predicted at every corner and the
+       measured ones fed back into ``specs/head.tcl`` once.
+     - The phase and rise tables of ``bin/leymo size KIT`` beside the figures measured by the track
+       bench; the gap budget of the sizing (``tests/size.test``, ``tests/timing.test``). The gaps are
+       now 134 ps to 232 ps over both kits and three corners, the track phase 867 ps to 904 ps.
+
+Review of the clocked bootstrap
+-------------------------------
+
+The change of the bootstrap capacitors and the new sizing were read against the requirements and the
+plan, before layout, by a reviewer who had no part in them, with short clocked ngspice decks on the
+schematic netlists of that design at three corners, once bare and once with the sizing's wiring
+allowances added as grounded capacitors. The figures below are from those decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the wiring added, the share collapses at the top of the span: A - C read before SHR falls
+       is 57% of the step at ss_cold with VIN at 2.1 V on SKY130 and 83% at 1.5 V on SG13G2; GS peaks
+       at 2.83 V to 2.86 V (SKY130) and 1.87 V to 1.91 V (SG13G2) against 3.05 V and 2.04 V predicted,
+       and a 17-level cubic fit leaves 3.0% and 7.2% of span.
+     - high
+     - Not fixed here: Cs and S2a to be sized for VDD + 0.3 V with the wiring and the well counted,
+       and share completeness made a sizing budget.
+     - Open. The track bench prints ``share_error_pct`` at every level; the share budgets stand in
+       ``signoff/pending``.
+   * - C2
+     - G misses a third of the track phase at VDD + 0.3 V once the wiring is counted (SG13G2 ss_cold
+       312 ps against 291 ps; SKY130 with the well 310 ps and 337 ps at ss_cold and ff_hot), and the
+       predicted rise is 19% to 67% optimistic against the sizing's own loads.
+     - high
+     - The capacitor well counted in the top-plate load (``well_ff_per_ff``), the precharge level in
+       the boost, the rise model extended by the slope of each step and the drop across MBT, and the
+       margins set from the first clocked runs of the band layout.
+     - ``tests/timing.test``; the rise on the SKY130 schematic at tt against the prediction
+       (``tests/track.test``, 159.8 ps measured against 149.5 ps). Still open on the extracted heads:
+       ``leymo:clocked:KIT_gate_rise``.
+   * - C3
+     - Kickback into VIN at the sampling edge: MBQ pulls Q down while the wide MBI still ties it to
+       VIN, drawing 2 mA to 3.6 mA; V3 moves by 7.2 mV (SKY130, 0.9 V) and 9.6 mV (SG13G2, 0.6 V)
+       between a 50 ohm and a 1 mohm source at tt.
+     - high
+     - Tried: MBQ released in share only, which cut the change of V3 from 13.5 mV to 5.8 mV in a
+       SKY130 schematic run, but shortened the precharge to the share phase and lost 0.12 V of the
+       capacitor's charge in extraction, so it was taken back. Open: the turn-off order (S1 and MBI off
+       before Q is pulled down) is the fix to make.
+     - Open. The error repeats from cycle to cycle and is calibrated out with the source that the
+       calibration bench uses; no bench yet varies the source.
+   * - C4
+     - At -0.3 V the top plate sits 0.41 V below VDD in track, so MBP conducts about 32 uA from VDD
+       through the stack and MBI into VIN at ff_hot: A moves 1.6 mV to 1.8 mV on SKY130 and 4.5 mV
+       to 4.8 mV on SG13G2 against the 1 mV budget.
+     - medium
+     - The sizing's leakage line now counts MBP's current at the low end of the span. Tried: a
+       second precharge PMOS in a VDD well on the track phase, which blocks the path but doubled the
+       precharge devices and their gate load, so it was taken back.
+     - The leakage budget of ``bin/leymo size``; on SG13G2 it stands in ``signoff/pending``
+       (``leymo:miss:budget_sg13g2_leakage``). The hand estimate of MBP's current is lower than the
+       reviewer's simulation, so the SKY130 line reads met on an estimate that the calibration bench
+       at ff_hot must confirm.
+   * - C5
+     - Device voltages over the rating that are new or worse: S5n drain to gate 2.46 V to 2.53 V on
+       SKY130 and up to 2.19 V on SG13G2, because M floats between S5 off and S1 on; MBI drain to source
+       2.29 V; MBHP and MBH2 2.16 V at -0.3 V; MSD1 2.09 V; S4n gate to source 1.34 V on SG13G2.
+     - medium
+     - Not fixed: hold M at VCLAMP through both gaps, and report these devices.
+     - Open, with the device-voltage report on the pending list.
+   * - C6
+     - The sizing's own area table gave 5,378 um2 on SKY130 against 4,000 um2, a row that the earlier
+       design met.
+     - high
+     - The bootstrap search takes the least area within the rise budget; the layout in facing bands.
+     - The area row of sign-off: SKY130 now measures under 4,000 um2. SG13G2 grew and stays pending.
+   * - C7
+     - The SG13G2 sizing stopped on two unlisted budgets.
+     - low
+     - Each unmet budget is listed as ``leymo:miss:budget_KIT_NAME`` with its figure.
+     - ``bin/leymo size`` exits non-zero on an unlisted unmet budget (``tests/tool.test``).
+   * - C8
+     - At -0.3 V the share switches begin to conduct while G is still 0.06 V to 0.23 V above VSS, so
+       S1 keeps 0.42 V to 0.63 V of gate drive for a few tens of ps.
+     - low
+     - Not fixed: a faster final pull-down of G, or GS held until G is low.
+     - Open.
+
+What was run for this review: clocked ngspice decks on the schematic netlists of the changed design at
+tt, ff_hot and ss_cold at -0.3 V, mid-span and VDD + 0.3 V, bare and with wiring, a 17-level calibration
+sweep at ss_cold, source-impedance and leakage break-downs, device voltages, and a start-up from
+uncharged capacitors. Extracted netlists, coupling capacitance, Monte Carlo and noise were not part of
+it.

@@ -375,11 +375,11 @@ proc leymo::size::size {spec limits tables {bandwidth_target ""} {round 0}} {
     return $design
 }
 
-# NMOS capacitor of equal fingers: {finger width, length, fingers}, at the lowest density of the corners
-proc leymo::size::mos_capacitor {spec tables corners capacitance} {
+# MOS capacitor of equal fingers: {finger width, length, fingers}, at the lowest density of the corners
+proc leymo::size::mos_capacitor {spec tables corners capacitance {density_fact moscap_ff_um2}} {
     set density 1e9
     foreach corner $corners {
-        set density [expr {min($density, [fact $tables moscap_ff_um2 $corner])}]
+        set density [expr {min($density, [fact $tables $density_fact $corner])}]
     }
     set width [dict get $spec moscap_width]
     set length [dict get $spec moscap_length]
@@ -595,16 +595,9 @@ proc leymo::size::gate_rise_at {design corner reference wiring} {
         [dict get $design cb_ff] $track $bootstrap [dict get $delays PT1]]
 }
 
-# PMOS capacitor of equal fingers in inversion: {finger width, length, fingers}
+# PMOS capacitor of equal fingers in inversion
 proc leymo::size::pmos_capacitor {spec tables corners capacitance} {
-    set density 1e9
-    foreach corner $corners {
-        set density [expr {min($density, [fact $tables pmoscap_ff_um2 $corner])}]
-    }
-    set width [dict get $spec moscap_width]
-    set length [dict get $spec moscap_length]
-    set fingers [expr {max(1, int(ceil($capacitance / ($density * $width * $length))))}]
-    return [list $width $length $fingers]
+    return [mos_capacitor $spec $tables $corners $capacitance pmoscap_ff_um2]
 }
 
 # On-resistance of a share switch at a node voltage: an NMOS on the boosted share gate, scaled from the
