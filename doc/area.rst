@@ -89,6 +89,15 @@ the wiring on G, P, Q and H, and it also shortened the head: 2,755.9 um2 in
 ``signoff run signoff/head_sg13g2.toml --only drc,lvs,pex`` at commit "Layout in facing bands ..." and
 its follow-ups, against 2,832.2 um2 just before them, with the sizing unchanged.
 
+Shielded channels
+-----------------
+
+Keeping the held nets apart from the phase nets costs the SG13G2 head two VSS shield slots, in the
+switch channel and in the track bootstrap's, which come to one slot more than before in all: 3,210.8 um2 in
+``signoff run signoff/head_sg13g2.toml --only drc,lvs,pex`` against 3,177 um2 before, with the sizing
+unchanged. The SKY130 head went the other way, to 3,734.2 um2 from 3,842.6 um2, because the writer now
+takes a plan of two bands there.
+
 What is left
 ------------
 

@@ -7,7 +7,7 @@ namespace eval leymo::layout {
 
     # Kit tables. A draw procedure names a kit value as [kit NAME] (one word) or {*}[kit NAME] (words
     # in place), and the writer puts the value itself into the script. Rules are in Magic internal
-    # units of 5 nm.
+    # units of 5 nm; link_apart is the 8 um reach of the extracted sidewall coupling.
     # On SG13G2 the Metal1 pads are 0.42 um tall for the 0.09 um2 area rule, so tracks are 0.6 um apart
     # and a via1 pad sits 0.26 um above a narrow contact, and the gate strap is kept under the poly
     # contacts, so that a 0.15 um device keeps 0.18 um of Metal1 between gate and diffusion. There is no
@@ -22,7 +22,7 @@ namespace eval leymo::layout {
         via2 56 via2_m2 74 track 68 track_pitch 128 track_end 40 track_min 160
         via3 64 m4_stub 66 stub_clear 86 stub_pad 74 m3_space 60
         tap 100 tap_contact 34 tap_reach 2400 ring_band 200 ring_margin 100
-        row_gap 60 group_gap 300
+        row_gap 60 group_gap 300 link_apart 1600
     } \
             generator sky130:: \
             nmos sky130_fd_pr__nfet_01v8 \
@@ -43,7 +43,7 @@ namespace eval leymo::layout {
         via2 44 via2_m2 132 track 60 track_pitch 120 track_end 40 track_min 160
         via3 44 m4_stub 84 stub_clear 86 stub_pad 60 m3_space 60
         tap 100 tap_contact 32 tap_reach 3200 ring_band 200 ring_margin 100
-        row_gap 60 group_gap 300
+        row_gap 60 group_gap 300 link_apart 1600
         via4 44 via5 124 tm1 328 mim_margin 120
     } \
             generator sg13g2:: \
@@ -556,9 +556,25 @@ proc leymo::layout::draw::assign_tracks {pins} {
     return [dict create span $span level $level count $count]
 }
 
+# Held signals and the phases that would kick them through the wiring; the rest is quiet. Magic's
+# extraction couples facing edges up to 8 um apart unless a shape lies between them, so an empty slot
+# parts two tracks hardly at all and only a track between does.
+proc leymo::layout::draw::net_class {net} {
+    switch -- [string trimright $net +] {
+        A - M - N - B - C - G {return sensitive}
+        TRK - TRKB - SHR - SHRB - T0 - S0 - SCLKB - SCLKD - GS - SCLK {return switching}
+    }
+    return quiet
+}
+
+proc leymo::layout::draw::clash {first second} {
+    return [expr {[lsort [list [net_class $first] [net_class $second]]] eq {sensitive switching}}]
+}
+
 # Tracks on two layers: in each slot met1 takes nets of this channel alone, met3 the rest.
 # Nets in fixed land on met3, where the via3 of a link or a plate can reach them. Each pair {a b}
-# in below puts a's slot under b's, far enough for the via pads of their stubs to clear.
+# in below puts a's slot under b's, far enough for the via pads of their stubs to clear. A net
+# never goes over one of the other kind on met1 in its slot.
 proc leymo::layout::draw::assign_layers {pins fixed {below {}}} {
     set span [dict get [assign_tracks $pins] span]
     set remaining [lsort [dict keys $span]]
@@ -587,6 +603,7 @@ proc leymo::layout::draw::assign_layers {pins fixed {below {}}} {
         if {$slot > [dict size $span] * ($separation + 1)} {
             error "layout: stubs block each other in a channel"
         }
+        set under {}
         foreach metal {m1 m3} {
             set entries {}
             foreach net $ready {
@@ -600,8 +617,22 @@ proc leymo::layout::draw::assign_layers {pins fixed {below {}}} {
                     lappend left $net
                     continue
                 }
+                set stacked 0
+                foreach other $under {
+                    lassign $other name first last
+                    if {[clash $net $name] && $low < $last && $first < $high} {
+                        set stacked 1
+                    }
+                }
+                if {$stacked} {
+                    lappend left $net
+                    continue
+                }
                 dict set level $net $slot
                 dict set layer $net $metal
+                if {$metal eq "m1"} {
+                    lappend under $entry
+                }
                 set edge $high
             }
             set ready $left
@@ -1716,8 +1747,11 @@ proc leymo::layout::draw::net_weight {net} {
 
 # Slots of a channel reordered so that a slot whose nets pull more towards the lower row sits nearer to
 # it, as far as the pairs of stubs allow; the pull of a net is its weight for each pin below less its
-# weight for each pin above
-proc leymo::layout::draw::order_slots {tracks lower upper pairs} {
+# weight for each pin above. The clashes between sensitive and switching nets come before the pull, and
+# VSS shields part the tracks of the two kinds that the order leaves facing each other. Each pass is
+# {net x up}, {net x down} or {net x NET}, an m4 line leaving the track of net at x towards the band
+# above, the band below or the track of NET.
+proc leymo::layout::draw::order_slots {tracks lower upper pairs {passes {}}} {
     set count [dict get $tracks count]
     set pull [lrepeat $count 0]
     foreach pin $lower {
@@ -1731,11 +1765,13 @@ proc leymo::layout::draw::order_slots {tracks lower upper pairs} {
         lset pull $slot [expr {[lindex $pull $slot] - [net_weight $net]}]
     }
     set before [lrepeat $count {}]
+    set bounds {}
     foreach pair $pairs {
         lassign $pair first second
         set from [dict get $tracks level $first]
         set to [dict get $tracks level $second]
         lset before $to [lsort -unique [concat [lindex $before $to] $from]]
+        lappend bounds [list $from $to]
     }
 
     # ready slot with the strongest pull first
@@ -1760,19 +1796,396 @@ proc leymo::layout::draw::order_slots {tracks lower upper pairs} {
         dict set place $best $next
         incr next
     }
-    foreach pair $pairs {
-        lassign $pair first second
-        set from [dict get $place [dict get $tracks level $first]]
-        set to [dict get $place [dict get $tracks level $second]]
-        if {$to - $from < [stub_slots]} {
-            return $tracks
+    set order [lrepeat $count 0]
+    dict for {slot position} $place {
+        lset order $position $slot
+    }
+    if {![slots_apart $order $bounds]} {
+        set order [lsort -integer [dict keys $place]]
+    }
+
+    # then the clashes, taking the best move of one slot while that helps
+    set clashes [clashes $tracks $lower $upper $passes]
+    if {[llength [concat {*}[dict values $clashes]]] > 0} {
+        set score [order_score $order $clashes $pull]
+        while {1} {
+            set best ""
+            for {set from 0} {$from < $count} {incr from} {
+                for {set to 0} {$to < $count} {incr to} {
+                    if {$to == $from} {
+                        continue
+                    }
+                    set trial [linsert [lreplace $order $from $from] $to [lindex $order $from]]
+                    if {![slots_apart $trial $bounds]} {
+                        continue
+                    }
+                    set trial_score [order_score $trial $clashes $pull]
+                    if {[score_less $trial_score [expr {$best eq "" ? $score : [lindex $best 1]}]]} {
+                        set best [list $trial $trial_score]
+                    }
+                }
+            }
+            if {$best eq ""} {
+                break
+            }
+            lassign $best order score
         }
+    }
+
+    set position [dict create]
+    set index 0
+    foreach slot $order {
+        dict set position $slot $index
+        incr index
     }
     set level [dict create]
     dict for {net slot} [dict get $tracks level] {
-        dict set level $net [dict get $place $slot]
+        dict set level $net [dict get $position $slot]
     }
     dict set tracks level $level
+    return [shield_slots $tracks]
+}
+
+# Whether an order of slots keeps the stubs of each pair of slots {from to} apart
+proc leymo::layout::draw::slots_apart {order bounds} {
+    foreach bound $bounds {
+        lassign $bound from to
+        if {[lsearch -exact $order $to] - [lsearch -exact $order $from] < [stub_slots]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Clashes of a channel, by slot. Facing: a sensitive and a switching track that overlap along the
+# channel, with the other tracks that could part them: on their layer where they share one, on either
+# where they do not (those pairs count only within two slots). Crossings: a stub or m4 line of one kind
+# over a track of the other, as {from bound over count}, where the line runs from the track in slot
+# from towards bound (lower, upper or a slot). Edges: pins of a row under a track of the other kind,
+# as {row slot covers count}. Runs: stubs of the two kinds side by side in a row, as
+# {row first second between weight}.
+proc leymo::layout::draw::clashes {tracks lower upper passes} {
+    set nets [lsort [dict keys [dict get $tracks level]]]
+    set facing {}
+    foreach first $nets {
+        if {[net_class $first] ne "sensitive"} {
+            continue
+        }
+        lassign [dict get $tracks span $first] a1 a2
+        set first_layer [track_layer $tracks $first]
+        foreach second $nets {
+            if {[net_class $second] ne "switching"} {
+                continue
+            }
+            lassign [dict get $tracks span $second] b1 b2
+            set low [expr {max($a1, $b1)}]
+            set high [expr {min($a2, $b2)}]
+            if {$low >= $high} {
+                continue
+            }
+            set same [expr {$first_layer eq [track_layer $tracks $second]}]
+            set covers {}
+            foreach net $nets {
+                if {$net in [list $first $second] || ($same && [track_layer $tracks $net] ne $first_layer)} {
+                    continue
+                }
+                lassign [dict get $tracks span $net] c1 c2
+                set c1 [expr {max($c1, $low)}]
+                set c2 [expr {min($c2, $high)}]
+                if {$c1 < $c2} {
+                    lappend covers [list [dict get $tracks level $net] $c1 $c2]
+                }
+            }
+            lappend facing [list [dict get $tracks level $first] [dict get $tracks level $second] $low $high \
+                [expr {$same ? $first_layer : "both"}] $covers]
+        }
+    }
+    set lines {}
+    foreach pin $lower {
+        lappend lines [list {*}[lrange $pin 0 1] lower]
+    }
+    foreach pin $upper {
+        lappend lines [list {*}[lrange $pin 0 1] upper]
+    }
+    foreach pass $passes {
+        lassign $pass net x bound
+        if {$bound eq "up"} {
+            set bound upper
+        } elseif {$bound eq "down"} {
+            set bound lower
+        } else {
+            set bound [dict get $tracks level $bound]
+        }
+        lappend lines [list $net $x $bound]
+    }
+    set crossings {}
+    foreach line $lines {
+        lassign $line net x bound
+        if {[net_class $net] eq "quiet"} {
+            continue
+        }
+        foreach other $nets {
+            lassign [dict get $tracks span $other] low high
+            if {[clash $net $other] && $x > $low && $x < $high} {
+                lappend crossings [list [dict get $tracks level $net] $bound [dict get $tracks level $other]]
+            }
+        }
+    }
+
+    # pins of a row under a track of the other kind, and the tracks that could lie between
+    set edges {}
+    foreach row {lower upper} {
+        foreach pin [set $row] {
+            lassign $pin net x
+            if {[net_class $net] eq "quiet"} {
+                continue
+            }
+            set over {}
+            set covers {}
+            foreach other $nets {
+                lassign [dict get $tracks span $other] low high
+                if {$x > $low && $x < $high} {
+                    if {[clash $net $other]} {
+                        lappend over [dict get $tracks level $other]
+                    } else {
+                        lappend covers [dict get $tracks level $other]
+                    }
+                }
+            }
+            foreach slot $over {
+                lappend edges [list $row $slot $covers]
+            }
+        }
+    }
+
+    # stubs of a row near each other run side by side up to the nearer of their two tracks, less the
+    # height where a stub between them stands in the way; closer ones count more
+    set runs {}
+    set reach [expr {4 * [rule pitch_gap]}]
+    foreach row {lower upper} {
+        set sorted [lsort -integer -index 1 [set $row]]
+        set index 0
+        foreach pin $sorted {
+            lassign $pin net x
+            incr index
+            if {[net_class $net] eq "quiet"} {
+                continue
+            }
+            set between {}
+            foreach other [lrange $sorted $index end] {
+                lassign $other name where
+                if {$where - $x >= $reach} {
+                    break
+                }
+                if {[clash $net $name]} {
+                    lappend runs [list $row [dict get $tracks level $net] [dict get $tracks level $name] $between \
+                        [expr {double([rule pitch_gap]) / max($where - $x, 1)}]]
+                }
+                lappend between [dict get $tracks level $name]
+            }
+        }
+    }
+
+    # the same clash from several pins counts once, with its weight
+    set merged [dict create]
+    foreach key {crossings edges} {
+        set counts [dict create]
+        foreach entry [set $key] {
+            dict incr counts $entry
+        }
+        dict set merged $key [lmap {entry count} $counts {list {*}$entry $count}]
+    }
+    set weights [dict create]
+    foreach run $runs {
+        set entry [lrange $run 0 end-1]
+        if {![dict exists $weights $entry]} {
+            dict set weights $entry 0.0
+        }
+        dict set weights $entry [expr {[dict get $weights $entry] + [lindex $run end]}]
+    }
+    dict set merged runs [lmap {entry weight} $weights {list {*}$entry $weight}]
+    return [dict create facing $facing {*}$merged]
+}
+
+# Facing pairs that no track between parts, at the given positions of the slots, each as
+# {low high layer end}: the positions of its two slots, the layer a shield needs, its far end
+proc leymo::layout::draw::open_pairs {position facing} {
+    set open {}
+    foreach pair $facing {
+        lassign $pair first second low high layer covers
+        set a [lindex $position $first]
+        set b [lindex $position $second]
+        set bottom [expr {min($a, $b)}]
+        set top [expr {max($a, $b)}]
+        if {$layer eq "both" && $top - $bottom > 2} {
+            continue
+        }
+        if {[covered $position $pair] < $high - $low} {
+            lappend open [list $bottom $top [expr {$layer eq "m1" ? "m1" : "m3"}] $high]
+        }
+    }
+    return $open
+}
+
+# Length of a pair {first second low high layer covers} that the tracks between its slots cover
+proc leymo::layout::draw::covered {position pair} {
+    lassign $pair first second low high layer covers
+    set bottom [expr {min([lindex $position $first], [lindex $position $second])}]
+    set top [expr {max([lindex $position $first], [lindex $position $second])}]
+    set intervals {}
+    foreach cover $covers {
+        lassign $cover slot c1 c2
+        set c [lindex $position $slot]
+        if {$c > $bottom && $c < $top} {
+            if {$c1 == $low && $c2 == $high} {
+                return [expr {$high - $low}]
+            }
+            lappend intervals [list $c1 $c2]
+        }
+    }
+    set length 0
+    set edge $low
+    foreach interval [lsort -integer -index 0 $intervals] {
+        lassign $interval c1 c2
+        if {$c2 > $edge} {
+            incr length [expr {$c2 - max($c1, $edge)}]
+            set edge $c2
+        }
+    }
+    return $length
+}
+
+# Gaps that part every open pair, fewest first: a shield in gap g lies between positions g - 1 and g
+proc leymo::layout::draw::shield_gaps {open} {
+    set gaps {}
+    set gap -1
+    foreach pair [lsort -integer -index 1 $open] {
+        lassign $pair bottom top
+        if {$top == $bottom} {
+            continue
+        }
+        if {!($gap > $bottom && $gap <= $top)} {
+            set gap $top
+            lappend gaps $gap
+        }
+    }
+    return $gaps
+}
+
+# Score of an order: its clashes, then its pull (low when slots that pull down sit low). The clashes
+# count the crossings, pins under a track of the other kind and slots of side by side stubs, and ten
+# for each shield the order needs, as a shield slot costs area
+proc leymo::layout::draw::order_score {order clashes pull} {
+    set position [lrepeat [llength $order] 0]
+    set index 0
+    foreach slot $order {
+        lset position $slot $index
+        incr index
+    }
+    set shields [llength [shield_gaps [open_pairs $position [dict get $clashes facing]]]]
+    set crossed 0
+    foreach crossing [dict get $clashes crossings] {
+        lassign $crossing from bound over count
+        set a [lindex $position $from]
+        set c [lindex $position $over]
+        if {$bound eq "lower"} {
+            set hit [expr {$c < $a}]
+        } elseif {$bound eq "upper"} {
+            set hit [expr {$c > $a}]
+        } else {
+            set b [lindex $position $bound]
+            set hit [expr {$c > min($a, $b) && $c < max($a, $b)}]
+        }
+        incr crossed [expr {$hit * $count}]
+    }
+    foreach edge [dict get $clashes edges] {
+        lassign $edge row slot covers count
+        set a [lindex $position $slot]
+        set places [lmap cover $covers {lindex $position $cover}]
+        if {[llength $places] == 0} {
+            incr crossed $count
+        } elseif {$row eq "lower" ? [tcl::mathfunc::min {*}$places] > $a : [tcl::mathfunc::max {*}$places] < $a} {
+            incr crossed $count
+        }
+    }
+    # a stub from the lower row to position p passes p + 1 slots, one from the upper row last - p + 1
+    set last [expr {[llength $order] - 1}]
+    foreach run [dict get $clashes runs] {
+        lassign $run row first second between weight
+        set a [lindex $position $first]
+        set b [lindex $position $second]
+        set places [lmap slot $between {lindex $position $slot}]
+        if {$row eq "lower"} {
+            set length [expr {min($a, $b) + 1}]
+            if {[llength $places] > 0} {
+                set length [expr {$length - [tcl::mathfunc::max {*}$places] - 1}]
+            }
+        } else {
+            set length [expr {$last - max($a, $b) + 1}]
+            if {[llength $places] > 0} {
+                set length [expr {$length - ($last - [tcl::mathfunc::min {*}$places] + 1)}]
+            }
+        }
+        if {$length > 0} {
+            set crossed [expr {$crossed + $weight * $length}]
+        }
+    }
+    set weight 0
+    set index 0
+    foreach slot $order {
+        incr weight [expr {[lindex $pull $slot] * $index}]
+        incr index
+    }
+    return [list [expr {10 * $shields + $crossed}] $weight]
+}
+
+proc leymo::layout::draw::score_less {first second} {
+    foreach a $first b $second {
+        if {$a != $b} {
+            return [expr {$a < $b}]
+        }
+    }
+    return 0
+}
+
+# VSS shields in the gaps that part the open pairs, each in a slot of its own on met3, or on met1
+# where the tracks of a pair both are, from the ring, where it meets VSS, to the far end of the pairs
+proc leymo::layout::draw::shield_slots {tracks} {
+    set count [dict get $tracks count]
+    set position {}
+    for {set slot 0} {$slot < $count} {incr slot} {
+        lappend position $slot
+    }
+    set open [open_pairs $position [dict get [clashes $tracks {} {} {}] facing]]
+    set gaps [shield_gaps $open]
+    if {[llength $gaps] == 0} {
+        return $tracks
+    }
+    set start [expr {[dict exists $tracks span VSS] ? [lindex [dict get $tracks span VSS] 0] : 0}]
+    set shields 0
+    foreach gap [lsort -integer -decreasing $gaps] {
+        set end $start
+        set layers {}
+        foreach pair $open {
+            lassign $pair bottom top layer high
+            if {$bottom < $gap && $top >= $gap} {
+                set end [expr {max($end, $high)}]
+                lappend layers $layer
+            }
+        }
+        set level [dict create]
+        dict for {net slot} [dict get $tracks level] {
+            dict set level $net [expr {$slot >= $gap ? $slot + 1 : $slot}]
+        }
+        foreach metal [lsort -unique $layers] {
+            incr shields
+            dict set level VSS/$shields $gap
+            dict set tracks layer VSS/$shields $metal
+            dict set tracks span VSS/$shields [list $start [expr {$end + [rule track_end]}]]
+        }
+        dict set tracks level $level
+        dict incr tracks count
+    }
     return $tracks
 }
 
@@ -1861,7 +2274,8 @@ proc leymo::layout::draw::stack_layout {bands caps labels {draw 1}} {
         }
         incr index
     }
-    # every channel reaches the ring with its VSS track, so VSS needs no link; weighty nets go first
+    # every channel reaches the ring with its VSS track, so VSS needs no link but as a shield; weighty
+    # nets go first
     set links {}
     set order [lsort -integer -decreasing -index 0 [lmap net [lsort [dict keys $where]] {list [net_weight $net] $net}]]
     foreach net [lmap entry $order {lindex $entry 1}] {
@@ -1876,14 +2290,24 @@ proc leymo::layout::draw::stack_layout {bands caps labels {draw 1}} {
             set low [expr {max($low, $a)}]
             set high [expr {min($high, $b)}]
         }
+        set apart [link_rivals $net $list $links]
         if {$low + 80 <= $high} {
-            set x [link_x [expr {$low + 40}] [expr {$high - 40}] $taken $draw]
+            set x [link_x [expr {$low + 40}] [expr {$high - 40}] $taken $draw $apart]
         } else {
-            set x [link_x $high $low $taken $draw]
+            set x [link_x $high $low $taken $draw $apart]
         }
         lappend taken $x
         lappend links [list [lrepeat [llength $list] $net] $x $list]
     }
+    set lines $links
+    foreach jumper $jumpers {
+        lassign $jumper net x index
+        lappend lines [list [list $net $net+] $x [list $index $index]]
+    }
+    foreach pin $cap_pins {
+        lappend lines [list [lindex $pin 0] [lindex $pin 1] $count]
+    }
+    lappend links {*}[link_shields $links $lines]
     set tracks {}
     set index 0
     foreach pins $channel_pins {
@@ -1924,7 +2348,33 @@ proc leymo::layout::draw::stack_layout {bands caps labels {draw 1}} {
         lappend ops {*}[dict get $lower ops]
         set right [expr {max($right, [dict get $lower right])}]
         set row_top [dict get $lower top]
-        set channel [order_slots [lindex $tracks $index] [lindex $channel_lower $index] [lindex $channel_upper $index] [lindex $pairs $index]]
+        set passes {}
+        foreach link $links {
+            lassign $link nets x list
+            set at [lsearch -exact $list $index]
+            if {$at < 0} {
+                continue
+            }
+            if {$index < [lindex $list end]} {
+                lappend passes [list [lindex $nets $at] $x up]
+            }
+            if {$index > [lindex $list 0]} {
+                lappend passes [list [lindex $nets $at] $x down]
+            }
+        }
+        foreach jumper $jumpers {
+            lassign $jumper net x channel
+            if {$channel == $index} {
+                lappend passes [list $net $x $net+]
+            }
+        }
+        if {$index == $last} {
+            foreach pin $cap_pins {
+                lappend passes [list {*}[lrange $pin 0 1] up]
+            }
+        }
+        set channel [order_slots [lindex $tracks $index] [lindex $channel_lower $index] [lindex $channel_upper $index] \
+            [lindex $pairs $index] $passes]
         set named [dict create]
         dict for {net port} $labels {
             if {[dict exists $channel level $net]} {
@@ -1932,7 +2382,12 @@ proc leymo::layout::draw::stack_layout {bands caps labels {draw 1}} {
                 dict unset labels $net
             }
         }
-        set side [list [list VSS $ring_x]]
+        set side {}
+        foreach net [dict keys [dict get $channel level]] {
+            if {$net eq "VSS" || [string match VSS/* $net]} {
+                lappend side [list $net $ring_x]
+            }
+        }
         set channel_top [channel_top $channel $row_top]
         set upper_pins {}
         if {[llength [dict get $band upper]] > 0} {
@@ -2019,8 +2474,9 @@ proc leymo::layout::draw::stack_layout {bands caps labels {draw 1}} {
 # m4 link position for a net in several channels, clear of every other met4 line. With spread, the
 # spot inside the window from low to high farthest from the other lines wins, up to three spacings,
 # because long links side by side couple. Otherwise, or where the window has no room, the free spot
-# nearest its middle wins.
-proc leymo::layout::draw::link_x {low high taken {spread 1}} {
+# nearest its middle wins. Lines in apart are links of the other kind beside this one: a spot out of
+# their reach comes first, then one that leaves room for a shield between.
+proc leymo::layout::draw::link_x {low high taken {spread 1} {apart {}}} {
     set clear [expr {[rule m4_stub] + 60}]
     set middle [expr {($low + $high) / 2}]
     set best ""
@@ -2032,15 +2488,15 @@ proc leymo::layout::draw::link_x {low high taken {spread 1}} {
         if {$room < $clear} {
             continue
         }
-        set score [list $room [expr {-abs($x - $middle)}]]
-        if {$best eq "" || [lindex $score 0] > [lindex $best 1 0]
-                || ([lindex $score 0] == [lindex $best 1 0] && [lindex $score 1] > [lindex $best 1 1])} {
+        set score [list [link_reach $x $apart] $room [expr {-abs($x - $middle)}]]
+        if {$best eq "" || [score_less [lindex $best 1] $score]} {
             set best [list $x $score]
         }
     }
-    if {$best ne ""} {
+    if {$best ne "" && ([llength $apart] == 0 || [lindex $best 1 0] > 0)} {
         return [lindex $best 0]
     }
+    set first ""
     for {set step 0} {$step < 2000} {incr step} {
         set offset [expr {($step % 2 == 0 ? 1 : -1) * (($step + 1) / 2) * 24}]
         set x [expr {$middle + $offset}]
@@ -2051,11 +2507,105 @@ proc leymo::layout::draw::link_x {low high taken {spread 1}} {
                 break
             }
         }
-        if {$free} {
+        if {!$free} {
+            continue
+        }
+        if {[link_reach $x $apart] > 0} {
             return $x
         }
+        if {$first eq ""} {
+            set first $x
+        }
+        if {abs($offset) > [rule link_apart]} {
+            break
+        }
+    }
+    if {$first ne ""} {
+        return $first
     }
     error "layout: no room for a met4 link"
+}
+
+# 2 where a line at x is out of reach of every line in apart, 1 where a shield fits between, else 0
+proc leymo::layout::draw::link_reach {x apart} {
+    set clear [expr {[rule m4_stub] + 60}]
+    set near [rule link_apart]
+    foreach other $apart {
+        set near [expr {min($near, abs($other - $x))}]
+    }
+    if {$near >= [rule link_apart]} {
+        return 2
+    }
+    return [expr {$near >= 2 * $clear}]
+}
+
+# Lines of links of the other kind that share a stretch between channels with one over list
+proc leymo::layout::draw::link_rivals {net list links} {
+    set rivals {}
+    foreach link $links {
+        lassign $link nets x other
+        if {[clash $net [lindex $nets 0]]
+                && max([lindex $list 0], [lindex $other 0]) < min([lindex $list end], [lindex $other end])} {
+            lappend rivals $x
+        }
+    }
+    return $rivals
+}
+
+# VSS links between links of the two kinds that run side by side within reach with no met4 line
+# between, each over the channels the two share. Each line is {nets x channels}, and a shield keeps
+# clear of those that reach its channels.
+proc leymo::layout::draw::link_shields {links lines} {
+    set clear [expr {[rule m4_stub] + 60}]
+    set shields {}
+    foreach link $links {
+        lassign $link nets x list
+        if {[net_class [lindex $nets 0]] ne "sensitive"} {
+            continue
+        }
+        foreach other $links {
+            lassign $other names y others
+            set first [expr {max([lindex $list 0], [lindex $others 0])}]
+            set last [expr {min([lindex $list end], [lindex $others end])}]
+            if {![clash [lindex $nets 0] [lindex $names 0]] || $first >= $last || abs($x - $y) >= [rule link_apart]} {
+                continue
+            }
+            set low [expr {min($x, $y)}]
+            set high [expr {max($x, $y)}]
+            set parted 0
+            foreach line [concat $links $shields] {
+                lassign $line line_nets line_x span
+                if {$line_x > $low && $line_x < $high && max($first, [lindex $span 0]) < min($last, [lindex $span end])} {
+                    set parted 1
+                }
+            }
+            if {$parted} {
+                continue
+            }
+            set spot ""
+            for {set z [expr {$low + $clear}]} {$z <= $high - $clear} {incr z 24} {
+                set free 1
+                foreach line [concat $lines $shields] {
+                    lassign $line line_nets line_x span
+                    if {abs($line_x - $z) < $clear && max($first, [lindex $span 0]) <= min($last, [lindex $span end])} {
+                        set free 0
+                    }
+                }
+                if {$free && ($spot eq "" || abs($z - ($low + $high) / 2) < abs($spot - ($low + $high) / 2))} {
+                    set spot $z
+                }
+            }
+            if {$spot eq ""} {
+                continue
+            }
+            set span {}
+            for {set index $first} {$index <= $last} {incr index} {
+                lappend span $index
+            }
+            lappend shields [list [lrepeat [llength $span] VSS] $spot $span]
+        }
+    }
+    return $shields
 }
 
 proc leymo::layout::draw::track_centres {tracks base} {

@@ -75,6 +75,15 @@ the track bootstrap and the phase generator and switches either way round, costs
 weighted wire lengths (G first, then P, Q, H, A and M) and keeps the cheapest for its area. G, P, Q, H,
 TRK, TRKB, SHR, SHRB and GS are labelled in the top cell beside the ports and A, B, C, M and N.
 
+The held nets A, M, N, B, C and G are kept away from the phase nets TRK, TRKB, SHR, SHRB, T0, S0, SCLKB,
+SCLKD, GS and SCLK. Magic's extraction couples facing edges up to 8 um apart unless another shape lies
+between them, so an empty slot does not part two tracks and only a track between them does. A slot never
+holds a held net on met1 under a phase net on met3. The writer orders the slots of each channel so that
+a track lies between every held and phase track that face each other and so that few stubs and links
+cross a track of the other kind, as far as the stub pairs allow. Where no order parts two tracks, a VSS
+shield takes a slot of its own and meets VSS at the outer ring. A met4 link keeps out of reach of links
+of the other kind where its window allows, and otherwise a VSS link runs between the two.
+
 On SG13G2 every device from Magic's generators passes the kit's KLayout deck, main and extra rules, so
 no device is drawn with the kit's KLayout PCells; the generators' own via1 columns are switched off there,
 because they would overlap the writer's via pads. `lib/leymo/guard_ring.py` (KLayout Python) checks both
