@@ -53,21 +53,21 @@ kit sky130 {
     routing_n_ff       14
     routing_g_ff       16
     routing_ohm        440
-    routing_p_ff       3
-    routing_q_ff       27
-    routing_h_ff       3
-    routing_gs_ff      18
+    routing_p_ff       4
+    routing_q_ff       26
+    routing_h_ff       4
+    routing_gs_ff      23
     routing_ps_ff      7
-    routing_qs_ff      11
+    routing_qs_ff      9
     routing_hs_ff      3
-    routing_trk_ff     30
+    routing_trk_ff     32
     routing_trkb_ff    35
-    routing_shr_ff     33
-    routing_shrb_ff    38
+    routing_shr_ff     19
+    routing_shrb_ff    32
     routing_t0_ff      16
     routing_s0_ff      15
-    routing_sclkb_ff   23
-    routing_sclkd_ff   12
+    routing_sclkb_ff   17
+    routing_sclkd_ff   11
     # n-well of a PMOS bootstrap capacitor on its top plate, for each fF of the capacitor
     well_ff_per_ff     0.028
 
@@ -108,23 +108,23 @@ kit sg13g2 {
     routing_a_ff       36
     routing_b_ff       45
     routing_n_ff       18
-    routing_g_ff       14
+    routing_g_ff       13
     routing_ohm        170
-    routing_p_ff       7
-    routing_q_ff       19
+    routing_p_ff       5
+    routing_q_ff       14
     routing_h_ff       3
-    routing_gs_ff      18
+    routing_gs_ff      16
     routing_ps_ff      2
-    routing_qs_ff      10
-    routing_hs_ff      3
-    routing_trk_ff     26
-    routing_trkb_ff    29
-    routing_shr_ff     29
+    routing_qs_ff      8
+    routing_hs_ff      4
+    routing_trk_ff     23
+    routing_trkb_ff    34
+    routing_shr_ff     17
     routing_shrb_ff    27
-    routing_t0_ff      12
-    routing_s0_ff      14
-    routing_sclkb_ff   16
-    routing_sclkd_ff   9
+    routing_t0_ff      11
+    routing_s0_ff      13
+    routing_sclkb_ff   17
+    routing_sclkd_ff   8
     # Magic's SG13G2 extraction puts no well capacitance on the top plate
     well_ff_per_ff     0
 

@@ -2387,9 +2387,9 @@ set head::head_elements {
     {name C1 kind mim pins {A VSS} width 2.89 length 2.89 multiplier 2}
     {name C2 kind mim pins {B VSS} width 2.89 length 2.89 multiplier 2}
     {name C3 kind nmos pins {VSS C VSS VSS} width 4 length 2 multiplier 5}
-    {name Cb kind pmos pins {P Q P P} width 4 length 2 multiplier 10}
-    {name MBP kind pmos pins {P G VDD P} width 5.04 length 0.13 multiplier 1}
-    {name MBQ kind nmos pins {Q TRKB VSS VSS} width 3.74 length 0.13 multiplier 1}
+    {name Cb kind pmos pins {P Q P P} width 4 length 2 multiplier 9}
+    {name MBP kind pmos pins {P G VDD P} width 4.82 length 0.13 multiplier 1}
+    {name MBQ kind nmos pins {Q TRKB VSS VSS} width 3.58 length 0.13 multiplier 1}
     {name MBI kind nmos pins {Q G VIN VSS} width 12.45 length 0.13 multiplier 1}
     {name MBT kind pmos pins {G H P P} width 8 length 0.13 multiplier 1}
     {name MBH1 kind nmos pins {H G Q VSS} width 0.15 length 0.13 multiplier 1}
@@ -2397,36 +2397,36 @@ set head::head_elements {
     {name MBHP kind pmos pins {H TRK VDD P} width 0.62 length 0.13 multiplier 1}
     {name MBD1 kind nmos pins {G VDD X VSS} width 7.38 length 0.13 multiplier 1}
     {name MBD2 kind nmos pins {X TRKB VSS VSS} width 7.38 length 0.13 multiplier 1}
-    {name Cs kind pmos pins {PS QS PS PS} width 4 length 2 multiplier 4}
-    {name MSP kind pmos pins {PS GS VDD PS} width 1.54 length 0.13 multiplier 1}
-    {name MSQ kind nmos pins {QS SHRB VSS VSS} width 1.14 length 0.13 multiplier 1}
+    {name Cs kind pmos pins {PS QS PS PS} width 4 length 2 multiplier 3}
+    {name MSP kind pmos pins {PS GS VDD PS} width 1.49 length 0.13 multiplier 1}
+    {name MSQ kind nmos pins {QS SHRB VSS VSS} width 1.11 length 0.13 multiplier 1}
     {name MSI kind nmos pins {QS GS VDD VSS} width 12 length 0.13 multiplier 1}
     {name MST kind pmos pins {GS HS PS PS} width 8.36 length 0.13 multiplier 1}
     {name MSH1 kind nmos pins {HS GS QS VSS} width 0.15 length 0.13 multiplier 1}
-    {name MSH2 kind nmos pins {HS SHR QS VSS} width 3.88 length 0.13 multiplier 1}
-    {name MSHP kind pmos pins {HS SHR VDD PS} width 0.85 length 0.13 multiplier 1}
+    {name MSH2 kind nmos pins {HS SHR QS VSS} width 4.08 length 0.13 multiplier 1}
+    {name MSHP kind pmos pins {HS SHR VDD PS} width 0.89 length 0.13 multiplier 1}
     {name MSD1 kind nmos pins {GS VDD XS VSS} width 7.72 length 0.13 multiplier 1}
     {name MSD2 kind nmos pins {XS SHRB VSS VSS} width 7.72 length 0.13 multiplier 1}
-    {name PIn kind nmos pins {SCLKB SCLK VSS VSS} width 2.3 length 0.13 multiplier 1}
-    {name PIp kind pmos pins {SCLKB SCLK VDD VDD} width 4.6 length 0.13 multiplier 1}
-    {name PDn kind nmos pins {SCLKD SCLKB VSS VSS} width 1.37 length 0.13 multiplier 1}
-    {name PDp kind pmos pins {SCLKD SCLKB VDD VDD} width 2.74 length 0.13 multiplier 1}
-    {name PNTna kind nmos pins {T0 SCLKD PNT_x VSS} width 3.84 length 0.13 multiplier 1}
-    {name PNTnb kind nmos pins {PNT_x SHRB VSS VSS} width 3.84 length 0.13 multiplier 1}
-    {name PNTpa kind pmos pins {T0 SCLKD VDD VDD} width 3.84 length 0.13 multiplier 1}
-    {name PNTpb kind pmos pins {T0 SHRB VDD VDD} width 3.84 length 0.13 multiplier 1}
-    {name PT1n kind nmos pins {TRK T0 VSS VSS} width 3.7 length 0.13 multiplier 1}
-    {name PT1p kind pmos pins {TRK T0 VDD VDD} width 7.41 length 0.13 multiplier 1}
-    {name PT2n kind nmos pins {TRKB TRK VSS VSS} width 4.72 length 0.13 multiplier 1}
-    {name PT2p kind pmos pins {TRKB TRK VDD VDD} width 9.44 length 0.13 multiplier 1}
-    {name PNSna kind nmos pins {S0 SCLKB PNS_x VSS} width 4.2 length 0.13 multiplier 1}
-    {name PNSnb kind nmos pins {PNS_x TRKB VSS VSS} width 4.2 length 0.13 multiplier 1}
-    {name PNSpa kind pmos pins {S0 SCLKB VDD VDD} width 4.2 length 0.13 multiplier 1}
-    {name PNSpb kind pmos pins {S0 TRKB VDD VDD} width 4.2 length 0.13 multiplier 1}
-    {name PS1n kind nmos pins {SHR S0 VSS VSS} width 3.9 length 0.13 multiplier 1}
-    {name PS1p kind pmos pins {SHR S0 VDD VDD} width 7.8 length 0.13 multiplier 1}
-    {name PS2n kind nmos pins {SHRB SHR VSS VSS} width 5.16 length 0.13 multiplier 1}
-    {name PS2p kind pmos pins {SHRB SHR VDD VDD} width 10.3 length 0.13 multiplier 1}
+    {name PIn kind nmos pins {SCLKB SCLK VSS VSS} width 2.2 length 0.13 multiplier 1}
+    {name PIp kind pmos pins {SCLKB SCLK VDD VDD} width 4.4 length 0.13 multiplier 1}
+    {name PDn kind nmos pins {SCLKD SCLKB VSS VSS} width 1.27 length 0.13 multiplier 1}
+    {name PDp kind pmos pins {SCLKD SCLKB VDD VDD} width 2.54 length 0.13 multiplier 1}
+    {name PNTna kind nmos pins {T0 SCLKD PNT_x VSS} width 3.64 length 0.13 multiplier 1}
+    {name PNTnb kind nmos pins {PNT_x SHRB VSS VSS} width 3.64 length 0.13 multiplier 1}
+    {name PNTpa kind pmos pins {T0 SCLKD VDD VDD} width 3.64 length 0.13 multiplier 1}
+    {name PNTpb kind pmos pins {T0 SHRB VDD VDD} width 3.64 length 0.13 multiplier 1}
+    {name PT1n kind nmos pins {TRK T0 VSS VSS} width 3.58 length 0.13 multiplier 1}
+    {name PT1p kind pmos pins {TRK T0 VDD VDD} width 7.17 length 0.13 multiplier 1}
+    {name PT2n kind nmos pins {TRKB TRK VSS VSS} width 4.86 length 0.13 multiplier 1}
+    {name PT2p kind pmos pins {TRKB TRK VDD VDD} width 9.72 length 0.13 multiplier 1}
+    {name PNSna kind nmos pins {S0 SCLKB PNS_x VSS} width 3.64 length 0.13 multiplier 1}
+    {name PNSnb kind nmos pins {PNS_x TRKB VSS VSS} width 3.64 length 0.13 multiplier 1}
+    {name PNSpa kind pmos pins {S0 SCLKB VDD VDD} width 3.64 length 0.13 multiplier 1}
+    {name PNSpb kind pmos pins {S0 TRKB VDD VDD} width 3.64 length 0.13 multiplier 1}
+    {name PS1n kind nmos pins {SHR S0 VSS VSS} width 3.24 length 0.13 multiplier 1}
+    {name PS1p kind pmos pins {SHR S0 VDD VDD} width 6.45 length 0.13 multiplier 1}
+    {name PS2n kind nmos pins {SHRB SHR VSS VSS} width 5.13 length 0.13 multiplier 1}
+    {name PS2p kind pmos pins {SHRB SHR VDD VDD} width 10.25 length 0.13 multiplier 1}
 }
 
 set head::amp_elements {
