@@ -53,21 +53,21 @@ kit sky130 {
     routing_n_ff       14
     routing_g_ff       16
     routing_ohm        440
-    routing_p_ff       4
-    routing_q_ff       26
-    routing_h_ff       4
-    routing_gs_ff      23
+    routing_p_ff       3
+    routing_q_ff       27
+    routing_h_ff       3
+    routing_gs_ff      18
     routing_ps_ff      7
-    routing_qs_ff      9
+    routing_qs_ff      11
     routing_hs_ff      3
-    routing_trk_ff     32
+    routing_trk_ff     30
     routing_trkb_ff    35
-    routing_shr_ff     19
-    routing_shrb_ff    32
+    routing_shr_ff     33
+    routing_shrb_ff    38
     routing_t0_ff      16
     routing_s0_ff      15
-    routing_sclkb_ff   17
-    routing_sclkd_ff   11
+    routing_sclkb_ff   23
+    routing_sclkd_ff   12
     # n-well of a PMOS bootstrap capacitor on its top plate, for each fF of the capacitor
     well_ff_per_ff     0.028
 

@@ -13,6 +13,13 @@ proc replace {from to text} {
     return [string map [list $from $to] $text]
 }
 
+# Drops the first line of a field in the SKY130 block, whatever its value
+proc drop_field {field text} {
+    set start [string first "kit sky130" $text]
+    regexp -indices -start $start -line "^\\s*$field\\s+\\S+\n" $text where
+    return [string replace $text [lindex $where 0] [lindex $where 1]]
+}
+
 test spec-reads-both {the committed specification reads for both kits} -body {
     list [dict get [leymo::spec::design sky130] vdd] [dict get [leymo::spec::design sg13g2] vdd]
 } -result {1.8 1.2}
@@ -75,7 +82,7 @@ test spec-missing-well {a kit block without the well of its bootstrap capacitors
 } -returnCodes error -result {spec: sky130: missing field 'well_ff_per_ff'}
 
 test spec-missing-sclkd {a kit block without the wiring of SCLKD names the field} -body {
-    leymo::spec::design sky130 [spec_copy sclkd {replace "    routing_sclkd_ff   12\n" ""}]
+    leymo::spec::design sky130 [spec_copy sclkd {drop_field routing_sclkd_ff}]
 } -returnCodes error -result {spec: sky130: missing field 'routing_sclkd_ff'}
 
 test spec-zero-kick {a kick limit of zero fails, a small one reads} -body {

@@ -2357,8 +2357,8 @@ set head::head_elements {
     {name C2 kind mim pins {B VSS} width 2 length 2 multiplier 10}
     {name C3 kind mim pins {C VSS} width 16.43 length 16.43 multiplier 1}
     {name Cb kind pmos pins {P Q P P} width 5 length 2 multiplier 15}
-    {name MBP kind pmos pins {P G VDD P} width 10.125 length 0.15 multiplier 1}
-    {name MBQ kind nmos pins {Q TRKB VSS VSS} width 4.93 length 0.15 multiplier 1}
+    {name MBP kind pmos pins {P G VDD P} width 10.05 length 0.15 multiplier 1}
+    {name MBQ kind nmos pins {Q TRKB VSS VSS} width 4.88 length 0.15 multiplier 1}
     {name MBI kind nmos pins {Q G VIN VSS} width 14.73 length 0.15 multiplier 1}
     {name MBT kind pmos pins {G H P P} width 14.73 length 0.15 multiplier 1}
     {name MBH1 kind nmos pins {H G Q VSS} width 0.42 length 0.15 multiplier 1}
@@ -2367,8 +2367,8 @@ set head::head_elements {
     {name MBD1 kind nmos pins {G VDD X VSS} width 9.14 length 0.15 multiplier 1}
     {name MBD2 kind nmos pins {X TRKB VSS VSS} width 9.14 length 0.15 multiplier 1}
     {name Cs kind pmos pins {PS QS PS PS} width 5 length 2 multiplier 5}
-    {name MSP kind pmos pins {PS GS VDD PS} width 3.02 length 0.15 multiplier 1}
-    {name MSQ kind nmos pins {QS SHRB VSS VSS} width 1.47 length 0.15 multiplier 1}
+    {name MSP kind pmos pins {PS GS VDD PS} width 2.84 length 0.15 multiplier 1}
+    {name MSQ kind nmos pins {QS SHRB VSS VSS} width 1.385 length 0.15 multiplier 1}
     {name MSI kind nmos pins {QS GS VDD VSS} width 12 length 0.15 multiplier 1}
     {name MST kind pmos pins {GS HS PS PS} width 12 length 0.15 multiplier 1}
     {name MSH1 kind nmos pins {HS GS QS VSS} width 0.42 length 0.15 multiplier 1}
@@ -2376,26 +2376,26 @@ set head::head_elements {
     {name MSHP kind pmos pins {HS SHR VDD PS} width 1.785 length 0.15 multiplier 1}
     {name MSD1 kind nmos pins {GS VDD XS VSS} width 7.44 length 0.15 multiplier 1}
     {name MSD2 kind nmos pins {XS SHRB VSS VSS} width 7.44 length 0.15 multiplier 1}
-    {name PIn kind nmos pins {SCLKB SCLK VSS VSS} width 3.1 length 0.15 multiplier 1}
-    {name PIp kind pmos pins {SCLKB SCLK VDD VDD} width 6.195 length 0.15 multiplier 1}
-    {name PDn kind nmos pins {SCLKD SCLKB VSS VSS} width 2.105 length 0.15 multiplier 1}
-    {name PDp kind pmos pins {SCLKD SCLKB VDD VDD} width 4.21 length 0.15 multiplier 1}
-    {name PNTna kind nmos pins {T0 SCLKD PNT_x VSS} width 5.82 length 0.15 multiplier 1}
-    {name PNTnb kind nmos pins {PNT_x SHRB VSS VSS} width 5.82 length 0.15 multiplier 1}
-    {name PNTpa kind pmos pins {T0 SCLKD VDD VDD} width 5.82 length 0.15 multiplier 1}
-    {name PNTpb kind pmos pins {T0 SHRB VDD VDD} width 5.82 length 0.15 multiplier 1}
-    {name PT1n kind nmos pins {TRK T0 VSS VSS} width 5.175 length 0.15 multiplier 1}
-    {name PT1p kind pmos pins {TRK T0 VDD VDD} width 10.35 length 0.15 multiplier 1}
-    {name PT2n kind nmos pins {TRKB TRK VSS VSS} width 6.18 length 0.15 multiplier 1}
-    {name PT2p kind pmos pins {TRKB TRK VDD VDD} width 12.375 length 0.15 multiplier 1}
-    {name PNSna kind nmos pins {S0 SCLKB PNS_x VSS} width 5.13 length 0.15 multiplier 1}
-    {name PNSnb kind nmos pins {PNS_x TRKB VSS VSS} width 5.13 length 0.15 multiplier 1}
-    {name PNSpa kind pmos pins {S0 SCLKB VDD VDD} width 5.13 length 0.15 multiplier 1}
-    {name PNSpb kind pmos pins {S0 TRKB VDD VDD} width 5.13 length 0.15 multiplier 1}
-    {name PS1n kind nmos pins {SHR S0 VSS VSS} width 4.36 length 0.15 multiplier 1}
-    {name PS1p kind pmos pins {SHR S0 VDD VDD} width 8.72 length 0.15 multiplier 1}
-    {name PS2n kind nmos pins {SHRB SHR VSS VSS} width 6.435 length 0.15 multiplier 1}
-    {name PS2p kind pmos pins {SHRB SHR VDD VDD} width 12.87 length 0.15 multiplier 1}
+    {name PIn kind nmos pins {SCLKB SCLK VSS VSS} width 3.74 length 0.15 multiplier 1}
+    {name PIp kind pmos pins {SCLKB SCLK VDD VDD} width 7.47 length 0.15 multiplier 1}
+    {name PDn kind nmos pins {SCLKD SCLKB VSS VSS} width 2.165 length 0.15 multiplier 1}
+    {name PDp kind pmos pins {SCLKD SCLKB VDD VDD} width 4.33 length 0.15 multiplier 1}
+    {name PNTna kind nmos pins {T0 SCLKD PNT_x VSS} width 5.76 length 0.15 multiplier 1}
+    {name PNTnb kind nmos pins {PNT_x SHRB VSS VSS} width 5.76 length 0.15 multiplier 1}
+    {name PNTpa kind pmos pins {T0 SCLKD VDD VDD} width 5.76 length 0.15 multiplier 1}
+    {name PNTpb kind pmos pins {T0 SHRB VDD VDD} width 5.76 length 0.15 multiplier 1}
+    {name PT1n kind nmos pins {TRK T0 VSS VSS} width 5.085 length 0.15 multiplier 1}
+    {name PT1p kind pmos pins {TRK T0 VDD VDD} width 10.175 length 0.15 multiplier 1}
+    {name PT2n kind nmos pins {TRKB TRK VSS VSS} width 6.36 length 0.15 multiplier 1}
+    {name PT2p kind pmos pins {TRKB TRK VDD VDD} width 12.72 length 0.15 multiplier 1}
+    {name PNSna kind nmos pins {S0 SCLKB PNS_x VSS} width 5.91 length 0.15 multiplier 1}
+    {name PNSnb kind nmos pins {PNS_x TRKB VSS VSS} width 5.91 length 0.15 multiplier 1}
+    {name PNSpa kind pmos pins {S0 SCLKB VDD VDD} width 5.91 length 0.15 multiplier 1}
+    {name PNSpb kind pmos pins {S0 TRKB VDD VDD} width 5.91 length 0.15 multiplier 1}
+    {name PS1n kind nmos pins {SHR S0 VSS VSS} width 5.535 length 0.15 multiplier 1}
+    {name PS1p kind pmos pins {SHR S0 VDD VDD} width 11.075 length 0.15 multiplier 1}
+    {name PS2n kind nmos pins {SHRB SHR VSS VSS} width 6.855 length 0.15 multiplier 1}
+    {name PS2p kind pmos pins {SHRB SHR VDD VDD} width 13.71 length 0.15 multiplier 1}
 }
 
 set head::amp_elements {

@@ -13,7 +13,7 @@ namespace eval leymo::kit {
             mim_min_side 2.0 \
             device_grid 0.005 \
             mim_pitch_extra 1.27 \
-            device_area_factor 3.0 \
+            device_area_factor 2.4 \
             ring_width 1.2 \
             units um] \
         sg13g2 [dict create \
