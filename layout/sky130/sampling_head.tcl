@@ -1091,67 +1091,15 @@ proc head::main {head_elements amp_elements} {
     gds write head_amp.gds
 
     cellname create sampling_head
-    set amp_item [dict create name amp width [expr {[dict get $amp width] + [rule pitch_gap]}] height [dict get $amp top]  pins {} ops [list [list cell head_amp 0 0 Xamp]]]
-    set amp_nets [dict create IN C IBIAS IBIAS OUT VOUT VDD VDD VSS VSS]
-    foreach exit [dict get $amp exits] {
-        lassign $exit net x
-        dict lappend amp_item pins [list [dict get $amp_nets $net] $x [dict get $amp top]]
-    }
-    set blocks [head_blocks $head_elements $amp_item]
-    set caps [capacitors $head_elements 0 0]
+    set search [plans $head_elements $amp]
+    set caps [dict get $search caps]
+    set labels [dict get $search labels]
     load sampling_head
 
-    set labels [dict create VIN 1 VBIAS 2 VCLAMP 3 IBIAS 4 SCLK 5 VOUT 6 VDD 7 VSS 8  A "" B "" C "" M "" N "" G "" P "" Q "" H "" TRK "" TRKB "" SHR "" SHRB "" GS ""]
-    set widest 0
-    set total 0
-    foreach block $blocks {
-        foreach side {lower upper} {
-            foreach unit [dict get $block $side] {
-                foreach item [dict get $unit items] {
-                    set widest [expr {max($widest, [dict get $item width])}]
-                    incr total [expr {[dict get $item width] + [rule pitch_gap]}]
-                }
-            }
-        }
-    }
-
-    # Plans: the switches under or over the track bootstrap, the phase generator and the switches
-    # either way round, at band widths up to half as wide again as the capacitors. The plan with the
-    # least wiring cost times the square root of its area over the least area wins, so that a larger
-    # plan has to save wiring for its size. The search places links roughly, the drawing with care.
-    set plans {}
-    set limit [expr {min($total / 2, 3 * [dict get $caps right] / 2)}]
-    set named [dict create]
-    foreach block $blocks {
-        dict set named [dict get $block name] $block
-    }
-    foreach order {{share phase switch track hold amp} {share phase track switch hold amp}} {
-        foreach flips {{} phase switch {phase switch}} {
-            set arranged {}
-            foreach name $order {
-                if {![dict exists $named $name]} {
-                    continue
-                }
-                set block [dict get $named $name]
-                if {$name in $flips} {
-                    set block [flip_block $block]
-                }
-                lappend arranged $block
-            }
-            set seen [dict create]
-            for {set width [expr {$widest + 600}]} {$width <= max($limit, $widest + 600)} {incr width 200} {
-                set bands [fill_bands $arranged $width]
-                set key [band_key $bands]
-                if {[dict exists $seen $key]} {
-                    continue
-                }
-                dict set seen $key 1
-                set plan [stack_layout $bands $caps $labels 0]
-                dict set plan bands $bands
-                lappend plans $plan
-            }
-        }
-    }
+    # The plan with the least wiring cost times the square root of its area over the least area wins,
+    # so that a larger plan has to save wiring for its size. The search places links roughly, the
+    # drawing with care.
+    set plans [dict get $search plans]
     set least [tcl::mathfunc::min {*}[lmap plan $plans {dict get $plan area}]]
     set best ""
     foreach plan $plans {
@@ -1176,8 +1124,42 @@ proc head::main {head_elements amp_elements} {
     gds write sampling_head.gds
 }
 
+proc head::make_cell {generator args} {
+    variable made
+    set library [namespace qualifiers $generator]
+    set device [namespace tail $generator]
+    set parameters [magic::gencell_defaults $device $library $args]
+    set values $parameters
+    set count 0
+    while 1 {
+        set name ${device}_[magic::get_gencell_hash $values]
+        if {[info exists made($name)]} {
+            if {$made($name) eq $parameters} {
+                return $name
+            }
+        } elseif {[cellname list exists $name] eq "0"} {
+            break
+        }
+        dict set values copy [incr count]
+    }
+
+    magic::suspendall
+    cellname create $name
+    magic::pushstack $name
+    if {[catch {${library}::${device}_draw $parameters} message]} {
+        puts stderr $message
+    }
+    property library $library
+    property gencell $device
+    property parameters $parameters
+    magic::popstack
+    magic::resumeall
+    set made($name) $parameters
+    return $name
+}
+
 proc head::mim_geometry {width length} {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $width l $length]
+    set cell [make_cell sky130::sky130_fd_pr__cap_mim_m3_1 w $width l $length]
     set layers [cell_geometry $cell]
     set cap [bounds [dict get $layers mimcap]]
     set plate [bounds [dict get $layers metal3]]
@@ -1211,7 +1193,7 @@ proc head::mos_item {element side {limit 0}} {
     } else {
         set contacts {topc 1 botc 0}
     }
-    set cell [magic::gencell_makecell sky130::$device w $finger_width l $length nf $fingers guard 0 {*}$contacts]
+    set cell [make_cell sky130::$device w $finger_width l $length nf $fingers guard 0 {*}$contacts]
     set layers [cell_geometry $cell]
     set columns [lsort -integer -index 0 [dict get $layers $diffc]]
     set gates [dict get $layers polycont]
@@ -1605,6 +1587,66 @@ proc head::place_row {items start gaps} {
         incr index
     }
     return $placed
+}
+
+proc head::plans {head_elements amp} {
+    set amp_item [dict create name amp width [expr {[dict get $amp width] + [rule pitch_gap]}] height [dict get $amp top]  pins {} ops [list [list cell head_amp 0 0 Xamp]]]
+    set amp_nets [dict create IN C IBIAS IBIAS OUT VOUT VDD VDD VSS VSS]
+    foreach exit [dict get $amp exits] {
+        lassign $exit net x
+        dict lappend amp_item pins [list [dict get $amp_nets $net] $x [dict get $amp top]]
+    }
+    set blocks [head_blocks $head_elements $amp_item]
+    set caps [capacitors $head_elements 0 0]
+
+    set labels [dict create VIN 1 VBIAS 2 VCLAMP 3 IBIAS 4 SCLK 5 VOUT 6 VDD 7 VSS 8  A "" B "" C "" M "" N "" G "" P "" Q "" H "" TRK "" TRKB "" SHR "" SHRB "" GS ""]
+    set widest 0
+    set total 0
+    foreach block $blocks {
+        foreach side {lower upper} {
+            foreach unit [dict get $block $side] {
+                foreach item [dict get $unit items] {
+                    set widest [expr {max($widest, [dict get $item width])}]
+                    incr total [expr {[dict get $item width] + [rule pitch_gap]}]
+                }
+            }
+        }
+    }
+
+    set plans {}
+    set limit [expr {min($total / 2, 3 * [dict get $caps right] / 2)}]
+    set named [dict create]
+    foreach block $blocks {
+        dict set named [dict get $block name] $block
+    }
+    foreach order {{share phase switch track hold amp} {share phase track switch hold amp}} {
+        foreach flips {{} phase switch {phase switch}} {
+            set arranged {}
+            foreach name $order {
+                if {![dict exists $named $name]} {
+                    continue
+                }
+                set block [dict get $named $name]
+                if {$name in $flips} {
+                    set block [flip_block $block]
+                }
+                lappend arranged $block
+            }
+            set seen [dict create]
+            for {set width [expr {$widest + 600}]} {$width <= max($limit, $widest + 600)} {incr width 200} {
+                set bands [fill_bands $arranged $width]
+                set key [band_key $bands]
+                if {[dict exists $seen $key]} {
+                    continue
+                }
+                dict set seen $key 1
+                set plan [stack_layout $bands $caps $labels 0]
+                dict set plan bands $bands
+                lappend plans $plan
+            }
+        }
+    }
+    return [dict create caps $caps labels $labels plans $plans]
 }
 
 proc head::ring_ops {type contact x1 y1 x2 y2} {

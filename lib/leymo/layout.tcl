@@ -199,6 +199,44 @@ proc leymo::layout::draw::draw_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# A device from the kit's generator, in a cell of its own. Magic names a generated cell by a 30-bit
+# hash of its parameter values, and two devices can hash alike (3 fingers of 2.145 um and 4 of 2.285
+# um), when Magic would draw the second into the first one's cell. We hash a taken name again with a
+# count added, so that every parameter set keeps its own cell.
+proc leymo::layout::draw::make_cell {generator args} {
+    variable made
+    set library [namespace qualifiers $generator]
+    set device [namespace tail $generator]
+    set parameters [magic::gencell_defaults $device $library $args]
+    set values $parameters
+    set count 0
+    while 1 {
+        set name ${device}_[magic::get_gencell_hash $values]
+        if {[info exists made($name)]} {
+            if {$made($name) eq $parameters} {
+                return $name
+            }
+        } elseif {[cellname list exists $name] eq "0"} {
+            break
+        }
+        dict set values copy [incr count]
+    }
+
+    magic::suspendall
+    cellname create $name
+    magic::pushstack $name
+    if {[catch {${library}::${device}_draw $parameters} message]} {
+        puts stderr $message
+    }
+    property library $library
+    property gencell $device
+    property parameters $parameters
+    magic::popstack
+    magic::resumeall
+    set made($name) $parameters
+    return $name
+}
+
 # Geometry of a generated cell, read back from its saved .mag file
 proc leymo::layout::draw::cell_geometry {cell} {
     variable geometry
@@ -288,7 +326,7 @@ proc leymo::layout::draw::mos_item {element side {limit 0}} {
     } else {
         set contacts {topc 1 botc 0}
     }
-    set cell [magic::gencell_makecell [kit generator]$device w $finger_width l $length nf $fingers {*}[kit mos_options] {*}$contacts]
+    set cell [make_cell [kit generator]$device w $finger_width l $length nf $fingers {*}[kit mos_options] {*}$contacts]
     set layers [cell_geometry $cell]
     set columns [lsort -integer -index 0 [dict get $layers $diffc]]
     set gates [dict get $layers polycont]
@@ -991,7 +1029,7 @@ proc leymo::layout::draw::array_shape {count} {
 
 # MIM unit geometry relative to its cell origin
 proc leymo::layout::draw::mim_geometry {width length} {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $width l $length]
+    set cell [make_cell sky130::sky130_fd_pr__cap_mim_m3_1 w $width l $length]
     set layers [cell_geometry $cell]
     set cap [bounds [dict get $layers mimcap]]
     set plate [bounds [dict get $layers metal3]]
@@ -1178,6 +1216,43 @@ proc leymo::layout::draw::main {head_elements amp_elements} {
     gds write head_amp.gds
 
     cellname create sampling_head
+    set search [plans $head_elements $amp]
+    set caps [dict get $search caps]
+    set labels [dict get $search labels]
+    load sampling_head
+
+    # The plan with the least wiring cost times the square root of its area over the least area wins,
+    # so that a larger plan has to save wiring for its size. The search places links roughly, the
+    # drawing with care.
+    set plans [dict get $search plans]
+    set least [tcl::mathfunc::min {*}[lmap plan $plans {dict get $plan area}]]
+    set best ""
+    foreach plan $plans {
+        set score [expr {[dict get $plan cost] * sqrt([dict get $plan area] / double($least))}]
+        if {$best eq "" || $score < [lindex $best 0]} {
+            set best [list $score $plan]
+        }
+    }
+    set best [lindex $best 1]
+    set best [stack_layout [dict get $best bands] $caps $labels]
+
+    run_ops [dict get $best ops]
+    lassign [dict get $best ring] rx1 ry1 rx2 ry2
+    run_ops [ring_ops psd psc $rx1 $ry1 $rx2 $ry2]
+    set width [expr {($rx2 - $rx1 + [rule tap]) / 200.0}]
+    set height [expr {($ry2 - $ry1 + [rule tap]) / 200.0}]
+    puts "head_layout: [dict get $best rows] bands, tracks [join [dict get $best tracks] { }], [dict get $best links] links"
+    puts "head_layout: bbox $width x $height um, [format %.0f [expr {$width * $height}]] um2"
+    foreach {key value} [dict get $best areas] {
+        puts "head_layout: $key $value um2"
+    }
+    gds write sampling_head.gds
+}
+
+# Plans: the switches under or over the track bootstrap, the phase generator and the switches either
+# way round, at band widths up to half as wide again as the capacitors. Returns the capacitor block,
+# the port labels and every plan undrawn, each with its bands.
+proc leymo::layout::draw::plans {head_elements amp} {
     set amp_item [dict create name amp width [expr {[dict get $amp width] + [rule pitch_gap]}] height [dict get $amp top] \
         pins {} ops [list [list cell head_amp 0 0 Xamp]]]
     set amp_nets [dict create IN C IBIAS IBIAS OUT VOUT VDD VDD VSS VSS]
@@ -1187,7 +1262,6 @@ proc leymo::layout::draw::main {head_elements amp_elements} {
     }
     set blocks [head_blocks $head_elements $amp_item]
     set caps [capacitors $head_elements 0 0]
-    load sampling_head
 
     set labels [dict create VIN 1 VBIAS 2 VCLAMP 3 IBIAS 4 SCLK 5 VOUT 6 VDD 7 VSS 8 \
         A "" B "" C "" M "" N "" G "" P "" Q "" H "" TRK "" TRKB "" SHR "" SHRB "" GS ""]
@@ -1204,10 +1278,6 @@ proc leymo::layout::draw::main {head_elements amp_elements} {
         }
     }
 
-    # Plans: the switches under or over the track bootstrap, the phase generator and the switches
-    # either way round, at band widths up to half as wide again as the capacitors. The plan with the
-    # least wiring cost times the square root of its area over the least area wins, so that a larger
-    # plan has to save wiring for its size. The search places links roughly, the drawing with care.
     set plans {}
     set limit [expr {min($total / 2, 3 * [dict get $caps right] / 2)}]
     set named [dict create]
@@ -1241,28 +1311,7 @@ proc leymo::layout::draw::main {head_elements amp_elements} {
             }
         }
     }
-    set least [tcl::mathfunc::min {*}[lmap plan $plans {dict get $plan area}]]
-    set best ""
-    foreach plan $plans {
-        set score [expr {[dict get $plan cost] * sqrt([dict get $plan area] / double($least))}]
-        if {$best eq "" || $score < [lindex $best 0]} {
-            set best [list $score $plan]
-        }
-    }
-    set best [lindex $best 1]
-    set best [stack_layout [dict get $best bands] $caps $labels]
-
-    run_ops [dict get $best ops]
-    lassign [dict get $best ring] rx1 ry1 rx2 ry2
-    run_ops [ring_ops psd psc $rx1 $ry1 $rx2 $ry2]
-    set width [expr {($rx2 - $rx1 + [rule tap]) / 200.0}]
-    set height [expr {($ry2 - $ry1 + [rule tap]) / 200.0}]
-    puts "head_layout: [dict get $best rows] bands, tracks [join [dict get $best tracks] { }], [dict get $best links] links"
-    puts "head_layout: bbox $width x $height um, [format %.0f [expr {$width * $height}]] um2"
-    foreach {key value} [dict get $best areas] {
-        puts "head_layout: $key $value um2"
-    }
-    gds write sampling_head.gds
+    return [dict create caps $caps labels $labels plans $plans]
 }
 
 # Device blocks: share bootstrap, phase generator, switches, track bootstrap with the input ring, C3
@@ -2654,7 +2703,7 @@ proc leymo::layout::draw::sg13g2::cell_geometry {cell} {
 
 # MIM unit: the cap, its Metal5 plate and the contact field that TopMetal1 covers
 proc leymo::layout::draw::sg13g2::mim_geometry {width length} {
-    set cell [magic::gencell_makecell sg13g2::cap_cmim w $width l $length]
+    set cell [make_cell sg13g2::cap_cmim w $width l $length]
     set layers [cell_geometry $cell]
     set contact [bounds [dict get $layers mimcapcontact]]
     set cap [bounds [concat [dict get $layers mimcap] [dict get $layers mimcapcontact]]]
