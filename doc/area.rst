@@ -98,6 +98,19 @@ switch channel and in the track bootstrap's, which come to one slot more than be
 unchanged. The SKY130 head went the other way, to 3,734.2 um2 from 3,842.6 um2, because the writer now
 takes a plan of two bands there.
 
+Clocked bootstrap and the plan choice
+-------------------------------------
+
+The bootstrap sized for the clocked rise (PMOS capacitors with their wells, MBT and MBI searched for
+the rise) and the shielded channels took the SG13G2 head to 3,587.6 um2 in the plan that the writer
+scored best for wiring, and a faster rise margin to 3,782.5 um2 (``signoff run
+signoff/head_sg13g2.toml``). The writer now scores only the plans within the area limit and takes the
+least plan where none is within it, as on SG13G2: 3,205.7 um2 in ``signoff run
+signoff/head_sg13g2.toml`` on this release's head. The least plan has longer wiring on G, and the rise
+of G at ss_cold went from 0.366 to 0.407 of the track phase (Clocked operation of the heads,
+Attempts). On SKY130 the same rule keeps the head within its limit, 3,981.1 um2 against 4,000 um2,
+where the best-scored plan was 4,521.8 um2.
+
 What is left
 ------------
 

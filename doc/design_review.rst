@@ -189,9 +189,10 @@ subject of the transfer, calibration and noise benches to come and are listed th
        a predicted rise; the layout in facing bands, which cut the wiring of G by about 40%.
      - The track bench clocked at every level (``bin/leymo bench track``), run by sign-off at three
        corners, and ``make check-clocked``, which holds the rise of G and the tracking error at every
-       corner and level. Both requirements are still missed on both kits and stand in
-       ``signoff/pending`` as ``leymo:clocked:KIT_gate_rise`` and ``leymo:clocked:KIT_track_error``
-       with their best figures; ``doc/clocked.rst`` records the figures and attempts.
+       corner and level. The tracking error is met on both kits (0.86% and 0.26% at the worst corner
+       and level); the rise of G is missed on SKY130 at every corner and on SG13G2 at ss_cold, and
+       stands in ``signoff/pending`` as ``leymo:clocked:KIT_gate_rise`` with its best figure.
+       Clocked operation of the heads, Results and Attempts, records the figures and attempts.
    * - H2
      - The phases were far shorter than the sizing assumed: extracted SG13G2 at ss_cold had gaps of
        379 ps and 409 ps and a track phase of 477 ps, and G needed 400 ps to reach 0.8 VDD; SKY130 at
@@ -202,7 +203,8 @@ subject of the transfer, calibration and noise benches to come and are listed th
        measured ones fed back into ``specs/head.tcl`` once.
      - The phase and rise tables of ``bin/leymo size KIT`` beside the figures measured by the track
        bench; the gap budget of the sizing (``tests/size.test``, ``tests/timing.test``). The gaps are
-       now 134 ps to 232 ps over both kits and three corners, the track phase 867 ps to 904 ps.
+       now 138 ps to 237 ps over both kits and three corners, the track phase 864 ps to 909 ps, in the
+       sign-off runs of this release.
 
 Review of the clocked bootstrap
 -------------------------------

@@ -12,8 +12,9 @@ not a sign-off.
 Results
 -------
 
-The figures below are from the run of ``.ci/run`` on a clean clone of main at commit "SG13G2 head:
-layout branch of the writer ..." (8 cores, 13.7 minutes wall, 33.0 CPU-minutes in all, tests included).
+The figures below are from ``signoff run`` on both configurations on the heads of this release (8
+cores, both at once; each run 7.5 minutes wall). Clocked operation of the heads, Results, gives the
+clocked figures level by level.
 
 .. list-table::
    :header-rows: 1
@@ -28,20 +29,23 @@ layout branch of the writer ..." (8 cores, 13.7 minutes wall, 33.0 CPU-minutes i
      - pass
      - pass
    * - pex, wiring of ``sampling_head``
-     - pass, 442 fF
-     - pass, 347 fF
+     - pass, 522.5 fF
+     - pass, 332.7 fF
    * - area (bounding box)
-     - 3,392.6 um2, limit 4,000 um2
-     - 2,807.7 um2, limit 2,500 um2 (open, ``doc/area.rst``)
-   * - bandwidth at the worst level, tt / ff_hot / ss_cold
-     - 2.063 / 2.322 / 1.869 GHz, limit 1.0 GHz
-     - 3.365 / 3.888 / 2.792 GHz, limit 2.0 GHz
-   * - least V(G) - VIN in held track, tt / ff_hot / ss_cold
-     - 1.537 / 1.620 / 1.519 V, 0.8 VDD is 1.44 V
-     - 1.048 / 1.122 / 1.029 V, 0.8 VDD is 0.96 V
-   * - fault ``switch_quarter`` (S1 at a quarter width)
-     - caught
-     - caught
+     - 3,981.1 um2, limit 4,000 um2
+     - 3,205.7 um2, limit 2,500 um2 (open; Area of the SG13G2 head)
+   * - bandwidth at the worst level, clocked, tt / ff_hot / ss_cold
+     - 2.763 / 2.843 / 2.517 GHz, limit 1.0 GHz
+     - 3.212 / 3.489 / 2.668 GHz, limit 2.0 GHz
+   * - rise of G over the track phase, worst level, tt / ff_hot / ss_cold
+     - 0.451 / 0.416 / 0.517, limit 1/3 (open)
+     - 0.329 / 0.272 / 0.407, limit 1/3 (open at ss_cold)
+   * - tracking error at the sampling edge, worst level, tt / ff_hot / ss_cold
+     - 0.83 / 0.86 / 0.66%, limit 1.0%
+     - 0.19 / 0.26 / 0.12%, limit 1.0%
+   * - fault ``switch_quarter`` (S1 at a quarter width): bandwidth with the fault, tt / ff_hot / ss_cold
+     - caught: 0.840 / 0.940 / 0.540 GHz
+     - caught: 0.906 / 0.989 / 0.732 GHz
    * - rows without a bench
      - span_low, span_high, their 40-sample rows, gain_mismatch, noise, residual (pending)
      - the same
@@ -52,13 +56,25 @@ CPU time against the plan's budget
 The track bench is one head whose clock runs for the whole run: two warm-up cycles, then an arrival,
 a reference and a step cycle at each of the seven levels, 46.5 ns of simulated time. SKY130 uses the
 KLU solver, which gave the same waveforms as the default one in a third of the time; SG13G2 stays on
-the default solver, as its kit recommends. The figures are ngspice CPU seconds from each run folder's
-``cpu.log`` and the check times of ``report.json``.
+the default solver, as its kit recommends. The figures are ngspice CPU seconds that the bench prints
+(``cpu_s``) and the check times of ``report.json``, from the runs above.
 
-The track rows below were measured with the earlier bench, which clocked the head for 14 cycles and
-then held it in track while VIN visited the levels (64 ns). On the extracted heads at ss_cold the
-clocked bench takes 275 s (SKY130) and 310 s (SG13G2) of ngspice CPU, against 145 s and 151 s for the
-earlier one, because every one of its cycles is clocked.
+.. list-table::
+   :header-rows: 1
+
+   * - Track run, ngspice CPU s
+     - SKY130 tt / ff_hot / ss_cold
+     - SG13G2 tt / ff_hot / ss_cold
+   * - clocked bench, this release (46.5 ns)
+     - 165 / 166 / 170
+     - 195 / 185 / 184
+   * - clocked bench, the same run's fault copy
+     - 175 / 172 / 166
+     - 182 / 191 / 213
+   * - held-track bench before this release (64 ns, of which 28 ns clocked), extracted heads of that
+       release at ss_cold
+     - 145
+     - 151
 
 .. list-table::
    :header-rows: 1
@@ -70,18 +86,18 @@ earlier one, because every one of its cycles is clocked.
      - Plan budget, SG13G2
    * - drc, lvs, pex
      - 1
-     - 0.3
-     - 0.3
+     - 0.4
+     - 0.4
      - 5
    * - track
      - 3 corners
-     - 6.4
-     - 7.2
+     - 8.3
+     - 9.4
      - 3
    * - planted fault ``switch_quarter``
      - rebuild, drc and lvs of the copy, track at 3 corners
-     - 9.4 (the slow head is run again over a longer window at two corners)
-     - 6.2
+     - 8.6 (the track runs alone)
+     - 9.8 (the track runs alone)
      - 20 for four faults
    * - tcltest suites
      - every suite, both kits
@@ -89,6 +105,7 @@ earlier one, because every one of its cycles is clocked.
      -
      - on top
 
-The held-track bench took twice to three times the plan's figure, most of it in the 28 ns of clocking
-of the extracted head, and the whole CI run stayed well inside its hour on two cores (33 CPU-minutes in
-all). The clocked bench about doubles the track rows again.
+The clocked bench takes 15% to 22% more CPU than the held-track one per run at ss_cold, although it simulates a
+quarter less time, because every one of its cycles switches the head. The track rows stay about three
+times the plan's figure; the whole CI run has to stay inside its hour on two cores, which the closing
+run of this release measures.

@@ -46,6 +46,9 @@ kit sky130 {
     # margins taken from the first clocked runs of the band layout, whose rise came out slower than predicted
     boost_fraction     0.85
     rise_margin        0.8
+    # Cb recharged with a third of the off phase as its time constant: G rose too slowly at ff_hot
+    # with the precharge of the default, two
+    precharge_taus     3
 
     # wiring of the extracted head (Magic, rc) of the layout in stacked rows
     routing_a_ff       41
@@ -71,11 +74,13 @@ kit sky130 {
     # n-well of a PMOS bootstrap capacitor on its top plate, for each fF of the capacitor
     well_ff_per_ff     0.028
 
-    # phases and rise of G on the extracted head at ss_cold, track bench; 0 until measured
-    measured_track_ps  0
-    measured_share_ps  0
-    measured_gap_ps    0
-    measured_g_rise_ps 0
+    # measured by the track bench on the extracted head: the phases at ss_cold, which set the sizes, on
+    # the first shielded layout; the least gap over the corners and the rise of G at ss_cold with VIN
+    # at VDD + 0.3 V on the head of this release
+    measured_track_ps  867
+    measured_share_ps  661
+    measured_gap_ps    182
+    measured_g_rise_ps 447
     injection_mv       8
     follower_width     20
     follower_length    0.5
@@ -128,11 +133,13 @@ kit sg13g2 {
     # Magic's SG13G2 extraction puts no well capacitance on the top plate
     well_ff_per_ff     0
 
-    # phases and rise of G on the extracted head at ss_cold, track bench; 0 until measured
-    measured_track_ps  0
-    measured_share_ps  0
-    measured_gap_ps    0
-    measured_g_rise_ps 0
+    # measured by the track bench on the extracted head: the phases at ss_cold, which set the sizes, on
+    # the first shielded layout; the least gap over the corners and the rise of G at ss_cold with VIN
+    # at VDD + 0.3 V on the head of this release
+    measured_track_ps  877
+    measured_share_ps  729
+    measured_gap_ps    138
+    measured_g_rise_ps 357
 
     # area levers, doc/area.rst
     c3_moscap          1

@@ -19,6 +19,10 @@ proc synthetic_tables {{edits {}}} {
 
 proc synthetic_design {{edits {}} {spec_edits {}}} {
     set spec [leymo::spec::design sky130]
+    # the phases as predicted, not as measured on the kit's head
+    foreach field {measured_track_ps measured_share_ps measured_gap_ps measured_g_rise_ps} {
+        dict set spec $field 0
+    }
     foreach {field value} $spec_edits {
         dict set spec $field $value
     }
@@ -309,6 +313,7 @@ proc met_design {{edits {}}} {
     dict set design share_settled 1
     dict set design leakage within_budget 1
     dict set design spec measured_gap_ps 0
+    dict set design spec measured_g_rise_ps 0
     foreach {path value} $edits {
         dict set design {*}$path $value
     }
@@ -354,6 +359,12 @@ test size-budget-gap-measured {a measured gap is a budget of its own once it is 
     set long [met_design {{spec measured_gap_ps} 61}]
     list [lindex [leymo::size::budgets $short] 3] [lindex [budget_states $long] 3]
 } -result {{gap_measured {59 ps} {60 ps} 0} {gap_measured 1}}
+
+test size-budget-rise-measured {a measured rise is a budget of its own once it is given, at the slow corner} -body {
+    set at [met_design {{spec measured_g_rise_ps} 280}]
+    set over [met_design {{spec measured_g_rise_ps} 281}]
+    list [lindex [leymo::size::budgets $at] 1] [lrange [budget_states $over] 0 2]
+} -result {{gate_rise_measured {280 ps at ss_cold} {280 ps} 1} {{gate_rise 1} {gate_rise_measured 0} {share_rise 1}}}
 
 test size-budget-settling-leakage {share settling and leakage take the sizing's own verdicts} -body {
     budget_states [met_design {share_settled 0 {leakage within_budget} 0}]

@@ -71,11 +71,18 @@ test spec-margin-past-one {a rise margin just past 1 fails as a fraction} -body 
     leymo::spec::design sky130 [spec_copy margin {replace "rise_margin        0.8" "rise_margin        1.01"}]
 } -returnCodes error -result {spec: sky130: field 'rise_margin' is a fraction and must not exceed 1}
 
+# Sets the first line of a field in the SKY130 block to a value, whatever its value was
+proc set_field {field value text} {
+    set start [string first "kit sky130" $text]
+    regexp -indices -start $start -line "^\\s*$field\\s+\\S+\n" $text where
+    return [string replace $text [lindex $where 0] [lindex $where 1] "    $field $value\n"]
+}
+
 test spec-measured-zero {measured phases may be zero until measured, never negative} -body {
-    set design [leymo::spec::design sky130]
-    list [dict get $design measured_track_ps] [dict get $design measured_g_rise_ps] \
-        [catch {leymo::spec::design sky130 [spec_copy measured {replace "measured_gap_ps    0" "measured_gap_ps    -1"}]} message] $message
-} -result {0 0 1 {spec: sky130: field 'measured_gap_ps' must not be negative (-1)}}
+    set zero [leymo::spec::design sky130 [spec_copy measured-zero {set_field measured_gap_ps 0}]]
+    list [dict get $zero measured_gap_ps] \
+        [catch {leymo::spec::design sky130 [spec_copy measured {set_field measured_gap_ps -1}]} message] $message
+} -result {0 1 {spec: sky130: field 'measured_gap_ps' must not be negative (-1)}}
 
 test spec-missing-well {a kit block without the well of its bootstrap capacitors names the field} -body {
     leymo::spec::design sky130 [spec_copy well {replace "    well_ff_per_ff     0.028\n" ""}]

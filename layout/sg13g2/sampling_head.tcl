@@ -510,6 +510,31 @@ proc head::channel_top {tracks base} {
     return [expr {$base + 2 * [rule row_gap] + [dict get $tracks count] * [rule track_pitch] - ([rule track_pitch] - [rule track])}]
 }
 
+proc head::choose_plan {plans limit} {
+    if {[llength $plans] == 0} {
+        error "no plan to draw"
+    }
+    set least [tcl::mathfunc::min {*}[lmap plan $plans {dict get $plan area}]]
+    if {$least > $limit} {
+        foreach plan $plans {
+            if {[dict get $plan area] == $least} {
+                return $plan
+            }
+        }
+    }
+    set best ""
+    foreach plan $plans {
+        if {[dict get $plan area] > $limit} {
+            continue
+        }
+        set score [expr {[dict get $plan cost] * sqrt([dict get $plan area] / double($least))}]
+        if {$best eq "" || $score < [lindex $best 0]} {
+            set best [list $score $plan]
+        }
+    }
+    return [lindex $best 1]
+}
+
 proc head::clash {first second} {
     return [expr {[lsort [list [net_class $first] [net_class $second]]] eq {sensitive switching}}]
 }
@@ -1113,7 +1138,7 @@ proc head::link_x {low high taken {spread 1} {apart {}}} {
     error "layout: no room for a met4 link"
 }
 
-proc head::main {head_elements amp_elements} {
+proc head::main {head_elements amp_elements area_limit} {
     units internal
     snap internal
     drc off
@@ -1130,18 +1155,10 @@ proc head::main {head_elements amp_elements} {
     load sampling_head
 
     # The plan with the least wiring cost times the square root of its area over the least area wins,
-    # so that a larger plan has to save wiring for its size. The search places links roughly, the
-    # drawing with care.
-    set plans [dict get $search plans]
-    set least [tcl::mathfunc::min {*}[lmap plan $plans {dict get $plan area}]]
-    set best ""
-    foreach plan $plans {
-        set score [expr {[dict get $plan cost] * sqrt([dict get $plan area] / double($least))}]
-        if {$best eq "" || $score < [lindex $best 0]} {
-            set best [list $score $plan]
-        }
-    }
-    set best [lindex $best 1]
+    # so that a larger plan has to save wiring for its size, among the plans within the area limit;
+    # with none within it, the least area wins. The search places links roughly, the drawing with
+    # care, which grew the box by 0.9% on the SKY130 head, so a rough plan is held 2% under the limit.
+    set best [choose_plan [dict get $search plans] [expr {$area_limit * 0.98 * 40000}]]
     set best [stack_layout [dict get $best bands] $caps $labels]
 
     run_ops [dict get $best ops]
@@ -2430,8 +2447,8 @@ set head::head_elements {
     {name C2 kind mim pins {B VSS} width 2.89 length 2.89 multiplier 2}
     {name C3 kind nmos pins {VSS C VSS VSS} width 4 length 2 multiplier 5}
     {name Cb kind pmos pins {P Q P P} width 4 length 2 multiplier 9}
-    {name MBP kind pmos pins {P G VDD P} width 4.82 length 0.13 multiplier 1}
-    {name MBQ kind nmos pins {Q TRKB VSS VSS} width 3.58 length 0.13 multiplier 1}
+    {name MBP kind pmos pins {P G VDD P} width 4.78 length 0.13 multiplier 1}
+    {name MBQ kind nmos pins {Q TRKB VSS VSS} width 3.54 length 0.13 multiplier 1}
     {name MBI kind nmos pins {Q G VIN VSS} width 12.45 length 0.13 multiplier 1}
     {name MBT kind pmos pins {G H P P} width 8 length 0.13 multiplier 1}
     {name MBH1 kind nmos pins {H G Q VSS} width 0.15 length 0.13 multiplier 1}
@@ -2440,17 +2457,17 @@ set head::head_elements {
     {name MBD1 kind nmos pins {G VDD X VSS} width 7.38 length 0.13 multiplier 1}
     {name MBD2 kind nmos pins {X TRKB VSS VSS} width 7.38 length 0.13 multiplier 1}
     {name Cs kind pmos pins {PS QS PS PS} width 4 length 2 multiplier 3}
-    {name MSP kind pmos pins {PS GS VDD PS} width 1.49 length 0.13 multiplier 1}
-    {name MSQ kind nmos pins {QS SHRB VSS VSS} width 1.11 length 0.13 multiplier 1}
+    {name MSP kind pmos pins {PS GS VDD PS} width 1.43 length 0.13 multiplier 1}
+    {name MSQ kind nmos pins {QS SHRB VSS VSS} width 1.06 length 0.13 multiplier 1}
     {name MSI kind nmos pins {QS GS VDD VSS} width 12 length 0.13 multiplier 1}
     {name MST kind pmos pins {GS HS PS PS} width 8.36 length 0.13 multiplier 1}
     {name MSH1 kind nmos pins {HS GS QS VSS} width 0.15 length 0.13 multiplier 1}
-    {name MSH2 kind nmos pins {HS SHR QS VSS} width 4.08 length 0.13 multiplier 1}
-    {name MSHP kind pmos pins {HS SHR VDD PS} width 0.89 length 0.13 multiplier 1}
+    {name MSH2 kind nmos pins {HS SHR QS VSS} width 4.48 length 0.13 multiplier 1}
+    {name MSHP kind pmos pins {HS SHR VDD PS} width 0.97 length 0.13 multiplier 1}
     {name MSD1 kind nmos pins {GS VDD XS VSS} width 7.72 length 0.13 multiplier 1}
     {name MSD2 kind nmos pins {XS SHRB VSS VSS} width 7.72 length 0.13 multiplier 1}
-    {name PIn kind nmos pins {SCLKB SCLK VSS VSS} width 2.2 length 0.13 multiplier 1}
-    {name PIp kind pmos pins {SCLKB SCLK VDD VDD} width 4.4 length 0.13 multiplier 1}
+    {name PIn kind nmos pins {SCLKB SCLK VSS VSS} width 2.21 length 0.13 multiplier 1}
+    {name PIp kind pmos pins {SCLKB SCLK VDD VDD} width 4.42 length 0.13 multiplier 1}
     {name PDn kind nmos pins {SCLKD SCLKB VSS VSS} width 1.27 length 0.13 multiplier 1}
     {name PDp kind pmos pins {SCLKD SCLKB VDD VDD} width 2.54 length 0.13 multiplier 1}
     {name PNTna kind nmos pins {T0 SCLKD PNT_x VSS} width 3.64 length 0.13 multiplier 1}
@@ -2461,14 +2478,14 @@ set head::head_elements {
     {name PT1p kind pmos pins {TRK T0 VDD VDD} width 7.17 length 0.13 multiplier 1}
     {name PT2n kind nmos pins {TRKB TRK VSS VSS} width 4.86 length 0.13 multiplier 1}
     {name PT2p kind pmos pins {TRKB TRK VDD VDD} width 9.72 length 0.13 multiplier 1}
-    {name PNSna kind nmos pins {S0 SCLKB PNS_x VSS} width 3.64 length 0.13 multiplier 1}
-    {name PNSnb kind nmos pins {PNS_x TRKB VSS VSS} width 3.64 length 0.13 multiplier 1}
-    {name PNSpa kind pmos pins {S0 SCLKB VDD VDD} width 3.64 length 0.13 multiplier 1}
-    {name PNSpb kind pmos pins {S0 TRKB VDD VDD} width 3.64 length 0.13 multiplier 1}
-    {name PS1n kind nmos pins {SHR S0 VSS VSS} width 3.24 length 0.13 multiplier 1}
-    {name PS1p kind pmos pins {SHR S0 VDD VDD} width 6.45 length 0.13 multiplier 1}
-    {name PS2n kind nmos pins {SHRB SHR VSS VSS} width 5.13 length 0.13 multiplier 1}
-    {name PS2p kind pmos pins {SHRB SHR VDD VDD} width 10.25 length 0.13 multiplier 1}
+    {name PNSna kind nmos pins {S0 SCLKB PNS_x VSS} width 3.68 length 0.13 multiplier 1}
+    {name PNSnb kind nmos pins {PNS_x TRKB VSS VSS} width 3.68 length 0.13 multiplier 1}
+    {name PNSpa kind pmos pins {S0 SCLKB VDD VDD} width 3.68 length 0.13 multiplier 1}
+    {name PNSpb kind pmos pins {S0 TRKB VDD VDD} width 3.68 length 0.13 multiplier 1}
+    {name PS1n kind nmos pins {SHR S0 VSS VSS} width 3.28 length 0.13 multiplier 1}
+    {name PS1p kind pmos pins {SHR S0 VDD VDD} width 6.57 length 0.13 multiplier 1}
+    {name PS2n kind nmos pins {SHRB SHR VSS VSS} width 5.1 length 0.13 multiplier 1}
+    {name PS2p kind pmos pins {SHRB SHR VDD VDD} width 10.2 length 0.13 multiplier 1}
 }
 
 set head::amp_elements {
@@ -2478,7 +2495,10 @@ set head::amp_elements {
 }
 
 # Magic keeps reading commands after an error, so a failure ends the run here.
-if {[catch {head::main $head::head_elements $head::amp_elements} message]} {
+# area limit of the specification, um2
+set head::area_limit 2500
+
+if {[catch {head::main $head::head_elements $head::amp_elements $head::area_limit} message]} {
     puts stderr "head_layout: $message"
     exit 1
 }

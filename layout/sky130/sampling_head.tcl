@@ -483,6 +483,31 @@ proc head::channel_top {tracks base} {
     return [expr {$base + 2 * [rule row_gap] + [dict get $tracks count] * [rule track_pitch] - ([rule track_pitch] - [rule track])}]
 }
 
+proc head::choose_plan {plans limit} {
+    if {[llength $plans] == 0} {
+        error "no plan to draw"
+    }
+    set least [tcl::mathfunc::min {*}[lmap plan $plans {dict get $plan area}]]
+    if {$least > $limit} {
+        foreach plan $plans {
+            if {[dict get $plan area] == $least} {
+                return $plan
+            }
+        }
+    }
+    set best ""
+    foreach plan $plans {
+        if {[dict get $plan area] > $limit} {
+            continue
+        }
+        set score [expr {[dict get $plan cost] * sqrt([dict get $plan area] / double($least))}]
+        if {$best eq "" || $score < [lindex $best 0]} {
+            set best [list $score $plan]
+        }
+    }
+    return [lindex $best 1]
+}
+
 proc head::clash {first second} {
     return [expr {[lsort [list [net_class $first] [net_class $second]]] eq {sensitive switching}}]
 }
@@ -1080,7 +1105,7 @@ proc head::link_x {low high taken {spread 1} {apart {}}} {
     error "layout: no room for a met4 link"
 }
 
-proc head::main {head_elements amp_elements} {
+proc head::main {head_elements amp_elements area_limit} {
     units internal
     snap internal
     drc off
@@ -1097,18 +1122,10 @@ proc head::main {head_elements amp_elements} {
     load sampling_head
 
     # The plan with the least wiring cost times the square root of its area over the least area wins,
-    # so that a larger plan has to save wiring for its size. The search places links roughly, the
-    # drawing with care.
-    set plans [dict get $search plans]
-    set least [tcl::mathfunc::min {*}[lmap plan $plans {dict get $plan area}]]
-    set best ""
-    foreach plan $plans {
-        set score [expr {[dict get $plan cost] * sqrt([dict get $plan area] / double($least))}]
-        if {$best eq "" || $score < [lindex $best 0]} {
-            set best [list $score $plan]
-        }
-    }
-    set best [lindex $best 1]
+    # so that a larger plan has to save wiring for its size, among the plans within the area limit;
+    # with none within it, the least area wins. The search places links roughly, the drawing with
+    # care, which grew the box by 0.9% on the SKY130 head, so a rough plan is held 2% under the limit.
+    set best [choose_plan [dict get $search plans] [expr {$area_limit * 0.98 * 40000}]]
     set best [stack_layout [dict get $best bands] $caps $labels]
 
     run_ops [dict get $best ops]
@@ -2383,8 +2400,8 @@ proc head::upper_build {segments base {draw 1}} {
 
 # elements
 set head::head_elements {
-    {name S1a kind nmos pins {VIN G M VSS} width 4.57 length 0.15 multiplier 1}
-    {name S1b kind nmos pins {M G A VSS} width 4.57 length 0.15 multiplier 1}
+    {name S1a kind nmos pins {VIN G M VSS} width 4.56 length 0.15 multiplier 1}
+    {name S1b kind nmos pins {M G A VSS} width 4.56 length 0.15 multiplier 1}
     {name S6n kind nmos pins {N TRK VCLAMP VSS} width 2 length 0.15 multiplier 1}
     {name S6p kind pmos pins {N TRKB VCLAMP VDD} width 4 length 0.15 multiplier 1}
     {name S3n kind nmos pins {B TRK VBIAS VSS} width 2 length 0.15 multiplier 1}
@@ -2398,9 +2415,9 @@ set head::head_elements {
     {name C1 kind mim pins {A VSS} width 2 length 2 multiplier 4}
     {name C2 kind mim pins {B VSS} width 2 length 2 multiplier 10}
     {name C3 kind mim pins {C VSS} width 16.43 length 16.43 multiplier 1}
-    {name Cb kind pmos pins {P Q P P} width 5 length 2 multiplier 15}
-    {name MBP kind pmos pins {P G VDD P} width 10.05 length 0.15 multiplier 1}
-    {name MBQ kind nmos pins {Q TRKB VSS VSS} width 4.88 length 0.15 multiplier 1}
+    {name Cb kind pmos pins {P Q P P} width 5 length 2 multiplier 16}
+    {name MBP kind pmos pins {P G VDD P} width 15.435 length 0.15 multiplier 1}
+    {name MBQ kind nmos pins {Q TRKB VSS VSS} width 7.52 length 0.15 multiplier 1}
     {name MBI kind nmos pins {Q G VIN VSS} width 14.73 length 0.15 multiplier 1}
     {name MBT kind pmos pins {G H P P} width 14.73 length 0.15 multiplier 1}
     {name MBH1 kind nmos pins {H G Q VSS} width 0.42 length 0.15 multiplier 1}
@@ -2409,35 +2426,35 @@ set head::head_elements {
     {name MBD1 kind nmos pins {G VDD X VSS} width 9.14 length 0.15 multiplier 1}
     {name MBD2 kind nmos pins {X TRKB VSS VSS} width 9.14 length 0.15 multiplier 1}
     {name Cs kind pmos pins {PS QS PS PS} width 5 length 2 multiplier 5}
-    {name MSP kind pmos pins {PS GS VDD PS} width 2.84 length 0.15 multiplier 1}
-    {name MSQ kind nmos pins {QS SHRB VSS VSS} width 1.385 length 0.15 multiplier 1}
+    {name MSP kind pmos pins {PS GS VDD PS} width 4.08 length 0.15 multiplier 1}
+    {name MSQ kind nmos pins {QS SHRB VSS VSS} width 1.99 length 0.15 multiplier 1}
     {name MSI kind nmos pins {QS GS VDD VSS} width 12 length 0.15 multiplier 1}
     {name MST kind pmos pins {GS HS PS PS} width 12 length 0.15 multiplier 1}
     {name MSH1 kind nmos pins {HS GS QS VSS} width 0.42 length 0.15 multiplier 1}
-    {name MSH2 kind nmos pins {HS SHR QS VSS} width 5.535 length 0.15 multiplier 1}
-    {name MSHP kind pmos pins {HS SHR VDD PS} width 1.785 length 0.15 multiplier 1}
+    {name MSH2 kind nmos pins {HS SHR QS VSS} width 6.555 length 0.15 multiplier 1}
+    {name MSHP kind pmos pins {HS SHR VDD PS} width 2.12 length 0.15 multiplier 1}
     {name MSD1 kind nmos pins {GS VDD XS VSS} width 7.44 length 0.15 multiplier 1}
     {name MSD2 kind nmos pins {XS SHRB VSS VSS} width 7.44 length 0.15 multiplier 1}
-    {name PIn kind nmos pins {SCLKB SCLK VSS VSS} width 3.74 length 0.15 multiplier 1}
-    {name PIp kind pmos pins {SCLKB SCLK VDD VDD} width 7.47 length 0.15 multiplier 1}
-    {name PDn kind nmos pins {SCLKD SCLKB VSS VSS} width 2.165 length 0.15 multiplier 1}
-    {name PDp kind pmos pins {SCLKD SCLKB VDD VDD} width 4.33 length 0.15 multiplier 1}
-    {name PNTna kind nmos pins {T0 SCLKD PNT_x VSS} width 5.76 length 0.15 multiplier 1}
-    {name PNTnb kind nmos pins {PNT_x SHRB VSS VSS} width 5.76 length 0.15 multiplier 1}
-    {name PNTpa kind pmos pins {T0 SCLKD VDD VDD} width 5.76 length 0.15 multiplier 1}
-    {name PNTpb kind pmos pins {T0 SHRB VDD VDD} width 5.76 length 0.15 multiplier 1}
-    {name PT1n kind nmos pins {TRK T0 VSS VSS} width 5.085 length 0.15 multiplier 1}
-    {name PT1p kind pmos pins {TRK T0 VDD VDD} width 10.175 length 0.15 multiplier 1}
-    {name PT2n kind nmos pins {TRKB TRK VSS VSS} width 6.36 length 0.15 multiplier 1}
-    {name PT2p kind pmos pins {TRKB TRK VDD VDD} width 12.72 length 0.15 multiplier 1}
-    {name PNSna kind nmos pins {S0 SCLKB PNS_x VSS} width 5.91 length 0.15 multiplier 1}
-    {name PNSnb kind nmos pins {PNS_x TRKB VSS VSS} width 5.91 length 0.15 multiplier 1}
-    {name PNSpa kind pmos pins {S0 SCLKB VDD VDD} width 5.91 length 0.15 multiplier 1}
-    {name PNSpb kind pmos pins {S0 TRKB VDD VDD} width 5.91 length 0.15 multiplier 1}
-    {name PS1n kind nmos pins {SHR S0 VSS VSS} width 5.535 length 0.15 multiplier 1}
-    {name PS1p kind pmos pins {SHR S0 VDD VDD} width 11.075 length 0.15 multiplier 1}
-    {name PS2n kind nmos pins {SHRB SHR VSS VSS} width 6.855 length 0.15 multiplier 1}
-    {name PS2p kind pmos pins {SHRB SHR VDD VDD} width 13.71 length 0.15 multiplier 1}
+    {name PIn kind nmos pins {SCLKB SCLK VSS VSS} width 3.77 length 0.15 multiplier 1}
+    {name PIp kind pmos pins {SCLKB SCLK VDD VDD} width 7.54 length 0.15 multiplier 1}
+    {name PDn kind nmos pins {SCLKD SCLKB VSS VSS} width 2.185 length 0.15 multiplier 1}
+    {name PDp kind pmos pins {SCLKD SCLKB VDD VDD} width 4.37 length 0.15 multiplier 1}
+    {name PNTna kind nmos pins {T0 SCLKD PNT_x VSS} width 5.82 length 0.15 multiplier 1}
+    {name PNTnb kind nmos pins {PNT_x SHRB VSS VSS} width 5.82 length 0.15 multiplier 1}
+    {name PNTpa kind pmos pins {T0 SCLKD VDD VDD} width 5.82 length 0.15 multiplier 1}
+    {name PNTpb kind pmos pins {T0 SHRB VDD VDD} width 5.82 length 0.15 multiplier 1}
+    {name PT1n kind nmos pins {TRK T0 VSS VSS} width 5.19 length 0.15 multiplier 1}
+    {name PT1p kind pmos pins {TRK T0 VDD VDD} width 10.375 length 0.15 multiplier 1}
+    {name PT2n kind nmos pins {TRKB TRK VSS VSS} width 6.675 length 0.15 multiplier 1}
+    {name PT2p kind pmos pins {TRKB TRK VDD VDD} width 13.35 length 0.15 multiplier 1}
+    {name PNSna kind nmos pins {S0 SCLKB PNS_x VSS} width 6.03 length 0.15 multiplier 1}
+    {name PNSnb kind nmos pins {PNS_x TRKB VSS VSS} width 6.03 length 0.15 multiplier 1}
+    {name PNSpa kind pmos pins {S0 SCLKB VDD VDD} width 6.03 length 0.15 multiplier 1}
+    {name PNSpb kind pmos pins {S0 TRKB VDD VDD} width 6.03 length 0.15 multiplier 1}
+    {name PS1n kind nmos pins {SHR S0 VSS VSS} width 5.715 length 0.15 multiplier 1}
+    {name PS1p kind pmos pins {SHR S0 VDD VDD} width 11.425 length 0.15 multiplier 1}
+    {name PS2n kind nmos pins {SHRB SHR VSS VSS} width 6.93 length 0.15 multiplier 1}
+    {name PS2p kind pmos pins {SHRB SHR VDD VDD} width 13.86 length 0.15 multiplier 1}
 }
 
 set head::amp_elements {
@@ -2447,7 +2464,10 @@ set head::amp_elements {
 }
 
 # Magic keeps reading commands after an error, so a failure ends the run here.
-if {[catch {head::main $head::head_elements $head::amp_elements} message]} {
+# area limit of the specification, um2
+set head::area_limit 4000
+
+if {[catch {head::main $head::head_elements $head::amp_elements $head::area_limit} message]} {
     puts stderr "head_layout: $message"
     exit 1
 }

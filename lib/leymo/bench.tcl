@@ -5,7 +5,7 @@ namespace eval leymo::bench {
     variable warm_up_cycles 2
     variable step_v 0.01
     variable step_edge_s 1e-12
-    variable step_offset_s 0.7e-9
+    variable step_offset_s 0.9e-9
     variable move_start_s 0.5e-9
     variable move_s 0.1e-9
     variable fine_step_s 2e-12

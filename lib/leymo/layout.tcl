@@ -1,7 +1,7 @@
 # Magic layout script of the sampling head and its follower
 
 namespace eval leymo::layout {
-    variable design_keys {kit vdd s1_width s1_length gates unit_side c1_units c2_units cb_mos cs_mos bootstrap share_bootstrap logic amp}
+    variable design_keys {kit vdd limits s1_width s1_length gates unit_side c1_units c2_units cb_mos cs_mos bootstrap share_bootstrap logic amp}
     # kit of the draw procedures when they are called here rather than in Magic
     variable current sky130
 
@@ -85,6 +85,10 @@ proc leymo::layout::check {design} {
     set kit [dict get $design kit]
     if {![dict exists $kits $kit]} {
         error "layout: no layout writer for kit '$kit'"
+    }
+    if {![dict exists $design limits area] || ![string is double -strict [dict get $design limits area]]
+            || [dict get $design limits area] <= 0} {
+        error "layout: design has no area limit"
     }
 }
 
@@ -173,7 +177,9 @@ proc leymo::layout::script {design} {
     append text "set head::head_elements [records $head]\n\n"
     append text "set head::amp_elements [records $amp]\n\n"
     append text "# Magic keeps reading commands after an error, so a failure ends the run here.\n"
-    append text "if {\[catch {head::main \$head::head_elements \$head::amp_elements} message\]} {\n"
+    append text "# area limit of the specification, um2\n"
+    append text "set head::area_limit [dict get $design limits area]\n\n"
+    append text "if {\[catch {head::main \$head::head_elements \$head::amp_elements \$head::area_limit} message\]} {\n"
     append text "    puts stderr \"head_layout: \$message\"\n"
     append text "    exit 1\n"
     append text "}\n"
@@ -1205,7 +1211,7 @@ proc leymo::layout::draw::nring_item {inner} {
     return [dict create name nring width [expr {$width + [rule pitch_gap] + [rule bar] / 2}] height [expr {$inner_top + $band}] pins $pins ops $ops]
 }
 
-proc leymo::layout::draw::main {head_elements amp_elements} {
+proc leymo::layout::draw::main {head_elements amp_elements area_limit} {
     units internal
     snap internal
     drc off
@@ -1222,18 +1228,10 @@ proc leymo::layout::draw::main {head_elements amp_elements} {
     load sampling_head
 
     # The plan with the least wiring cost times the square root of its area over the least area wins,
-    # so that a larger plan has to save wiring for its size. The search places links roughly, the
-    # drawing with care.
-    set plans [dict get $search plans]
-    set least [tcl::mathfunc::min {*}[lmap plan $plans {dict get $plan area}]]
-    set best ""
-    foreach plan $plans {
-        set score [expr {[dict get $plan cost] * sqrt([dict get $plan area] / double($least))}]
-        if {$best eq "" || $score < [lindex $best 0]} {
-            set best [list $score $plan]
-        }
-    }
-    set best [lindex $best 1]
+    # so that a larger plan has to save wiring for its size, among the plans within the area limit;
+    # with none within it, the least area wins. The search places links roughly, the drawing with
+    # care, which grew the box by 0.9% on the SKY130 head, so a rough plan is held 2% under the limit.
+    set best [choose_plan [dict get $search plans] [expr {$area_limit * 0.98 * 40000}]]
     set best [stack_layout [dict get $best bands] $caps $labels]
 
     run_ops [dict get $best ops]
@@ -1247,6 +1245,33 @@ proc leymo::layout::draw::main {head_elements amp_elements} {
         puts "head_layout: $key $value um2"
     }
     gds write sampling_head.gds
+}
+
+# Plan to draw: the least wiring cost times the square root of the area over the least area, among
+# the plans of area at most limit (internal units squared); the least area where none is within it.
+proc leymo::layout::draw::choose_plan {plans limit} {
+    if {[llength $plans] == 0} {
+        error "no plan to draw"
+    }
+    set least [tcl::mathfunc::min {*}[lmap plan $plans {dict get $plan area}]]
+    if {$least > $limit} {
+        foreach plan $plans {
+            if {[dict get $plan area] == $least} {
+                return $plan
+            }
+        }
+    }
+    set best ""
+    foreach plan $plans {
+        if {[dict get $plan area] > $limit} {
+            continue
+        }
+        set score [expr {[dict get $plan cost] * sqrt([dict get $plan area] / double($least))}]
+        if {$best eq "" || $score < [lindex $best 0]} {
+            set best [list $score $plan]
+        }
+    }
+    return [lindex $best 1]
 }
 
 # Plans: the switches under or over the track bootstrap, the phase generator and the switches either

@@ -890,6 +890,11 @@ proc leymo::size::budgets {design} {
     set rise [dict get $clocked rises $slow track_high total_ps]
     lappend result [list gate_rise [format "%.0f ps at %s" $rise $slow] \
         [format "%.0f ps" [dict get $clocked rise_budget_ps]] [expr {$rise <= [dict get $clocked rise_budget_ps]}]]
+    set measured [dict get $spec measured_g_rise_ps]
+    if {$measured > 0} {
+        lappend result [list gate_rise_measured [format "%.0f ps at %s" $measured $slow] \
+            [format "%.0f ps" [dict get $clocked rise_budget_ps]] [expr {$measured <= [dict get $clocked rise_budget_ps]}]]
+    }
     set rise [dict get $clocked rises $slow share total_ps]
     lappend result [list share_rise [format "%.0f ps at %s" $rise $slow] \
         [format "%.0f ps" [dict get $clocked share_rise_budget_ps]] [expr {$rise <= [dict get $clocked share_rise_budget_ps]}]]

@@ -72,7 +72,9 @@ example) each take one track. The bootstrap capacitor lies in the well of its bo
 tap column at its far end for the latch-up distance. Nets in several channels are joined by met4 links,
 and every channel reaches the outer ring with its VSS track. The writer tries the switches under and over
 the track bootstrap and the phase generator and switches either way round, costs each plan by its
-weighted wire lengths (G first, then P, Q, H, A and M) and keeps the cheapest for its area. G, P, Q, H,
+weighted wire lengths (G first, then P, Q, H, A and M) and keeps the cheapest for its area among the
+plans within the specification's area limit (each held 2% under it, the growth of a plan once drawn),
+or the least plan where none is within it. G, P, Q, H,
 TRK, TRKB, SHR, SHRB and GS are labelled in the top cell beside the ports and A, B, C, M and N.
 
 The held nets A, M, N, B, C and G are kept away from the phase nets TRK, TRKB, SHR, SHRB, T0, S0, SCLKB,
