@@ -15,6 +15,9 @@ on the extracted head at every corner and at every input level that the track be
      - ``g_rise_fraction``: time from the rising edge of TRK until V(G) - V(VIN) reaches 0.8 VDD, over
        the track phase
      - at most 1/3
+   * - boosted gate held in track
+     - ``boost_min_v``: the least V(G) - V(VIN) from a third of the track phase to its falling edge
+     - at least 0.8 VDD
    * - tracking error at the sampling edge
      - ``track_error_pct``: A against the VIN pin at the falling edge of TRK, as a percentage of the
        step that the track phase starts from, or of 100 mV where the step is smaller
@@ -23,7 +26,8 @@ on the extracted head at every corner and at every input level that the track be
      - ``gap_track_share_ps`` and ``gap_share_track_ps`` at the head's TRK and SHR nets
      - at least 60 ps
 
-``make check-clocked`` holds the first two at every corner and level of sign-off's track runs. The
+``make check-clocked`` holds the first three at every corner and level of sign-off's track runs. The
+gaps are a budget of the sizing (``gap_measured``). The
 share error ``share_error_pct`` is printed beside them and is held by the next part of the work.
 
 Track bench
@@ -149,7 +153,9 @@ levels; the level is named where it matters.
 
 ``make check-clocked`` holds the tracking error as met on both kits. The rise of G stands in
 ``signoff/pending`` as ``leymo:clocked:sky130_gate_rise`` and ``leymo:clocked:sg13g2_gate_rise`` with
-these figures. The rise grows with the level on both kits, because the bottom plate Q has to be lifted
+these figures, and the drive held after a third of track, which misses where the rise misses, as
+``leymo:clocked:KIT_gate_drive``: least V(G) - V(VIN) 0.66 / 1.07 / -0.09 V on SKY130 against 1.44 V,
+and 0.97 / 0.99 / 0.65 V on SG13G2 against 0.96 V, tt / ff_hot / ss_cold, each at VDD + 0.3 V. The rise grows with the level on both kits, because the bottom plate Q has to be lifted
 to VIN through MBI before G stands at VIN + 0.8 VDD, so VIN = VDD + 0.3 V is the worst level at every
 corner.
 
@@ -192,9 +198,10 @@ The rise of G against a third of the track phase, worst corner and level, on the
      - 0.517 at ss_cold; tracking error 0.86%; 3,981.1 um2
      - 0.407 at ss_cold; tracking error 0.26%; 3,205.7 um2
 
-Each attempt's figures are from ``signoff run`` on the configuration of that kit. The attempts cut the
-rise at ff_hot on SKY130 from past the whole track phase to 0.42 of it and brought the tracking error
-under 1% on both kits, but no attempt brought the rise at ss_cold near a third. What is left to try is
+Each attempt's figures are from ``signoff run`` on the configuration of that kit; the two single-kit
+attempts were run on working trees that were not committed, with the specification changes that their
+rows name. The attempts cut the rise at ff_hot on SKY130 from past the whole track phase to 0.42 of
+it and brought the tracking error under 1% on both kits, but no attempt brought the rise at ss_cold near a third. What is left to try is
 named, not tried: an earlier start of the boost (MBH2 driven from SCLKD rather than TRK, so H falls
 while the gap runs), a separate precharge of Q to VIN in the gap, and a rise model that takes MBI's
 gate drive from the simulated G and Q waveforms rather than from one drop across MBT.

@@ -188,10 +188,12 @@ subject of the transfer, calibration and noise benches to come and are listed th
        lifts carries only their gate; the bootstrap sized for the extracted loads of G, P, Q and H with
        a predicted rise; the layout in facing bands, which cut the wiring of G by about 40%.
      - The track bench clocked at every level (``bin/leymo bench track``), run by sign-off at three
-       corners, and ``make check-clocked``, which holds the rise of G and the tracking error at every
-       corner and level. The tracking error is met on both kits (0.86% and 0.26% at the worst corner
-       and level); the rise of G is missed on SKY130 at every corner and on SG13G2 at ss_cold, and
-       stands in ``signoff/pending`` as ``leymo:clocked:KIT_gate_rise`` with its best figure.
+       corners, and ``make check-clocked``, which holds the rise of G, the drive of G after a third
+       of track and the tracking error at every corner and level. The tracking error is met on both
+       kits (0.86% and 0.26% at the worst corner and level, sign-off runs of this release); the rise
+       and the drive of G are missed on SKY130 at every corner and on SG13G2 at ss_cold, and stand in
+       ``signoff/pending`` as ``leymo:clocked:KIT_gate_rise`` and ``leymo:clocked:KIT_gate_drive``
+       with their best figures.
        Clocked operation of the heads, Results and Attempts, records the figures and attempts.
    * - H2
      - The phases were far shorter than the sizing assumed: extracted SG13G2 at ss_cold had gaps of

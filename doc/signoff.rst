@@ -71,10 +71,11 @@ the default solver, as its kit recommends. The figures are ngspice CPU seconds t
    * - clocked bench, the same run's fault copy
      - 175 / 172 / 166
      - 182 / 191 / 213
-   * - held-track bench before this release (64 ns, of which 28 ns clocked), extracted heads of that
-       release at ss_cold
-     - 145
-     - 151
+   * - held-track bench before this release (64 ns, of which 28 ns clocked), mean of the three
+       corners, from 6.4 and 7.2 CPU-minutes in the run of ``.ci/run`` at commit "SG13G2 head: layout
+       branch of the writer ..."
+     - 128
+     - 144
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +106,8 @@ the default solver, as its kit recommends. The figures are ngspice CPU seconds t
      -
      - on top
 
-The clocked bench takes 15% to 22% more CPU than the held-track one per run at ss_cold, although it simulates a
-quarter less time, because every one of its cycles switches the head. The track rows stay about three
-times the plan's figure; the whole CI run has to stay inside its hour on two cores, which the closing
-run of this release measures.
+The clocked bench takes about 30% more CPU than the held-track one per corner (167 s against 128 s
+on SKY130, 188 s against 144 s on SG13G2, means of the three corners), although it simulates a quarter
+less time, because every one of its cycles switches the head. The track rows stay about three times the
+plan's figure. The whole ``.ci/run`` on a clean clone at commit "Writer keeps to the area limit; ...",
+pinned to two cores with ``taskset -c 0,1``, took 34.5 minutes, inside its hour.

@@ -98,12 +98,12 @@ test clocked-met {every requirement met on both kits, table and closing line} -b
         [expr {"| sky130 | track_error | ss_cold | 7 (2.1 V) | track_error_pct_7 = 0.419 | at most 1.0 | met |" in $lines}] \
         [expr {"| sg13g2 | track_error | ss_cold | 1 (-0.3 V) | track_error_pct_1 = 0.513 | at most 1.0 | met |" in $lines}] \
         [last_line $output]
-} -result {0 7 {| Kit | Requirement | Worst corner | Level | Figure | Limit | Result |} 1 1 {check-clocked: 4 met, 0 pending, 0 failed}}
+} -result {0 9 {| Kit | Requirement | Worst corner | Level | Figure | Limit | Result |} 1 1 {check-clocked: 6 met, 0 pending, 0 failed}}
 
 test clocked-one-kit {a kit named on the command line is the only one checked} -body {
     lassign [run_leymo check-clocked --runs [runs_copy one_kit] --pending $no_rows sky130] status output
     list $status [regexp {sg13g2} $output] [last_line $output]
-} -result {0 0 {check-clocked: 2 met, 0 pending, 0 failed}}
+} -result {0 0 {check-clocked: 3 met, 0 pending, 0 failed}}
 
 test clocked-default-pending {without --pending the rows come from signoff/pending} -body {
     set result [leymo::clocked::run --runs [runs_copy default_pending]]
@@ -117,7 +117,7 @@ test clocked-no-summary {runs without summary lines are checked from their level
     }
     set result [check $runs sky130]
     list [dict get $result met] [row $result sky130 gate_rise]
-} -result {2 {ss_cold 7 0.214 met}}
+} -result {3 {ss_cold 7 0.214 met}}
 
 # Limits
 
@@ -127,28 +127,76 @@ test clocked-gate-rise-over {g_rise_fraction 0.334 against 1/3 fails} -body {
     lassign [run_leymo check-clocked --runs $runs --pending $no_rows] status output
     list $status [expr {"| sky130 | gate_rise | tt | 3 (0.5 V) | g_rise_fraction_3 = 0.334 | at most 1/3 | NOT MET |" in [split $output \n]}] \
         [last_line $output]
-} -result {1 1 {check-clocked: 3 met, 0 pending, 1 failed}}
+} -result {1 1 {check-clocked: 5 met, 0 pending, 1 failed}}
 
 test clocked-gate-rise-at {g_rise_fraction 0.333 against 1/3 passes} -body {
     set runs [runs_copy gate_rise_at]
     set_figures $runs sky130 tt {g_rise_fraction_3 0.333 g_rise_fraction 0.333}
     lassign [run_leymo check-clocked --runs $runs --pending $no_rows] status output
     list $status [row [check $runs] sky130 gate_rise] [last_line $output]
-} -result {0 {tt 3 0.333 met} {check-clocked: 4 met, 0 pending, 0 failed}}
+} -result {0 {tt 3 0.333 met} {check-clocked: 6 met, 0 pending, 0 failed}}
 
 test clocked-track-error-over {track_error_pct 1.01 fails} -body {
     set runs [runs_copy track_error_over]
     set_figures $runs sg13g2 ff_hot {track_error_pct_5 1.01 track_error_pct 1.01}
     lassign [run_leymo check-clocked --runs $runs --pending $no_rows] status output
     list $status [row [check $runs] sg13g2 track_error] [last_line $output]
-} -result {1 {ff_hot 5 1.01 {NOT MET}} {check-clocked: 3 met, 0 pending, 1 failed}}
+} -result {1 {ff_hot 5 1.01 {NOT MET}} {check-clocked: 5 met, 0 pending, 1 failed}}
 
 test clocked-track-error-at {track_error_pct 1.00 passes} -body {
     set runs [runs_copy track_error_at]
     set_figures $runs sg13g2 ff_hot {track_error_pct_5 1.00 track_error_pct 1.00}
     lassign [run_leymo check-clocked --runs $runs --pending $no_rows] status output
     list $status [row [check $runs] sg13g2 track_error] [last_line $output]
-} -result {0 {ff_hot 5 1.00 met} {check-clocked: 4 met, 0 pending, 0 failed}}
+} -result {0 {ff_hot 5 1.00 met} {check-clocked: 6 met, 0 pending, 0 failed}}
+
+test clocked-gate-drive-under {a least drive just under 0.8 VDD fails, at 0.8 VDD passes} -body {
+    set under [runs_copy gate_drive_under]
+    set_figures $under sg13g2 tt {boost_3_v 0.959 boost_min_v 0.959}
+    set at [runs_copy gate_drive_at]
+    set_figures $at sg13g2 tt {boost_3_v 0.96 boost_min_v 0.96}
+    lassign [run_leymo check-clocked --runs $under --pending $no_rows sg13g2] status output
+    list $status [expr {"| sg13g2 | gate_drive | tt | 3 (0.3 V) | boost_3_v = 0.959 | at least 0.8 VDD = 0.96 V | NOT MET |" in [split $output \n]}] \
+        [row [check $at sg13g2] sg13g2 gate_drive]
+} -result {1 1 {tt 3 0.96 met}}
+
+test clocked-gate-drive-least-level-2 {the least drive at level 2 under a larger level 6} -body {
+    set runs [runs_copy gate_drive_level_2]
+    set_figures $runs sky130 tt {boost_2_v 1.441 boost_6_v 1.442 boost_min_v 1.441}
+    row [check $runs sky130] sky130 gate_drive
+} -result {tt 2 1.441 met}
+
+test clocked-gate-drive-least-level-6 {the least drive at level 6 under a larger level 2} -body {
+    set runs [runs_copy gate_drive_level_6]
+    set_figures $runs sky130 tt {boost_2_v 1.442 boost_6_v 1.441 boost_min_v 1.441}
+    row [check $runs sky130] sky130 gate_drive
+} -result {tt 6 1.441 met}
+
+test clocked-gate-drive-least-corner {the least drive over the corners, either order} -body {
+    set first [runs_copy gate_drive_first]
+    set_figures $first sky130 ff_hot {boost_4_v 1.441 boost_min_v 1.441}
+    set_figures $first sky130 ss_cold {boost_4_v 1.442 boost_min_v 1.442}
+    set last [runs_copy gate_drive_last]
+    set_figures $last sky130 ff_hot {boost_4_v 1.442 boost_min_v 1.442}
+    set_figures $last sky130 ss_cold {boost_4_v 1.441 boost_min_v 1.441}
+    list [row [check $first sky130] sky130 gate_drive] [row [check $last sky130] sky130 gate_drive]
+} -result {{ff_hot 4 1.441 met} {ss_cold 4 1.441 met}}
+
+test clocked-gate-drive-missing {a missing drive figure fails, naming it} -body {
+    set runs [runs_copy gate_drive_missing]
+    set_figures $runs sky130 tt {boost_5_v {}}
+    check $runs sky130
+} -returnCodes error -match glob -result {clocked: *head_sky130/spec/track/tt/command.log has no boost_5_v}
+
+test clocked-gate-drive-summary-disagrees {a least drive summary that disagrees with the levels fails} -body {
+    set runs [runs_copy gate_drive_summary]
+    set_figures $runs sky130 tt {boost_min_v 1.2}
+    check $runs sky130
+} -returnCodes error -match glob -result {clocked: *line *: boost_min_v = 1.2 but level * gives *, so the bench and this check disagree}
+
+test clocked-limit-vdd {a bound in VDD takes the kit's supply; a garbled one fails} -body {
+    list [leymo::clocked::limit {0.8 VDD} 1.8] [catch {leymo::clocked::limit {x VDD} 1.8}] [catch {leymo::clocked::limit {0.8 VDD} ""}]
+} -result {1.44 1 1}
 
 # Worst level and corner
 
@@ -272,12 +320,12 @@ test clocked-summary-rounding {a summary within the last printed digit agrees} -
     set runs [runs_copy summary_rounding]
     set_figures $runs sky130 ss_cold {track_error_pct 0.4192}
     dict get [check $runs sky130] met
-} -result 2
+} -result 3
 
 test clocked-unknown-kit {an unknown kit fails in one line} -body {
-    lassign [run_leymo check-clocked --runs [runs_copy unknown_kit] --pending $no_rows gf180] status output
+    lassign [run_leymo check-clocked --runs [runs_copy unknown_kit] --pending $no_rows nokit] status output
     list $status $output
-} -result {1 {leymo: clocked: unknown kit 'gf180' (known: sg13g2, sky130)}}
+} -result {1 {leymo: clocked: unknown kit 'nokit' (known: sg13g2, sky130)}}
 
 test clocked-unknown-option {an unknown option fails in one line} -body {
     lassign [run_leymo check-clocked --run [runs_copy unknown_option]] status output
@@ -293,7 +341,7 @@ test clocked-pending-listed-failing {a listed miss is pending and passes} -body 
     lassign [run_leymo check-clocked --runs $runs --pending $pending] status output
     list $status [expr {"| sky130 | gate_rise | tt | 3 (0.5 V) | g_rise_fraction_3 = 0.334 | at most 1/3 | pending |" in [split $output \n]}] \
         [last_line $output]
-} -result {0 1 {check-clocked: 3 met, 1 pending, 0 failed}}
+} -result {0 1 {check-clocked: 5 met, 1 pending, 0 failed}}
 
 test clocked-pending-listed-met {a listed row met at every corner fails and asks for its removal} -body {
     set pending [pending_file listed_met "leymo:clocked:sg13g2_track_error  1.2 at ss_cold, level 1\n"]
@@ -302,24 +350,24 @@ test clocked-pending-listed-met {a listed row met at every corner fails and asks
     list $status [lsearch -inline $lines "| sg13g2 | track_error |*"] \
         [string match "problem: leymo:clocked:sg13g2_track_error is listed in *listed_met.pending but met at every corner; remove its row" [lindex $lines end-1]] \
         [last_line $output]
-} -result {1 {| sg13g2 | track_error | ss_cold | 1 (-0.3 V) | track_error_pct_1 = 0.513 | at most 1.0 | met, row listed |} 1 {check-clocked: 3 met, 0 pending, 1 failed}}
+} -result {1 {| sg13g2 | track_error | ss_cold | 1 (-0.3 V) | track_error_pct_1 = 0.513 | at most 1.0 | met, row listed |} 1 {check-clocked: 5 met, 0 pending, 1 failed}}
 
 test clocked-pending-unknown-requirement {a row naming an unknown requirement fails} -body {
     set pending [pending_file unknown_requirement "# open items\n\nleymo:clocked:sky130_gate_fall  0.4 at ss_cold\n"]
     lassign [run_leymo check-clocked --runs [runs_copy pending_requirement] --pending $pending] status output
-    list $status [string match "leymo: clocked: *unknown_requirement.pending line 3: unknown requirement in leymo:clocked:sky130_gate_fall (known: gate_rise, track_error)" $output]
+    list $status [string match "leymo: clocked: *unknown_requirement.pending line 3: unknown requirement in leymo:clocked:sky130_gate_fall (known: gate_rise, gate_drive, track_error)" $output]
 } -result {1 1}
 
 test clocked-pending-unknown-kit {a row naming an unknown kit fails} -body {
-    set pending [pending_file unknown_kit "leymo:clocked:gf180_track_error  1.2 at tt\n"]
+    set pending [pending_file unknown_kit "leymo:clocked:nokit_track_error  1.2 at tt\n"]
     check [runs_copy pending_kit] --pending $pending
-} -returnCodes error -match glob -result {clocked: *unknown_kit.pending line 1: unknown kit in leymo:clocked:gf180_track_error}
+} -returnCodes error -match glob -result {clocked: *unknown_kit.pending line 1: unknown kit in leymo:clocked:nokit_track_error}
 
 test clocked-pending-other-kit {a row of a kit not checked is left alone} -body {
     set pending [pending_file other_kit "leymo:clocked:sg13g2_gate_rise  0.41 at ss_cold, level 7\n"]
     set result [check [runs_copy pending_other] sky130 --pending $pending]
     list [dict get $result met] [dict get $result failed]
-} -result {2 0}
+} -result {3 0}
 
 test clocked-pending-project {the project's own pending file has no bad clocked rows} -body {
     leymo::clocked::pending_rows [file join $test_root signoff pending]

@@ -1164,7 +1164,9 @@ proc head::make_cell {generator args} {
     cellname create $name
     magic::pushstack $name
     if {[catch {${library}::${device}_draw $parameters} message]} {
-        puts stderr $message
+        magic::popstack
+        magic::resumeall
+        error "cell $name of $device: $message"
     }
     property library $library
     property gencell $device

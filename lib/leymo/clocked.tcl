@@ -3,30 +3,45 @@
 namespace eval leymo::clocked {
     variable level_count 7
 
-    # requirement, per-level figure, largest value allowed
+    # requirement, per-level figure (% for the level), summary figure, sense, bound. gate_drive is the
+    # least V(G) - V(VIN) from a third of the track phase to its end.
     variable requirements {
-        gate_rise    g_rise_fraction   1/3
-        track_error  track_error_pct   1.0
+        gate_rise    g_rise_fraction_%  g_rise_fraction  most   1/3
+        gate_drive   boost_%_v          boost_min_v      least  {0.8 VDD}
+        track_error  track_error_pct_%  track_error_pct  most   1.0
     }
 }
 
 proc leymo::clocked::requirement_names {} {
     variable requirements
     set names {}
-    foreach {requirement figure bound} $requirements {
+    foreach {requirement figure summary sense bound} $requirements {
         lappend names $requirement
     }
     return $names
 }
 
-proc leymo::clocked::limit {text} {
+# Bound as a number: a fraction, a number, or a number times VDD
+proc leymo::clocked::limit {text {vdd ""}} {
     if {[regexp {^(\d+)/(\d+)$} $text -> numerator denominator] && $denominator > 0} {
         return [expr {double($numerator) / $denominator}]
+    }
+    if {[regexp {^(\S+) VDD$} $text -> factor]} {
+        if {![string is double -strict $factor] || ![string is double -strict $vdd]} {
+            error "clocked: limit '$text' with VDD '$vdd' is not a number"
+        }
+        # rounded to 1 nV, so that a figure printed at the bound meets it
+        return [expr {round($factor * $vdd * 1e9) / 1e9}]
     }
     if {![string is double -strict $text]} {
         error "clocked: limit '$text' is not a number"
     }
     return [expr {double($text)}]
+}
+
+# Whether a value is worse than another in a sense
+proc leymo::clocked::worse {value other sense} {
+    expr {$sense eq "most" ? $value > $other : $value < $other}
 }
 
 # Figures of one command.log as name -> {value line text}
@@ -76,8 +91,8 @@ proc leymo::clocked::corner_worst {path figures} {
 
     # level count
     set patterns [list {^level_(\d+)_v$}]
-    foreach {requirement figure bound} $requirements {
-        lappend patterns "^${figure}_(\\d+)\$"
+    foreach {requirement figure summary sense bound} $requirements {
+        lappend patterns "^[string map {% {(\d+)}} $figure]\$"
     }
     set levels {}
     foreach name [dict keys $figures] {
@@ -98,25 +113,26 @@ proc leymo::clocked::corner_worst {path figures} {
             error "clocked: $path has no level_${level}_v"
         }
     }
-    foreach {requirement figure bound} $requirements {
+    foreach {requirement figure summary sense bound} $requirements {
         set worst ""
         for {set level 1} {$level <= $level_count} {incr level} {
-            if {![dict exists $figures ${figure}_$level]} {
-                error "clocked: $path has no ${figure}_$level"
+            set name [string map [list % $level] $figure]
+            if {![dict exists $figures $name]} {
+                error "clocked: $path has no $name"
             }
-            lassign [dict get $figures ${figure}_$level] value line text
-            if {$worst eq "" || $value > [lindex $worst 0]} {
+            lassign [dict get $figures $name] value line text
+            if {$worst eq "" || [worse $value [lindex $worst 0] $sense]} {
                 set worst [list $value $level $text]
             }
         }
 
         # The bench prints four significant figures, so a summary within one part
         # in a thousand of the worst level is rounding, not disagreement.
-        if {[dict exists $figures $figure]} {
-            lassign [dict get $figures $figure] summary line summary_text
+        if {[dict exists $figures $summary]} {
+            lassign [dict get $figures $summary] given line given_text
             lassign $worst value level text
-            if {abs($summary - $value) > 1e-3 * max(abs($value), 1e-3)} {
-                error "clocked: $path line $line: $figure = $summary_text but level $level gives $text, so the bench and this check disagree"
+            if {abs($given - $value) > 1e-3 * max(abs($value), 1e-3)} {
+                error "clocked: $path line $line: $summary = $given_text but level $level gives $text, so the bench and this check disagree"
             }
         }
         dict set result $requirement $worst
@@ -189,6 +205,10 @@ proc leymo::clocked::run {args} {
         }
     }
     set listed [pending_rows $pending]
+    set table {}
+    foreach {requirement figure summary sense bound} $requirements {
+        lappend table [list $requirement $figure $summary $sense $bound]
+    }
 
     # worst over corners
     set rows {}
@@ -207,7 +227,8 @@ proc leymo::clocked::run {args} {
             set figures [read_log $path]
             dict for {requirement found} [corner_worst $path $figures] {
                 lassign $found value level text
-                if {![dict exists $worst $requirement] || $value > [dict get $worst $requirement value]} {
+                set sense [lindex [lsearch -inline -exact -index 0 $table $requirement] 3]
+                if {![dict exists $worst $requirement] || [worse $value [dict get $worst $requirement value] $sense]} {
                     dict set worst $requirement [dict create corner $name level $level value $value text $text \
                         level_v [lindex [dict get $figures level_${level}_v] 2]]
                 }
@@ -215,10 +236,16 @@ proc leymo::clocked::run {args} {
         }
 
         # verdict
-        foreach {requirement figure bound} $requirements {
+        set vdd [dict get [leymo::spec::design $kit] vdd]
+        foreach {requirement figure summary sense bound} $requirements {
+            set level [dict get $worst $requirement level]
+            set value [limit $bound $vdd]
+            set words [expr {$sense eq "most" ? "at most" : "at least"}]
+            set shown [expr {[string match "* VDD" $bound] ? "$bound = [format %g $value] V" : $bound}]
             set row [dict merge [dict get $worst $requirement] \
-                [dict create kit $kit requirement $requirement figure $figure limit $bound]]
-            set met [expr {[dict get $row value] <= [limit $bound]}]
+                [dict create kit $kit requirement $requirement figure [string map [list % $level] $figure] \
+                    limit "$words $shown"]]
+            set met [expr {[worse [dict get $row value] $value $sense] ? 0 : 1}]
             set is_listed [dict exists $listed $kit $requirement]
             if {$met && $is_listed} {
                 dict set row result "met, row listed"
@@ -250,9 +277,9 @@ proc leymo::clocked::report {result} {
     lappend lines "| Kit | Requirement | Worst corner | Level | Figure | Limit | Result |"
     lappend lines "|---|---|---|---|---|---|---|"
     foreach row [dict get $result rows] {
-        lappend lines [format "| %s | %s | %s | %d (%s V) | %s_%d = %s | at most %s | %s |" \
+        lappend lines [format "| %s | %s | %s | %d (%s V) | %s = %s | %s | %s |" \
             [dict get $row kit] [dict get $row requirement] [dict get $row corner] \
-            [dict get $row level] [dict get $row level_v] [dict get $row figure] [dict get $row level] \
+            [dict get $row level] [dict get $row level_v] [dict get $row figure] \
             [dict get $row text] [dict get $row limit] [dict get $row result]]
     }
     foreach row [dict get $result rows] {

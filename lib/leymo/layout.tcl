@@ -232,7 +232,9 @@ proc leymo::layout::draw::make_cell {generator args} {
     cellname create $name
     magic::pushstack $name
     if {[catch {${library}::${device}_draw $parameters} message]} {
-        puts stderr $message
+        magic::popstack
+        magic::resumeall
+        error "cell $name of $device: $message"
     }
     property library $library
     property gencell $device

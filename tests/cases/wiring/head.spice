@@ -1,4 +1,4 @@
-* Extracted head for the wiring tests, written by hand in the form Magic's ext2spice gives
+* Head netlist for the wiring tests in the form that Magic's ext2spice gives; composed for the tests, not extracted
 .subckt sampling_head VIN VSS VDD SCLK
 X0 Q G VIN VSS sky130_fd_pr__nfet_01v8 ad=1.2 pd=5.2 as=1.2 ps=5.2 w=4 l=0.15
 C0 G P 2f
