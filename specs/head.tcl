@@ -37,6 +37,11 @@ common {
     kick_mv            0.85
 
     parasitic_uncertainty 0.15
+
+    # least and greatest offset of V3 above the recursion at mid-span over the corners, from the
+    # transfer bench on the extracted head; zero until measured
+    measured_offset_low_mv  0
+    measured_offset_high_mv 0
     vout_fall_fraction 0.25
 }
 

@@ -98,12 +98,12 @@ test clocked-met {every requirement met on both kits, table and closing line} -b
         [expr {"| sky130 | track_error | ss_cold | 7 (2.1 V) | track_error_pct_7 = 0.419 | at most 1.0 | met |" in $lines}] \
         [expr {"| sg13g2 | track_error | ss_cold | 1 (-0.3 V) | track_error_pct_1 = 0.513 | at most 1.0 | met |" in $lines}] \
         [last_line $output]
-} -result {0 9 {| Kit | Requirement | Worst corner | Level | Figure | Limit | Result |} 1 1 {check-clocked: 6 met, 0 pending, 0 failed}}
+} -result {0 11 {| Kit | Requirement | Worst corner | Level | Figure | Limit | Result |} 1 1 {check-clocked: 8 met, 0 pending, 0 failed}}
 
 test clocked-one-kit {a kit named on the command line is the only one checked} -body {
     lassign [run_leymo check-clocked --runs [runs_copy one_kit] --pending $no_rows sky130] status output
     list $status [regexp {sg13g2} $output] [last_line $output]
-} -result {0 0 {check-clocked: 3 met, 0 pending, 0 failed}}
+} -result {0 0 {check-clocked: 4 met, 0 pending, 0 failed}}
 
 test clocked-default-pending {without --pending the rows come from signoff/pending} -body {
     set result [leymo::clocked::run --runs [runs_copy default_pending]]
@@ -117,7 +117,7 @@ test clocked-no-summary {runs without summary lines are checked from their level
     }
     set result [check $runs sky130]
     list [dict get $result met] [row $result sky130 gate_rise]
-} -result {3 {ss_cold 7 0.214 met}}
+} -result {4 {ss_cold 7 0.214 met}}
 
 # Limits
 
@@ -127,28 +127,42 @@ test clocked-gate-rise-over {g_rise_fraction 0.334 against 1/3 fails} -body {
     lassign [run_leymo check-clocked --runs $runs --pending $no_rows] status output
     list $status [expr {"| sky130 | gate_rise | tt | 3 (0.5 V) | g_rise_fraction_3 = 0.334 | at most 1/3 | NOT MET |" in [split $output \n]}] \
         [last_line $output]
-} -result {1 1 {check-clocked: 5 met, 0 pending, 1 failed}}
+} -result {1 1 {check-clocked: 7 met, 0 pending, 1 failed}}
 
 test clocked-gate-rise-at {g_rise_fraction 0.333 against 1/3 passes} -body {
     set runs [runs_copy gate_rise_at]
     set_figures $runs sky130 tt {g_rise_fraction_3 0.333 g_rise_fraction 0.333}
     lassign [run_leymo check-clocked --runs $runs --pending $no_rows] status output
     list $status [row [check $runs] sky130 gate_rise] [last_line $output]
-} -result {0 {tt 3 0.333 met} {check-clocked: 6 met, 0 pending, 0 failed}}
+} -result {0 {tt 3 0.333 met} {check-clocked: 8 met, 0 pending, 0 failed}}
 
 test clocked-track-error-over {track_error_pct 1.01 fails} -body {
     set runs [runs_copy track_error_over]
     set_figures $runs sg13g2 ff_hot {track_error_pct_5 1.01 track_error_pct 1.01}
     lassign [run_leymo check-clocked --runs $runs --pending $no_rows] status output
     list $status [row [check $runs] sg13g2 track_error] [last_line $output]
-} -result {1 {ff_hot 5 1.01 {NOT MET}} {check-clocked: 5 met, 0 pending, 1 failed}}
+} -result {1 {ff_hot 5 1.01 {NOT MET}} {check-clocked: 7 met, 0 pending, 1 failed}}
 
 test clocked-track-error-at {track_error_pct 1.00 passes} -body {
     set runs [runs_copy track_error_at]
     set_figures $runs sg13g2 ff_hot {track_error_pct_5 1.00 track_error_pct 1.00}
     lassign [run_leymo check-clocked --runs $runs --pending $no_rows] status output
     list $status [row [check $runs] sg13g2 track_error] [last_line $output]
-} -result {0 {ff_hot 5 1.00 met} {check-clocked: 6 met, 0 pending, 0 failed}}
+} -result {0 {ff_hot 5 1.00 met} {check-clocked: 8 met, 0 pending, 0 failed}}
+
+test clocked-share-error-over {share_error_pct 1.01 fails} -body {
+    set runs [runs_copy share_error_over]
+    set_figures $runs sky130 ss_cold {share_error_pct_7 1.01 share_error_pct 1.01}
+    lassign [run_leymo check-clocked --runs $runs --pending $no_rows] status output
+    list $status [row [check $runs] sky130 share_error] [last_line $output]
+} -result {1 {ss_cold 7 1.01 {NOT MET}} {check-clocked: 7 met, 0 pending, 1 failed}}
+
+test clocked-share-error-at {share_error_pct 1.00 passes} -body {
+    set runs [runs_copy share_error_at]
+    set_figures $runs sky130 ss_cold {share_error_pct_7 1.00 share_error_pct 1.00}
+    lassign [run_leymo check-clocked --runs $runs --pending $no_rows] status output
+    list $status [row [check $runs] sky130 share_error] [last_line $output]
+} -result {0 {ss_cold 7 1.00 met} {check-clocked: 8 met, 0 pending, 0 failed}}
 
 test clocked-gate-drive-under {a least drive just under 0.8 VDD fails, at 0.8 VDD passes} -body {
     set under [runs_copy gate_drive_under]
@@ -320,7 +334,7 @@ test clocked-summary-rounding {a summary within the last printed digit agrees} -
     set runs [runs_copy summary_rounding]
     set_figures $runs sky130 ss_cold {track_error_pct 0.4192}
     dict get [check $runs sky130] met
-} -result 3
+} -result 4
 
 test clocked-unknown-kit {an unknown kit fails in one line} -body {
     lassign [run_leymo check-clocked --runs [runs_copy unknown_kit] --pending $no_rows nokit] status output
@@ -341,7 +355,7 @@ test clocked-pending-listed-failing {a listed miss is pending and passes} -body 
     lassign [run_leymo check-clocked --runs $runs --pending $pending] status output
     list $status [expr {"| sky130 | gate_rise | tt | 3 (0.5 V) | g_rise_fraction_3 = 0.334 | at most 1/3 | pending |" in [split $output \n]}] \
         [last_line $output]
-} -result {0 1 {check-clocked: 5 met, 1 pending, 0 failed}}
+} -result {0 1 {check-clocked: 7 met, 1 pending, 0 failed}}
 
 test clocked-pending-listed-met {a listed row met at every corner fails and asks for its removal} -body {
     set pending [pending_file listed_met "leymo:clocked:sg13g2_track_error  1.2 at ss_cold, level 1\n"]
@@ -350,12 +364,12 @@ test clocked-pending-listed-met {a listed row met at every corner fails and asks
     list $status [lsearch -inline $lines "| sg13g2 | track_error |*"] \
         [string match "problem: leymo:clocked:sg13g2_track_error is listed in *listed_met.pending but met at every corner; remove its row" [lindex $lines end-1]] \
         [last_line $output]
-} -result {1 {| sg13g2 | track_error | ss_cold | 1 (-0.3 V) | track_error_pct_1 = 0.513 | at most 1.0 | met, row listed |} 1 {check-clocked: 5 met, 0 pending, 1 failed}}
+} -result {1 {| sg13g2 | track_error | ss_cold | 1 (-0.3 V) | track_error_pct_1 = 0.513 | at most 1.0 | met, row listed |} 1 {check-clocked: 7 met, 0 pending, 1 failed}}
 
 test clocked-pending-unknown-requirement {a row naming an unknown requirement fails} -body {
     set pending [pending_file unknown_requirement "# open items\n\nleymo:clocked:sky130_gate_fall  0.4 at ss_cold\n"]
     lassign [run_leymo check-clocked --runs [runs_copy pending_requirement] --pending $pending] status output
-    list $status [string match "leymo: clocked: *unknown_requirement.pending line 3: unknown requirement in leymo:clocked:sky130_gate_fall (known: gate_rise, gate_drive, track_error)" $output]
+    list $status [string match "leymo: clocked: *unknown_requirement.pending line 3: unknown requirement in leymo:clocked:sky130_gate_fall (known: gate_rise, gate_drive, track_error, share_error)" $output]
 } -result {1 1}
 
 test clocked-pending-unknown-kit {a row naming an unknown kit fails} -body {
@@ -367,7 +381,7 @@ test clocked-pending-other-kit {a row of a kit not checked is left alone} -body 
     set pending [pending_file other_kit "leymo:clocked:sg13g2_gate_rise  0.41 at ss_cold, level 7\n"]
     set result [check [runs_copy pending_other] sky130 --pending $pending]
     list [dict get $result met] [dict get $result failed]
-} -result {3 0}
+} -result {4 0}
 
 test clocked-pending-project {the project's own pending file has no bad clocked rows} -body {
     leymo::clocked::pending_rows [file join $test_root signoff pending]

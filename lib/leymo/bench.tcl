@@ -24,8 +24,14 @@ proc leymo::bench::run {name args} {
         track_ac {
             set figures [track_ac {*}$args]
         }
+        transfer {
+            set figures [leymo::transfer::run {*}$args]
+        }
+        transfer_dc {
+            set figures [leymo::transfer::run_dc {*}$args]
+        }
         default {
-            error "bench: unknown bench '$name' (known: track, track_ac)"
+            error "bench: unknown bench '$name' (known: track, track_ac, transfer, transfer_dc)"
         }
     }
     foreach {figure value} $figures {
@@ -35,12 +41,12 @@ proc leymo::bench::run {name args} {
 }
 
 # Settings from the sign-off environment and options
-proc leymo::bench::settings {arguments {extra {}}} {
+proc leymo::bench::settings {arguments {extra {}} {optional {}} {texts {}}} {
     set settings [dict create kit "" bias ""]
     foreach {key variable} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR vdd SIGNOFF_VDD} {
         dict set settings $key [expr {[info exists ::env($variable)] ? $::env($variable) : ""}]
     }
-    foreach key $extra {
+    foreach key [concat $extra $optional $texts] {
         dict set settings $key ""
     }
     if {[llength $arguments] % 2} {
@@ -73,9 +79,9 @@ proc leymo::bench::settings {arguments {extra {}}} {
     if {![string is double -strict $vdd] || $vdd <= 0} {
         error "bench: supply '$vdd' is not a positive number (SIGNOFF_VDD or --vdd)"
     }
-    foreach key $extra {
+    foreach key [concat $extra $optional] {
         set value [dict get $settings $key]
-        if {![string is double -strict $value]} {
+        if {($key in $extra || $value ne "") && ![string is double -strict $value]} {
             error "bench: --$key '$value' is not a number"
         }
     }

@@ -9,6 +9,7 @@ namespace eval leymo::clocked {
         gate_rise    g_rise_fraction_%  g_rise_fraction  most   1/3
         gate_drive   boost_%_v          boost_min_v      least  {0.8 VDD}
         track_error  track_error_pct_%  track_error_pct  most   1.0
+        share_error  share_error_pct_%  share_error_pct  most   1.0
     }
 }
 

@@ -174,6 +174,19 @@ proc leymo::size::size {spec limits tables {bandwidth_target ""} {round 0}} {
     set injection [expr {[dict get $spec injection_mv] / 1000.0}]
     set parasitic_term 0.0
 
+    # offset above the recursion measured by the transfer bench over the corners: its middle goes
+    # into VBIAS and only its spread stays in the margin
+    set offset_low [expr {[dict get $spec measured_offset_low_mv] / 1000.0}]
+    set offset_high [expr {[dict get $spec measured_offset_high_mv] / 1000.0}]
+    set offset [expr {($offset_low + $offset_high) / 2.0}]
+    set offset_measured [expr {$offset_low != 0 || $offset_high != 0}]
+    if {$offset_measured} {
+        set injection [expr {($offset_high - $offset_low) / 2.0}]
+    }
+    dict set design offset_v $offset
+    dict set design offset_measured $offset_measured
+    dict set design offset_range_v [list $offset_low $offset_high]
+
     set noise_limit [expr {[dict get $limits noise] / 1000.0}]
     set temperature [expr {[dict get $spec noise_temp_c] + 273.15}]
     set a_target [dict get $spec settling_a]
@@ -274,7 +287,7 @@ proc leymo::size::size {spec limits tables {bandwidth_target ""} {round 0}} {
     dict set design cpa_ff $cpa
     dict set design s1_width $s1_width
     set gain [expr {($c1_real + $cpa) / ($c1_real + $cpa + $c2_real + $cpb)}]
-    set vbias [expr {($window_centre - $gain * $span_centre) / (1.0 - $gain)}]
+    set vbias [expr {($window_centre - $gain * $span_centre - $offset) / (1.0 - $gain)}]
     dict set design gain $gain
     dict set design vbias_v $vbias
     dict set design vclamp_v $vbias
@@ -764,10 +777,15 @@ proc leymo::size::report {design} {
     lappend lines ""
     lappend lines [format "%-34s %s" "follower window" [format "%.3f V to %.3f V" [dict get $design window_low_v] [dict get $design window_high_v]]]
     set parts [dict get $design margin_parts]
-    lappend lines [format "%-34s %.1f mV (injection %.1f, spread %.1f, parasitics %.1f)" "margin" \
-        [expr {[dict get $design margin_v] * 1e3}] [expr {[dict get $parts injection] * 1e3}] \
+    lappend lines [format "%-34s %.1f mV (%s %.1f, spread %.1f, parasitics %.1f)" "margin" \
+        [expr {[dict get $design margin_v] * 1e3}] [expr {[dict get $design offset_measured] ? "offset spread" : "injection"}] [expr {[dict get $parts injection] * 1e3}] \
         [expr {[dict get $parts spread] * 1e3}] [expr {[dict get $parts parasitics] * 1e3}]]
     lappend lines [format "%-34s %.4f (target %.4f)" "gain g" [dict get $design gain] [dict get $design gain_target]]
+    if {[dict get $design offset_measured]} {
+        lassign [dict get $design offset_range_v] low high
+        lappend lines [format "%-34s %.1f mV to %.1f mV over the corners, %.1f mV taken out of VBIAS" \
+            "offset above the recursion" [expr {$low * 1e3}] [expr {$high * 1e3}] [expr {[dict get $design offset_v] * 1e3}]]
+    }
     lappend lines [format "%-34s %.3f V" "VBIAS and VCLAMP" [dict get $design vbias_v]]
     lappend lines [format "%-34s %.1f uA needed, %.1f uA sink" "VOUT fall across window" [dict get $design vout_fall_ua] [dict get $design sink_ua]]
     lappend lines ""

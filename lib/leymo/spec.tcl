@@ -13,6 +13,7 @@ namespace eval leymo::spec {
         routing_p_ff routing_q_ff routing_h_ff routing_gs_ff routing_ps_ff routing_qs_ff routing_hs_ff
         routing_trk_ff routing_trkb_ff routing_shr_ff routing_shrb_ff routing_t0_ff routing_s0_ff
         routing_sclkb_ff routing_sclkd_ff well_ff_per_ff measured_track_ps measured_share_ps measured_gap_ps measured_g_rise_ps
+        measured_offset_low_mv measured_offset_high_mv
         vdd injection_mv follower_width follower_length follower_fingers
         mirror_width mirror_length sink_ratio switch_length s2a_width s2a_length
         s5_length share_width logic_width_n logic_width_p window_spread_sigma
@@ -30,6 +31,8 @@ namespace eval leymo::spec {
         share_width logic_width_n logic_width_p vout_fall_fraction
         moscap_width moscap_length
     }
+    # Fields that may be negative
+    variable signed_fields {measured_offset_low_mv measured_offset_high_mv}
     variable limit_rows {
         span_low max span_high min bandwidth min noise max
         gain_mismatch max area max
@@ -95,6 +98,7 @@ proc leymo::spec::design {kit {path ""}} {
 proc leymo::spec::validate {kit fields} {
     variable numeric_fields
     variable positive_fields
+    variable signed_fields
     foreach field [dict keys $fields] {
         if {$field ni $numeric_fields} {
             error "spec: $kit: unknown field '$field'"
@@ -111,9 +115,12 @@ proc leymo::spec::validate {kit fields} {
         if {$field in $positive_fields && $value <= 0} {
             error "spec: $kit: field '$field' must be above zero ($value)"
         }
-        if {$value < 0} {
+        if {$value < 0 && $field ni $signed_fields} {
             error "spec: $kit: field '$field' must not be negative ($value)"
         }
+    }
+    if {[dict get $fields measured_offset_low_mv] > [dict get $fields measured_offset_high_mv]} {
+        error "spec: $kit: field 'measured_offset_low_mv' lies above measured_offset_high_mv"
     }
     if {[dict get $fields settling_a] >= [dict get $fields settling_a_max]} {
         error "spec: $kit: field 'settling_a' must lie below settling_a_max"
