@@ -9,6 +9,12 @@ the extracted head at the three locked corners and plants the fault ``switch_qua
 is not built yet, and the SG13G2 area, stand in ``signoff/pending``, so both verdicts are SIGNOFF OPEN,
 not a sign-off.
 
+The faults ``c2_removed`` and ``c2_removed_high`` plant ``tests/faults/c2_removed.patch``, which leaves
+C2 out of the sized head, its netlist and its layout. The sizing keeps C1, VBIAS and the gain that it
+derives with C2, and the array is drawn with the C1 units alone inside its dummy ring. Without C2 the
+gain rises, so the two faults expect the span_low and span_high rows to fail. Both wait for the transfer
+bench and stand in ``signoff/pending`` until it is built.
+
 Results
 -------
 
