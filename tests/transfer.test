@@ -62,13 +62,29 @@ test transfer-fixed-dead {readings that stand still after a displaced start are 
     list [dict get $point value] [dict get $point geometric]
 } -result {1.1 0}
 
+test transfer-fixed-dead-just-moved {a displaced start that moves 1.9 mV in all is dead, 2.1 mV has settled} -body {
+    list [dict get [leymo::transfer::fixed_point {1.1 1.1019 1.1019 1.1019} 1] geometric] \
+        [dict get [leymo::transfer::fixed_point {1.1 1.1021 1.1021 1.1021} 1] geometric]
+} -result {0 1}
+
 test transfer-fixed-slow {a ratio just past the limit of 0.95 is not settling, just under it is} -body {
     list [dict get [leymo::transfer::fixed_point [recursion 1.0 1.5 0.951 4] 1] geometric] \
         [dict get [leymo::transfer::fixed_point [recursion 1.0 1.5 0.949 4] 1] geometric]
 } -result {0 1}
 
+test transfer-fixed-settled-early {a sequence that swings by less than 2 mV once settled keeps its last reading} -body {
+    set early [leymo::transfer::fixed_point {1.6467 1.661642 1.665204 1.665342 1.665081} 1]
+    set past [leymo::transfer::fixed_point {1.6467 1.661642 1.665204 1.665342 1.663292} 1]
+    list [dict get $early value] [dict get $early geometric] [dict get $past geometric]
+} -result {1.665081 1 0}
+
+test transfer-fixed-drifting {a top level that drifts down 0.8 mV a cycle after settling keeps its last reading} -body {
+    set point [leymo::transfer::fixed_point {1.64674458 1.661748 1.664297 1.663626 1.662794} 1]
+    list [dict get $point value] [dict get $point geometric]
+} -result {1.662794 1}
+
 test transfer-fixed-ringing {readings that swing about their value are not settling and keep the last} -body {
-    set point [leymo::transfer::fixed_point {1.0 1.2 1.1 1.15} 1]
+    set point [leymo::transfer::fixed_point {0.9 1.0 1.2 1.1 1.15} 1]
     list [dict get $point value] [dict get $point geometric]
 } -result {1.15 0}
 
@@ -216,6 +232,31 @@ test transfer-no-net {a head without the net C fails} -body {
 test transfer-levels-garbled {a level count that is not a number fails} -body {
     stand_in ideal_head many
 } -match glob -result {1 {*--levels 'many' is not a number}}
+
+# Sizing kept for the runs of a sign-off
+
+test transfer-sizing-cache {a copy newer than every source is used, an older one is sized again} -body {
+    set leymo::bench::cache_folder [file join $scratch cache]
+    set cache [write_text [file join $scratch cache sky130 sizing.tcl] "vbias_v 9.99 gain 0.5"]
+    set future [expr {[clock seconds] + 3600}]
+    file mtime $cache $future
+    set kept [dict get [leymo::bench::sizing sky130] vbias_v]
+    file mtime $cache [expr {[file mtime [file join $test_root specs head.tcl]] - 10}]
+    set sized [dict get [leymo::bench::sizing sky130] vbias_v]
+    set leymo::bench::cache_folder ""
+    list $kept [expr {abs($sized - [dict get [leymo::size::run sky130] vbias_v]) < 1e-12}]
+} -cleanup {
+    set leymo::bench::cache_folder ""
+} -result {9.99 1}
+
+test transfer-sizing-cache-garbled {a garbled copy is sized again} -body {
+    set leymo::bench::cache_folder [file join $scratch cache_garbled]
+    set cache [write_text [file join $scratch cache_garbled sg13g2 sizing.tcl] "vbias_v \{"]
+    file mtime $cache [expr {[clock seconds] + 3600}]
+    string is double -strict [dict get [leymo::bench::sizing sg13g2] vbias_v]
+} -cleanup {
+    set leymo::bench::cache_folder ""
+} -result 1
 
 # Second method: the follower inside the head with C forced
 

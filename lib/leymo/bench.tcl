@@ -14,6 +14,7 @@ namespace eval leymo::bench {
     variable coarse_step_s 20e-12
     variable head_nets {A G C TRK SHR}
     variable last_cpu_s 0
+    variable cache_folder ""
 }
 
 proc leymo::bench::run {name args} {
@@ -113,10 +114,45 @@ proc leymo::bench::bias_levels {kit vdd} {
     if {[info commands ::leymo::size::run] eq "" || ![file exists $tables]} {
         return [list [expr {0.75 * $vdd}] [expr {0.75 * $vdd}]]
     }
-    set sizing [leymo::size::run $kit]
+    set sizing [sizing $kit]
     set bias [dict get $sizing vbias_v]
     set clamp [expr {[dict exists $sizing vclamp_v] ? [dict get $sizing vclamp_v] : $bias}]
     return [list $bias $clamp]
+}
+
+# Sizing of a kit, kept in build/KIT/sizing.tcl for the many runs of a sign-off. The copy is used
+# only while it is newer than every file the sizing reads; each run takes six seconds otherwise.
+proc leymo::bench::sizing {kit} {
+    variable cache_folder
+    set root $leymo::spec::project_root
+    set folder [expr {$cache_folder eq "" ? [file join $root build] : $cache_folder}]
+    set cache [file join $folder $kit sizing.tcl]
+    set sources [list [file join $root specs head.tcl] [file join $root kits $kit tables.tcl] \
+        [file join $root signoff head_$kit.limits.toml] {*}[glob -nocomplain [file join $root lib leymo *.tcl]]]
+    if {[file isfile $cache]} {
+        set fresh 1
+        foreach source $sources {
+            if {[file mtime $source] >= [file mtime $cache]} {
+                set fresh 0
+            }
+        }
+        if {$fresh} {
+            set handle [open $cache]
+            set text [read $handle]
+            close $handle
+            if {[string is list $text] && [llength $text] % 2 == 0 && [dict exists $text vbias_v]} {
+                return $text
+            }
+        }
+    }
+    set design [leymo::size::run $kit]
+    file mkdir [file dirname $cache]
+    set part $cache.[pid]
+    set handle [open $part w]
+    puts -nonewline $handle $design
+    close $handle
+    file rename -force $part $cache
+    return $design
 }
 
 proc leymo::bench::input_levels {kit} {
