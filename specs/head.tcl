@@ -22,6 +22,8 @@ common {
     settling_a_max     0.8
     boost_fraction     0.82
     share_bootstrap_ratio 4
+    # every terminal pair within 1.1 VDD, so GS at most the window's bottom plus that
+    stress_fraction    1.1
     leakage_budget_mv  1.0
 
     # clocked requirements: G - VIN at least 0.8 VDD within the first third of track
@@ -81,6 +83,8 @@ kit sky130 {
     measured_share_ps  661
     measured_gap_ps    182
     measured_g_rise_ps 447
+    # GS at the end of share at ss_cold, least over the levels, on the head of this release
+    measured_gs_v      2.56
     injection_mv       8
     follower_width     20
     follower_length    0.5
@@ -140,6 +144,7 @@ kit sg13g2 {
     measured_share_ps  729
     measured_gap_ps    138
     measured_g_rise_ps 357
+    measured_gs_v      0
 
     # area levers, doc/area.rst
     c3_moscap          1

@@ -314,6 +314,9 @@ proc met_design {{edits {}}} {
     dict set design leakage within_budget 1
     dict set design spec measured_gap_ps 0
     dict set design spec measured_g_rise_ps 0
+    foreach corner [dict keys [dict get $design clocked rises]] {
+        dict set design clocked rises $corner share boost_v 0.9
+    }
     foreach {path value} $edits {
         dict set design {*}$path $value
     }
@@ -326,7 +329,7 @@ proc budget_states {design} {
 
 test size-budgets-met {every budget of a design that meets them} -body {
     budget_states [met_design]
-} -result {{gate_rise 1} {share_rise 1} {gap 1} {share_settling 1} {leakage 1}}
+} -result {{gate_rise 1} {share_rise 1} {gap 1} {share_gate_stress 1} {share_settling 1} {leakage 1}}
 
 test size-budget-rise-edge {a rise at its budget is met, half a picosecond over it is not} -body {
     set at [met_design {{clocked rises ss_cold track_high total_ps} 280 {clocked rises ss_cold share total_ps} 230}]
@@ -336,7 +339,7 @@ test size-budget-rise-edge {a rise at its budget is met, half a picosecond over 
 
 test size-budget-rise-slow-corner {the rise budgets hold the slow corner's rise, not a faster corner's} -body {
     budget_states [met_design {{clocked rises tt track_high total_ps} 900 {clocked rises tt share total_ps} 900}]
-} -result {{gate_rise 1} {share_rise 1} {gap 1} {share_settling 1} {leakage 1}}
+} -result {{gate_rise 1} {share_rise 1} {gap 1} {share_gate_stress 1} {share_settling 1} {leakage 1}}
 
 test size-budget-gap-edge {the least gap at the non-overlap time is met, just below it is not} -body {
     set at [met_design {{clocked phases tt gap_track_share_ps} 60}]
@@ -368,7 +371,7 @@ test size-budget-rise-measured {a measured rise is a budget of its own once it i
 
 test size-budget-settling-leakage {share settling and leakage take the sizing's own verdicts} -body {
     budget_states [met_design {share_settled 0 {leakage within_budget} 0}]
-} -result {{gate_rise 1} {share_rise 1} {gap 1} {share_settling 0} {leakage 0}}
+} -result {{gate_rise 1} {share_rise 1} {gap 1} {share_gate_stress 1} {share_settling 0} {leakage 0}}
 
 # Rows of a scratch pending file
 set rows_folder [test_scratch size-rows]
@@ -413,3 +416,26 @@ test size-budget-problems-missing {budget problems without a pending file fail} 
 } -returnCodes error -match glob -result {size: cannot read *absent}
 
 cleanupTests
+
+test size-budget-share-gate-stress {GS at its highest corner against the window's bottom plus 1.1 VDD} -body {
+    set limit [dict get $::kit_design clocked share_gate_limit_v]
+    set at [met_design [list {clocked rises ff_hot share boost_v} [expr {$limit - 1.8}]]]
+    set over [met_design [list {clocked rises ff_hot share boost_v} [expr {$limit - 1.8 + 0.001}]]]
+    list [expr {abs($limit - ([dict get $::kit_design window_low_v] + 1.1 * 1.8)) < 1e-9}] \
+        [lindex [budget_states $at] 3] [lindex [budget_states $over] 3] [lindex [leymo::size::budgets $over] 3 1]
+} -result {1 {share_gate_stress 1} {share_gate_stress 0} {2.890 V at ff_hot}}
+
+test size-share-gate-measured {a measured GS takes the place of the predicted one in the share time constant} -body {
+    set predicted [synthetic_design {} {measured_gs_v 0}]
+    set high [synthetic_design {} {measured_gs_v 3.3}]
+    set low [synthetic_design {} {measured_gs_v 3.2}]
+    list [format %.2f [dict get $high share_gate_v]] \
+        [expr {abs([dict get $predicted share_gate_v] - [dict get $predicted share_gate_predicted_v]) < 1e-12}] \
+        [expr {abs([dict get $high share_gate_predicted_v] - [dict get $predicted share_gate_predicted_v]) < 1e-12}] \
+        [expr {[dict get $low share_tau_ns] > [dict get $high share_tau_ns]}]
+} -result {3.30 1 1 1}
+
+test size-share-gate-measured-off {a measured GS that leaves S2a off at the top of the window fails the share budget} -body {
+    set design [synthetic_design {} {measured_gs_v 1.9}]
+    list [dict get $design share_settled] [lindex [lsearch -inline -index 0 [leymo::size::budgets $design] share_settling] 1]
+} -result {0 {a switch off}}

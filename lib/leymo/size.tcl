@@ -302,8 +302,12 @@ proc leymo::size::size {spec limits tables {bandwidth_target ""} {round 0}} {
     set share_ns [expr {[dict get $design clocked share_ps] * 1e-3}]
     dict set design share_boost_predicted [dict get $design clocked share_boost]
 
-    # share settling at the worst corner and level of the window
-    set share_gate_v [expr {$vdd * (1.0 + [dict get $design share_boost_predicted])}]
+    # share settling at the worst corner and level of the window, with GS as measured where it has been
+    set share_gate_predicted [expr {$vdd * (1.0 + [dict get $design share_boost_predicted])}]
+    set share_gate_v $share_gate_predicted
+    if {[dict get $spec measured_gs_v] > 0} {
+        set share_gate_v [dict get $spec measured_gs_v]
+    }
     set capacitance_a [expr {$c1_real + $cpa}]
     set capacitance_b [expr {$c2_real + $cpb + $c3_ff}]
     set series_ff [expr {$capacitance_a * $capacitance_b / ($capacitance_a + $capacitance_b)}]
@@ -325,6 +329,7 @@ proc leymo::size::size {spec limits tables {bandwidth_target ""} {round 0}} {
         }
     }
     dict set design share_gate_v $share_gate_v
+    dict set design share_gate_predicted_v $share_gate_predicted
     dict set design share_tau_ns $share_tau_ns
     dict set design share_worst $share_worst
     dict set design share_ns $share_ns
@@ -535,7 +540,8 @@ proc leymo::size::clocked_timing {design spec limits tables corners} {
         track_loads [dict get $track loads] share_loads [dict get $share loads] \
         rise_budget_ps [expr {$third * $track_ps}] share_rise_budget_ps [expr {$third * $share_ps}] \
         boost_high [leymo::timing::boost_level $vdd $span_high $cb_ff [dict get $track loads]] \
-        share_boost [expr {[leymo::timing::boost_level $vdd $vdd $cs_ff [dict get $share loads]] / $vdd}]]
+        share_boost [expr {[leymo::timing::boost_level $vdd $vdd $cs_ff [dict get $share loads]] / $vdd}] \
+        share_gate_limit_v [expr {[dict get $design window_low_v] + [dict get $spec stress_fraction] * $vdd}]]
     dict set design boost_predicted [expr {[dict get $design clocked boost_high] / $vdd}]
     return $design
 }
@@ -789,9 +795,19 @@ proc leymo::size::report {design} {
     lappend lines [format "%-34s %.2f um / %.2f um" "S1a and S1b width / length" [dict get $design s1_width] [dict get $design s1_length]]
     lappend lines [format "%-34s %.2f GHz (row %.2f GHz, tracking %.2f GHz)" "bandwidth target" \
         [dict get $design bandwidth_target_ghz] [dict get $design bandwidth_row_target_ghz] [dict get $design bandwidth_tracking_ghz]]
-    lappend lines [format "%-34s %.3f ns against %.3f ns of share (%s)" "share time constant, worst" [dict get $design share_tau_ns] [dict get $design share_ns] [expr {[dict get $design share_settled] ? "7 tau met" : "7 tau NOT MET"}]]
+    if {[dict get $design share_tau_ns] > 1e3} {
+        lassign [dict get $design share_worst] corner level
+        lappend lines [format "%-34s a share switch is off at %s with the path at %.3f V (7 tau NOT MET)" \
+            "share time constant, worst" $corner $level]
+    } else {
+        lappend lines [format "%-34s %.3f ns against %.3f ns of share (%s)" "share time constant, worst" [dict get $design share_tau_ns] [dict get $design share_ns] [expr {[dict get $design share_settled] ? "7 tau met" : "7 tau NOT MET"}]]
+    }
     lappend lines [format "%-34s %.2f of VDD at VIN = %.2f V" "bootstrap drive predicted" [dict get $design boost_predicted] [dict get $design limits span_high]]
-    lappend lines [format "%-34s %.3f V" "share gate GS predicted" [dict get $design share_gate_v]]
+    lappend lines [format "%-34s %.3f V (limit %.3f V, the window's bottom plus %.2f VDD)" "share gate GS predicted" \
+        [dict get $design share_gate_predicted_v] [dict get $design clocked share_gate_limit_v] [dict get $design spec stress_fraction]]
+    set measured [dict get $design spec measured_gs_v]
+    lappend lines [format "%-34s %s" "share gate GS measured" [expr {$measured > 0 \
+        ? [format "%.3f V at the end of share at ss_cold, in the share time constant" $measured] : "not measured"}]]
     lappend lines [format "%-34s %.3f %% (sigma of g)" "gain mismatch predicted" [expr {[dict get $design gain_sigma] * 100}]]
     lappend lines ""
     lappend lines "| Switch | NMOS W um | PMOS W um | L um |"
@@ -913,7 +929,19 @@ proc leymo::size::budgets {design} {
         lappend result [list gap_measured [format "%.0f ps" [dict get $spec measured_gap_ps]] \
             [format "%.0f ps" [dict get $spec nonoverlap_ps]] [expr {[dict get $spec measured_gap_ps] >= [dict get $spec nonoverlap_ps]}]]
     }
-    lappend result [list share_settling [format "7 x %.3f ns" [dict get $design share_tau_ns]] \
+    # S4 with C at the bottom of the window: GS at the corner where it rises highest
+    set highest 0
+    dict for {corner rises} [dict get $clocked rises] {
+        set level [expr {[dict get $design vdd] + [dict get $rises share boost_v]}]
+        if {$level > $highest} {
+            set highest $level
+            set where $corner
+        }
+    }
+    lappend result [list share_gate_stress [format "%.3f V at %s" $highest $where] \
+        [format "%.3f V" [dict get $clocked share_gate_limit_v]] [expr {$highest <= [dict get $clocked share_gate_limit_v]}]]
+    set tau [expr {[dict get $design share_tau_ns] > 1e3 ? "a switch off" : [format "7 x %.3f ns" [dict get $design share_tau_ns]]}]
+    lappend result [list share_settling $tau \
         [format "%.3f ns" [dict get $design share_ns]] [dict get $design share_settled]]
     set leak [dict get $design leakage]
     lappend result [list leakage [format "%.3f mV" [expr {max([dict get $leak shift_low_mv], [dict get $leak shift_high_mv])}]] \

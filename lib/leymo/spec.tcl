@@ -5,14 +5,14 @@ namespace eval leymo::spec {
         clock_mhz dwell_cycles settle_cycles nonoverlap_ps
         source_ohm bias_ohm clamp_ohm ibias_ua edge_ps load_pf
         noise_fraction noise_temp_c bandwidth_factor gain_sigma_fraction
-        settling_a settling_a_max boost_fraction share_bootstrap_ratio gate_drive_fraction gate_rise_fraction
+        settling_a settling_a_max boost_fraction share_bootstrap_ratio stress_fraction gate_drive_fraction gate_rise_fraction
         track_error_pct rise_margin turn_off_ratio precharge_taus phase_effort
         bootstrap_widest share_bootstrap_widest kick_mv
         leakage_budget_mv parasitic_uncertainty
         routing_a_ff routing_b_ff routing_n_ff routing_g_ff routing_ohm vout_fall_fraction
         routing_p_ff routing_q_ff routing_h_ff routing_gs_ff routing_ps_ff routing_qs_ff routing_hs_ff
         routing_trk_ff routing_trkb_ff routing_shr_ff routing_shrb_ff routing_t0_ff routing_s0_ff
-        routing_sclkb_ff routing_sclkd_ff well_ff_per_ff measured_track_ps measured_share_ps measured_gap_ps measured_g_rise_ps
+        routing_sclkb_ff routing_sclkd_ff well_ff_per_ff measured_track_ps measured_share_ps measured_gap_ps measured_g_rise_ps measured_gs_v
         vdd injection_mv follower_width follower_length follower_fingers
         mirror_width mirror_length sink_ratio switch_length s2a_width s2a_length
         s5_length share_width logic_width_n logic_width_p window_spread_sigma
@@ -23,7 +23,7 @@ namespace eval leymo::spec {
         clock_mhz dwell_cycles settle_cycles nonoverlap_ps source_ohm
         bias_ohm clamp_ohm ibias_ua edge_ps load_pf noise_fraction
         bandwidth_factor gain_sigma_fraction settling_a settling_a_max
-        boost_fraction share_bootstrap_ratio gate_drive_fraction gate_rise_fraction track_error_pct rise_margin turn_off_ratio
+        boost_fraction share_bootstrap_ratio stress_fraction gate_drive_fraction gate_rise_fraction track_error_pct rise_margin turn_off_ratio
         precharge_taus phase_effort bootstrap_widest share_bootstrap_widest kick_mv leakage_budget_mv vdd
         follower_width follower_length follower_fingers mirror_width
         mirror_length sink_ratio switch_length s2a_width s2a_length s5_length
