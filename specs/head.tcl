@@ -88,6 +88,10 @@ kit sky130 {
     measured_share_ps  661
     measured_gap_ps    182
     measured_g_rise_ps 447
+    # offset of V3 above the recursion at mid-span, least and greatest over the corners, from the
+    # transfer bench on the extracted head of commit "Transfer bench: follower swept in a deck of its own, ..."
+    measured_offset_low_mv  86.6
+    measured_offset_high_mv 103.7
     # GS at the end of share at ss_cold, least over the levels, on the head of this release
     measured_gs_v      2.56
     injection_mv       8
@@ -149,6 +153,9 @@ kit sg13g2 {
     measured_share_ps  729
     measured_gap_ps    138
     measured_g_rise_ps 357
+    # offset of V3 above the recursion at mid-span, as for SKY130
+    measured_offset_low_mv  28.9
+    measured_offset_high_mv 47.9
     measured_gs_v      0
 
     # area levers, doc/area.rst

@@ -2433,8 +2433,8 @@ proc head::via5_ops {x y} {
 
 # elements
 set head::head_elements {
-    {name S1a kind nmos pins {VIN G M VSS} width 3.65 length 0.13 multiplier 1}
-    {name S1b kind nmos pins {M G A VSS} width 3.65 length 0.13 multiplier 1}
+    {name S1a kind nmos pins {VIN G M VSS} width 4 length 0.13 multiplier 1}
+    {name S1b kind nmos pins {M G A VSS} width 4 length 0.13 multiplier 1}
     {name S6n kind nmos pins {N TRK VCLAMP VSS} width 2 length 0.13 multiplier 1}
     {name S6p kind pmos pins {N TRKB VCLAMP VDD} width 4 length 0.13 multiplier 1}
     {name S3n kind nmos pins {B TRK VBIAS VSS} width 2 length 0.13 multiplier 1}
@@ -2445,12 +2445,12 @@ set head::head_elements {
     {name S2bp kind pmos pins {N SHRB B VDD} width 8 length 0.13 multiplier 1}
     {name S4n kind nmos pins {B GS C VSS} width 4 length 0.13 multiplier 1}
     {name S4p kind pmos pins {B SHRB C VDD} width 8 length 0.13 multiplier 1}
-    {name C1 kind mim pins {A VSS} width 2.89 length 2.89 multiplier 2}
-    {name C2 kind mim pins {B VSS} width 2.89 length 2.89 multiplier 2}
-    {name C3 kind nmos pins {VSS C VSS VSS} width 4 length 2 multiplier 5}
+    {name C1 kind mim pins {A VSS} width 3.14 length 3.14 multiplier 2}
+    {name C2 kind mim pins {B VSS} width 3.14 length 3.14 multiplier 2}
+    {name C3 kind nmos pins {VSS C VSS VSS} width 4 length 2 multiplier 4}
     {name Cb kind pmos pins {P Q P P} width 4 length 2 multiplier 9}
-    {name MBP kind pmos pins {P G VDD P} width 4.78 length 0.13 multiplier 1}
-    {name MBQ kind nmos pins {Q TRKB VSS VSS} width 3.54 length 0.13 multiplier 1}
+    {name MBP kind pmos pins {P G VDD P} width 4.84 length 0.13 multiplier 1}
+    {name MBQ kind nmos pins {Q TRKB VSS VSS} width 3.58 length 0.13 multiplier 1}
     {name MBI kind nmos pins {Q G VIN VSS} width 12.45 length 0.13 multiplier 1}
     {name MBT kind pmos pins {G H P P} width 8 length 0.13 multiplier 1}
     {name MBH1 kind nmos pins {H G Q VSS} width 0.15 length 0.13 multiplier 1}
