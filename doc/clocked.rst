@@ -22,13 +22,17 @@ on the extracted head at every corner and at every input level that the track be
      - ``track_error_pct``: A against the VIN pin at the falling edge of TRK, as a percentage of the
        step that the track phase starts from, or of 100 mV where the step is smaller
      - at most 1.0
+   * - share completeness
+     - ``share_error_pct``: A against C at the falling edge of SHR, as a percentage of the step shared
+       (A against C at the rising edge of SHR), or of 100 mV where the step is smaller
+     - at most 1.0
    * - non-overlap gaps
      - ``gap_track_share_ps`` and ``gap_share_track_ps`` at the head's TRK and SHR nets
      - at least 60 ps
 
-``make check-clocked`` holds the first three at every corner and level of sign-off's track runs. The
-gaps are a budget of the sizing (``gap_measured``). The
-share error ``share_error_pct`` is printed beside them and is held by the next part of the work.
+``make check-clocked`` holds the first four at every corner and level of sign-off's track runs. The
+gaps are a budget of the sizing (``gap_measured``). The share error is not met on either head;
+Transfer of the heads, Share half, gives its figures and the attempts.
 
 Track bench
 -----------
@@ -98,10 +102,12 @@ wiring is (``bin/leymo wiring KIT NETLIST``), and the sizing prints them beside 
 Results
 -------
 
-Figures of the track bench on the extracted heads of this release, from ``signoff run
-signoff/head_sky130.toml`` and ``signoff run signoff/head_sg13g2.toml`` (the runs that
+Figures of the track bench on the extracted heads of commit "Writer keeps to the area limit; ...",
+from ``signoff run signoff/head_sky130.toml`` and ``signoff run signoff/head_sg13g2.toml`` (the runs that
 ``make check`` makes), read from each corner's ``command.log``. Each is the worst over the seven
 levels; the level is named where it matters.
+The heads after the offset was fed back into VBIAS (the SG13G2 layout changed with the wider margin)
+give the figures in Sign-off of the heads, Results.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +151,7 @@ levels; the level is named where it matters.
    * - ``share_error_pct``
      - 54 / 27 / 112
      - 26 / 5.9 / 75
-     - held by the share half, next
+     - at most 1.0: not met (Transfer of the heads, Share half)
    * - ngspice CPU, s (46.5 ns simulated)
      - 165 / 166 / 170
      - 195 / 185 / 184

@@ -164,10 +164,9 @@ Review of the first built heads
 -------------------------------
 
 Clocked studies of the extracted heads at 500 MHz (the plan's "Review of the first built heads") found
-that the committed heads did not follow VIN over the upper part of the span. The table keeps the two
-findings that the clocked track bench and the bootstrap and phase-generator sizing answer; the
-findings on the share half, the CI budget, the injected offset and the mismatch (H3 to H8) are the
-subject of the transfer, calibration and noise benches to come and are listed there.
+that the committed heads did not follow VIN over the upper part of the span. The table gives what
+answers each finding so far. H8, the measured settling coefficient against the dwell, waits for the
+calibration bench.
 
 .. list-table::
    :header-rows: 1
@@ -207,6 +206,53 @@ subject of the transfer, calibration and noise benches to come and are listed th
        bench; the gap budget of the sizing (``tests/size.test``, ``tests/timing.test``). The gaps are
        now 138 ps to 237 ps over both kits and three corners, the track phase 864 ps to 909 ps, in the
        sign-off runs of this release.
+   * - H3
+     - The share was incomplete and GS fell short of its prediction: SKY130 extracted, tt, GS 2.37 V
+       to 2.41 V at the end of share against 3.24 V, and A - C = -113 mV with VIN at -0.3 V; SG13G2
+       extracted, ss_cold, GS 1.66 V against 2.16 V and A - C = -132 mV.
+     - high
+     - Not fixed yet. The sizing's share time constant uses the GS measured on the extracted head
+       (``measured_gs_v``, 2.56 V on SKY130) and reports S2a off at the top of the window at
+       ss_cold. Two attempts at the share half (Transfer of the heads, Share half) were not kept.
+     - ``make check-clocked`` holds the share error, A - C at the falling edge of SHR, below 1% of
+       the step shared at every corner and level. It is not met: 101.5% (SKY130, ss_cold, 1.7 V)
+       and 74.8% (SG13G2, ss_cold, 1.5 V) in the sign-off runs of this release, listed as
+       ``leymo:clocked:KIT_share_error``. The transfer bench measures what this does to the gain.
+   * - H4
+     - The extracted heads cost 1.7 s to 2.6 s of CPU for each simulated ns, and the planned benches
+       about 700 CPU-minutes for both kits against about 100.
+     - high
+     - The transfer bench starts every level with ``.ic`` near its settled value, runs four cycles and
+       takes the fixed point of the recursion, runs only the span ends for a mismatch sample, sweeps
+       the follower in a deck of its own, and uses KLU on both kits after a waveform comparison on
+       SG13G2.
+     - The bench prints ``sim_ns`` and ``cpu_s``: 769 head-ns a kit, 12.2 s (SKY130) and 8.5 s
+       (SG13G2) a sample. The 2-core CI time is in Sign-off of the heads, CPU time.
+   * - H5
+     - GS - C on S4 of SG13G2 was 1.49 V at tt against 1.1 VDD = 1.32 V, and a higher fixed GS would
+       make it worse.
+     - medium
+     - The sizing holds its predicted GS against the bottom of the window plus 1.1 VDD
+       (``share_gate_stress``): 2.019 V against 1.776 V on SG13G2, 3.039 V against 2.889 V on
+       SKY130, both listed as misses. No share gate that follows its switch's level is built yet.
+     - The sizing budget only. The device-voltage report from a transient is not written yet
+       (``leymo:check:stress``).
+   * - H6
+     - V3 left the window at VDD + 0.3 V where the head tracked, because the switches added about
+       173 mV (SKY130) and 58 mV (SG13G2) above the recursion against 8 mV and 6 mV in the margin.
+     - high
+     - The offset at mid-span is measured by the transfer bench at each corner and fed back into
+       VBIAS once; only half its range over the corners stays in the margin.
+     - The transfer bench's span_high row, met on both kits at every corner and sample: at least
+       3.014 V (SKY130, limit 2.1 V) and 1.941 V (SG13G2, limit 1.5 V) at the corners.
+       Transfer of the heads, Offset above the recursion.
+   * - H7
+     - The gain mismatch over 8 extracted samples at tt was 1.00% (SKY130) and 0.52% (SG13G2) at
+       500 MHz, against 0.5%.
+     - high
+     - Follows from H1 to H3, which are open in part.
+     - The gain_mismatch row over 40 samples of the transfer bench: 0.46% on SKY130 (met) and 0.78%
+       on SG13G2 (open, ``signoff/pending``).
 
 Review of the clocked bootstrap
 -------------------------------

@@ -4,23 +4,23 @@ Sign-off of the heads
 ``make check`` runs ``signoff run`` whole on ``signoff/head_sky130.toml`` and
 ``signoff/head_sg13g2.toml``, on what ``make`` has just built. Each configuration includes its locked
 specification table, names the two cells (``sampling_head`` and ``head_amp``) with their GDS from the
-Magic script and their schematic netlists, extracts them with parasitics ``rc``, runs the track bench on
-the extracted head at the three locked corners and plants the fault ``switch_quarter``. Rows whose bench
-is not built yet, and the SG13G2 area, stand in ``signoff/pending``, so both verdicts are SIGNOFF OPEN,
-not a sign-off.
+Magic script and their schematic netlists, extracts them with parasitics ``rc``, runs the track and
+transfer benches on the extracted cells at the three locked corners and the transfer bench for 40
+mismatch samples at tt, and plants the faults ``switch_quarter`` and ``c2_removed``. Rows whose bench
+is not built yet, and the rows and items that are not met, stand in ``signoff/pending``, so both
+verdicts are SIGNOFF OPEN, not a sign-off.
 
-The faults ``c2_removed`` and ``c2_removed_high`` plant ``tests/faults/c2_removed.patch``, which leaves
-C2 out of the sized head, its netlist and its layout. The sizing keeps C1, VBIAS and the gain that it
-derives with C2, and the array is drawn with the C1 units alone inside its dummy ring. Without C2 the
-gain rises, so the two faults expect the span_low and span_high rows to fail. Both wait for the transfer
-bench and stand in ``signoff/pending`` until it is built.
+The fault ``c2_removed`` plants ``tests/faults/c2_removed.patch``, which leaves C2 out of the sized
+head, its netlist and its layout. The sizing keeps C1, VBIAS and the gain that it derives with C2, and
+the array is drawn with the C1 units alone inside its dummy ring. Without C2 the gain rises and V3
+leaves the window at the low end, so the fault expects the span_low row to fail.
 
 Results
 -------
 
-The figures below are from ``signoff run`` on both configurations on the heads of this release (8
-cores, both at once; each run 7.5 minutes wall). Clocked operation of the heads, Results, gives the
-clocked figures level by level.
+The figures below are from ``signoff run`` on both configurations on the heads of commit "Offset of
+V3 above the recursion fed back into VBIAS once; ..." (8 cores, both at once). Clocked operation of
+the heads, Results, and Transfer of the heads, Results, give the figures level by level.
 
 .. list-table::
    :header-rows: 1
@@ -36,24 +36,40 @@ clocked figures level by level.
      - pass
    * - pex, wiring of ``sampling_head``
      - pass, 522.5 fF
-     - pass, 332.7 fF
+     - pass, 334.4 fF
    * - area (bounding box)
      - 3,981.1 um2, limit 4,000 um2
-     - 3,205.7 um2, limit 2,500 um2 (open; Area of the SG13G2 head)
+     - 3,296.7 um2, limit 2,500 um2 (open; Area of the SG13G2 head)
    * - bandwidth at the worst level, clocked, tt / ff_hot / ss_cold
-     - 2.763 / 2.843 / 2.517 GHz, limit 1.0 GHz
-     - 3.212 / 3.489 / 2.668 GHz, limit 2.0 GHz
+     - 2.752 / 2.715 / 2.498 GHz, limit 1.0 GHz
+     - 3.147 / 3.423 / 2.618 GHz, limit 2.0 GHz
    * - rise of G over the track phase, worst level, tt / ff_hot / ss_cold
-     - 0.451 / 0.416 / 0.517, limit 1/3 (open)
-     - 0.329 / 0.272 / 0.407, limit 1/3 (open at ss_cold)
+     - 0.451 / 0.415 / 0.517, limit 1/3 (open)
+     - 0.333 / 0.274 / 0.411, limit 1/3 (open at ss_cold)
    * - tracking error at the sampling edge, worst level, tt / ff_hot / ss_cold
-     - 0.83 / 0.86 / 0.66%, limit 1.0%
-     - 0.19 / 0.26 / 0.12%, limit 1.0%
-   * - fault ``switch_quarter`` (S1 at a quarter width): bandwidth with the fault, tt / ff_hot / ss_cold
-     - caught: 0.840 / 0.940 / 0.540 GHz
-     - caught: 0.906 / 0.989 / 0.732 GHz
+     - 0.85 / 0.88 / 0.68%, limit 1.0%
+     - 0.30 / 0.31 / 0.23%, limit 1.0%
+   * - share error at the end of share, worst level, tt / ff_hot / ss_cold
+     - 38 / 17.5 / 101.5%, limit 1.0% (open)
+     - 28 / 7.2 / 74.8%, limit 1.0% (open)
+   * - span ends at the corners, worst
+     - -0.598 V (ss_cold) and 3.014 V (ff_hot), limits -0.3 V and 2.1 V
+     - -0.626 V (ss_cold) and 1.941 V (ff_hot), limits -0.3 V and 1.5 V
+   * - span ends over 40 samples at tt, worst
+     - -1.087 V and 3.069 V
+     - -0.848 V and 2.006 V
+   * - gain mismatch, sigma over mean of 40 samples
+     - 0.46%, limit 0.5%
+     - 0.78%, limit 0.5% (open)
+   * - fault ``switch_quarter`` (S1 at a quarter width)
+     - caught
+     - caught
+   * - fault ``c2_removed``: span_low with the fault, tt / ff_hot / ss_cold
+     - caught: -0.065 / -0.474 / 0.245 V
+     - caught: -0.457 / -0.691 V, and at ss_cold the span is reported empty because the top level
+       does not settle
    * - rows without a bench
-     - span_low, span_high, their 40-sample rows, gain_mismatch, noise, residual (pending)
+     - noise, residual (pending)
      - the same
 
 CPU time against the plan's budget
@@ -62,22 +78,30 @@ CPU time against the plan's budget
 The track bench is one head whose clock runs for the whole run: two warm-up cycles, then an arrival,
 a reference and a step cycle at each of the seven levels, 46.5 ns of simulated time. SKY130 uses the
 KLU solver, which gave the same waveforms as the default one in a third of the time; SG13G2 stays on
-the default solver, as its kit recommends. The figures are ngspice CPU seconds that the bench prints
-(``cpu_s``) and the check times of ``report.json``, from the runs above.
+the default solver for this bench. The transfer bench runs 40.5 ns a corner and 16.2 ns a sample, on
+KLU on both kits (Transfer of the heads, Cost). The figures are ngspice CPU seconds that the benches
+print (``cpu_s``) and the check times of ``report.json``, from the runs above, where both
+configurations ran at once on 8 cores.
 
 .. list-table::
    :header-rows: 1
 
-   * - Track run, ngspice CPU s
+   * - ngspice CPU s
      - SKY130 tt / ff_hot / ss_cold
      - SG13G2 tt / ff_hot / ss_cold
-   * - clocked bench, this release (46.5 ns)
-     - 165 / 166 / 170
-     - 195 / 185 / 184
-   * - clocked bench, the same run's fault copy
-     - 175 / 172 / 166
-     - 182 / 191 / 213
-   * - held-track bench before this release (64 ns, of which 28 ns clocked), mean of the three
+   * - track bench (46.5 ns)
+     - 193 / 194 / 195
+     - 197 / 216 / 196
+   * - track bench, the fault copy of ``switch_quarter``
+     - 152 / 159 / 154
+     - 171 / 172 / 183
+   * - transfer bench, corners (40.5 ns)
+     - 26 / 27 / 30
+     - 20 / 19 / 20
+   * - transfer bench, 40 samples at tt (16.2 ns each)
+     - 488 in all, 12.2 a sample
+     - 340 in all, 8.5 a sample
+   * - held-track bench before the clocked one (64 ns, of which 28 ns clocked), mean of the three
        corners, from 6.4 and 7.2 CPU-minutes in the run of ``.ci/run`` at commit "SG13G2 head: layout
        branch of the writer ..."
      - 128
@@ -86,34 +110,20 @@ the default solver, as its kit recommends. The figures are ngspice CPU seconds t
 .. list-table::
    :header-rows: 1
 
-   * - Item
-     - Runs
-     - SKY130, CPU-minutes
-     - SG13G2, CPU-minutes
-     - Plan budget, SG13G2
+   * - Check, wall time on 4 cores each
+     - SKY130, s
+     - SG13G2, s
    * - drc, lvs, pex
-     - 1
-     - 0.4
-     - 0.4
-     - 5
-   * - track
-     - 3 corners
-     - 8.3
-     - 9.4
-     - 3
-   * - planted fault ``switch_quarter``
-     - rebuild, drc and lvs of the copy, track at 3 corners
-     - 8.6 (the track runs alone)
-     - 9.8 (the track runs alone)
-     - 20 for four faults
-   * - tcltest suites
-     - every suite, both kits
-     - not measured apart
-     -
-     - on top
+     - 30
+     - 28
+   * - spec: track and transfer at 3 corners, transfer for 40 samples
+     - 399
+     - 364
+   * - faults ``switch_quarter`` and ``c2_removed``: rebuild, extraction and the named row
+     - 387
+     - 400
 
-The clocked bench takes about 30% more CPU than the held-track one per corner (167 s against 128 s
-on SKY130, 188 s against 144 s on SG13G2, means of the three corners), although it simulates a quarter
-less time, because every one of its cycles switches the head. The track rows stay about three times the
-plan's figure. The whole ``.ci/run`` on a clean clone at commit "Writer keeps to the area limit; ...",
-pinned to two cores with ``taskset -c 0,1``, took 34.5 minutes, inside its hour.
+The track rows stay about three times the plan's figure of 3 CPU-minutes a kit, while the transfer
+rows, at 9.5 and 6.7 CPU-minutes, are under its 14. The whole ``.ci/run`` on a clean clone
+at commit "Writer keeps to the area limit; ...", pinned to two cores with ``taskset -c 0,1``, took
+34.5 minutes, before the transfer bench was added.

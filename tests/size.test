@@ -20,7 +20,8 @@ proc synthetic_tables {{edits {}}} {
 proc synthetic_design {{edits {}} {spec_edits {}}} {
     set spec [leymo::spec::design sky130]
     # the phases as predicted, not as measured on the kit's head
-    foreach field {measured_track_ps measured_share_ps measured_gap_ps measured_g_rise_ps} {
+    foreach field {measured_track_ps measured_share_ps measured_gap_ps measured_g_rise_ps
+            measured_offset_low_mv measured_offset_high_mv} {
         dict set spec $field 0
     }
     foreach {field value} $spec_edits {
@@ -61,6 +62,31 @@ test size-margin-inside-window {a margin just inside the window half-width passe
 test size-injection-field {an injection margin that eats the window names its field} -body {
     synthetic_design {} {injection_mv 500}
 } -returnCodes error -match glob -result {spec: sky130: field 'injection_mv' leaves no window*}
+
+# Offset above the recursion, measured and fed back
+
+test size-offset-into-vbias {a measured offset of 60 mV to 100 mV lowers VBIAS by 80 mV / (1 - g) and leaves 20 mV in the margin} -body {
+    set plain [synthetic_design]
+    set fed [synthetic_design {} {measured_offset_low_mv 60 measured_offset_high_mv 100}]
+    set gain [dict get $fed gain]
+    set window_centre [expr {([dict get $fed window_low_v] + [dict get $fed window_high_v]) / 2.0}]
+    set expected [expr {($window_centre - $gain * 0.9 - 0.080) / (1.0 - $gain)}]
+    list [expr {abs([dict get $fed vbias_v] - $expected) < 1e-9}] \
+        [expr {[dict get $fed vbias_v] < [dict get $plain vbias_v] - 0.1}] \
+        [format %.4f [dict get [dict get $fed margin_parts] injection]] [format %.3f [dict get $fed offset_v]]
+} -result {1 1 0.0200 0.080}
+
+test size-offset-swapped {an offset whose least lies above its greatest fails} -body {
+    leymo::spec::validate sky130 [dict merge [dict remove [leymo::spec::design sky130] kit] {measured_offset_low_mv 100.1 measured_offset_high_mv 100}]
+} -returnCodes error -match glob -result {spec: sky130: field 'measured_offset_low_mv' lies above measured_offset_high_mv}
+
+test size-offset-equal {an offset whose least equals its greatest is taken, with no spread} -body {
+    format %.4f [dict get [dict get [synthetic_design {} {measured_offset_low_mv 50 measured_offset_high_mv 50}] margin_parts] injection]
+} -result 0.0000
+
+test size-offset-field {an offset range that eats the window names its fields} -body {
+    synthetic_design {} {measured_offset_low_mv -600 measured_offset_high_mv 600}
+} -returnCodes error -match glob -result {spec: sky130: fields 'measured_offset_low_mv' and 'measured_offset_high_mv' leave no window*}
 
 test size-window-worst-low-first {the window's low edge is the highest over corners, ss_cold highest} -body {
     dict get [synthetic_design] window_low_v

@@ -223,7 +223,7 @@ proc leymo::size::size {spec limits tables {bandwidth_target ""} {round 0}} {
     for {set pass 0} {$pass < 8} {incr pass} {
         set margin [expr {$injection + $spread + $parasitic_term}]
         if {$window_half - $margin <= 0} {
-            error "spec: $kit: field 'injection_mv' leaves no window: margin [format %.0f [expr {$margin * 1e3}]] mV against a window half-width of [format %.0f [expr {$window_half * 1e3}]] mV"
+            error "spec: $kit: [expr {$offset_measured ? "fields 'measured_offset_low_mv' and 'measured_offset_high_mv' leave" : "field 'injection_mv' leaves"}] no window: margin [format %.0f [expr {$margin * 1e3}]] mV against a window half-width of [format %.0f [expr {$window_half * 1e3}]] mV"
         }
         lassign [share_equation $window_low $window_high $span_low $span_high $margin] gain vbias
 

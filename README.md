@@ -26,8 +26,9 @@ phase lengths and gaps at every corner and the rise of G and GS, and holds each 
 budget: G must stand 0.8 VDD above VIN within the first third of the track phase at ss_cold with VIN at
 VDD + 0.3 V. The wiring of the extracted head (`bin/leymo wiring KIT NETLIST`) and the phases and rise
 that the track bench measures on it are fed back into `specs/head.tcl` once. The design review and
-what covers each of its findings are in `doc/design_review.rst`, and the sign-off results with their
-CPU time in `doc/signoff.rst`.
+what covers each of its findings are in `doc/design_review.rst`, the transfer bench with its results
+and the state of the share half in `doc/transfer.rst`, and the sign-off results with their CPU time
+in `doc/signoff.rst`.
 
 ## Commands
 
