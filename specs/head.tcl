@@ -92,8 +92,9 @@ kit sky130 {
     # transfer bench on the extracted head of commit "Transfer bench: follower swept in a deck of its own, ..."
     measured_offset_low_mv  86.6
     measured_offset_high_mv 103.7
-    # GS at the end of share at ss_cold, least over the levels, on the head of this release
-    measured_gs_v      2.56
+    # GS at the end of share at ss_cold, least of -0.3 V and 2.1 V, on the extracted head with the
+    # share bootstrap's PMOS lift
+    measured_gs_v      2.943
     injection_mv       8
     follower_width     20
     follower_length    0.5
@@ -102,7 +103,7 @@ kit sky130 {
     mirror_length      1
     sink_ratio         6
     switch_length      0.15
-    s2a_width          4
+    s2a_width          8
     s2a_length         0.5
     s5_length          0.5
     share_width        4
@@ -156,7 +157,8 @@ kit sg13g2 {
     # offset of V3 above the recursion at mid-span, as for SKY130
     measured_offset_low_mv  28.9
     measured_offset_high_mv 47.9
-    measured_gs_v      0
+    # GS at the end of share at ss_cold, as for SKY130
+    measured_gs_v      1.921
 
     # area levers, doc/area.rst
     c3_moscap          1

@@ -2461,7 +2461,7 @@ set head::head_elements {
     {name Cs kind pmos pins {PS QS PS PS} width 4 length 2 multiplier 3}
     {name MSP kind pmos pins {PS GS VDD PS} width 1.43 length 0.13 multiplier 1}
     {name MSQ kind nmos pins {QS SHRB VSS VSS} width 1.06 length 0.13 multiplier 1}
-    {name MSI kind nmos pins {QS GS VDD VSS} width 12 length 0.13 multiplier 1}
+    {name MSI kind pmos pins {QS SHRB VDD VDD} width 12 length 0.13 multiplier 1}
     {name MST kind pmos pins {GS HS PS PS} width 8.36 length 0.13 multiplier 1}
     {name MSH1 kind nmos pins {HS GS QS VSS} width 0.15 length 0.13 multiplier 1}
     {name MSH2 kind nmos pins {HS SHR QS VSS} width 4.48 length 0.13 multiplier 1}

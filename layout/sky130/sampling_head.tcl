@@ -2402,24 +2402,24 @@ proc head::upper_build {segments base {draw 1}} {
 
 # elements
 set head::head_elements {
-    {name S1a kind nmos pins {VIN G M VSS} width 4.56 length 0.15 multiplier 1}
-    {name S1b kind nmos pins {M G A VSS} width 4.56 length 0.15 multiplier 1}
+    {name S1a kind nmos pins {VIN G M VSS} width 4.35 length 0.15 multiplier 1}
+    {name S1b kind nmos pins {M G A VSS} width 4.35 length 0.15 multiplier 1}
     {name S6n kind nmos pins {N TRK VCLAMP VSS} width 2 length 0.15 multiplier 1}
     {name S6p kind pmos pins {N TRKB VCLAMP VDD} width 4 length 0.15 multiplier 1}
     {name S3n kind nmos pins {B TRK VBIAS VSS} width 2 length 0.15 multiplier 1}
     {name S3p kind pmos pins {B TRKB VBIAS VDD} width 4 length 0.15 multiplier 1}
     {name S5n kind nmos pins {M GS VCLAMP VSS} width 0.42 length 0.5 multiplier 1}
-    {name S2an kind nmos pins {A GS N VSS} width 4 length 0.5 multiplier 1}
+    {name S2an kind nmos pins {A GS N VSS} width 8 length 0.5 multiplier 1}
     {name S2bn kind nmos pins {N GS B VSS} width 4 length 0.15 multiplier 1}
     {name S2bp kind pmos pins {N SHRB B VDD} width 8 length 0.15 multiplier 1}
     {name S4n kind nmos pins {B GS C VSS} width 4 length 0.15 multiplier 1}
     {name S4p kind pmos pins {B SHRB C VDD} width 8 length 0.15 multiplier 1}
-    {name C1 kind mim pins {A VSS} width 2 length 2 multiplier 4}
-    {name C2 kind mim pins {B VSS} width 2 length 2 multiplier 10}
-    {name C3 kind mim pins {C VSS} width 16.43 length 16.43 multiplier 1}
+    {name C1 kind mim pins {A VSS} width 2.5 length 2.5 multiplier 2}
+    {name C2 kind mim pins {B VSS} width 2.5 length 2.5 multiplier 6}
+    {name C3 kind mim pins {C VSS} width 16.41 length 16.41 multiplier 1}
     {name Cb kind pmos pins {P Q P P} width 5 length 2 multiplier 16}
-    {name MBP kind pmos pins {P G VDD P} width 15.435 length 0.15 multiplier 1}
-    {name MBQ kind nmos pins {Q TRKB VSS VSS} width 7.52 length 0.15 multiplier 1}
+    {name MBP kind pmos pins {P G VDD P} width 15.365 length 0.15 multiplier 1}
+    {name MBQ kind nmos pins {Q TRKB VSS VSS} width 7.47 length 0.15 multiplier 1}
     {name MBI kind nmos pins {Q G VIN VSS} width 14.73 length 0.15 multiplier 1}
     {name MBT kind pmos pins {G H P P} width 14.73 length 0.15 multiplier 1}
     {name MBH1 kind nmos pins {H G Q VSS} width 0.42 length 0.15 multiplier 1}
@@ -2427,10 +2427,10 @@ set head::head_elements {
     {name MBHP kind pmos pins {H TRK VDD P} width 1.345 length 0.15 multiplier 1}
     {name MBD1 kind nmos pins {G VDD X VSS} width 9.14 length 0.15 multiplier 1}
     {name MBD2 kind nmos pins {X TRKB VSS VSS} width 9.14 length 0.15 multiplier 1}
-    {name Cs kind pmos pins {PS QS PS PS} width 5 length 2 multiplier 5}
-    {name MSP kind pmos pins {PS GS VDD PS} width 4.08 length 0.15 multiplier 1}
-    {name MSQ kind nmos pins {QS SHRB VSS VSS} width 1.99 length 0.15 multiplier 1}
-    {name MSI kind nmos pins {QS GS VDD VSS} width 12 length 0.15 multiplier 1}
+    {name Cs kind pmos pins {PS QS PS PS} width 5 length 2 multiplier 6}
+    {name MSP kind pmos pins {PS GS VDD PS} width 5.115 length 0.15 multiplier 1}
+    {name MSQ kind nmos pins {QS SHRB VSS VSS} width 2.485 length 0.15 multiplier 1}
+    {name MSI kind pmos pins {QS SHRB VDD VDD} width 12 length 0.15 multiplier 1}
     {name MST kind pmos pins {GS HS PS PS} width 12 length 0.15 multiplier 1}
     {name MSH1 kind nmos pins {HS GS QS VSS} width 0.42 length 0.15 multiplier 1}
     {name MSH2 kind nmos pins {HS SHR QS VSS} width 6.555 length 0.15 multiplier 1}
@@ -2439,8 +2439,8 @@ set head::head_elements {
     {name MSD2 kind nmos pins {XS SHRB VSS VSS} width 7.44 length 0.15 multiplier 1}
     {name PIn kind nmos pins {SCLKB SCLK VSS VSS} width 3.77 length 0.15 multiplier 1}
     {name PIp kind pmos pins {SCLKB SCLK VDD VDD} width 7.54 length 0.15 multiplier 1}
-    {name PDn kind nmos pins {SCLKD SCLKB VSS VSS} width 2.185 length 0.15 multiplier 1}
-    {name PDp kind pmos pins {SCLKD SCLKB VDD VDD} width 4.37 length 0.15 multiplier 1}
+    {name PDn kind nmos pins {SCLKD SCLKB VSS VSS} width 2.18 length 0.15 multiplier 1}
+    {name PDp kind pmos pins {SCLKD SCLKB VDD VDD} width 4.36 length 0.15 multiplier 1}
     {name PNTna kind nmos pins {T0 SCLKD PNT_x VSS} width 5.82 length 0.15 multiplier 1}
     {name PNTnb kind nmos pins {PNT_x SHRB VSS VSS} width 5.82 length 0.15 multiplier 1}
     {name PNTpa kind pmos pins {T0 SCLKD VDD VDD} width 5.82 length 0.15 multiplier 1}
@@ -2449,14 +2449,14 @@ set head::head_elements {
     {name PT1p kind pmos pins {TRK T0 VDD VDD} width 10.375 length 0.15 multiplier 1}
     {name PT2n kind nmos pins {TRKB TRK VSS VSS} width 6.675 length 0.15 multiplier 1}
     {name PT2p kind pmos pins {TRKB TRK VDD VDD} width 13.35 length 0.15 multiplier 1}
-    {name PNSna kind nmos pins {S0 SCLKB PNS_x VSS} width 6.03 length 0.15 multiplier 1}
-    {name PNSnb kind nmos pins {PNS_x TRKB VSS VSS} width 6.03 length 0.15 multiplier 1}
-    {name PNSpa kind pmos pins {S0 SCLKB VDD VDD} width 6.03 length 0.15 multiplier 1}
-    {name PNSpb kind pmos pins {S0 TRKB VDD VDD} width 6.03 length 0.15 multiplier 1}
-    {name PS1n kind nmos pins {SHR S0 VSS VSS} width 5.715 length 0.15 multiplier 1}
-    {name PS1p kind pmos pins {SHR S0 VDD VDD} width 11.425 length 0.15 multiplier 1}
-    {name PS2n kind nmos pins {SHRB SHR VSS VSS} width 6.93 length 0.15 multiplier 1}
-    {name PS2p kind pmos pins {SHRB SHR VDD VDD} width 13.86 length 0.15 multiplier 1}
+    {name PNSna kind nmos pins {S0 SCLKB PNS_x VSS} width 6.045 length 0.15 multiplier 1}
+    {name PNSnb kind nmos pins {PNS_x TRKB VSS VSS} width 6.045 length 0.15 multiplier 1}
+    {name PNSpa kind pmos pins {S0 SCLKB VDD VDD} width 6.045 length 0.15 multiplier 1}
+    {name PNSpb kind pmos pins {S0 TRKB VDD VDD} width 6.045 length 0.15 multiplier 1}
+    {name PS1n kind nmos pins {SHR S0 VSS VSS} width 5.73 length 0.15 multiplier 1}
+    {name PS1p kind pmos pins {SHR S0 VDD VDD} width 11.475 length 0.15 multiplier 1}
+    {name PS2n kind nmos pins {SHRB SHR VSS VSS} width 6.99 length 0.15 multiplier 1}
+    {name PS2p kind pmos pins {SHRB SHR VDD VDD} width 13.98 length 0.15 multiplier 1}
 }
 
 set head::amp_elements {

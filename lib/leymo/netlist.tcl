@@ -32,13 +32,24 @@ proc leymo::netlist::nand {name a b out width_n width_p length} {
         [element ${name}pb pmos [list $out $b VDD VDD] $width_p $length]]
 }
 
+# Device that lifts the bottom plate: an NMOS on the boosted gate follows its reference (VIN for
+# the track bootstrap). The share bootstrap's reference is VDD, where such an NMOS stops a threshold
+# and its body effect short (QS reached only 1.5 V on the extracted SKY130 head), so a PMOS on the
+# off-phase net lifts it all the way.
+proc leymo::netlist::lift_element {prefix sizes lift bottom gate reference off} {
+    if {$lift eq "inverter"} {
+        return [element ${prefix}I pmos [list $bottom $off VDD VDD] {*}[dict get $sizes input]]
+    }
+    return [element ${prefix}I nmos [list $bottom $gate $reference VSS] {*}[dict get $sizes input]]
+}
+
 # Bootstrapped gate drive: in the off phase the capacitor's top plate is charged to VDD and its bottom
 # plate held at VSS; in the on phase the bottom plate follows the reference and the top plate drives the
 # gate. The pull-down is cascoded by a device with its gate on VDD. The bottom plate is released by its
 # own phase net (clear), so that it is not pulled down while MBI still ties it to the reference. Where
 # the top plate falls below VDD in the on phase (a reference below VSS), a second precharge device in a
 # VDD well, on the on phase, keeps VDD from charging it through the first (guard).
-proc leymo::netlist::bootstrap {prefix sizes reference gate top bottom hold cascode on off clear guard} {
+proc leymo::netlist::bootstrap {prefix sizes reference gate top bottom hold cascode on off clear guard {lift follower}} {
     set elements {}
     if {$guard} {
         lappend elements \
@@ -49,7 +60,7 @@ proc leymo::netlist::bootstrap {prefix sizes reference gate top bottom hold casc
     }
     lappend elements \
         [element ${prefix}Q nmos [list $bottom $clear VSS VSS] {*}[dict get $sizes bottom]] \
-        [element ${prefix}I nmos [list $bottom $gate $reference VSS] {*}[dict get $sizes input]] \
+        [lift_element $prefix $sizes $lift $bottom $gate $reference $off] \
         [element ${prefix}T pmos [list $gate $hold $top $top] {*}[dict get $sizes top]] \
         [element ${prefix}H1 nmos [list $hold $gate $bottom VSS] {*}[dict get $sizes hold]] \
         [element ${prefix}H2 nmos [list $hold $on $bottom VSS] {*}[dict get $sizes start]] \
@@ -101,7 +112,7 @@ proc leymo::netlist::head_elements {design} {
     lappend elements [element Cb pmos {P Q P P} {*}[dict get $design cb_mos]]
     lappend elements {*}[bootstrap MB [dict get $design bootstrap] VIN G P Q H X TRK TRKB TRKB 0]
     lappend elements [element Cs pmos {PS QS PS PS} {*}[dict get $design cs_mos]]
-    lappend elements {*}[bootstrap MS [dict get $design share_bootstrap] VDD GS PS QS HS XS SHR SHRB SHRB 0]
+    lappend elements {*}[bootstrap MS [dict get $design share_bootstrap] VDD GS PS QS HS XS SHR SHRB SHRB 0 inverter]
 
     # phase generator
     set logic [dict get $design logic]
