@@ -106,10 +106,14 @@ the rise) and the shielded channels took the SG13G2 head to 3,587.6 um2 in the p
 scored best for wiring, and a faster rise margin to 3,782.5 um2 (``signoff run
 signoff/head_sg13g2.toml``). The writer now scores only the plans within the area limit and takes the
 least plan where none is within it, as on SG13G2: 3,205.7 um2 in ``signoff run
-signoff/head_sg13g2.toml`` on this release's head. The least plan has longer wiring on G, and the rise
+signoff/head_sg13g2.toml`` on the head of commit "Writer keeps to the area limit; ...". The least plan has longer wiring on G, and the rise
 of G at ss_cold went from 0.366 to 0.407 of the track phase (Clocked operation of the heads,
 Attempts). On SKY130 the same rule keeps the head within its limit, 3,981.1 um2 against 4,000 um2,
 where the best-scored plan was 4,521.8 um2.
+
+The offset of V3 fed back into VBIAS widened the SG13G2 margin, which changed the unit of C1 and C2
+and took the head to 3,296.7 um2, and the share bootstrap's PMOS lift to 3,319.5 um2 (Transfer of the
+heads). SKY130 is at 3,937.4 um2 with S2a at 8 um.
 
 What is left
 ------------

@@ -189,8 +189,9 @@ calibration bench.
      - The track bench clocked at every level (``bin/leymo bench track``), run by sign-off at three
        corners, and ``make check-clocked``, which holds the rise of G, the drive of G after a third
        of track and the tracking error at every corner and level. The tracking error is met on both
-       kits (0.86% and 0.26% at the worst corner and level, sign-off runs of this release); the rise
-       and the drive of G are missed on SKY130 at every corner and on SG13G2 at ss_cold, and stand in
+       kits (0.76% and 0.93% at the worst corner and level, sign-off runs of this release); the rise
+       and the drive of G are missed on SKY130 at every corner and on SG13G2 at tt and ss_cold, and
+       stand in
        ``signoff/pending`` as ``leymo:clocked:KIT_gate_rise`` and ``leymo:clocked:KIT_gate_drive``
        with their best figures.
        Clocked operation of the heads, Results and Attempts, records the figures and attempts.
@@ -204,20 +205,23 @@ calibration bench.
        measured ones fed back into ``specs/head.tcl`` once.
      - The phase and rise tables of ``bin/leymo size KIT`` beside the figures measured by the track
        bench; the gap budget of the sizing (``tests/size.test``, ``tests/timing.test``). The gaps are
-       now 138 ps to 237 ps over both kits and three corners, the track phase 864 ps to 909 ps, in the
+       now 136 ps to 251 ps over both kits and three corners, the track phase 846 ps to 898 ps, in the
        sign-off runs of this release.
    * - H3
      - The share was incomplete and GS fell short of its prediction: SKY130 extracted, tt, GS 2.37 V
        to 2.41 V at the end of share against 3.24 V, and A - C = -113 mV with VIN at -0.3 V; SG13G2
        extracted, ss_cold, GS 1.66 V against 2.16 V and A - C = -132 mV.
      - high
-     - Not fixed yet. The sizing's share time constant uses the GS measured on the extracted head
-       (``measured_gs_v``, 2.56 V on SKY130) and reports S2a off at the top of the window at
-       ss_cold. Two attempts at the share half (Transfer of the heads, Share half) were not kept.
+     - The share bootstrap lifts its bottom plate QS with a PMOS on SHRB, so that QS reaches VDD (the
+       NMOS on GS left it at about 1.5 V), and S2a on SKY130 is 8 um wide. GS now ends the share at
+       2.93 V to 2.97 V (SKY130) and 1.89 V to 1.94 V (SG13G2). The sizing's share time constant uses
+       the measured GS (``measured_gs_v``). Four attempts are recorded in Transfer of the heads,
+       Share half.
      - ``make check-clocked`` holds the share error, A - C at the falling edge of SHR, below 1% of
-       the step shared at every corner and level. It is not met: 101.5% (SKY130, ss_cold, 1.7 V)
-       and 74.8% (SG13G2, ss_cold, 1.5 V) in the sign-off runs of this release, listed as
-       ``leymo:clocked:KIT_share_error``. The transfer bench measures what this does to the gain.
+       the step shared at every corner and level. It is met from -0.3 V to 1.3 V (SKY130, except
+       1.1% at ff_hot) and to 0.9 V (SG13G2), and missed at the two top levels: at worst 8.6%
+       (SKY130, ss_cold, 2.1 V; 101.5% before) and 41.6% (SG13G2, ss_cold, 1.5 V; 74.8% before), in
+       the sign-off runs of this release, listed as ``leymo:clocked:KIT_share_error``.
    * - H4
      - The extracted heads cost 1.7 s to 2.6 s of CPU for each simulated ns, and the planned benches
        about 700 CPU-minutes for both kits against about 100.
@@ -226,17 +230,20 @@ calibration bench.
        takes the fixed point of the recursion, runs only the span ends for a mismatch sample, sweeps
        the follower in a deck of its own, and uses KLU on both kits after a waveform comparison on
        SG13G2.
-     - The bench prints ``sim_ns`` and ``cpu_s``: 769 head-ns a kit, 12.2 s (SKY130) and 8.5 s
-       (SG13G2) a sample. The 2-core CI time is in Sign-off of the heads, CPU time.
+     - The bench prints ``sim_ns`` and ``cpu_s``: 769 head-ns a kit, 11.8 s (SKY130) and 8.0 s
+       (SG13G2) a sample. The track bench uses KLU on SG13G2 as well now. The 2-core CI time is in Sign-off of the heads, CPU time.
    * - H5
      - GS - C on S4 of SG13G2 was 1.49 V at tt against 1.1 VDD = 1.32 V, and a higher fixed GS would
        make it worse.
      - medium
-     - The sizing holds its predicted GS against the bottom of the window plus 1.1 VDD
-       (``share_gate_stress``): 2.019 V against 1.776 V on SG13G2, 3.039 V against 2.889 V on
-       SKY130, both listed as misses. No share gate that follows its switch's level is built yet.
-     - The sizing budget only. The device-voltage report from a transient is not written yet
-       (``leymo:check:stress``).
+     - Open on SG13G2. The sizing holds its predicted GS against the bottom of the window plus 1.1 VDD
+       (``share_gate_stress``: 2.019 V against 1.776 V on SG13G2, 3.067 V against 2.889 V on SKY130),
+       both listed as misses. On the extracted heads of this release GS - C reached 1.78 V on SKY130
+       (limit 1.98 V, because V3 stays above about 1.0 V) and 1.51 V on SG13G2, where GS - A also
+       reached 1.68 V at ss_cold against 1.5 V. No share gate that follows its switch's level is
+       built yet.
+     - The sizing budget and the own decks of Transfer of the heads, Share half. The device-voltage
+       report from a transient is not written yet (``leymo:check:stress``).
    * - H6
      - V3 left the window at VDD + 0.3 V where the head tracked, because the switches added about
        173 mV (SKY130) and 58 mV (SG13G2) above the recursion against 8 mV and 6 mV in the margin.
@@ -244,15 +251,17 @@ calibration bench.
      - The offset at mid-span is measured by the transfer bench at each corner and fed back into
        VBIAS once; only half its range over the corners stays in the margin.
      - The transfer bench's span_high row, met on both kits at every corner and sample: at least
-       3.014 V (SKY130, limit 2.1 V) and 1.941 V (SG13G2, limit 1.5 V) at the corners.
-       Transfer of the heads, Offset above the recursion.
+       2.650 V (SKY130, limit 2.1 V) and 1.917 V (SG13G2, limit 1.5 V) at the corners in the
+       sign-off runs of this release. The share bootstrap of this release raised the SKY130 offset to
+       181 mV to 218 mV after it had been fed back, so V3 there sits about 98 mV above the window's
+       centre. Transfer of the heads, Offset above the recursion, and Results.
    * - H7
      - The gain mismatch over 8 extracted samples at tt was 1.00% (SKY130) and 0.52% (SG13G2) at
        500 MHz, against 0.5%.
      - high
      - Follows from H1 to H3, which are open in part.
-     - The gain_mismatch row over 40 samples of the transfer bench: 0.46% on SKY130 (met) and 0.78%
-       on SG13G2 (open, ``signoff/pending``).
+     - The gain_mismatch row over 40 samples of the transfer bench: 0.41% on SKY130 (met) and 0.83%
+       on SG13G2 (open, ``signoff/pending``), in the sign-off runs of this release.
 
 Review of the clocked bootstrap
 -------------------------------

@@ -18,8 +18,9 @@ leaves the window at the low end, so the fault expects the span_low row to fail.
 Results
 -------
 
-The figures below are from ``signoff run`` on both configurations on the heads of commit "Offset of
-V3 above the recursion fed back into VBIAS once; ..." (8 cores, both at once). Clocked operation of
+The figures below are from ``signoff run`` on both configurations on the heads of commit "Share
+bootstrap lifts its bottom plate with a PMOS on the off phase, ..." (8 cores, 3 for each
+configuration, both at once). Clocked operation of
 the heads, Results, and Transfer of the heads, Results, give the figures level by level.
 
 .. list-table::
@@ -35,50 +36,55 @@ the heads, Results, and Transfer of the heads, Results, give the figures level b
      - pass
      - pass
    * - pex, wiring of ``sampling_head``
-     - pass, 522.5 fF
-     - pass, 334.4 fF
+     - pass, 534.4 fF
+     - pass, 355.5 fF
    * - area (bounding box)
-     - 3,981.1 um2, limit 4,000 um2
-     - 3,296.7 um2, limit 2,500 um2 (open; Area of the SG13G2 head)
+     - 3,937.4 um2, limit 4,000 um2
+     - 3,319.5 um2, limit 2,500 um2 (open; Area of the SG13G2 head)
    * - bandwidth at the worst level, clocked, tt / ff_hot / ss_cold
-     - 2.752 / 2.715 / 2.498 GHz, limit 1.0 GHz
-     - 3.147 / 3.423 / 2.618 GHz, limit 2.0 GHz
+     - 3.183 / 2.805 / 2.878 GHz, limit 1.0 GHz
+     - 3.042 / 3.304 / 2.536 GHz, limit 2.0 GHz
    * - rise of G over the track phase, worst level, tt / ff_hot / ss_cold
-     - 0.451 / 0.415 / 0.517, limit 1/3 (open)
-     - 0.333 / 0.274 / 0.411, limit 1/3 (open at ss_cold)
+     - 0.456 / 0.419 / 0.521, limit 1/3 (open)
+     - 0.337 / 0.277 / 0.418, limit 1/3 (open at tt and ss_cold)
    * - tracking error at the sampling edge, worst level, tt / ff_hot / ss_cold
-     - 0.85 / 0.88 / 0.68%, limit 1.0%
-     - 0.30 / 0.31 / 0.23%, limit 1.0%
+     - 0.71 / 0.66 / 0.76%, limit 1.0%
+     - 0.83 / 0.93 / 0.93%, limit 1.0%
    * - share error at the end of share, worst level, tt / ff_hot / ss_cold
-     - 38 / 17.5 / 101.5%, limit 1.0% (open)
-     - 28 / 7.2 / 74.8%, limit 1.0% (open)
+     - 1.7 / 3.2 / 8.6%, limit 1.0% (open)
+     - 14.6 / 4.7 / 41.6%, limit 1.0% (open)
    * - span ends at the corners, worst
-     - -0.598 V (ss_cold) and 3.014 V (ff_hot), limits -0.3 V and 2.1 V
-     - -0.626 V (ss_cold) and 1.941 V (ff_hot), limits -0.3 V and 1.5 V
+     - -1.523 V (ss_cold) and 2.650 V (ss_cold), limits -0.3 V and 2.1 V
+     - -0.594 V (ss_cold) and 1.917 V (ff_hot), limits -0.3 V and 1.5 V
    * - span ends over 40 samples at tt, worst
-     - -1.087 V and 3.069 V
-     - -0.848 V and 2.006 V
+     - -1.885 V and 2.655 V
+     - -0.831 V and 1.962 V
    * - gain mismatch, sigma over mean of 40 samples
-     - 0.46%, limit 0.5%
-     - 0.78%, limit 0.5% (open)
-   * - fault ``switch_quarter`` (S1 at a quarter width)
-     - caught
-     - caught
+     - 0.41%, limit 0.5%
+     - 0.83%, limit 0.5% (open)
+   * - fault ``switch_quarter`` (S1 at a quarter width): bandwidth with the fault, tt / ff_hot / ss_cold
+     - not caught: 1.006 / 1.079 / 1.097 GHz (listed miss)
+     - caught: 0.880 / 0.957 / 0.268 GHz
    * - fault ``c2_removed``: span_low with the fault, tt / ff_hot / ss_cold
-     - caught: -0.065 / -0.474 / 0.245 V
-     - caught: -0.457 / -0.691 V, and at ss_cold the span is reported empty because the top level
-       does not settle
+     - caught: -0.985 / -1.550 / -0.641 V, span_high 1.787 V at ff_hot
+     - caught: -0.460 / -0.593 / -0.222 V, span_high 1.566 V at ff_hot
    * - rows without a bench
      - noise, residual (pending)
      - the same
+
+The fault ``switch_quarter`` was caught on the SKY130 head of commit "Writer keeps to the area limit;
+..." (0.840 / 0.940 / 0.540 GHz). With S1 at a quarter width the SKY130 head now keeps 1.006 GHz at tt,
+just over the limit, so the fault stands as a listed miss; the design is not made weaker to catch it.
 
 CPU time against the plan's budget
 ----------------------------------
 
 The track bench is one head whose clock runs for the whole run: two warm-up cycles, then an arrival,
-a reference and a step cycle at each of the seven levels, 46.5 ns of simulated time. SKY130 uses the
-KLU solver, which gave the same waveforms as the default one in a third of the time; SG13G2 stays on
-the default solver for this bench. The transfer bench runs 40.5 ns a corner and 16.2 ns a sample, on
+a reference and a step cycle at each of the seven levels, 46.5 ns of simulated time. Both kits now
+use the KLU solver. On SKY130 it gave the same waveforms as the default one in a third of the time;
+on SG13G2 every printed figure of the track bench at tt agreed with the default solver's to its last
+digit, in 117 s against 195 s of ngspice CPU (one rerun of the sign-off run's deck), so the SG13G2
+track figures below, which ran on the default solver, carry over. The transfer bench runs 40.5 ns a corner and 16.2 ns a sample, on
 KLU on both kits (Transfer of the heads, Cost). The figures are ngspice CPU seconds that the benches
 print (``cpu_s``) and the check times of ``report.json``, from the runs above, where both
 configurations ran at once on 8 cores.
@@ -89,18 +95,18 @@ configurations ran at once on 8 cores.
    * - ngspice CPU s
      - SKY130 tt / ff_hot / ss_cold
      - SG13G2 tt / ff_hot / ss_cold
-   * - track bench (46.5 ns)
-     - 193 / 194 / 195
-     - 197 / 216 / 196
+   * - track bench (46.5 ns), SG13G2 on the default solver
+     - 155 / 156 / 166
+     - 195 / 193 / 191
    * - track bench, the fault copy of ``switch_quarter``
-     - 152 / 159 / 154
-     - 171 / 172 / 183
+     - 152 / 182 / 194
+     - 181 / 200 / 232
    * - transfer bench, corners (40.5 ns)
-     - 26 / 27 / 30
-     - 20 / 19 / 20
+     - 26 / 23 / 26
+     - 18 / 17 / 19
    * - transfer bench, 40 samples at tt (16.2 ns each)
-     - 488 in all, 12.2 a sample
-     - 340 in all, 8.5 a sample
+     - 473 in all, 11.8 a sample
+     - 319 in all, 8.0 a sample
    * - held-track bench before the clocked one (64 ns, of which 28 ns clocked), mean of the three
        corners, from 6.4 and 7.2 CPU-minutes in the run of ``.ci/run`` at commit "SG13G2 head: layout
        branch of the writer ..."
@@ -110,20 +116,20 @@ configurations ran at once on 8 cores.
 .. list-table::
    :header-rows: 1
 
-   * - Check, wall time on 4 cores each
+   * - Check, wall time on 3 cores each
      - SKY130, s
      - SG13G2, s
    * - drc, lvs, pex
-     - 30
+     - 21
      - 28
    * - spec: track and transfer at 3 corners, transfer for 40 samples
-     - 399
-     - 364
+     - 374
+     - 338
    * - faults ``switch_quarter`` and ``c2_removed``: rebuild, extraction and the named row
-     - 387
-     - 400
+     - 620
+     - 656
 
 The track rows stay about three times the plan's figure of 3 CPU-minutes a kit, while the transfer
-rows, at 9.5 and 6.7 CPU-minutes, are under its 14. The whole ``.ci/run`` on a clean clone
+rows, at 9.1 and 6.2 CPU-minutes, are under its 14. The whole ``.ci/run`` on a clean clone
 at commit "Writer keeps to the area limit; ...", pinned to two cores with ``taskset -c 0,1``, took
 34.5 minutes, before the transfer bench was added.

@@ -63,8 +63,8 @@ closes gets an empty span and no crash.
 Results
 -------
 
-The figures are from ``signoff run`` on both configurations on the heads of commit "Offset of V3
-above the recursion fed back into VBIAS once; ..." (8 cores, both configurations at once).
+The figures are from ``signoff run`` on both configurations on the heads of commit "Share bootstrap
+lifts its bottom plate with a PMOS on the off phase, ..." (8 cores, both configurations at once).
 
 .. list-table::
    :header-rows: 1
@@ -78,63 +78,71 @@ above the recursion fed back into VBIAS once; ..." (8 cores, both configurations
      - bow
    * - SKY130 tt
      - 0.879 V to 1.800 V
-     - 1.059, 1.345, 1.583 V
-     - 0.218
-     - -1.126 V, 3.094 V
-     - 85.6 mV
-     - 35.2 mV
+     - 1.206, 1.452, 1.687 V
+     - 0.201
+     - -1.932 V, 2.662 V
+     - 193.1 mV
+     - 7.8 mV
    * - SKY130 ff_hot
      - 0.848 V to 1.800 V
-     - 1.107, 1.366, 1.609 V
-     - 0.209
-     - -1.540 V, 3.014 V
-     - 107.3 mV
-     - 13.5 mV
+     - 1.254, 1.477, 1.695 V
+     - 0.184
+     - -2.505 V, 2.669 V
+     - 217.6 mV
+     - 2.8 mV
    * - SKY130 ss_cold
      - 0.911 V to 1.800 V
-     - 0.974, 1.328, 1.481 V
-     - 0.211
-     - -0.598 V, 3.612 V
-     - 69.1 mV
-     - 107.1 mV
+     - 1.172, 1.440, 1.683 V
+     - 0.213
+     - -1.523 V, 2.650 V
+     - 181.0 mV
+     - 13.8 mV
    * - SG13G2 tt
      - 0.389 V to 1.200 V
-     - 0.547, 0.820, 1.050 V
-     - 0.279
-     - -0.866 V, 2.039 V
-     - 30.1 mV
-     - 30.8 mV
+     - 0.547, 0.821, 1.056 V
+     - 0.283
+     - -0.857 V, 2.011 V
+     - 31.2 mV
+     - 28.3 mV
    * - SG13G2 ff_hot
      - 0.314 V to 1.200 V
-     - 0.553, 0.815, 1.073 V
-     - 0.289
-     - -1.131 V, 1.941 V
-     - 25.0 mV
-     - 6.4 mV
+     - 0.546, 0.815, 1.077 V
+     - 0.295
+     - -1.086 V, 1.917 V
+     - 25.5 mV
+     - 8.1 mV
    * - SG13G2 ss_cold
      - 0.457 V to 1.200 V
-     - 0.540, 0.828, 1.000 V
-     - 0.255
-     - -0.626 V, 2.285 V
-     - 38.2 mV
-     - 73.2 mV
+     - 0.538, 0.823, 1.033 V
+     - 0.275
+     - -0.594 V, 2.107 V
+     - 32.9 mV
+     - 52.2 mV
 
 Every window top is the VDD cap. Over the 40 mismatch samples at tt the SKY130 span ends lie from
--1.157 V to -1.087 V and from 3.069 V to 3.126 V, and the gain has a sigma over mean of 0.46%; on
-SG13G2 the ends lie from -0.895 V to -0.848 V and from 2.006 V to 2.079 V, and the gain's sigma over
-mean is 0.78%. The span rows and their 40-sample rows are met on both kits, and so is the SKY130
+-1.990 V to -1.885 V and from 2.655 V to 2.674 V, and the gain has a sigma over mean of 0.41%; on
+SG13G2 the ends lie from -0.876 V to -0.831 V and from 1.962 V to 2.041 V, and the gain's sigma over
+mean is 0.83%. The span rows and their 40-sample rows are met on both kits, and so is the SKY130
 gain mismatch (limit 0.5%). The SG13G2 gain mismatch is not met and stands in ``signoff/pending``.
-The hand analysis predicts 0.14% and 0.26% from the MIM matching of C1 and C2. The measured
-spread is well above that and has not been traced; the incomplete share, which leaves part of the
-step behind, is the first suspect.
-Before the offset was fed back the SKY130 figure was 0.30% and the SG13G2 one 0.74%
-(``signoff sim`` of the transfer bench at commit "Transfer bench: follower swept in a deck of its
-own, ...").
+The hand analysis predicts 0.14% and 0.26% from the MIM matching of C1 and C2. The measured spread
+is well above that on SG13G2 and has not been traced.
 
-The planted fault ``c2_removed`` is caught on both kits. On SKY130 its span_low is -0.065 V at tt
-and 0.245 V at ss_cold. On SG13G2 it is -0.457 V at tt, and at ss_cold the top level settles with a
-ratio of 0.955 a cycle, so the bench reports the span empty there. Before the offset was fed back
-the SG13G2 fault was not caught (span_low -0.397 V at ss_cold).
+The gain from VIN to V3 is 0.18 to 0.21 on SKY130 and 0.28 to 0.30 on SG13G2, against the sized g of
+0.305 and 0.350, and the bow is now small on SKY130 at tt and ff_hot, so the head there is linear
+with a lower gain. The shortfall has not been traced; the nets that hold a preset in track besides B
+(N at VCLAMP, with the junctions of S2a, S2b and S6) act as part of C2 and are not all in the
+sizing's CpB, which is one candidate.
+
+The share bootstrap of this release raised the offset at mid-span on SKY130 to 181 mV to 218 mV,
+after 86.6 mV to 103.7 mV had been fed back into VBIAS. VBIAS was not fed again, so V3 at mid-span
+now sits about 98 mV above the centre of the sized window at tt; the span ends keep at least
+0.55 V of margin on SKY130 and 0.29 V on SG13G2.
+
+The planted fault ``c2_removed`` is caught on both kits: its span_low is -0.985 V, -1.550 V and
+-0.641 V on SKY130 (tt, ff_hot, ss_cold) with span_high 1.787 V at ff_hot, and -0.460 V, -0.593 V
+and -0.222 V on SG13G2 with span_high 1.566 V at ff_hot. Before the offset was fed back the SG13G2
+fault was not caught (span_low -0.397 V at ss_cold, ``signoff run`` at commit "Transfer results,
+share half and its attempts, ...").
 
 Cost
 ----
@@ -151,9 +159,9 @@ sets. Without it the same sample ran in half the time, but C at the end of the r
 KLU gave the same V3 readings as the default solver on the extracted SG13G2 head at tt to 10 uV, at
 -0.3 V and at 1.5 V, in 8.4 s against 14.5 s, so the transfer bench uses KLU on both kits.
 
-In the sign-off runs above a SKY130 sample took 12.2 s of ngspice CPU time on average (11.6 s to
-13.6 s, 488 s for the 40) and a corner 26 s to 30 s; an SG13G2 sample took 8.5 s (340 s for the 40)
-and a corner 19 s to 20 s. A corner simulates 40.5 ns and a sample 16.2 ns, so the bench adds 769
+In the sign-off runs of Results a SKY130 sample took 11.8 s of ngspice CPU time on average (473 s
+for the 40) and a corner 23 s to 26 s; an SG13G2 sample took 8.0 s (319 s for the 40) and a corner
+17 s to 19 s. A corner simulates 40.5 ns and a sample 16.2 ns, so the bench adds 769
 head-ns a kit. The bench also spends under a second of Tcl time a run, because the sizing that it
 needs is kept in ``build/KIT/sizing.tcl`` while it is newer than every file the sizing reads; sizing
 anew takes 5 s to 6 s.
@@ -178,56 +186,73 @@ Share half
 ----------
 
 The clocked check holds A - C at the falling edge of SHR below 1% of the step shared at every
-corner and level (``share_error``), and neither head meets it. The share switches S5, S2a, S2b and
-S4 take their gate from the share bootstrap, GS. On the extracted SKY130 head at ss_cold GS ends the
-share at 2.56 V to 2.68 V (2.75 V at tt) against the 3.04 V that the sizing predicts, because MSI,
-the NMOS that lifts the bottom plate QS to VDD, is gated by GS itself and leaves QS at 1.47 V to
-1.59 V. S2a is an NMOS alone, so near the top of the window it has almost no drive and the share
-stops with A well above C. At the bottom of the window it completes.
+corner and level (``share_error``). The share switches S5, S2a, S2b and S4 take their gate from the
+share bootstrap, GS. Its bottom plate QS was lifted to VDD by MSI, an NMOS gated by GS itself, which
+stopped a threshold and its body effect short: on the extracted SKY130 head at ss_cold QS reached
+only 1.47 V to 1.59 V and GS ended the share at 2.56 V to 2.68 V against the 3.04 V that the sizing
+predicts. S2a, an NMOS alone, then had almost no drive near the top of the window, and the share
+stopped with A well above C (101.5% of the step at ss_cold, 1.7 V, on SKY130; 74.8% on SG13G2).
 
-A higher GS is not the answer either. With C at the bottom of the window S4 must stay within
-1.1 VDD, so GS may reach at most 2.889 V on SKY130 and 1.776 V on SG13G2, and the sizing now
-prints that bound as the budget ``share_gate_stress``; its predicted GS is over it on both kits.
-The measured GS on the extracted heads is under it. The sizing's share time constant uses the
-measured GS (``measured_gs_v``, SKY130 only so far) and with it reports S2a off at the top of the
-window at ss_cold.
+MSI is now a PMOS on SHRB, so QS goes all the way to VDD, and S2a on SKY130 is 8 um wide in place of
+4 um (its leakage shift of A rises from 0.33 mV to 0.52 mV of the 1 mV budget). GS then ends the
+share at 2.93 V to 2.97 V on SKY130 and 1.89 V to 1.94 V on SG13G2 (own decks on the extracted heads,
+four cycles at -0.3 V and VDD + 0.3 V at each corner). The sizes are those that the sizing gives for
+the NMOS lift it still models; its predicted GS and share rise are those of that model.
 
-Two attempts were run on the extracted SKY130 head, each by ``signoff run --only spec`` on a tree
-with the change applied. Neither is in the design. The patches that reproduce them are in
-``studies/share/``.
+A higher GS meets the voltage rating only in part. With C at the bottom of the window S4 must stay
+within 1.1 VDD, so GS may reach at most 2.889 V on SKY130 and 1.776 V on SG13G2, and the sizing
+prints that bound as the budget ``share_gate_stress``. In the decks above V3 never went below about
+1.0 V on SKY130, and the largest GS - C was 1.78 V against 1.98 V. On SG13G2 it was 1.51 V against
+1.32 V, and GS - A reached 1.68 V at ss_cold with VIN at -0.3 V, against VDD + 0.3 V = 1.5 V for a
+terminal tied to VIN, so finding H5 stands there. The device-voltage report is not written yet.
+
+The sizing's share time constant uses the measured GS (``measured_gs_v``, 2.943 V and 1.921 V, the
+least at ss_cold). Each attempt below was run on the extracted head by ``signoff run --only spec``
+or ``signoff sim ... track`` on a tree with the change applied, and each is reproduced by a patch
+in ``studies/share/``.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 40 30
 
    * - Attempt
-     - Share error and other figures, extracted SKY130 head
-     - Why it was not kept
+     - Share error and other figures, extracted heads
+     - Outcome
    * - 1. QS lifted by a PMOS on SHRB, Cs cut to 193 fF so that GS stays under 2.889 V, an 8 um
-       PMOS at L 0.5 um on S2a, S2b and S4 at 6/12 um (``share_lift.patch``)
+       PMOS at L 0.5 um on S2a, S2b and S4 at 6/12 um, SKY130 only (``share_lift.patch``)
      - 0.13% to 0.66% at ss_cold on the schematic with lumped wiring; on the extracted head 3.4% to
        13.9% at tt and 23.6% to 51.7% at ss_cold, tracking error 1.84% at tt
-     - GS stalled at 1.75 V to 1.88 V while PS reached 2.5 V: with the small Cs the charge left on it
-       is also all the drive of MST, which sits at its threshold
-   * - 2. Only a PMOS on S2a (A to N, gate SHRB), 4 um at L 0.35 um (``s2a_pmos.patch``)
-     - by level from -0.3 V to 2.1 V: 0.56, 0.74, 1.01, 1.07, 0.10, 8.0 and 4.5% at tt (55.8% at
-       2.1 V before), 4.5 to 36% at ss_cold (112.7% before); tracking error 1.93% at tt and 2.31% at
-       ff_hot at 1.3 V; layout 4,128 um2
-     - the top of the span improves, but the head misses the area limit and the tracking error,
-       which it met before, and the share is still far from 1% at ss_cold
+     - not kept: GS stalled at 1.75 V to 1.88 V while PS reached 2.5 V, because with the small Cs the
+       charge left on it is also all the drive of MST
+   * - 2. Only a PMOS on S2a (A to N, gate SHRB), 4 um at L 0.35 um, SKY130 only (``s2a_pmos.patch``)
+     - 0.56, 0.74, 1.01, 1.07, 0.10, 8.0 and 4.5% at tt from -0.3 V to 2.1 V; 4.5% to 36% at ss_cold;
+       tracking error 1.93% at tt and 2.31% at ff_hot at 1.3 V; layout 4,128 um2
+     - not kept: over the area limit, and the tracking error, met before, is missed
+   * - 3. QS lifted by a PMOS on SHRB with every size kept; then also S2a at 8 um on SKY130
+     - with S2a at 4 um (SKY130): at most 1.0% from -0.3 V to 1.3 V at every corner, 3.3% and 7.5% at
+       1.7 V and 2.1 V at tt, 13.2% and 17.6% at ss_cold. With S2a at 8 um, in the sign-off runs of
+       Results: SKY130 at most 1.1% from -0.3 V to 1.3 V, then 1.4% and 1.7% at tt, 3.2% and 0.3% at
+       ff_hot, 7.4% and 8.6% at ss_cold; SG13G2 at most 1.0% from -0.3 V to 0.9 V, then 3.9% and
+       14.6% at tt, 1.7% and 4.7% at ff_hot, 12.8% and 41.6% at ss_cold. Tracking error at most
+       0.76% and 0.93%, bandwidth at least 2.80 GHz and 2.54 GHz, SKY130 layout 3,937.4 um2
+     - kept in this release
+   * - 4. The sizing's model changed to the PMOS lift, so that the sizes follow the circuit, with S2a
+       at 4 um (``lift_model.patch``)
+     - SKY130 22% at 2.1 V at tt and 62% at ss_cold; SG13G2 76% to 104% at every level at ss_cold
+     - not kept: the model shrank Cs and the share bootstrap's devices, and GS fell
 
-What the attempts show is that the share needs both a GS that is strong early in the phase and a
-path that conducts at the top of the window, within the area that SKY130 has left (3,981 um2 of
-4,000 um2). A share gate that follows its switch's level is the plan's preferred answer; it is not
-built yet. The share error stands in ``signoff/pending`` as ``leymo:clocked:KIT_share_error`` with
-its figures.
+The share still misses 1% at the two top levels of both kits. A share gate that follows its switch's
+level, the plan's preferred answer, would give S2a its drive at the top and S4 its rating at the
+bottom; it is not built yet. The share error stands in ``signoff/pending`` as
+``leymo:clocked:KIT_share_error`` with its figures.
 
 Second methods
 --------------
 
 The span ends were recomputed at tt with ``bin/leymo bench transfer_dc``, which forces C inside the
 extracted head, sweeps it and finds the window of the follower in place. Both runs take the V3
-levels of the sign-off run of this release.
+levels of the sign-off run on the heads of commit "Offset of V3 above the recursion fed back into
+VBIAS once; ...", before the share bootstrap's PMOS lift.
 
 .. list-table::
    :header-rows: 1
@@ -250,9 +275,11 @@ levels of the sign-off run of this release.
 
 The two agree within 10 mV, and an exchanged window edge would move a span end by about 4 V.
 
-The gain falls short of the hand value. At tt the bench measures 0.218 (SKY130) and 0.279 (SG13G2)
+The gain falls short of the hand value. On the same heads at tt the bench measured 0.218 (SKY130)
+and 0.279 (SG13G2)
 from VIN to V3 against the sized g of 0.3046 and 0.3501, and 0.167 and 0.234 from VIN to VOUT
-against g times the follower's peak gain, 0.262 and 0.302. The shortfall, 20% to 36%, is the
-incomplete share: the top level gives up part of its step, and V3 bows by 35 mV (SKY130) and 31 mV
-(SG13G2) away from the line through the span ends. A factor of 2 or a sense error would show
+against g times the follower's peak gain, 0.262 and 0.302. On those heads the share was far from
+complete at the top (V3 bowed by 35 mV and 31 mV away from the line through the span ends); with
+the share completing better the SKY130 gain stayed near 0.20 (Results), so part of the shortfall
+is something else. A factor of 2 or a sense error would show
 plainly. The ideal stand-in of the tests meets its hand values (g = 0.5, span 0.2 V to 2.0 V).

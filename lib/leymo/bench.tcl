@@ -616,13 +616,11 @@ proc leymo::bench::check_nets {path} {
     }
 }
 
-# KLU gives the same waveforms on the extracted SKY130 head in a third of the time; the IHP
-# models are left on the default solver, which their kit recommends.
+# KLU gives the same waveforms as the default solver on both extracted heads: on SKY130 in a third of
+# the time, and on SG13G2 every printed figure of the track bench at tt agreed to its last digit in
+# 117 s against 195 s.
 proc leymo::bench::solver_lines {kit} {
-    if {$kit eq "sky130"} {
-        return [list ".options klu"]
-    }
-    return {}
+    return [list ".options klu"]
 }
 
 proc leymo::bench::cpu_note {dir bench} {

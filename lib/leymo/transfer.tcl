@@ -265,7 +265,7 @@ proc leymo::transfer::simulate {settings design nets inputs bias clamp gain offs
         "* supply, bias and clock" "Vdd vdd 0 [$number $vdd]" "Vbias vbias 0 [$number $bias]" \
         "Vclamp vclamp 0 [$number $clamp]" \
         "Vclock sclk 0 PULSE([$number $vdd] 0 [$number $first_fall_s] [$number $edge] [$number $edge] [$number [expr {$period / 2 - $edge}]] [$number $period])"]
-    lappend lines {*}[solver_lines $kit]
+    lappend lines {*}[leymo::bench::solver_lines $kit]
     lappend lines "" ".param level=[$number $first] start_c=[$number [lindex $starts 0]] start_g=[$number [expr {$first + $boost}]]"
     lappend lines {*}[leymo::bench::instance_lines $design 1 "DC {level}"]
 
@@ -358,12 +358,6 @@ proc leymo::transfer::start_level {input middle gain bias offset vdd span} {
     set side [expr {abs($input - $middle) < 1e-9 ? 0 : ($input < $middle ? 1 : -1)}]
     set shift [expr {$displacement * $gain * $span * $side}]
     return [expr {min($vdd, max(0.0, $gain * $input + (1 - $gain) * $bias + $offset + $shift))}]
-}
-
-# KLU gave the same V3 readings to 10 uV as the default solver on both extracted heads, in a
-# half to a third of the time
-proc leymo::transfer::solver_lines {kit} {
-    return [list ".options klu"]
 }
 
 # Second method for the span ends: the follower inside the extracted head, with C forced by a DC
