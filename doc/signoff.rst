@@ -130,6 +130,8 @@ configurations ran at once on 8 cores.
      - 656
 
 The track rows stay about three times the plan's figure of 3 CPU-minutes a kit, while the transfer
-rows, at 9.1 and 6.2 CPU-minutes, are under its 14. The whole ``.ci/run`` on a clean clone
-at commit "Writer keeps to the area limit; ...", pinned to two cores with ``taskset -c 0,1``, took
-34.5 minutes, before the transfer bench was added.
+rows, at 9.1 and 6.2 CPU-minutes, are under its 14. The whole ``.ci/run`` on a clean clone,
+pinned to two cores with ``taskset -c 0,1``, took 34.5 minutes at commit "Writer keeps to the area
+limit; ...", before the transfer bench, and 54.5 minutes at commit "Transfer results, share half and
+its attempts, ...", with the transfer bench and both faults, while sign-off runs of the next change
+used the machine's other six cores. Both were green.

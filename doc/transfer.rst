@@ -35,8 +35,10 @@ V3 is the fixed point of the recursion through the last three readings:
 
 When the ratio a lies outside 0 to 0.95 the last reading stands, and
 the level counts as settled only when its last step is under 2 mV. At the top of the span the
-readings of both heads rise for two cycles and then drift by 0.5 mV to 0.8 mV a cycle, a slower
-settling of some other part of the head that has not been traced yet, so the four cycles leave V3 there uncertain by a few mV. A level that swings by
+readings of both heads rise for two cycles and then drift by 0.5 mV to 0.8 mV a cycle (samples of
+``signoff sim`` of the transfer bench at commit "Transfer bench: follower swept in a deck of its own,
+..."), a slower settling of some other part of the head that has not been traced yet, so the four
+cycles leave V3 there uncertain by a few mV. A level that swings by
 more, or that never moves from its displaced start (a head whose share never closes), is marked
 ``geometric_N = 0``; when that happens at an outermost level, both span ends are printed on the
 wrong side of the driven range, so that both span rows fail rather than the bench. VOUT goes through
@@ -141,23 +143,26 @@ now sits about 98 mV above the centre of the sized window at tt; the span ends k
 The planted fault ``c2_removed`` is caught on both kits: its span_low is -0.985 V, -1.550 V and
 -0.641 V on SKY130 (tt, ff_hot, ss_cold) with span_high 1.787 V at ff_hot, and -0.460 V, -0.593 V
 and -0.222 V on SG13G2 with span_high 1.566 V at ff_hot. Before the offset was fed back the SG13G2
-fault was not caught (span_low -0.397 V at ss_cold, ``signoff run`` at commit "Transfer results,
-share half and its attempts, ...").
+fault was not caught (span_low -0.397 V at ss_cold, ``signoff run --only faults`` at commit
+"Transfer bench: follower swept in a deck of its own, ...").
 
 Cost
 ----
 
 A first version swept the follower in the same deck as the clocked head. Every point of the sweep
 then solved the whole head, and with the SKY130 mismatch models that took 45.7 s of the 57 s of one
-sample (core 7 of the 8-core machine, while other runs shared it). The follower is now swept in a
-deck of its own, and a SKY130 sample took 11.9 s of ngspice CPU time.
+sample (sample 1 of the first ``signoff sim`` of the transfer bench, on the SKY130 head that commit
+"Transfer bench: follower swept in a deck of its own, ..." still has, rerun alone on core 7 of the
+8-core machine while other runs shared it). With the
+follower in a deck of its own the same sample took 11.9 s of ngspice CPU time.
 
 The SKY130 models need ngspice's ``hsa`` compatibility mode, which sign-off's own ``.spiceinit``
 sets. Without it the same sample ran in half the time, but C at the end of the run at 2.1 V came out
 2.5 mV lower, so the bench keeps sign-off's setting.
 
-KLU gave the same V3 readings as the default solver on the extracted SG13G2 head at tt to 10 uV, at
--0.3 V and at 1.5 V, in 8.4 s against 14.5 s, so the transfer bench uses KLU on both kits.
+KLU gave the same V3 readings as the default solver to 10 uV on the extracted SG13G2 head of commit
+"Clocked check holds the drive of G after a third of track; ..." at tt, at -0.3 V and at 1.5 V, in
+8.4 s against 14.5 s (own deck of four cycles a level), so the transfer bench uses KLU on both kits.
 
 In the sign-off runs of Results a SKY130 sample took 11.8 s of ngspice CPU time on average (473 s
 for the 40) and a corner 23 s to 26 s; an SG13G2 sample took 8.0 s (319 s for the 40) and a corner
@@ -180,7 +185,8 @@ range in the margin in place of the injection term, and it prints both. VBIAS we
 1.416 V on SKY130 and from 0.947 V to 0.892 V on SG13G2. On SG13G2 the wider margin changed the
 unit of C1 and C2 and with it the layout. After the feedback the bench measures offsets of 85.6,
 107.3 and 69.1 mV (SKY130) and 30.1, 25.0 and 38.2 mV (SG13G2), and V3 at mid-span at tt lies within
-10 mV of the centre of the sized window (1.354 V and 0.828 V).
+10 mV of the centre of the sized window (1.354 V and 0.828 V), in the sign-off runs at commit
+"Offset of V3 above the recursion fed back into VBIAS once; ...".
 
 Share half
 ----------
@@ -188,15 +194,16 @@ Share half
 The clocked check holds A - C at the falling edge of SHR below 1% of the step shared at every
 corner and level (``share_error``). The share switches S5, S2a, S2b and S4 take their gate from the
 share bootstrap, GS. Its bottom plate QS was lifted to VDD by MSI, an NMOS gated by GS itself, which
-stopped a threshold and its body effect short: on the extracted SKY130 head at ss_cold QS reached
-only 1.47 V to 1.59 V and GS ended the share at 2.56 V to 2.68 V against the 3.04 V that the sizing
-predicts. S2a, an NMOS alone, then had almost no drive near the top of the window, and the share
+stopped a threshold and its body effect short: on the extracted SKY130 head of commit "Clocked
+check holds the drive of G after a third of track; ..." at ss_cold (own decks at -0.3 V, 0.9 V and
+2.1 V) QS reached only 1.47 V to 1.59 V and GS ended the share at 2.56 V to 2.68 V against the
+3.04 V that the sizing predicts. S2a, an NMOS alone, then had almost no drive near the top of the window, and the share
 stopped with A well above C (101.5% of the step at ss_cold, 1.7 V, on SKY130; 74.8% on SG13G2).
 
 MSI is now a PMOS on SHRB, so QS goes all the way to VDD, and S2a on SKY130 is 8 um wide in place of
 4 um (its leakage shift of A rises from 0.33 mV to 0.52 mV of the 1 mV budget). GS then ends the
-share at 2.93 V to 2.97 V on SKY130 and 1.89 V to 1.94 V on SG13G2 (own decks on the extracted heads,
-four cycles at -0.3 V and VDD + 0.3 V at each corner). The sizes are those that the sizing gives for
+share at 2.93 V to 2.97 V on SKY130 and 1.89 V to 1.94 V on SG13G2 (own decks on the extracted heads
+of this release, six cycles at -0.3 V and VDD + 0.3 V at each corner). The sizes are those that the sizing gives for
 the NMOS lift it still models; its predicted GS and share rise are those of that model.
 
 A higher GS meets the voltage rating only in part. With C at the bottom of the window S4 must stay
