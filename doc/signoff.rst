@@ -66,7 +66,7 @@ the heads, Results, and Transfer of the heads, Results, give the figures level b
      - not caught: 1.006 / 1.079 / 1.097 GHz (listed miss)
      - caught: 0.880 / 0.957 / 0.268 GHz
    * - fault ``c2_removed``: span_low with the fault, tt / ff_hot / ss_cold
-     - caught: -0.985 / -1.550 / -0.641 V, span_high 1.787 V at ff_hot
+     - not caught: -0.985 / -1.550 / -0.641 V (listed miss); span_high 1.787 V at ff_hot
      - caught: -0.460 / -0.593 / -0.222 V, span_high 1.566 V at ff_hot
    * - rows without a bench
      - noise, residual (pending)
@@ -75,6 +75,10 @@ the heads, Results, and Transfer of the heads, Results, give the figures level b
 The fault ``switch_quarter`` was caught on the SKY130 head of commit "Writer keeps to the area limit;
 ..." (0.840 / 0.940 / 0.540 GHz). With S1 at a quarter width the SKY130 head now keeps 1.006 GHz at tt,
 just over the limit, so the fault stands as a listed miss; the design is not made weaker to catch it.
+The fault ``c2_removed`` was caught on both kits on the heads of commit "Offset of V3 above the
+recursion fed back into VBIAS once; ...". With this release's share bootstrap the SKY130 offset
+rose, V3 sits higher, and the fault now moves span_high (1.787 V at ff_hot) rather than span_low, so
+it stands as a listed miss on SKY130 too (Transfer of the heads, Results).
 
 CPU time against the plan's budget
 ----------------------------------

@@ -140,11 +140,16 @@ after 86.6 mV to 103.7 mV had been fed back into VBIAS. VBIAS was not fed again,
 now sits about 98 mV above the centre of the sized window at tt; the span ends keep at least
 0.55 V of margin on SKY130 and 0.29 V on SG13G2.
 
-The planted fault ``c2_removed`` is caught on both kits: its span_low is -0.985 V, -1.550 V and
--0.641 V on SKY130 (tt, ff_hot, ss_cold) with span_high 1.787 V at ff_hot, and -0.460 V, -0.593 V
-and -0.222 V on SG13G2 with span_high 1.566 V at ff_hot. Before the offset was fed back the SG13G2
-fault was not caught (span_low -0.397 V at ss_cold, ``signoff run --only faults`` at commit
-"Transfer bench: follower swept in a deck of its own, ...").
+The planted fault ``c2_removed`` is caught on SG13G2, where its span_low is -0.460 V, -0.593 V and
+-0.222 V (tt, ff_hot, ss_cold). On SKY130 it is not caught: span_low with the fault is -0.977 V,
+-1.501 V and -0.623 V in the CI run at commit "Documents name the runs behind the transfer figures
+...", because the offset that the share bootstrap of this release raised keeps V3 high. There the
+fault pushes V3 out at the top instead (span_high 1.788 V at ff_hot against 2.1 V), which the
+fault's span_low entry does not look at. It stands in ``signoff/pending`` as a listed miss. On the
+heads of commit "Offset of V3 above the recursion fed back into VBIAS once; ..." it was caught on
+both kits (SKY130 span_low -0.065 V at tt and 0.245 V at ss_cold), and before the offset was fed
+back the SG13G2 fault was not caught (span_low -0.397 V at ss_cold, ``signoff run --only faults`` at
+commit "Transfer bench: follower swept in a deck of its own, ...").
 
 Cost
 ----
