@@ -80,6 +80,52 @@ recursion fed back into VBIAS once; ...". With this release's share bootstrap th
 rose, V3 sits higher, and the fault now moves span_high (1.787 V at ff_hot) rather than span_low, so
 it stands as a listed miss on SKY130 too (Transfer of the heads, Results).
 
+The fault ``c2_removed_high`` applies the same patch as ``c2_removed`` and looks at span_high, the
+end that the removed C2 moves on SKY130 now. The plan lets the C2 fault break either end of the span,
+and the span_low entry stays in with its listed miss.
+
+Draw of gross faults
+--------------------
+
+Eight gross faults of the SKY130 head were drawn to score the rows, not to gate them. Each is a
+patch in ``studies/draws/`` that changes the elements of the netlist after the sizing, so the netlist
+and the layout carry it alike. Those whose row has a bench were run once as ``[[fault]]`` entries of
+the scratch configuration ``studies/draws/head_sky130_draws.toml`` with ``signoff run ... --only
+faults`` on commit "C2-removed fault listed as a miss on SKY130, ...", with the extracted heads at
+three corners (1,170 s on 3 cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 54
+
+   * - Fault
+     - Row
+     - Result, tt / ff_hot / ss_cold
+   * - bootstrap devices of S1 at a quarter of their width, none below 0.42 um
+     - bandwidth
+     - caught: 0.0963 GHz at ss_cold, 2 of 3 corners under 1 GHz, and 1.027 GHz at best
+   * - C2 at 2 of its 6 units (the nearest whole count to a quarter)
+     - span_low
+     - not caught: -1.488 / -2.089 / -1.147 V; span_high falls to 2.106 / 2.105 / 2.190 V, just
+       inside its 2.1 V
+   * - S3 at a quarter of its width
+     - span_low
+     - not caught: -1.009 / -1.759 / -0.391 V
+   * - S4 at a quarter, S2a at a quarter, Cs at a quarter, the follower and its sink at a tenth
+     - residual
+     - not run: the calibration bench is not built yet
+   * - S5 at a quarter of its width over length (its length four times the sized one, because it
+       is at the least width already)
+     - none
+     - not run: no row measures how well A is isolated from VIN in hold. A bench that steps VIN
+       across the span during hold at ff_hot and reads the change of V3 would.
+
+The gain of the head with C2 at a third rose from 0.20 to 0.26 at tt, and with S3 at a quarter the
+preset of B fell short, so that the gain at ss_cold rose to 0.34. Both stay inside the span rows
+because the SKY130 span has 1.2 V of margin at its low end and about 0.55 V at its high end (Transfer
+of the heads, Results). Each survivor stands in the open-items list as ``leymo:miss:draw_NAME`` with
+these figures.
+
 CPU time against the plan's budget
 ----------------------------------
 

@@ -13,9 +13,11 @@ with C2 (preset to VBIAS) and C3. C3 holds the result for an NMOS source followe
 The input span, -0.3 V to VDD + 0.3 V, is compressed by the gain g into the follower's window.
 
 Two bootstraps drive the switches. The first holds the gate G of S1a and S1b near VIN + 0.82 VDD in
-track (0.86 VDD on SG13G2). The second lifts the share gate GS near 1.8 VDD in share, so that the NMOS
-of S5, S2a, S2b and S4 still conducts at the top of the window at ss_cold, where plain transmission
-gates at 1.8 V are nearly off. Both bootstrap capacitors are PMOS capacitors in a well of their own on
+track (0.86 VDD on SG13G2). The second lifts the share gate GS to about 1.6 VDD in share, so that the
+NMOS of S5, S2a, S2b and S4 still conducts at the top of the window at ss_cold, where plain transmission
+gates at 1.8 V are nearly off. The sign-off runs of commit 115a19e measured GS at 2.94 V on SKY130 and
+1.92 V on SG13G2 at ss_cold on the extracted heads; the sizing's model, which still has the NMOS lift
+of the earlier share bootstrap, predicts 3.07 V and 2.02 V (1.7 VDD). Both bootstrap capacitors are PMOS capacitors in a well of their own on
 the top plate, so that the bottom plate, which the input lifts at the start of every track phase,
 carries only their gate. C1 and C2 are MIM capacitors, and so is C3 on SKY130; on SG13G2 C3 is an NMOS
 capacitor, to save area.
@@ -108,4 +110,5 @@ bounding box; `make check` runs both through their tests. The SG13G2 head is sti
 | `layout/KIT/` | generated Magic scripts |
 | `signoff/` | configurations, locked limits, `pending` |
 | `doc/` | design notes |
-| `tests/` | tcltest suites, `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` (planted faults) |
+| `tests/` | tcltest suites, `cases/` (own inputs), `faults/` (planted faults) |
+| `studies/` | runs outside the flow: the review decks, the patches of the design attempts, the draw of gross faults |
