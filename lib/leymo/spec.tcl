@@ -39,13 +39,6 @@ namespace eval leymo::spec {
     }
 }
 
-proc leymo::spec::root {} {
-    if {[info exists ::env(LEYMO_ROOT)]} {
-        return $::env(LEYMO_ROOT)
-    }
-    return [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-}
-
 # Design numbers of one kit, merged over the common block
 proc leymo::spec::design {kit {path ""}} {
     if {$kit ni [leymo::kit::names]} {
