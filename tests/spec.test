@@ -30,7 +30,7 @@ test spec-nokit {an unknown kit fails} -body {
 
 test spec-missing-file {a missing specification file fails} -body {
     leymo::spec::design sky130 [file join $folder absent.tcl]
-} -returnCodes error -match glob -result {spec: cannot read *}
+} -returnCodes error -result "spec: cannot read [file join $folder absent.tcl]"
 
 test spec-negative-capacitance {a negative capacitance target names its field} -body {
     leymo::spec::design sky130 [spec_copy negative {replace "routing_a_ff       41" "routing_a_ff       -4"}]
@@ -54,7 +54,7 @@ test spec-not-a-number {a field that is not a number is named} -body {
 
 test spec-garbled-script {a file that is not a specification script fails} -body {
     leymo::spec::design sky130 [spec_copy script {replace "common \{" "common \{\{"}]
-} -returnCodes error -match glob -result {spec: *}
+} -returnCodes error -result "spec: [file join $folder script.tcl]: missing close-brace"
 
 test spec-settling-a {a settling coefficient at its maximum fails} -body {
     leymo::spec::design sky130 [spec_copy settling {replace "settling_a         0.6" "settling_a         0.8"}]
@@ -100,7 +100,33 @@ test spec-zero-kick {a kick limit of zero fails, a small one reads} -body {
 
 test spec-wrong-vdd {a supply that is not the kit's fails} -body {
     leymo::spec::design sky130 [spec_copy supply {replace "vdd                1.8" "vdd                1.2"}]
-} -returnCodes error -match glob -result {spec: sky130: field 'vdd' is 1.2*}
+} -returnCodes error -result {spec: sky130: field 'vdd' is 1.2, the kit's supply is 1.8}
+
+test spec-kit-overrides-common {a kit block may set a field of the common block again} -body {
+    list [dict get [leymo::spec::design sky130] boost_fraction] [dict get [leymo::spec::design sg13g2] boost_fraction]
+} -result {0.85 0.86}
+
+test spec-duplicate-field {a field given twice in a kit block fails, whichever value comes first} -body {
+    set lower [spec_copy twice_lower {replace "    routing_a_ff       41\n" "    routing_a_ff       41\n    routing_a_ff       40\n"}]
+    set higher [spec_copy twice_higher {replace "    routing_a_ff       41\n" "    routing_a_ff       41\n    routing_a_ff       42\n"}]
+    list [catch {leymo::spec::design sky130 $lower} message] $message [catch {leymo::spec::design sky130 $higher} message] $message
+} -result [list 1 "spec: [file join $folder twice_lower.tcl]: duplicated field 'routing_a_ff' in block 'sky130'" \
+    1 "spec: [file join $folder twice_higher.tcl]: duplicated field 'routing_a_ff' in block 'sky130'"]
+
+test spec-duplicate-common-field {a field given twice in the common block fails} -body {
+    leymo::spec::design sky130 [spec_copy twice_common {replace "    load_pf            1\n" "    load_pf            1\n    load_pf            2\n"}]
+} -returnCodes error -result "spec: [file join $folder twice_common.tcl]: duplicated field 'load_pf' in block 'common'"
+
+test spec-duplicate-other-kit {a field given twice in the block of the other kit fails too} -body {
+    leymo::spec::design sky130 [spec_copy twice_other {replace "    routing_ohm        170\n" "    routing_ohm        170\n    routing_ohm        180\n"}]
+} -returnCodes error -result "spec: [file join $folder twice_other.tcl]: duplicated field 'routing_ohm' in block 'sg13g2'"
+
+test spec-duplicate-block {a second block of a kit or a second common block fails} -body {
+    set kit_twice [spec_copy block_kit {apply {{text} {return "$text\nkit sg13g2 \{\n    vdd 1.2\n\}\n"}}}]
+    set common_twice [spec_copy block_common {apply {{text} {return "$text\ncommon \{\n    load_pf 1\n\}\n"}}}]
+    list [catch {leymo::spec::design sg13g2 $kit_twice} message] $message [catch {leymo::spec::design sky130 $common_twice} message] $message
+} -result [list 1 "spec: [file join $folder block_kit.tcl]: duplicated block 'sg13g2'" \
+    1 "spec: [file join $folder block_common.tcl]: duplicated block 'common'"]
 
 test spec-limits-sky130 {the locked table of SKY130 is read} -body {
     set limits [leymo::spec::limits sky130]
@@ -119,11 +145,52 @@ test spec-limits-missing-row {a limits file without the bandwidth row fails} -bo
     close $handle
     set text [string map {{name = "bandwidth"} {name = "width"}} $text]
     leymo::spec::limits sky130 [write_text [file join $folder norow.toml] $text]
-} -returnCodes error -match glob -result {*row 'bandwidth' has no numeric min}
+} -returnCodes error -result "spec: [file join $folder norow.toml]: row 'bandwidth' has no numeric min"
 
 test spec-limits-wrong-kit {a limits file of the other kit fails} -body {
     leymo::spec::limits sky130 [file join $::test_root signoff head_sg13g2.limits.toml]
-} -returnCodes error -match glob -result {*kit is not 'sky130'}
+} -returnCodes error -result "spec: [file join $::test_root signoff head_sg13g2.limits.toml]: kit is not 'sky130'"
+
+proc limits_copy {name edit} {
+    set handle [open [file join $::test_root signoff head_sky130.limits.toml]]
+    set text [read $handle]
+    close $handle
+    return [write_text [file join $::folder $name.toml] [{*}$edit $text]]
+}
+
+# Line number of the first line holding the text
+proc line_of {path needle} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return [llength [split [string range $text 0 [string first $needle $text]] \n]]
+}
+
+test spec-limits-duplicate-row {a second bandwidth row fails, whether its minimum is lower or higher} -body {
+    set row "\[\[spec\]\]\nname = \"bandwidth\"\nfigure = \"track.bw_ghz\"\nunit = \"GHz\"\n"
+    set lower [limits_copy row_lower [list apply {{row text} {return "$text\n${row}min = 0.9\n"}} $row]]
+    set higher [limits_copy row_higher [list apply {{row text} {return "$text\n${row}min = 1.1\n"}} $row]]
+    list [catch {leymo::spec::limits sky130 $lower} message] $message [catch {leymo::spec::limits sky130 $higher} message] $message
+} -result [list 1 "spec: [file join $folder row_lower.toml]: duplicated row 'bandwidth'" \
+    1 "spec: [file join $folder row_higher.toml]: duplicated row 'bandwidth'"]
+
+# the second bound sits on the line after the committed bound of the noise row
+set noise_bound [expr {[line_of [file join $test_root signoff head_sky130.limits.toml] "max = 0.5\nunit = \"mV\""] + 1}]
+
+test spec-limits-duplicate-key {a bound given twice in a row fails with its line, whichever value comes first} -body {
+    set lower [limits_copy key_lower {replace "max = 0.5\nunit = \"mV\"" "max = 0.5\nmax = 0.4\nunit = \"mV\""}]
+    set higher [limits_copy key_higher {replace "max = 0.5\nunit = \"mV\"" "max = 0.5\nmax = 0.6\nunit = \"mV\""}]
+    list [catch {leymo::spec::limits sky130 $lower} message] $message [catch {leymo::spec::limits sky130 $higher} message] $message
+} -result [list 1 "toml: [file join $folder key_lower.toml] line $noise_bound: duplicated key 'max' in \[\[spec\]\]" \
+    1 "toml: [file join $folder key_higher.toml] line $noise_bound: duplicated key 'max' in \[\[spec\]\]"]
+
+test spec-limits-nameless-row {a spec row without a name fails} -body {
+    leymo::spec::limits sky130 [limits_copy nameless {replace "name = \"noise\"\n" ""}]
+} -returnCodes error -result "spec: [file join $folder nameless.toml]: a spec row has no name"
+
+test spec-limits-duplicate-corner {two corners of one name fail} -body {
+    leymo::spec::limits sky130 [limits_copy corner_twice {replace "name = \"ff_hot\"" "name = \"tt\""}]
+} -returnCodes error -result "spec: [file join $folder corner_twice.toml]: duplicated corner 'tt'"
 
 test toml-garbled {an unparsed TOML line fails with its number} -body {
     leymo::toml::parse "kind = \"analog\"\nthis is not toml\n"
@@ -134,8 +201,57 @@ test toml-values {strings, numbers, arrays, inline tables and arrays of tables} 
     list [dict get $table a] [dict get $table b] [dict get $table c] [dict get $table d temp] [llength [dict get $table spec]] [dict get [lindex [dict get $table spec] 1] name]
 } -result {{x # y} -0.3 {tt ss} 125 2 m}
 
-test toml-unbalanced {an unbalanced array fails} -body {
-    leymo::toml::parse "c = \[\"tt\", \"ss\"\n"
-} -returnCodes error -match glob -result {toml: *}
+test toml-unbalanced {an array without its closing bracket fails, as does one with an unclosed inner array} -body {
+    list [catch {leymo::toml::parse "c = \[\"tt\", \"ss\"\n"} message] $message \
+        [catch {leymo::toml::parse "c = \[\[\"tt\"\]\n"} message] $message
+} -result {1 {toml: text line 1: bad value '["tt", "ss"'} 1 {toml: text line 1: unbalanced '["tt"'}}
+
+test toml-duplicate-key {a top-level key given twice fails with its line} -body {
+    leymo::toml::parse "kind = \"analog\"\nkit = \"sky130\"\nkind = \"digital\"\n"
+} -returnCodes error -result {toml: text line 3: duplicated key 'kind'}
+
+test toml-duplicate-table-key {a key given twice in a table fails, whichever value comes first} -body {
+    list [catch {leymo::toml::parse "\[library\]\nparasitics = \"rc\"\ncells = 1\nparasitics = \"c\"\n"} message] $message \
+        [catch {leymo::toml::parse "\[library\]\nparasitics = \"c\"\nparasitics = \"rc\"\n"} message] $message
+} -result {1 {toml: text line 4: duplicated key 'parasitics' in [library]} 1 {toml: text line 3: duplicated key 'parasitics' in [library]}}
+
+test toml-duplicate-array-key {a key given twice in one array-of-tables entry fails, the same key in two entries reads} -body {
+    set two [leymo::toml::parse "\[\[spec\]\]\nname = \"a\"\nmax = 1\n\[\[spec\]\]\nname = \"b\"\nmax = 2\n"]
+    list [lmap row [dict get $two spec] {dict get $row max}] \
+        [catch {leymo::toml::parse "\[\[spec\]\]\nname = \"a\"\nmax = 1\nmax = 2\n"} message] $message
+} -result {{1 2} 1 {toml: text line 4: duplicated key 'max' in [[spec]]}}
+
+test toml-duplicate-table {a table header given twice fails} -body {
+    leymo::toml::parse "\[library\]\ncells = 1\n\[bench\]\nname = 2\n\[library\]\nlayout = 3\n"
+} -returnCodes error -result {toml: text line 5: duplicated table [library]}
+
+test toml-table-over-key {a table or array of tables named as an earlier key or table fails} -body {
+    list [catch {leymo::toml::parse "library = 1\n\[library\]\ncells = 1\n"} message] $message \
+        [catch {leymo::toml::parse "corner = \[1\]\n\[\[corner\]\]\nname = \"tt\"\n"} message] $message \
+        [catch {leymo::toml::parse "\[corner\]\nname = \"tt\"\n\[\[corner\]\]\nname = \"ss\"\n"} message] $message \
+        [catch {leymo::toml::parse "\[\[corner\]\]\nname = \"tt\"\n\[corner\]\nname = \"ss\"\n"} message] $message
+} -result {1 {toml: text line 2: duplicated key 'library'} 1 {toml: text line 2: duplicated key 'corner'} 1 {toml: text line 3: duplicated key 'corner'} 1 {toml: text line 3: duplicated key 'corner'}}
+
+test toml-duplicate-inline {a key given twice in an inline table fails} -body {
+    leymo::toml::parse "d = {temp = 125, vdd = 1.8, temp = 27}\n"
+} -returnCodes error -result {toml: text line 1: duplicated key 'temp' in inline table}
+
+test toml-duplicate-file {a duplicated key read from a file names the file} -body {
+    set path [write_text [file join $folder twice.toml] "kind = \"analog\"\n\n\[\[corner\]\]\nname = \"tt\"\nname = \"ss\"\n"]
+    leymo::toml::read_file $path
+} -returnCodes error -result "toml: [file join $folder twice.toml] line 5: duplicated key 'name' in \[\[corner\]\]"
+
+test toml-missing-file {a missing file fails} -body {
+    leymo::toml::read_file [file join $folder absent.toml]
+} -returnCodes error -result "toml: cannot read [file join $folder absent.toml]"
+
+test toml-committed {every committed configuration and limits file reads} -body {
+    set read {}
+    foreach path [lsort [glob -directory [file join $::test_root signoff] *.toml]] {
+        set table [leymo::toml::read_file $path]
+        lappend read [file tail $path] [dict exists $table kit] [dict exists $table include]
+    }
+    set read
+} -result {head_sg13g2.limits.toml 1 0 head_sg13g2.toml 0 1 head_sky130.limits.toml 1 0 head_sky130.toml 0 1 rf_sg13g2.limits.toml 1 0 rf_sky130.limits.toml 1 0}
 
 cleanupTests

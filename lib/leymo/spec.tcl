@@ -68,17 +68,29 @@ proc leymo::spec::design {kit {path ""}} {
     interp delete $reader
 
     set merged [dict create]
+    set seen {}
     set found 0
     foreach {name body} $blocks {
+        if {$name in $seen} {
+            error "spec: $path: duplicated block '$name'"
+        }
+        lappend seen $name
+        set body [join [lsearch -all -inline -not -regexp [split $body \n] {^\s*#}] \n]
+        if {[catch {llength $body}] || [llength $body] % 2} {
+            error "spec: $path: block '$name' is not a list of field and value"
+        }
+        set fields {}
+        foreach {field value} $body {
+            if {$field in $fields} {
+                error "spec: $path: duplicated field '$field' in block '$name'"
+            }
+            lappend fields $field
+        }
         if {$name ne "common" && $name ne $kit} {
             continue
         }
         if {$name eq $kit} {
             set found 1
-        }
-        set body [join [lsearch -all -inline -not -regexp [split $body \n] {^\s*#}] \n]
-        if {[catch {dict size $body}] || [llength $body] % 2} {
-            error "spec: $path: block '$name' is not a list of field and value"
         }
         set merged [dict merge $merged $body]
     }
@@ -157,10 +169,20 @@ proc leymo::spec::limits {kit {path ""}} {
     }
     set limits [dict create kit $kit]
     set rows [expr {[dict exists $table spec] ? [dict get $table spec] : {}}]
+    set names {}
+    foreach row $rows {
+        if {![dict exists $row name]} {
+            error "spec: $path: a spec row has no name"
+        }
+        if {[dict get $row name] in $names} {
+            error "spec: $path: duplicated row '[dict get $row name]'"
+        }
+        lappend names [dict get $row name]
+    }
     foreach {name bound} $limit_rows {
         set value ""
         foreach row $rows {
-            if {[dict exists $row name] && [dict get $row name] eq $name && [dict exists $row $bound]} {
+            if {[dict get $row name] eq $name && [dict exists $row $bound]} {
                 set value [dict get $row $bound]
             }
         }
@@ -178,12 +200,17 @@ proc leymo::spec::limits {kit {path ""}} {
         }
     }
     set corners {}
+    set names {}
     foreach corner [expr {[dict exists $table corner] ? [dict get $table corner] : {}}] {
         foreach key {name process vdd temp} {
             if {![dict exists $corner $key]} {
                 error "spec: $path: a corner has no $key"
             }
         }
+        if {[dict get $corner name] in $names} {
+            error "spec: $path: duplicated corner '[dict get $corner name]'"
+        }
+        lappend names [dict get $corner name]
         lappend corners $corner
     }
     if {[llength $corners] < 3} {

@@ -3,7 +3,8 @@
 namespace eval leymo::toml {}
 
 # Top-level keys and [table] keys become dict entries; every [[name]] table
-# is appended to the list under name.
+# is appended to the list under name. A key or table given twice fails, as TOML
+# requires, so that a copied row cannot replace the one above it unseen.
 proc leymo::toml::read_file {path} {
     if {![file readable $path]} {
         error "toml: cannot read $path"
@@ -16,6 +17,7 @@ proc leymo::toml::read_file {path} {
 
 proc leymo::toml::parse {text {source text}} {
     set result [dict create]
+    set kinds [dict create]
     set target {}
     set number 0
     foreach line [split $text \n] {
@@ -25,6 +27,10 @@ proc leymo::toml::parse {text {source text}} {
             continue
         }
         if {[regexp {^\[\[\s*([A-Za-z0-9_.-]+)\s*\]\]$} $line -> name]} {
+            if {[dict exists $kinds $name] && [dict get $kinds $name] ne "array"} {
+                error "toml: $source line $number: duplicated key '$name'"
+            }
+            dict set kinds $name array
             set tables [expr {[dict exists $result $name] ? [dict get $result $name] : {}}]
             lappend tables [dict create]
             dict set result $name $tables
@@ -32,9 +38,14 @@ proc leymo::toml::parse {text {source text}} {
             continue
         }
         if {[regexp {^\[\s*([A-Za-z0-9_.-]+)\s*\]$} $line -> name]} {
-            if {![dict exists $result $name]} {
-                dict set result $name [dict create]
+            if {[dict exists $kinds $name]} {
+                if {[dict get $kinds $name] eq "table"} {
+                    error "toml: $source line $number: duplicated table \[$name\]"
+                }
+                error "toml: $source line $number: duplicated key '$name'"
             }
+            dict set kinds $name table
+            dict set result $name [dict create]
             set target [list table $name]
             continue
         }
@@ -46,15 +57,26 @@ proc leymo::toml::parse {text {source text}} {
         }
         switch -- [lindex $target 0] {
             "" {
+                if {[dict exists $kinds $key]} {
+                    error "toml: $source line $number: duplicated key '$key'"
+                }
+                dict set kinds $key key
                 dict set result $key $parsed
             }
             table {
-                dict set result [lindex $target 1] $key $parsed
+                set name [lindex $target 1]
+                if {[dict exists $result $name $key]} {
+                    error "toml: $source line $number: duplicated key '$key' in \[$name\]"
+                }
+                dict set result $name $key $parsed
             }
             array {
                 set name [lindex $target 1]
                 set tables [dict get $result $name]
                 set last [lindex $tables end]
+                if {[dict exists $last $key]} {
+                    error "toml: $source line $number: duplicated key '$key' in \[\[$name\]\]"
+                }
                 dict set last $key $parsed
                 lset tables end $last
                 dict set result $name $tables
@@ -100,6 +122,9 @@ proc leymo::toml::value {raw} {
         foreach item [split_items [string range $raw 1 end-1]] {
             if {![regexp {^\s*([A-Za-z0-9_-]+)\s*=\s*(.+)$} $item -> key rest]} {
                 error "bad inline table item '$item'"
+            }
+            if {[dict exists $table $key]} {
+                error "duplicated key '$key' in inline table"
             }
             dict set table $key [value $rest]
         }
