@@ -80,6 +80,37 @@ recursion fed back into VBIAS once; ...". With this release's share bootstrap th
 rose, V3 sits higher, and the fault now moves span_high (1.787 V at ff_hot) rather than span_low, so
 it stands as a listed miss on SKY130 too (Transfer of the heads, Results).
 
+Stretch rows
+------------
+
+The limits files carry three stretch rows: noise_total (noise at VOUT with the follower, at most
+0.5 mV), bandwidth_stretch (the published head's 6.4 GHz) and droop (hold droop over 100 ns at
+ff_hot, at most 1 mV). Sign-off judges them but gates nothing on them. It writes one note for each
+into ``report.json``, under checks, spec, notes, with the word met, missed or not measured. In the
+runs above they stand as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stretch row
+     - SKY130
+     - SG13G2
+   * - noise_total
+     - not measured (no noise bench)
+     - not measured (no noise bench)
+   * - bandwidth_stretch
+     - missed, 2.805 GHz at ff_hot
+     - missed, 2.536 GHz at ss_cold
+   * - droop
+     - not measured (no droop bench)
+     - not measured (no droop bench)
+
+``bin/leymo check-stretch sky130 sg13g2`` reads those notes. A row that is not met on some kit must
+stand in ``signoff/pending`` as one row ``leymo:stretch:NAME`` for both kits, with its figures, and a
+listed row that is met on every kit must leave the list. A report that is missing or is not JSON, a
+note that does not read as above, and a stretch row of the limits without a note stop the check, so
+a stale or partial run is never taken for a met row.
+
 CPU time against the plan's budget
 ----------------------------------
 

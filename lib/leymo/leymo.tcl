@@ -7,7 +7,7 @@ namespace eval leymo::spec {
     variable project_root [file dirname [file dirname $::leymo::library]]
 }
 
-foreach part {kit toml spec characterise timing size netlist layout fit bench transfer area_check wiring clocked} {
+foreach part {kit toml spec characterise timing size netlist layout fit bench transfer area_check wiring clocked stretch} {
     set path [file join $::leymo::library $part.tcl]
     if {[file exists $path]} {
         source $path
