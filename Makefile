@@ -9,7 +9,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 MAGIC_SG13G2 = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sky130 sg13g2 check check-clocked test characterise clean
+.PHONY: all sky130 sg13g2 check check-clocked check-stretch test characterise clean
 
 all: sky130 sg13g2
 
@@ -59,8 +59,12 @@ test:
 check-clocked:
 	$(LEYMO) check-clocked sky130 sg13g2
 
-# tests, then every sign-off configuration whole, then the clocked check on the track runs
-# that sign-off has just written; each configuration and the clocked check count as one case
+# stretch rows of the same runs against their leymo:stretch rows
+check-stretch:
+	$(LEYMO) check-stretch sky130 sg13g2
+
+# tests, then every sign-off configuration whole, then the clocked and stretch checks on the runs
+# that sign-off has just written; each configuration and each of the two checks count as one case
 # the area and guard-ring tests read both layouts, so they are built first
 check: build/sky130/sampling_head.gds build/sg13g2/sampling_head.gds
 	@tclsh tests/all.tcl; tests=$$?; \
@@ -71,10 +75,12 @@ check: build/sky130/sampling_head.gds build/sg13g2/sampling_head.gds
 	done; \
 	echo "== leymo check-clocked"; \
 	if $(LEYMO) check-clocked sky130 sg13g2; then clocked=1; else clocked=0; fi; \
+	echo "== leymo check-stretch"; \
+	if $(LEYMO) check-stretch sky130 sg13g2; then stretch=1; else stretch=0; fi; \
 	read test_passed test_failed test_missed < build/tests/counts; \
 	echo "signoff: $$passed configurations passed or open, $$failed failed"; \
-	echo "$$((test_passed + passed + clocked)) passed, $$((test_failed + failed + 1 - clocked)) failed"; \
-	test $$tests -eq 0 -a $$failed -eq 0 -a $$clocked -eq 1
+	echo "$$((test_passed + passed + clocked + stretch)) passed, $$((test_failed + failed + 2 - clocked - stretch)) failed"; \
+	test $$tests -eq 0 -a $$failed -eq 0 -a $$clocked -eq 1 -a $$stretch -eq 1
 
 clean:
 	rm -rf build

@@ -126,6 +126,37 @@ because the SKY130 span has 1.2 V of margin at its low end and about 0.55 V at i
 of the heads, Results). Each survivor stands in the open-items list as ``leymo:miss:draw_NAME`` with
 these figures.
 
+Stretch rows
+------------
+
+The limits files carry three stretch rows: noise_total (noise at VOUT with the follower, at most
+0.5 mV), bandwidth_stretch (the published head's 6.4 GHz) and droop (hold droop over 100 ns at
+ff_hot, at most 1 mV). Sign-off judges them but gates nothing on them. It writes one note for each
+into ``report.json``, under checks, spec, notes, with the word met, missed or not measured. In the
+runs above they stand as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stretch row
+     - SKY130
+     - SG13G2
+   * - noise_total
+     - not measured (no noise bench)
+     - not measured (no noise bench)
+   * - bandwidth_stretch
+     - missed, 2.805 GHz at ff_hot
+     - missed, 2.536 GHz at ss_cold
+   * - droop
+     - not measured (no droop bench)
+     - not measured (no droop bench)
+
+``bin/leymo check-stretch sky130 sg13g2`` reads those notes. A row that is not met on some kit must
+stand in ``signoff/pending`` as one row ``leymo:stretch:NAME`` for both kits, with its figures, and a
+listed row that is met on every kit must leave the list. A report that is missing or is not JSON, a
+note that does not read as above, and a stretch row of the limits without a note stop the check, so
+a stale or partial run is never taken for a met row.
+
 CPU time against the plan's budget
 ----------------------------------
 
