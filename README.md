@@ -37,7 +37,7 @@ in `doc/signoff.rst`.
 | Command | What it does |
 |---|---|
 | `make` | sizes both heads (`build/KIT/size.txt`), writes both kits' netlists (`designs/KIT/`), layout scripts (`layout/KIT/`) and GDS (`build/KIT/`) |
-| `make check` | runs the tcltest suites, then `signoff run` whole on every configuration in `signoff/`, on what `make` has just built, then `bin/leymo check-clocked` on their track runs; fails when a test, a run or the clocked check fails, and ends with a line `N passed, N failed` |
+| `make check` | runs the tcltest suites, then `signoff run` whole on every configuration in `signoff/`, on what `make` has just built, then `bin/leymo check-clocked` on their track runs and `bin/leymo check-stretch` on their reports; fails when a test, a run or either check fails, and ends with a line `N passed, N failed` |
 | `make characterise` | reruns the kit characterisation and rewrites `kits/KIT/tables.tcl` (minutes; commit the result) |
 | `bin/leymo size KIT` | prints the hand analysis of one kit (sky130 or sg13g2), and exits non-zero when a budget that it prints is not met and not listed in `signoff/pending` as `leymo:miss:budget_KIT_NAME` |
 | `bin/leymo wiring KIT NETLIST` | prints the routing fields of `specs/head.tcl` from an extracted netlist of the present design |
