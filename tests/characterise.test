@@ -37,6 +37,9 @@ case_edit missing_isat {drop {table isat_boost_ua_um ff_hot *}}
 case_edit garbled_idsat {replace {fact idsat_nmos_ua_um tt *} {fact idsat_nmos_ua_um tt 500u}}
 case_edit missing_drive {drop {fact boost_drive_v ff_hot *}}
 case_edit garbled_drive {replace {fact boost_drive_v ss_cold *} {fact boost_drive_v ss_cold 1.476V}}
+case_edit missing_edge {drop {edge follower_window_high_v ff_hot *}}
+case_edit garbled_edge {replace {edge follower_window_high_v tt *} {edge follower_window_high_v tt capped}}
+case_edit unknown_edge {replace {edge follower_window_low_v tt *} {edge follower_window_middle_v tt shoulder}}
 
 proc load_case {name} {
     set folder [expr {$name eq "valid" ? $::cases : $::faulty}]
@@ -150,6 +153,32 @@ foreach kit {sky130 sg13g2} {
         set wrong
     } -result {}
 
+    test characterise-window-kinds-$kit "$kit window edges: low a shoulder below VDD, high exactly VDD where capped" -body {
+        set tables [leymo::characterise::load $kit]
+        set vdd [dict get [leymo::spec::design $kit] vdd]
+        set wrong {}
+        foreach corner {tt ff_hot ss_cold} {
+            set low [dict get $tables fact follower_window_low_v $corner]
+            set high [dict get $tables fact follower_window_high_v $corner]
+            if {[dict get $tables edge follower_window_low_v $corner] ne "shoulder" || $low >= $vdd} {
+                lappend wrong "low/$corner"
+            }
+            switch -- [dict get $tables edge follower_window_high_v $corner] {
+                cap {
+                    if {abs($high - $vdd) > 1e-9} {
+                        lappend wrong "high/$corner capped at $high V"
+                    }
+                }
+                shoulder {
+                    if {$high >= $vdd || $high <= $low} {
+                        lappend wrong "high/$corner shoulder at $high V"
+                    }
+                }
+            }
+        }
+        set wrong
+    } -result {}
+
     test characterise-first-line-$kit "the $kit tables name their generator" -body {
         set handle [open [file join $test_root kits $kit tables.tcl]]
         set line [gets $handle]
@@ -227,6 +256,30 @@ test characterise-load-missing-drive "a file without the boosted gate drive at o
 test characterise-load-garbled-drive "a boosted gate drive with a unit letter fails" -body {
     load_case garbled_drive
 } -returnCodes error -match glob -result "*value '1.476V' is not a number"
+
+test characterise-load-edges "the window edge kinds load" -body {
+    set tables [load_case valid]
+    list [dict get $tables edge follower_window_low_v tt] [dict get $tables edge follower_window_high_v tt] \
+        [dict get $tables edge follower_window_high_v ff_hot]
+} -result {shoulder cap shoulder}
+
+test characterise-load-missing-edge "a file without the high edge kind at one corner fails" -body {
+    load_case missing_edge
+} -returnCodes error -match glob -result "*no edge follower_window_high_v at corner ff_hot"
+
+test characterise-load-garbled-edge "an edge kind that is neither shoulder nor cap fails" -body {
+    load_case garbled_edge
+} -returnCodes error -match glob -result "*edge 'capped' is neither 'shoulder' nor 'cap'"
+
+test characterise-load-unknown-edge "an edge line for an unknown window edge fails" -body {
+    load_case unknown_edge
+} -returnCodes error -match glob -result "*unknown window edge 'follower_window_middle_v'"
+
+test characterise-window-report "the printed window names the kind of each edge" -body {
+    leymo::characterise::window_report [load_case valid]
+} -result "follower window tt       1.500 V (shoulder) to 1.500 V (VDD cap)
+follower window ff_hot   1.500 V (shoulder) to 1.500 V (shoulder)
+follower window ss_cold  1.500 V (shoulder) to 1.500 V (VDD cap)"
 
 test characterise-load-nokit "an unknown kit fails" -body {
     leymo::characterise::load nokit
@@ -313,6 +366,63 @@ test characterise-window-larger-second "the larger of two bumps is the peak when
     lassign [leymo::characterise::window $xs $ys 0.9] peak low high
     list [close_to $peak 1.0] [expr {$low > 0.59 && $high < 0.81}]
 } -result {1 1}
+
+test characterise-window-vdd-cap "gain held to a sweep that ends at VDD gives the VDD cap" -body {
+    lassign [ramp [profile 30 0.2 70 1.0]] xs ys
+    lassign [leymo::characterise::window $xs $ys 0.9 1.0] peak low high low_edge high_edge
+    list [close_to $low 0.3075] $high $low_edge $high_edge
+} -result {1 1.0 shoulder cap}
+
+test characterise-window-shoulder-below-cap "a shoulder one step below VDD is a measured shoulder" -body {
+    lassign [ramp [profile 30 0.2 69 1.0 1 0.5]] xs ys
+    lassign [leymo::characterise::window $xs $ys 0.9 1.0] peak low high low_edge high_edge
+    list [close_to $high 0.984] $high_edge
+} -result {1 shoulder}
+
+test characterise-window-shoulder-above-cap "a shoulder above VDD on a longer sweep is capped at VDD" -body {
+    lassign [ramp [profile 30 0.2 60 1.0 10 0.2]] xs ys
+    lassign [leymo::characterise::window $xs $ys 0.9 0.8] peak low high low_edge high_edge
+    list $high $high_edge
+} -result {0.8 cap}
+
+test characterise-window-held-past-cap "gain held to the end of a sweep past VDD is capped at VDD" -body {
+    lassign [ramp [profile 30 0.2 70 1.0]] xs ys
+    lassign [leymo::characterise::window $xs $ys 0.9 0.8] peak low high low_edge high_edge
+    list $high $high_edge
+} -result {0.8 cap}
+
+test characterise-window-end-short "gain held to a sweep end below VDD fails" -body {
+    lassign [ramp [profile 30 0.2 70 1.0]] xs ys
+    leymo::characterise::window $xs $ys 0.9 1.2
+} -returnCodes error -result "characterise: window: the gain stays at or above 0.9 of its peak up to the sweep end at 1 V, short of VDD at 1.2 V"
+
+test characterise-window-end-rounding "a sweep end 0.1 uV short of VDD still reaches the cap" -body {
+    lassign [ramp [profile 30 0.2 70 1.0]] xs ys
+    lassign [leymo::characterise::window $xs $ys 0.9 1.0000001] peak low high low_edge high_edge
+    list $high $high_edge
+} -result {1.0000001 cap}
+
+test characterise-window-end-past-rounding "a sweep end 2 uV short of VDD fails" -body {
+    lassign [ramp [profile 30 0.2 70 1.0]] xs ys
+    leymo::characterise::window $xs $ys 0.9 1.000002
+} -returnCodes error -match glob -result "*up to the sweep end at 1 V, short of VDD at 1.000002 V"
+
+test characterise-window-start "gain held down to the sweep start fails" -body {
+    lassign [ramp [profile 70 1.0 30 0.2]] xs ys
+    leymo::characterise::window $xs $ys 0.9 1.0
+} -returnCodes error -result "characterise: window: the gain stays at or above 0.9 of its peak down to the sweep start at 0 V, so the low edge is not measured"
+
+test characterise-window-garbled "a sweep value run into other text fails" -body {
+    leymo::characterise::window {0 0.5 1 1.5} {0 0.1 0.5x 0.6} 0.9 1.5
+} -returnCodes error -result "characterise: window: sweep value '0.5x' is not a number"
+
+test characterise-window-garbled-top "a supply that is not a number fails" -body {
+    leymo::characterise::window {0 0.5 1 1.5} {0 0.1 0.5 0.6} 0.9 1.8V
+} -returnCodes error -result "characterise: window: sweep value '1.8V' is not a number"
+
+test characterise-window-uneven "a sweep with one output missing fails" -body {
+    leymo::characterise::window {0 0.5 1 1.5} {0 0.1 0.5} 0.9 1.5
+} -returnCodes error -match glob -result "*window needs at least three points of x and y"
 
 test characterise-window-short "a window of two points fails" -body {
     leymo::characterise::window {0 1} {0 1} 0.9
@@ -452,6 +562,46 @@ test characterise-run-failure "a deck that ngspice rejects fails the run" -body 
 test characterise-run-nokit "characterising an unknown kit fails" -body {
     leymo::characterise::run nokit
 } -returnCodes error -match glob -result "*unknown kit 'nokit'*"
+
+# Device lines
+
+test characterise-device-one-diffusion "a 4-finger SKY130 device carries one diffusion set, split by finger" -body {
+    set line [leymo::characterise::device sky130 nmos fol {d g s 0} 20 0.5 4]
+    list [regexp -all { ad=} $line] [regexp -all { ps=} $line] [string match "* nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74" $line]
+} -result {1 1 1}
+
+test characterise-device-fingers-sg13g2 "an SG13G2 device takes its fingers as ng and no diffusion" -body {
+    leymo::characterise::device sg13g2 nmos fol {d g s 0} 40 0.5 8
+} -result "Xfol d g s 0 sg13_lv_nmos W=40u L=0.5u ng=8"
+
+# Where one line gave the kit card's full-width diffusion and then the finger-aware set, ngspice
+# took the later one: the follower's drain capacitance with both sets matches the later set alone,
+# and with the order swapped it matches the card's set.
+test characterise-later-diffusion-wins "ngspice takes the later of two diffusion sets on one SKY130 line" -body {
+    set card [leymo::kit::device_card sky130 nmos m {d 0 0 0} 20 0.5]
+    set line [leymo::characterise::device sky130 nmos m {d 0 0 0} 20 0.5 4]
+    regexp { nf=.*$} $line fingers
+    regexp { ad=.*$} $card full
+    set folder [test_scratch characterise_diffusion]
+    write_text [file join $folder .spiceinit] [join [leymo::kit::spiceinit_lines sky130] \n]\n
+    set lines [list "* two diffusion sets on one line" {*}[leymo::kit::model_lines sky130 tt] ".temp 27"]
+    set names {both swapped full split}
+    foreach name $names text [list $card$fingers $line$full "$card nf=4" $line] {
+        lappend lines "V$name $name 0 DC 0 AC 1" [string map [list "Xm d " "X$name $name "] $text]
+    }
+    lappend lines ".control" "ac lin 1 1e6 1e6"
+    foreach name $names {
+        lappend lines "let c = -imag(i(v$name)) / (2 * pi * 1e6)" "echo $name = \$&c"
+    }
+    lappend lines ".endc" ".end"
+    write_text [file join $folder deck.spice] [join $lines \n]\n
+    set output [leymo::characterise::parse [lindex [leymo::characterise::run_decks [list $folder]] 0]]
+    foreach name $names {
+        set $name [leymo::characterise::single $output $name]
+    }
+    list [expr {abs($both / $split - 1) < 1e-9}] [expr {abs($swapped / $full - 1) < 1e-9}] \
+        [expr {abs($full / $split - 1) > 0.1}]
+} -result {1 1 1}
 
 # Boosted switch against a linear-region estimate: mu Cox W / L and VTH come from two drain
 # currents at 0.5 and 0.6 VDD with 10 mV across, and the estimate is 1 / (mu Cox W / L (VGS - VTH))

@@ -4,6 +4,8 @@
 # The long-channel leakage uses an NMOS of the S2a length, 0.13 um.
 # vth_nmos_v is the gate-source voltage where the drain current reaches 1e-07 A times W/L with 0.01 V from drain to source and the bulk at 0 V.
 # It is interpolated in log current on a 0.02 V gate sweep at every source voltage.
+# The follower window is where its incremental gain stays at or above 0.9 of its peak, on a sweep from 0 V to VDD.
+# Its edge lines say whether each edge is a measured shoulder, where the gain falls below that, or the cap at VDD.
 # boost_drive_v is the gate drive above the source of ron_boost_ohm_um and isat_boost_ua_um.
 # isat_boost_ua_um has the boosted switch's gate drive with its drain half a supply above its source.
 # idsat_nmos_ua_um and idsat_pmos_ua_um have gate and drain at full supply; pmoscap_ff_um2 is a PMOS in inversion with at least 0.8 VDD across it.
@@ -78,6 +80,12 @@ fact mim_perimeter_ff_um ss_cold 0.039975
 fact mim_match_pct_um tt 1.27487
 fact mim_match_pct_um ff_hot 1.27487
 fact mim_match_pct_um ss_cold 1.27487
+edge follower_window_low_v tt shoulder
+edge follower_window_low_v ff_hot shoulder
+edge follower_window_low_v ss_cold shoulder
+edge follower_window_high_v tt cap
+edge follower_window_high_v ff_hot cap
+edge follower_window_high_v ss_cold cap
 table ron_boost_ohm_um tt {-0.3 710.105 -0.15 747.281 0 784.053 0.15 820.723 0.3 857.509 0.45 894.581 0.6 932.074 0.75 970.103 0.9 1008.77 1.05 1048.17 1.2 1088.37 1.35 1129.46 1.5 1171.52}
 table ron_boost_ohm_um ff_hot {-0.3 840.538 -0.15 870.083 0 898.587 0.15 926.461 0.3 953.985 0.45 981.352 0.6 1008.71 0.75 1036.17 0.9 1063.82 1.05 1091.74 1.2 1119.99 1.35 1149.17 1.5 1178.22}
 table ron_boost_ohm_um ss_cold {-0.3 696.614 -0.15 744.256 0 791.941 0.15 839.955 0.3 888.521 0.45 937.821 0.6 988.017 0.75 1039.25 0.9 1091.64 1.05 1145.33 1.2 1200.43 1.35 1257.06 1.5 1315.33}

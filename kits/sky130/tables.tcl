@@ -5,6 +5,8 @@
 # The long-channel leakage uses an NMOS of the S2a length, 0.5 um.
 # vth_nmos_v is the gate-source voltage where the drain current reaches 1e-07 A times W/L with 0.01 V from drain to source and the bulk at 0 V.
 # It is interpolated in log current on a 0.02 V gate sweep at every source voltage.
+# The follower window is where its incremental gain stays at or above 0.9 of its peak, on a sweep from 0 V to VDD.
+# Its edge lines say whether each edge is a measured shoulder, where the gain falls below that, or the cap at VDD.
 # boost_drive_v is the gate drive above the source of ron_boost_ohm_um and isat_boost_ua_um.
 # isat_boost_ua_um has the boosted switch's gate drive with its drain half a supply above its source.
 # idsat_nmos_ua_um and idsat_pmos_ua_um have gate and drain at full supply; pmoscap_ff_um2 is a PMOS in inversion with at least 0.8 VDD across it.
@@ -79,6 +81,12 @@ fact mim_perimeter_ff_um ss_cold 0.2782
 fact mim_match_pct_um tt 0.700792
 fact mim_match_pct_um ff_hot 0.700792
 fact mim_match_pct_um ss_cold 0.700792
+edge follower_window_low_v tt shoulder
+edge follower_window_low_v ff_hot shoulder
+edge follower_window_low_v ss_cold shoulder
+edge follower_window_high_v tt cap
+edge follower_window_high_v ff_hot cap
+edge follower_window_high_v ss_cold cap
 table ron_boost_ohm_um tt {-0.3 864.76 -0.1 909.933 0.1 950.435 0.3 987.256 0.5 1020.95 0.7 1051.83 0.9 1080.1 1.1 1105.89 1.3 1129.3 1.5 1150.4 1.7 1169.24 1.9 1185.88 2.1 1200.35}
 table ron_boost_ohm_um ff_hot {-0.3 1229.59 -0.1 1286.88 0.1 1337.3 0.3 1381.32 0.5 1419.93 0.7 1453.76 0.9 1483.3 1.1 1508.87 1.3 1530.74 1.5 1549.12 1.7 1564.18 1.9 1576.08 2.1 1584.97}
 table ron_boost_ohm_um ss_cold {-0.3 789.82 -0.1 837.194 0.1 880.688 0.3 921.211 0.5 959.223 0.7 994.973 0.9 1028.6 1.1 1060.16 1.3 1089.69 1.5 1117.19 1.7 1142.65 1.9 1166.07 2.1 1187.42}

@@ -36,6 +36,8 @@ namespace eval leymo::characterise {
         ron_boost_ohm_um ron_tg_ohm_um cj_nmos_ff_um cj_pmos_ff_um follower_vout_v
         vth_nmos_v ron_pmos_ohm_um isat_boost_ua_um
     }
+    variable edge_names {follower_window_low_v follower_window_high_v}
+    variable edge_kinds {shoulder cap}
 
     variable pipes
     variable running 0
@@ -47,6 +49,9 @@ proc leymo::characterise::device {kit kind name pins width length {fingers 1} {m
     variable diffusion
     set line [leymo::kit::device_card $kit $kind $name $pins $width $length $multiplier]
     if {[dict exists $diffusion $kit]} {
+        # The card gives a full-width diffusion, which goes, so that the line carries the finger-aware
+        # set alone. Where a line had both, ngspice took the later one, which is this set.
+        regsub { ad=\S+ as=\S+ pd=\S+ ps=\S+} $line "" line
         set extent [dict get $diffusion $kit]
         set finger [expr {double($width) / $fingers}]
         set drains [expr {($fingers + 1) / 2}]
@@ -433,11 +438,22 @@ proc leymo::characterise::rows {output name count} {
     return $lines
 }
 
-# Gain window: the range around the peak where the slope stays at or above fraction of it
-proc leymo::characterise::window {xs ys fraction} {
+# Gain window: the range around the peak where the slope stays at or above fraction of it. The
+# top edge is capped at top, the supply, which is the sweep's last point unless given. Each edge
+# comes back with its kind, a measured shoulder or the cap. An edge that would sit at a sweep end
+# other than the supply has not been measured, so it fails.
+proc leymo::characterise::window {xs ys fraction {top ""}} {
     set count [llength $xs]
     if {$count < 3 || [llength $ys] != $count} {
         error "characterise: window needs at least three points of x and y"
+    }
+    foreach value [concat $xs $ys $fraction $top] {
+        if {![finite $value]} {
+            error "characterise: window: sweep value '$value' is not a number"
+        }
+    }
+    if {$top eq ""} {
+        set top [lindex $xs end]
     }
     set gains {}
     for {set index 0} {$index < $count} {incr index} {
@@ -449,33 +465,48 @@ proc leymo::characterise::window {xs ys fraction} {
         }
         lappend gains [expr {([lindex $ys $after] - [lindex $ys $before]) / $run}]
     }
-    set top 0
+    set peak_index 0
     for {set index 1} {$index < $count} {incr index} {
-        if {[lindex $gains $index] > [lindex $gains $top]} {
-            set top $index
+        if {[lindex $gains $index] > [lindex $gains $peak_index]} {
+            set peak_index $index
         }
     }
-    set peak [lindex $gains $top]
+    set peak [lindex $gains $peak_index]
     if {$peak <= 0} {
         error "characterise: window has no rising part"
     }
     set limit [expr {$fraction * $peak}]
 
-    set low [lindex $xs 0]
-    for {set index $top} {$index > 0} {incr index -1} {
+    # low edge
+    set low ""
+    for {set index $peak_index} {$index > 0} {incr index -1} {
         if {[lindex $gains [expr {$index - 1}]] < $limit} {
             set low [crossing $xs $gains [expr {$index - 1}] $index $limit]
             break
         }
     }
-    set high [lindex $xs end]
-    for {set index $top} {$index < $count - 1} {incr index} {
+    if {$low eq ""} {
+        error [format "characterise: window: the gain stays at or above %g of its peak down to the sweep start at %.7g V, so the low edge is not measured" \
+            $fraction [lindex $xs 0]]
+    }
+
+    # high edge, capped at the supply
+    set high ""
+    for {set index $peak_index} {$index < $count - 1} {incr index} {
         if {[lindex $gains [expr {$index + 1}]] < $limit} {
             set high [crossing $xs $gains $index [expr {$index + 1}] $limit]
             break
         }
     }
-    return [list $peak $low $high]
+    set tolerance [expr {1e-6 * max(1.0, abs($top))}]
+    if {$high eq "" && [lindex $xs end] < $top - $tolerance} {
+        error [format "characterise: window: the gain stays at or above %g of its peak up to the sweep end at %.7g V, short of VDD at %.7g V" \
+            $fraction [lindex $xs end] $top]
+    }
+    if {$high eq "" || $high >= $top} {
+        return [list $peak $low [expr {double($top)}] shoulder cap]
+    }
+    return [list $peak $low $high shoulder shoulder]
 }
 
 proc leymo::characterise::crossing {xs ys first second level} {
@@ -536,6 +567,7 @@ proc leymo::characterise::measure_corner {output limits vdd lmin} {
 
     set facts [dict create]
     set tables [dict create]
+    set edges [dict create]
 
     # on-resistance
     set spans [list [dict get $limits span_low] [dict get $limits span_high] 0 $vdd 0 $vdd]
@@ -591,8 +623,9 @@ proc leymo::characterise::measure_corner {output limits vdd lmin} {
     set points [expr {$follower_steps + 1}]
     set inputs [single $output follower_vin $points]
     set outputs [single $output follower_vout $points]
-    lassign [window $inputs $outputs 0.9] peak low high
-    set high [expr {min($high, $vdd)}]
+    lassign [window $inputs $outputs 0.9 $vdd] peak low high low_edge high_edge
+    dict set edges follower_window_low_v $low_edge
+    dict set edges follower_window_high_v $high_edge
     set middle [expr {($low + $high) / 2}]
     dict set facts follower_gain_peak $peak
     dict set facts follower_window_low_v $low
@@ -624,7 +657,7 @@ proc leymo::characterise::measure_corner {output limits vdd lmin} {
     dict set facts mim_area_ff_um2 [expr {$area * 1e15}]
     dict set facts mim_perimeter_ff_um [expr {$edge * 1e15}]
 
-    return [dict create fact $facts table $tables]
+    return [dict create fact $facts table $tables edge $edges]
 }
 
 # Ron times width from the current at 10 mV, held at the ceiling where one is given
@@ -776,8 +809,24 @@ proc leymo::characterise::run {kit} {
     set path [file join $leymo::spec::project_root kits $kit tables.tcl]
     file mkdir [file dirname $path]
     write_text $path [format_tables $kit $results $mismatch $current]
-    load $kit $path
+    puts [window_report [load $kit $path]]
     return $path
+}
+
+# Follower window at each corner, with the kind of each edge
+proc leymo::characterise::window_report {tables} {
+    variable corners
+    set lines {}
+    foreach corner $corners {
+        set edges {}
+        foreach name {follower_window_low_v follower_window_high_v} {
+            set kind [dict get $tables edge $name $corner]
+            lappend edges [format "%.3f V (%s)" [dict get $tables fact $name $corner] \
+                [expr {$kind eq "cap" ? "VDD cap" : "shoulder"}]]
+        }
+        lappend lines [format "follower window %-8s %s to %s" $corner {*}$edges]
+    }
+    return [join $lines \n]
 }
 
 proc leymo::characterise::format_tables {kit results mismatch current} {
@@ -788,6 +837,7 @@ proc leymo::characterise::format_tables {kit results mismatch current} {
     variable ron_ceiling
     variable fact_names
     variable table_names
+    variable edge_names
     variable width
     variable samples
     variable diffusion
@@ -803,6 +853,8 @@ proc leymo::characterise::format_tables {kit results mismatch current} {
     lappend lines [format "# vth_nmos_v is the gate-source voltage where the drain current reaches %g A times W/L with %g V from drain to source and the bulk at 0 V." \
         $vth_density $vth_vds]
     lappend lines [format "# It is interpolated in log current on a %g V gate sweep at every source voltage." $vth_step]
+    lappend lines "# The follower window is where its incremental gain stays at or above 0.9 of its peak, on a sweep from 0 V to VDD."
+    lappend lines "# Its edge lines say whether each edge is a measured shoulder, where the gain falls below that, or the cap at VDD."
     lappend lines "# boost_drive_v is the gate drive above the source of ron_boost_ohm_um and isat_boost_ua_um."
     lappend lines "# isat_boost_ua_um has the boosted switch's gate drive with its drain half a supply above its source."
     lappend lines "# idsat_nmos_ua_um and idsat_pmos_ua_um have gate and drain at full supply; pmoscap_ff_um2 is a PMOS in inversion with at least 0.8 VDD across it."
@@ -824,6 +876,11 @@ proc leymo::characterise::format_tables {kit results mismatch current} {
             lappend lines [format "fact %s %s %.6g" $name $corner $value]
         }
     }
+    foreach name $edge_names {
+        foreach corner $corners {
+            lappend lines "edge $name $corner [dict get $results $corner edge $name]"
+        }
+    }
     foreach name $table_names {
         foreach corner $corners {
             set values [lmap value [dict get $results $corner table $name] {format %.6g $value}]
@@ -839,6 +896,8 @@ proc leymo::characterise::load {kit {path ""}} {
     variable corners
     variable fact_names
     variable table_names
+    variable edge_names
+    variable edge_kinds
     if {$path eq ""} {
         leymo::kit::check $kit
         set path [file join $leymo::spec::project_root kits $kit tables.tcl]
@@ -850,7 +909,7 @@ proc leymo::characterise::load {kit {path ""}} {
     set text [read $handle]
     close $handle
 
-    set result [dict create fact {} table {}]
+    set result [dict create fact {} table {} edge {}]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -860,7 +919,7 @@ proc leymo::characterise::load {kit {path ""}} {
         }
         set where "$path:$number"
         if {[catch {llength $line} count] || $count != 4} {
-            error "characterise: $where: not 'fact|table NAME CORNER VALUE'"
+            error "characterise: $where: not 'fact|table|edge NAME CORNER VALUE'"
         }
         lassign $line keyword name corner value
         if {$corner ni $corners} {
@@ -895,6 +954,14 @@ proc leymo::characterise::load {kit {path ""}} {
                     set previous $x
                 }
             }
+            edge {
+                if {$name ni $edge_names} {
+                    error "characterise: $where: unknown window edge '$name'"
+                }
+                if {$value ni $edge_kinds} {
+                    error "characterise: $where: edge '$value' is neither 'shoulder' nor 'cap'"
+                }
+            }
             default {
                 error "characterise: $where: unknown keyword '$keyword'"
             }
@@ -905,7 +972,7 @@ proc leymo::characterise::load {kit {path ""}} {
         dict set result $keyword $name $corner $value
     }
 
-    foreach {keyword names} [list fact $fact_names table $table_names] {
+    foreach {keyword names} [list fact $fact_names table $table_names edge $edge_names] {
         foreach name $names {
             foreach corner $corners {
                 if {![dict exists $result $keyword $name $corner]} {

@@ -26,6 +26,12 @@ fact follower_window_low_v ss_cold 1.5
 fact follower_window_high_v tt 1.5
 fact follower_window_high_v ff_hot 1.5
 fact follower_window_high_v ss_cold 1.5
+edge follower_window_low_v tt shoulder
+edge follower_window_low_v ff_hot shoulder
+edge follower_window_low_v ss_cold shoulder
+edge follower_window_high_v tt cap
+edge follower_window_high_v ff_hot shoulder
+edge follower_window_high_v ss_cold cap
 fact follower_sink_ua tt 1.5
 fact follower_sink_ua ff_hot 1.5
 fact follower_sink_ua ss_cold 1.5
