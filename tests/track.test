@@ -28,7 +28,7 @@ proc figures {output} {
 proc stand_in {name} {
     if {![info exists ::stand_ins($name)]} {
         set ::stand_ins($name) [run_leymo bench track --header $::plain_header \
-            --netlist [file join $::cases $name.spice] --dir [file join $::scratch $name] --vdd $::vdd --bias 1.35]
+            --netlist [file join $::cases $name.spice] --dir [file join $::scratch $name] --vdd $::vdd --kit sky130 --bias 1.35]
         write_text [file join $::scratch $name.out] [lindex $::stand_ins($name) 1]\n
     }
     return $::stand_ins($name)
@@ -86,25 +86,6 @@ set summary_names {
     bw_ghz g_rise_ps g_rise_fraction boost_min_v track_error_pct share_error_pct
     track_ps share_ps gap_track_share_ps gap_share_track_ps sim_ns cpu_s
 }
-set picks {
-    bw_ghz bw_ghz_% lowest g_rise_ps g_rise_ps_% greatest g_rise_fraction g_rise_fraction_% greatest
-    boost_min_v boost_%_v lowest track_error_pct track_error_pct_% greatest
-    share_error_pct share_error_pct_% greatest track_ps track_ps_% lowest share_ps share_ps_% lowest
-    gap_track_share_ps gap_track_share_ps_% lowest gap_share_track_ps gap_share_track_ps_% lowest
-}
-
-# Summary figures that are not the least or greatest of their levels
-proc wrong_picks {values} {
-    set wrong {}
-    foreach {name pattern pick} $::picks {
-        set pairs [lmap index {1 2 3 4 5 6 7} value [per_level $values $pattern] {list $index $value}]
-        if {[dict get $values $name] != [lindex [leymo::fit::$pick $pairs] 1]} {
-            lappend wrong $name
-        }
-    }
-    return $wrong
-}
-
 # Clocked stand-ins with known figures. Their phases (phases.spice) give TRK from 110 ps after
 # the middle of SCLK's rise to 100 ps after the middle of its fall, and SHR from 160 ps after the
 # fall to 10 ps after the next rise, on a 2 ns clock:
@@ -209,8 +190,8 @@ test track-rising-head {a track path rising with VIN gives 1/(2 pi R 200 fF) at 
             lappend wrong "$index: $value against $expected"
         }
     }
-    list $wrong [expr {[dict get $values bw_ghz] == [dict get $values bw_ghz_7]}] [wrong_picks $values]
-} -result {{} 1 {}}
+    list $wrong [expr {[dict get $values bw_ghz] == [dict get $values bw_ghz_7]}]
+} -result {{} 1}
 
 test track-falling-head {a track path falling with VIN gives the least bandwidth at -0.3 V} -body {
     set values [stand_in_figures falling_head]
@@ -221,8 +202,8 @@ test track-falling-head {a track path falling with VIN gives the least bandwidth
             lappend wrong "$index: $value against $expected"
         }
     }
-    list $wrong [expr {[dict get $values bw_ghz] == [dict get $values bw_ghz_1]}] [wrong_picks $values]
-} -result {{} 1 {}}
+    list $wrong [expr {[dict get $values bw_ghz] == [dict get $values bw_ghz_1]}]
+} -result {{} 1}
 
 test track-run-figures {the run prints its simulated time and ngspice's CPU time, which cpu.log holds too} -body {
     set values [stand_in_figures clocked_head]
@@ -246,7 +227,7 @@ foreach net {A G C TRK SHR} {
         regsub -all "\\m$net\\M" $text ${net}_renamed text
         set netlist [write_text [file join $folder head.spice] $text]
         lassign [run_leymo bench track --header $plain_header --netlist $netlist --dir $folder \
-            --vdd $vdd --bias 1.35] status output
+            --vdd $vdd --kit sky130 --bias 1.35] status output
         list $status [llength [split $output \n]] [string match "leymo: bench: *has no net $net" $output]
     } -result {1 1 1}
 }
@@ -264,20 +245,20 @@ foreach net {TRK SHR} {
         regsub {Rbias VBIAS} $text "R$net $net VSS 10k\nRbias VBIAS" text
         set netlist [write_text [file join $folder head.spice] $text]
         lassign [run_leymo bench track --header $plain_header --netlist $netlist --dir $folder \
-            --vdd $vdd --bias 1.35] status output
+            --vdd $vdd --kit sky130 --bias 1.35] status output
         list $status [string match "leymo: bench: level 1 (-0.3 V): no * edge of $net after *" $output]
     } -result {1 1}
 }
 
 test track-ngspice-fails {a head whose model is missing makes ngspice fail, and the bench with it} -body {
     lassign [run_leymo bench track --header $plain_header --netlist [file join $cases unknown_model.spice] \
-        --dir [file join $scratch unknown_model] --vdd $vdd --bias 1.35] status output
+        --dir [file join $scratch unknown_model] --vdd $vdd --kit sky130 --bias 1.35] status output
     list $status [string match "*ngspice failed*" $output]
 } -result {1 1}
 
 test track-no-header {a missing header fails} -body {
     lassign [run_leymo bench track --header [file join $scratch none.spice] \
-        --netlist [file join $cases clocked_head.spice] --dir [file join $scratch no_header] --vdd $vdd] status output
+        --netlist [file join $cases clocked_head.spice] --dir [file join $scratch no_header] --vdd $vdd --kit sky130] status output
     list $status [string match "*cannot read header*" $output]
 } -result {1 1}
 
@@ -286,14 +267,14 @@ test track-no-environment {without SIGNOFF_HEADER or an option the bench fails} 
     foreach name [array names ::env SIGNOFF_*] {
         unset ::env($name)
     }
-    catch {leymo::bench::run track --dir [file join $scratch no_environment]} message
+    catch {leymo::bench::run track --dir [file join $scratch no_environment] --kit sky130} message
     array set ::env $saved
     set message
 } -match glob -result {*no header file*}
 
 test track-bad-supply {a supply that is not a number fails} -body {
     catch {leymo::bench::settings [list --header $plain_header --netlist [file join $cases clocked_head.spice] \
-        --dir [file join $scratch bad_supply] --vdd 1.8V]} message
+        --dir [file join $scratch bad_supply] --vdd 1.8V --kit sky130]} message
     set message
 } -match glob -result {*not a positive number*}
 
@@ -302,9 +283,87 @@ test track-unknown-option {an unknown option fails} -body {
     set message
 } -match glob -result {*unknown option*}
 
-test track-unknown-bench {an unknown bench fails} -body {
-    lindex [run_leymo bench nobench] 0
+test track-unknown-bench {an unknown bench fails, naming the known ones} -body {
+    run_leymo bench nobench
+} -result {1 {leymo: bench: unknown bench 'nobench' (known: track, track_ac, transfer, transfer_dc)}}
+
+test track-no-kit {a bench without --kit fails with one line} -body {
+    run_leymo bench track --header $plain_header --netlist [file join $cases clocked_head.spice] \
+        --dir [file join $scratch no_kit] --vdd $vdd --bias 1.35
+} -result {1 {leymo: bench: no kit (--kit sg13g2 or --kit sky130)}}
+
+test track-nokit {a kit that is not on the machine fails with one line naming it} -body {
+    run_leymo bench track --header $plain_header --netlist [file join $cases clocked_head.spice] \
+        --dir [file join $scratch nokit] --vdd $vdd --kit nokit --bias 1.35
+} -result {1 {leymo: bench: unknown kit 'nokit' (known: sg13g2, sky130)}}
+
+# Sizing behind VBIAS and VCLAMP
+
+test track-no-tables {a kit without its tables fails before ngspice, naming the file} -setup {
+    set root [file join $scratch no_tables]
+    file mkdir [file join $root specs] [file join $root signoff]
+    file copy -force [file join $test_root specs head.tcl] [file join $root specs]
+    file copy -force [file join $test_root signoff head_sky130.limits.toml] [file join $root signoff]
+    set saved_root $leymo::spec::project_root
+    set leymo::spec::project_root $root
+} -body {
+    leymo::bench::run track --header $plain_header --netlist [file join $cases clocked_head.spice] \
+        --dir [file join $root run] --vdd $vdd --kit sky130
+} -cleanup {
+    set leymo::spec::project_root $saved_root
+} -returnCodes error \
+    -result "bench: cannot read the kit tables [file join $scratch no_tables kits sky130 tables.tcl], which the sizing needs"
+
+test track-sizing-incomplete {a sizing that gives no VCLAMP fails, naming the figure} -setup {
+    set leymo::bench::cache_folder [file join $scratch incomplete]
+    rename ::leymo::size::run ::leymo::size::saved_run
+    proc ::leymo::size::run {kit} {
+        dict remove [saved_run $kit] vclamp_v
+    }
+} -body {
+    leymo::bench::bias_levels sky130
+} -cleanup {
+    rename ::leymo::size::run {}
+    rename ::leymo::size::saved_run ::leymo::size::run
+    set leymo::bench::cache_folder ""
+} -returnCodes error -result {bench: the sizing of sky130 gives no vclamp_v}
+
+test track-sizing-levels {VBIAS and VCLAMP come from the sizing} -body {
+    set design [leymo::size::run sg13g2]
+    expr {[leymo::bench::bias_levels sg13g2] eq [list [dict get $design vbias_v] [dict get $design vclamp_v]]}
 } -result 1
+
+# Worst of each kind over the levels, from figures written by hand
+
+proc hand_log {name} {
+    set handle [open [file join $::cases $name.txt]]
+    set text [read $handle]
+    close $handle
+    return [figures $text]
+}
+
+set hand_worst [list bw_ghz 2.7 g_rise_ps 52 g_rise_fraction 0.052 boost_min_v 1.22 track_error_pct 0.31 \
+    share_error_pct 1.4 track_ps 924 share_ps 846 gap_track_share_ps 55 gap_share_track_ps 93]
+
+test track-summary-worst-last {levels with the worst of every kind at 2.1 V give those values} -body {
+    leymo::bench::track_summary [hand_log summary_worst_last]
+} -result $hand_worst
+
+test track-summary-worst-first {the same levels with the worst at -0.3 V give the same values} -body {
+    leymo::bench::track_summary [hand_log summary_worst_first]
+} -result $hand_worst
+
+test track-summary-missing {a level without one of its figures fails, naming it} -body {
+    leymo::bench::track_summary [dict remove [hand_log summary_worst_last] share_ps_3]
+} -returnCodes error -result {bench: level 3 has no share_ps_3}
+
+test track-summary-garbled {a figure that is not a number fails, naming it} -body {
+    leymo::bench::track_summary [dict replace [hand_log summary_worst_first] bw_ghz_2 fast]
+} -returnCodes error -result {fit: bw_ghz_2 holds a value that is not a finite number ('fast')}
+
+test track-summary-empty {figures without levels fail} -body {
+    leymo::bench::track_summary {sim_ns 46.5}
+} -returnCodes error -result {bench: no level to take bw_ghz from}
 
 # Waveform reader, edges and samples
 
@@ -390,6 +449,28 @@ test track-force-gate-other {a netlist holding another subcircuit only fails} -b
     leymo::bench::force_gate $other [file join $scratch forced.spice] 1.5
 } -returnCodes error -match glob -result {*no subcircuit sampling_head*}
 
+test track-nets-nested {nets of a subcircuit nested in sampling_head do not count, and its end does not end the head} -body {
+    set path [write_text [file join $scratch nested.spice] [join {
+        ".subckt sampling_head VIN VOUT"
+        ".subckt inner X Y"
+        "R1 X TRK 1k"
+        ".ends inner"
+        "R2 A G 1k"
+        "C1 C SHR 1f"
+        ".ends sampling_head"
+        ".subckt head_amp IN OUT"
+        "R3 IN OUT 1k"
+        ".ends head_amp"
+    } \n]\n]
+    set nets [leymo::bench::check_nets $path {A G C SHR} head_amp]
+    list [expr {"shr" in $nets && "trk" ni $nets}] [catch {leymo::bench::check_nets $path {A G C TRK SHR}} message] $message
+} -result {1 1 {bench: sampling_head in nested.spice has no net TRK}}
+
+test track-nets-no-subcircuit {a netlist without a subcircuit asked for fails, naming it} -body {
+    set path [write_text [file join $scratch head_only.spice] ".subckt sampling_head VIN A G C TRK SHR\n.ends sampling_head\n"]
+    leymo::bench::check_nets $path {A} head_amp
+} -returnCodes error -result {bench: head_only.spice holds no subcircuit head_amp}
+
 test track-ac-clocked {AC on the clocked stand-in held in track gives 3.979 GHz within 1%, as the step does} -body {
     # ngspice reads an S switch as open in AC whatever its control, so S1 becomes its Ron here
     set folder [file join $scratch ac_clocked]
@@ -401,7 +482,7 @@ test track-ac-clocked {AC on the clocked stand-in held in track gives 3.979 GHz 
     regsub {S1 VIN A TRK VSS track_switch} $text {R1 VIN A 150} text
     set netlist [write_text [file join $folder head.spice] $text]
     lassign [run_leymo bench track_ac --header $plain_header --netlist $netlist \
-        --dir $folder --vdd $vdd --bias 1.35 --level 0.9 --boost 1.5] status output
+        --dir $folder --vdd $vdd --kit sky130 --bias 1.35 --level 0.9 --boost 1.5] status output
     list $status [close_to [dict get [figures $output] bw_ac_ghz] 3.979 0.01]
 } -result {0 1}
 
@@ -443,10 +524,6 @@ foreach kit {sky130 sg13g2} {
             set values [figures $output]
             list $status [llength [dict keys $values]] [lrange [dict keys $values] end-11 end]
         } -result [list 0 89 [list {*}$summary_names]]
-
-        test track-$kit-$corner-picks "the summary figures of $kit at $corner are the least or greatest over the levels" -body {
-            wrong_picks [figures [lindex [corner_run $kit $corner] 1]]
-        } -result {}
 
         test track-$kit-$corner-gaps "both gaps of $kit at $corner are positive at every level" -body {
             set values [figures [lindex [corner_run $kit $corner] 1]]

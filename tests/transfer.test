@@ -233,11 +233,36 @@ test transfer-levels-garbled {a level count that is not a number fails} -body {
     stand_in ideal_head many
 } -match glob -result {1 {*--levels 'many' is not a number}}
 
+test transfer-no-kit {a transfer bench without --kit fails with one line} -body {
+    run_leymo bench transfer --header $plain_header --netlist [file join $cases ideal_head.spice] \
+        --dir [file join $scratch no_kit] --vdd 1.8 --bias 1.0 --gain 0.5
+} -result {1 {leymo: bench: no kit (--kit sg13g2 or --kit sky130)}}
+
+test transfer-nokit {a kit that is not on the machine fails with one line naming it} -body {
+    run_leymo bench transfer --header $plain_header --netlist [file join $cases ideal_head.spice] \
+        --dir [file join $scratch nokit] --vdd 1.8 --kit nokit --bias 1.0 --gain 0.5
+} -result {1 {leymo: bench: unknown kit 'nokit' (known: sg13g2, sky130)}}
+
+test transfer-no-tables {without --bias and --gain, a kit without its tables fails before ngspice, naming the file} -setup {
+    set root [file join $scratch no_tables]
+    file mkdir [file join $root specs] [file join $root signoff]
+    file copy -force [file join $test_root specs head.tcl] [file join $root specs]
+    file copy -force [file join $test_root signoff head_sg13g2.limits.toml] [file join $root signoff]
+    set saved_root $leymo::spec::project_root
+    set leymo::spec::project_root $root
+} -body {
+    leymo::bench::run transfer --header $plain_header --netlist [file join $cases ideal_head.spice] \
+        --dir [file join $root run] --vdd 1.2 --kit sg13g2
+} -cleanup {
+    set leymo::spec::project_root $saved_root
+} -returnCodes error \
+    -result "bench: cannot read the kit tables [file join $scratch no_tables kits sg13g2 tables.tcl], which the sizing needs"
+
 # Sizing kept for the runs of a sign-off
 
 test transfer-sizing-cache {a copy newer than every source is used, an older one is sized again} -body {
     set leymo::bench::cache_folder [file join $scratch cache]
-    set cache [write_text [file join $scratch cache sky130 sizing.tcl] "vbias_v 9.99 gain 0.5"]
+    set cache [write_text [file join $scratch cache sky130 sizing.tcl] "vbias_v 9.99 vclamp_v 9.98 gain 0.5 offset_v 0"]
     set future [expr {[clock seconds] + 3600}]
     file mtime $cache $future
     set kept [dict get [leymo::bench::sizing sky130] vbias_v]
@@ -248,6 +273,16 @@ test transfer-sizing-cache {a copy newer than every source is used, an older one
 } -cleanup {
     set leymo::bench::cache_folder ""
 } -result {9.99 1}
+
+test transfer-sizing-cache-incomplete {a newer copy without VCLAMP is sized again} -body {
+    set leymo::bench::cache_folder [file join $scratch cache_incomplete]
+    set cache [write_text [file join $scratch cache_incomplete sky130 sizing.tcl] "vbias_v 9.99 gain 0.5 offset_v 0"]
+    file mtime $cache [expr {[clock seconds] + 3600}]
+    set sizing [leymo::bench::sizing sky130]
+    list [expr {[dict get $sizing vbias_v] != 9.99}] [dict exists $sizing vclamp_v]
+} -cleanup {
+    set leymo::bench::cache_folder ""
+} -result {1 1}
 
 test transfer-sizing-cache-garbled {a garbled copy is sized again} -body {
     set leymo::bench::cache_folder [file join $scratch cache_garbled]
@@ -278,6 +313,28 @@ test transfer-dc-level-without-v3 {a level printed without its V3 fails} -body {
     set log [write_text [file join $scratch no_v3.log] "level_1_v = -0.3\nv3_1_v = 0.35\nlevel_2_v = 2.1\n"]
     leymo::transfer::logged_levels $log
 } -returnCodes error -match glob -result {*level 2 without its V3}
+
+test transfer-dc-no-kit {the second method without --kit fails with one line} -body {
+    set log [write_text [file join $scratch two_levels.log] "level_1_v = -0.3\nv3_1_v = 0.35\nlevel_2_v = 2.1\nv3_2_v = 1.55\n"]
+    run_leymo bench transfer_dc --header $plain_header --netlist [file join $cases ideal_head.spice] \
+        --dir [file join $scratch dc_no_kit] --vdd 1.8 --transfer $log
+} -result {1 {leymo: bench: no kit (--kit sg13g2 or --kit sky130)}}
+
+test transfer-dc-notes {notes and blank lines of a transfer run are passed over} -body {
+    set log [write_text [file join $scratch notes.log] \
+        "level_1_v = -0.3\nv3_1_v = 0.35\n\nnote: V3 does not rise with VIN, so no input lies in the window\nlevel_2_v = 2.1\nv3_2_v = 1.55\n"]
+    leymo::transfer::logged_levels $log
+} -result {{-0.3 2.1} {0.35 1.55}}
+
+test transfer-dc-garbled {a line of a transfer run that is not a figure or a note fails, naming it} -body {
+    set log [write_text [file join $scratch garbled.log] "level_1_v = -0.3\nv3_1_v = 0.35\nlevel_2_v 2.1\nv3_2_v = 1.55\n"]
+    leymo::transfer::logged_levels $log
+} -returnCodes error -result "transfer: [file join $scratch garbled.log]:3: unparsed line 'level_2_v 2.1'"
+
+test transfer-dc-garbled-value {a figure of a transfer run that is not a number fails} -body {
+    set log [write_text [file join $scratch garbled_value.log] "level_1_v = -0.3\nv3_1_v = 0.35\nlevel_2_v = 2.1\nv3_2_v = high\n"]
+    leymo::transfer::logged_levels $log
+} -returnCodes error -result "transfer: [file join $scratch garbled_value.log]:4: unparsed line 'v3_2_v = high'"
 
 test transfer-dc-other-subcircuit {a netlist without sampling_head cannot be forced} -body {
     set other [write_text [file join $scratch other.spice] ".subckt other A B\nR1 A B 1k\n.ends other\n"]

@@ -15,6 +15,19 @@ namespace eval leymo::bench {
     variable head_nets {A G C TRK SHR}
     variable last_cpu_s 0
     variable cache_folder ""
+    variable sizing_keys {vbias_v vclamp_v gain offset_v}
+    variable track_kinds {
+        bw_ghz bw_ghz_% lowest
+        g_rise_ps g_rise_ps_% greatest
+        g_rise_fraction g_rise_fraction_% greatest
+        boost_min_v boost_%_v lowest
+        track_error_pct track_error_pct_% greatest
+        share_error_pct share_error_pct_% greatest
+        track_ps track_ps_% lowest
+        share_ps share_ps_% lowest
+        gap_track_share_ps gap_track_share_ps_% lowest
+        gap_share_track_ps gap_share_track_ps_% lowest
+    }
 }
 
 proc leymo::bench::run {name args} {
@@ -60,6 +73,13 @@ proc leymo::bench::settings {arguments {extra {}} {optional {}} {texts {}}} {
         }
         dict set settings $key $value
     }
+    set kit [dict get $settings kit]
+    if {$kit eq ""} {
+        error "bench: no kit (--kit [join [leymo::kit::names] { or --kit }])"
+    }
+    if {$kit ni [leymo::kit::names]} {
+        error "bench: unknown kit '$kit' (known: [join [leymo::kit::names] {, }])"
+    }
 
     foreach key {header netlist} {
         set path [dict get $settings $key]
@@ -91,33 +111,13 @@ proc leymo::bench::settings {arguments {extra {}} {optional {}} {texts {}}} {
         error "bench: --bias '$bias' is not a positive number"
     }
 
-    if {[dict get $settings kit] eq ""} {
-        dict set settings kit [header_kit [dict get $settings header]]
-    }
-    leymo::kit::check [dict get $settings kit]
     return $settings
 }
 
-proc leymo::bench::header_kit {path} {
-    set handle [open $path]
-    set text [string tolower [read $handle]]
-    close $handle
-    if {[string first sg13g2 $text] >= 0 && [string first sky130 $text] < 0} {
-        return sg13g2
-    }
-    return sky130
-}
-
-# VBIAS and VCLAMP levels, from the sizing once the kit tables exist
-proc leymo::bench::bias_levels {kit vdd} {
-    set tables [file join $leymo::spec::project_root kits $kit tables.tcl]
-    if {[info commands ::leymo::size::run] eq "" || ![file exists $tables]} {
-        return [list [expr {0.75 * $vdd}] [expr {0.75 * $vdd}]]
-    }
+# VBIAS and VCLAMP from the sizing
+proc leymo::bench::bias_levels {kit} {
     set sizing [sizing $kit]
-    set bias [dict get $sizing vbias_v]
-    set clamp [expr {[dict exists $sizing vclamp_v] ? [dict get $sizing vclamp_v] : $bias}]
-    return [list $bias $clamp]
+    return [list [dict get $sizing vbias_v] [dict get $sizing vclamp_v]]
 }
 
 # Sizing of a kit, kept in build/KIT/sizing.tcl for the many runs of a sign-off. The copy is used
@@ -127,7 +127,11 @@ proc leymo::bench::sizing {kit} {
     set root $leymo::spec::project_root
     set folder [expr {$cache_folder eq "" ? [file join $root build] : $cache_folder}]
     set cache [file join $folder $kit sizing.tcl]
-    set sources [list [file join $root specs head.tcl] [file join $root kits $kit tables.tcl] \
+    set tables [file join $root kits $kit tables.tcl]
+    if {![file readable $tables]} {
+        error "bench: cannot read the kit tables $tables, which the sizing needs"
+    }
+    set sources [list [file join $root specs head.tcl] $tables \
         [file join $root signoff head_$kit.limits.toml] {*}[glob -nocomplain [file join $root lib leymo *.tcl]]]
     if {[file isfile $cache]} {
         set fresh 1
@@ -140,12 +144,16 @@ proc leymo::bench::sizing {kit} {
             set handle [open $cache]
             set text [read $handle]
             close $handle
-            if {[string is list $text] && [llength $text] % 2 == 0 && [dict exists $text vbias_v]} {
+            if {[string is list $text] && [llength $text] % 2 == 0 && [missing_key $text] eq ""} {
                 return $text
             }
         }
     }
     set design [leymo::size::run $kit]
+    set missing [missing_key $design]
+    if {$missing ne ""} {
+        error "bench: the sizing of $kit gives no $missing"
+    }
     file mkdir [file dirname $cache]
     set part $cache.[pid]
     set handle [open $part w]
@@ -153,6 +161,17 @@ proc leymo::bench::sizing {kit} {
     close $handle
     file rename -force $part $cache
     return $design
+}
+
+# First figure that the benches read and the sizing lacks
+proc leymo::bench::missing_key {design} {
+    variable sizing_keys
+    foreach key $sizing_keys {
+        if {![dict exists $design $key]} {
+            return $key
+        }
+    }
+    return ""
 }
 
 proc leymo::bench::input_levels {kit} {
@@ -229,7 +248,7 @@ proc leymo::bench::shared_lines {settings design clock} {
         set bias [dict get $settings bias]
         set clamp $bias
     } else {
-        lassign [bias_levels [dict get $settings kit] $vdd] bias clamp
+        lassign [bias_levels [dict get $settings kit]] bias clamp
     }
     return [list \
         ".include \"[dict get $settings header]\"" \
@@ -330,13 +349,15 @@ proc leymo::bench::track {args} {
     variable fine_before_s
     variable fine_after_fall_s
     variable last_cpu_s
+    variable track_kinds
+    variable head_nets
     set settings [settings $args]
     set kit [dict get $settings kit]
     set vdd [dict get $settings vdd]
     set dir [dict get $settings dir]
     set design [leymo::spec::design $kit]
     set levels [input_levels $kit]
-    check_nets [dict get $settings netlist]
+    check_nets [dict get $settings netlist] $head_nets
     set period [expr {1e-6 / [dict get $design clock_mhz]}]
     set edge [expr {[dict get $design edge_ps] * 1e-12}]
 
@@ -396,37 +417,43 @@ proc leymo::bench::track {args} {
     }
 
     # figures of each level, then the worst of each kind
-    set kinds {
-        bw_ghz bw_ghz_% lowest
-        g_rise_ps g_rise_ps_% greatest
-        g_rise_fraction g_rise_fraction_% greatest
-        boost_min_v boost_%_v lowest
-        track_error_pct track_error_pct_% greatest
-        share_error_pct share_error_pct_% greatest
-        track_ps track_ps_% lowest
-        share_ps share_ps_% lowest
-        gap_track_share_ps gap_track_share_ps_% lowest
-        gap_share_track_ps gap_share_track_ps_% lowest
-    }
     set figures {}
-    set values {}
     set index 0
     foreach step $plan {
         incr index
         lassign $step level reference step_time
         set measured [track_level $waves $index $level $reference $step_time [list $period $edge $vdd]]
         lappend figures level_${index}_v [format %.4g $level]
-        foreach {kind pattern pick} $kinds {
-            set value [format %.4g [dict get $measured $kind]]
-            lappend figures [string map [list % $index] $pattern] $value
-            dict lappend values $kind [list $index $value]
+        foreach {kind pattern pick} $track_kinds {
+            lappend figures [string map [list % $index] $pattern] [format %.4g [dict get $measured $kind]]
         }
     }
-    foreach {kind pattern pick} $kinds {
-        lappend figures $kind [lindex [leymo::fit::$pick [dict get $values $kind]] 1]
-    }
+    lappend figures {*}[track_summary $figures]
     lappend figures sim_ns [format %.4g [expr {$stop * 1e9}]] cpu_s [format %.4g $last_cpu_s]
     return $figures
+}
+
+# Worst of each kind over the levels that the figures hold
+proc leymo::bench::track_summary {figures} {
+    variable track_kinds
+    set summary {}
+    foreach {kind pattern pick} $track_kinds {
+        set pairs {}
+        for {set index 1} {[dict exists $figures level_${index}_v]} {incr index} {
+            set name [string map [list % $index] $pattern]
+            if {![dict exists $figures $name]} {
+                error "bench: level $index has no $name"
+            }
+            set value [dict get $figures $name]
+            leymo::fit::number_list $name [list $value]
+            lappend pairs [list $index $value]
+        }
+        if {![llength $pairs]} {
+            error "bench: no level to take $kind from"
+        }
+        lappend summary $kind [lindex [leymo::fit::$pick $pairs] 1]
+    }
+    return $summary
 }
 
 # Figures of one level. Edges are 50% crossings of the head's own TRK and SHR, each looked for
@@ -567,53 +594,54 @@ proc leymo::bench::difference_at {times first second time} {
     return [expr {[sample_at $times $first $time] - [sample_at $times $second $time]}]
 }
 
-# Nets that the bench probes, looked for in sampling_head itself
-proc leymo::bench::check_nets {path} {
-    variable head_nets
+# Nets of sampling_head itself, which must hold the given nets, in a netlist that must also
+# define the given subcircuits; the nets come back in lower case
+proc leymo::bench::check_nets {path required {subcircuits {}}} {
     set nets {}
+    set defined {}
+    set depth 0
     set inside 0
-    set nested 0
-    set found 0
     foreach line [netlist_lines $path] {
         set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {!$inside} {
-            if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq "sampling_head"} {
-                set inside 1
-                set found 1
-                foreach word [lrange $words 2 end] {
-                    dict set nets $word 1
-                }
-            }
-            continue
-        }
         switch -- [lindex $words 0] {
             .subckt {
-                incr nested
+                dict set defined [lindex $words 1] 1
+                if {$depth == 0 && [lindex $words 1] eq "sampling_head"} {
+                    set inside 1
+                    foreach word [lrange $words 2 end] {
+                        dict set nets $word 1
+                    }
+                }
+                incr depth
             }
             .ends {
-                if {$nested == 0} {
+                set depth [expr {max($depth - 1, 0)}]
+                if {$depth == 0} {
                     set inside 0
-                } else {
-                    incr nested -1
                 }
             }
             default {
-                if {$nested == 0 && ![string match {[*.]*} [lindex $words 0]]} {
+                if {$inside && $depth == 1 && ![string match {[*.]*} [lindex $words 0]]} {
                     foreach word [lrange $words 1 end] {
-                        dict set nets $word 1
+                        if {[string first = $word] < 0} {
+                            dict set nets $word 1
+                        }
                     }
                 }
             }
         }
     }
-    if {!$found} {
-        error "bench: [file tail $path] holds no subcircuit sampling_head"
+    foreach name [concat sampling_head $subcircuits] {
+        if {![dict exists $defined [string tolower $name]]} {
+            error "bench: [file tail $path] holds no subcircuit $name"
+        }
     }
-    foreach net $head_nets {
+    foreach net $required {
         if {![dict exists $nets [string tolower $net]]} {
             error "bench: sampling_head in [file tail $path] has no net $net"
         }
     }
+    return [dict keys $nets]
 }
 
 # KLU gives the same waveforms as the default solver on both extracted heads: on SKY130 in a third of

@@ -100,49 +100,6 @@ proc leymo::transfer::levels {kit count} {
     }]
 }
 
-# Nets of sampling_head and whether head_amp is defined, from the netlist that sign-off hands over
-proc leymo::transfer::netlist_nets {path} {
-    set nets {}
-    set amplifier 0
-    set head 0
-    set inside ""
-    foreach line [leymo::bench::netlist_lines $path] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        switch -- [lindex $words 0] {
-            .subckt {
-                set inside [lindex $words 1]
-                if {$inside eq "sampling_head"} {
-                    set head 1
-                    foreach word [lrange $words 2 end] {
-                        dict set nets $word 1
-                    }
-                } elseif {$inside eq "head_amp"} {
-                    set amplifier 1
-                }
-            }
-            .ends {
-                set inside ""
-            }
-            default {
-                if {$inside eq "sampling_head" && ![string match {[*.]*} [lindex $words 0]]} {
-                    foreach word [lrange $words 1 end] {
-                        if {[string first = $word] < 0} {
-                            dict set nets $word 1
-                        }
-                    }
-                }
-            }
-        }
-    }
-    if {!$head} {
-        error "transfer: [file tail $path] holds no subcircuit sampling_head"
-    }
-    if {!$amplifier} {
-        error "transfer: [file tail $path] holds no subcircuit head_amp, whose window the span needs"
-    }
-    return [dict keys $nets]
-}
-
 # The bench
 proc leymo::transfer::run {args} {
     variable corner_levels
@@ -154,12 +111,7 @@ proc leymo::transfer::run {args} {
     set dir [dict get $settings dir]
     set design [leymo::spec::design $kit]
 
-    set nets [netlist_nets [dict get $settings netlist]]
-    foreach net $required_nets {
-        if {[string tolower $net] ni $nets} {
-            error "transfer: sampling_head in [file tail [dict get $settings netlist]] has no net $net"
-        }
-    }
+    set nets [leymo::bench::check_nets [dict get $settings netlist] $required_nets head_amp]
 
     # a mismatch sample measures the span ends only
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
@@ -217,15 +169,14 @@ proc leymo::transfer::operating_point {settings design} {
     set sizing [leymo::bench::sizing [dict get $settings kit]]
     if {$bias eq ""} {
         set bias [dict get $sizing vbias_v]
-        set clamp [expr {[dict exists $sizing vclamp_v] ? [dict get $sizing vclamp_v] : $bias}]
+        set clamp [dict get $sizing vclamp_v]
     } else {
         set clamp $bias
     }
     if {$gain eq ""} {
         set gain [dict get $sizing gain]
     }
-    set offset [expr {[dict exists $sizing offset_v] ? [dict get $sizing offset_v] : 0}]
-    return [list $bias $clamp $gain $offset]
+    return [list $bias $clamp $gain [dict get $sizing offset_v]]
 }
 
 # One ngspice run: the DC sweep of head_amp, then one transient a level from a .ic start near the
@@ -413,10 +364,17 @@ proc leymo::transfer::logged_levels {path} {
     set text [read $handle]
     close $handle
     set figures {}
+    set number 0
     foreach line [split $text \n] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
-            dict set figures $name $value
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match "note: *" $line]} {
+            continue
         }
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "transfer: $path:$number: unparsed line '$line'"
+        }
+        dict set figures $name $value
     }
     set inputs {}
     set values {}
