@@ -25,7 +25,7 @@ First review
      - high
      - Bandwidth from a clocked transient held in track, a 10 mV step at seven levels; Ron from that
        state or from a table with the gate forced to its boosted level.
-     - The track bench (``bin/leymo bench track``), run by sign-off at three corners. It keeps the
+     - The track bench (``bin/leymo bench track --kit KIT``), run by sign-off at three corners. It keeps the
        clock running at every level and prints the time that G takes to reach VIN + 0.8 VDD and the
        least V(G) - VIN over the track phase, checked on stand-ins in ``tests/track.test``. The noise
        bench is not built yet.
@@ -186,7 +186,7 @@ calibration bench.
      - Bootstrap capacitors as PMOS capacitors on the top plate, so that the bottom plate that VIN
        lifts carries only their gate; the bootstrap sized for the extracted loads of G, P, Q and H with
        a predicted rise; the layout in facing bands, which cut the wiring of G by about 40%.
-     - The track bench clocked at every level (``bin/leymo bench track``), run by sign-off at three
+     - The track bench clocked at every level (``bin/leymo bench track --kit KIT``), run by sign-off at three
        corners, and ``make check-clocked``, which holds the rise of G, the drive of G after a third
        of track and the tracking error at every corner and level. The tracking error is met on both
        kits (0.76% and 0.93% at the worst corner and level, sign-off runs of this release); the rise

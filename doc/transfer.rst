@@ -13,7 +13,7 @@ follower, and the gain row holds the spread of g over the mismatch samples.
 Transfer bench
 --------------
 
-``bin/leymo bench transfer`` is a command bench of both sign-off configurations. Sign-off hands it
+``bin/leymo bench transfer --kit KIT`` is a command bench of both sign-off configurations. Sign-off hands it
 the extracted ``sampling_head`` and ``head_amp`` together, and runs it at the three corners and for
 40 mismatch samples at tt.
 
@@ -261,7 +261,7 @@ bottom; it is not built yet. The share error stands in ``signoff/pending`` as
 Second methods
 --------------
 
-The span ends were recomputed at tt with ``bin/leymo bench transfer_dc``, which forces C inside the
+The span ends were recomputed at tt with ``bin/leymo bench transfer_dc --kit KIT``, which forces C inside the
 extracted head, sweeps it and finds the window of the follower in place. Both runs take the V3
 levels of the sign-off run on the heads of commit "Offset of V3 above the recursion fed back into
 VBIAS once; ...", before the share bootstrap's PMOS lift.
