@@ -102,19 +102,34 @@ test size-window-high-capped {the window's high edge is capped at VDD and is the
     list $one $two
 } -result {1.7 1.75}
 
-test size-parasitics-in-gain {C1 + CpA is g of the total, with CpA above CpB} -body {
-    set design [synthetic_design {{table cj_nmos_ff_um tt} {-0.3 3.0 2.1 3.0}}]
-    set c1 [expr {[dict get $design c1_ff] + [dict get $design cpa_ff]}]
-    set c2 [expr {[dict get $design c2_ff] + [dict get $design cpb_ff]}]
-    expr {abs($c1 / ($c1 + $c2) - [dict get $design gain]) < 1e-9 && [dict get $design cpa_ff] > 0}
-} -result 1
+# cj_n 3.0 from the flat tt table, cj_p 1.6 at ss_cold and -0.3 V; S2a 4 um NMOS, S2b and S4 2 um
+# NMOS beside 4 um PMOS, S3 1 um beside 2 um. CpA = 3.0 S1 + 3.0 x 4 + routing_a_ff, and
+# CpB = routing_b_ff + routing_n_ff + 2 x (3.0 x 2 + 1.6 x 4) + (3.0 x 1 + 1.6 x 2) = routing + 31.0
+set parasitic_spec {share_width 2 s2a_width 4 routing_n_ff 3}
+set parasitic_tables {{table cj_nmos_ff_um tt} {-0.3 3.0 2.1 3.0}}
+
+proc built_gain {design cpa cpb} {
+    set c1 [expr {[dict get $design c1_units] * [dict get $design unit_ff]}]
+    set c2 [expr {[dict get $design c2_units] * [dict get $design unit_ff]}]
+    return [expr {($c1 + $cpa) / ($c1 + $cpa + $c2 + $cpb)}]
+}
+
+test size-parasitics-in-gain {CpA and CpB from the junction tables and the routing, by hand, with CpA above CpB} -body {
+    # routing_a_ff 30, routing_b_ff 5: CpA = 42 + 3.0 S1, CpB = 39.0
+    set design [synthetic_design $parasitic_tables [concat $parasitic_spec {routing_a_ff 30 routing_b_ff 5}]]
+    set cpa [expr {42.0 + 3.0 * [dict get $design s1_width]}]
+    list [format %.3f [expr {[dict get $design cpa_ff] - $cpa}]] [format %.3f [dict get $design cpb_ff]] \
+        [expr {abs([dict get $design gain] - [built_gain $design $cpa 39.0]) < 1e-9}] \
+        [expr {abs([dict get $design gain] - [built_gain $design 0 0]) > 0.01}]
+} -result {0.000 39.000 1 1}
 
 test size-parasitics-swapped {the same with CpB above CpA} -body {
-    set design [synthetic_design {{table cj_pmos_ff_um tt} {-0.3 4.0 2.1 4.0}} {routing_b_ff 20}]
-    set c1 [expr {[dict get $design c1_ff] + [dict get $design cpa_ff]}]
-    set c2 [expr {[dict get $design c2_ff] + [dict get $design cpb_ff]}]
-    list [expr {abs($c1 / ($c1 + $c2) - [dict get $design gain]) < 1e-9}] [expr {[dict get $design cpb_ff] > [dict get $design cpa_ff]}]
-} -result {1 1}
+    # routing_a_ff 10, routing_b_ff 40: CpA = 22 + 3.0 S1, CpB = 74.0
+    set design [synthetic_design $parasitic_tables [concat $parasitic_spec {routing_a_ff 10 routing_b_ff 40}]]
+    set cpa [expr {22.0 + 3.0 * [dict get $design s1_width]}]
+    list [format %.3f [expr {[dict get $design cpa_ff] - $cpa}]] [format %.3f [dict get $design cpb_ff]] \
+        [expr {$cpa < 74.0}] [expr {abs([dict get $design gain] - [built_gain $design $cpa 74.0]) < 1e-9}]
+} -result {0.000 74.000 1 1}
 
 proc worst_bandwidth {design} {
     set worst 1e9
@@ -178,11 +193,42 @@ test size-share-switch-hand {a share switch at 0.9 V with its gate at 1.8 VDD ag
         [format %.2f [leymo::size::share_switch_ohm $tables tt 0.9 3.24 1.8 4.0 4.0 0.5 0.15]]
 } -result {325.20 305.34}
 
-test size-share-switch-drive-limit {boosted tables taken 0.04 V above the threshold count the NMOS off, 0.06 V scale it} -body {
+test size-share-switch-drive-limit {boosted tables taken 0.04 V above the threshold fail even beside a PMOS, 0.06 V scale the NMOS} -body {
     # 0.06 V: 800 * 0.06 / 1.64 * 0.5 / 0.15 / 4 = 24.39 ohm
-    list [leymo::size::share_switch_ohm [synthetic_tables {{fact boost_drive_v tt} 0.74}] tt 0.9 3.24 1.8 4.0 0 0.5 0.15] \
-        [format %.2f [leymo::size::share_switch_ohm [synthetic_tables {{fact boost_drive_v tt} 0.76}] tt 0.9 3.24 1.8 4.0 0 0.5 0.15]]
-} -result {1e12 24.39}
+    list [catch {leymo::size::share_switch_ohm [synthetic_tables {{fact boost_drive_v tt} 0.74}] tt 0.9 3.24 1.8 4.0 4.0 0.5 0.15} message] \
+        $message [format %.2f [leymo::size::share_switch_ohm [synthetic_tables {{fact boost_drive_v tt} 0.76}] tt 0.9 3.24 1.8 4.0 0 0.5 0.15]]
+} -result {1 {size: boost_drive_v at tt lies 0.040 V above the threshold at 0.900 V, too little to scale ron_boost_ohm_um} 24.39}
+
+test size-share-switch-off {an NMOS alone 0.04 V over its threshold is off and fails, 0.06 V over it conducts} -body {
+    # threshold 0.7 V at 0.9 V; 0.06 V: 800 * 0.8 / 0.06 * 0.5 / 0.15 / 4 = 8888.9 ohm
+    set tables [synthetic_tables]
+    list [catch {leymo::size::share_switch_ohm $tables tt 0.9 1.64 1.8 4.0 0 0.5 0.15} message options] \
+        $message [dict get $options -errorcode] \
+        [format %.1f [leymo::size::share_switch_ohm $tables tt 0.9 1.66 1.8 4.0 0 0.5 0.15]]
+} -result {1 {size: share switch off at tt with its node at 0.900 V: gate 1.640 V leaves 0.040 V over the 0.700 V threshold, 0.05 V needed, and there is no PMOS} {LEYMO SWITCH_OFF} 8888.9}
+
+test size-share-switch-off-pmos {the same NMOS beside a 4 um PMOS conducts through the PMOS alone} -body {
+    # 20000 ohm um over 4 um
+    format %.1f [leymo::size::share_switch_ohm [synthetic_tables] tt 0.9 1.64 1.8 4.0 4.0 0.5 0.15]
+} -result 5000.0
+
+test size-share-switch-no-width {a share switch of no width fails} -body {
+    leymo::size::share_switch_ohm [synthetic_tables] tt 0.9 3.24 1.8 0 0 0.5 0.15
+} -returnCodes error -result {size: share switch off at tt with its node at 0.900 V: it has no width}
+
+test size-share-switch-outside-table {a node just past the threshold and PMOS tables fails, one at their end passes} -body {
+    # vth_nmos_v and ron_pmos_ohm_um end at 1.8 V; ron_boost_ohm_um reaches 2.1 V
+    set tables [synthetic_tables]
+    list [catch {leymo::size::share_switch_ohm $tables tt 1.801 3.6 1.8 4.0 0 0.5 0.15} message] $message \
+        [catch {leymo::size::share_switch_ohm [synthetic_tables {{table vth_nmos_v tt} {0 0.45 2.1 0.9}}] tt 1.801 3.6 1.8 4.0 4.0 0.5 0.15} message] $message \
+        [expr {[leymo::size::share_switch_ohm $tables tt 1.8 3.6 1.8 4.0 4.0 0.5 0.15] > 0}]
+} -result {1 {size: 1.801 V lies outside table vth_nmos_v at tt (0 V to 1.8 V)} 1 {size: 1.801 V lies outside table ron_pmos_ohm_um at tt (0 V to 1.8 V)} 1}
+
+test size-share-switch-missing-table {tables without the threshold table fail} -body {
+    set tables [synthetic_tables]
+    dict unset tables table vth_nmos_v
+    leymo::size::share_switch_ohm $tables tt 0.9 3.24 1.8 4.0 0 0.5 0.15
+} -returnCodes error -result {size: kit table has no table vth_nmos_v at tt}
 
 test size-share-switch-missing-drive {tables without the gate drive of the boosted tables fail} -body {
     set tables [synthetic_tables]
@@ -195,10 +241,44 @@ test size-share-switch-integer-point {a PMOS alone of whole microns on a whole-o
     format %.1f [leymo::size::share_switch_ohm [synthetic_tables] tt 0.9 3.24 1.8 0 4 0.5 0.15]
 } -result 5000.0
 
-test size-gain-sigma {the predicted gain sigma stays below 70% of the limit} -body {
-    set design [synthetic_design]
-    expr {[dict get $design gain_sigma] <= 0.7 * 0.005}
-} -result 1
+# Unit choice on a stand-in MIM of 2 fF/um2 with no perimeter term and 1 %um matching, for C1 = C2
+# = 64 fF without parasitics at g = 0.5. A side s holds 2 s^2 fF, both capacitors take the even count
+# at or below 64 / (2 s^2), and sigma(g) = 0.5 x 0.01 / s x sqrt(2 / n). The array has a ring of
+# dummies and a pitch of s + 1.27 um.
+#   s 2.00: 8 + 8 units, 4 x 4, sigma 0.001250, 6 x 6 x 3.27^2 = 384.944 um2
+#   s 2.25: 6 + 6 units, 3 x 4, sigma 0.001283, 5 x 6 x 3.52^2 = 371.712 um2
+#   s 2.50: 4 + 4 units, 2 x 4, sigma 0.001414
+#   s 2.75: 4 + 4 units, 2 x 4, sigma 0.001286, 4 x 6 x 4.02^2 = 387.850 um2
+#   s 3.00 to 3.75: 2 + 2 units, sigma 0.005 / s, 0.00133 or more
+#   s 4.00 and up: 2 + 2 units, 2 x 2, sigma 0.00125 or less, 4 x 4 x 5.27^2 = 444.4 um2 or more
+proc unit_tables {} {
+    dict create fact {mim_area_ff_um2 {tt 2.0} mim_perimeter_ff_um {tt 0.0} mim_match_pct_um {tt 1.0}} table {}
+}
+
+proc unit_choice {limit} {
+    set unit [leymo::size::choose_unit sky130 [unit_tables] tt 64.0 64.0 0.0 0.0 0.5 $limit]
+    list [dict get $unit unit_side] [dict get $unit c1_units] [dict get $unit c2_units] \
+        [dict get $unit array_rows] [dict get $unit array_columns] \
+        [format %.6f [dict get $unit gain_sigma]] [format %.3f [dict get $unit array_um2]]
+}
+
+test size-unit-choice-hand {the unit of least array area at a gain sigma of 0.0013, by hand} -body {
+    unit_choice 0.0013
+} -result {2.25 6 6 3 4 0.001283 371.712}
+
+test size-unit-choice-past-limit {a limit just under the 2.25 um unit's sigma takes the 2 um unit} -body {
+    list [unit_choice 0.00129] [unit_choice 0.00128]
+} -result {{2.25 6 6 3 4 0.001283 371.712} {2.0 8 8 4 4 0.001250 384.944}}
+
+test size-unit-choice-none {a limit that no unit up to 20 um meets fails} -body {
+    leymo::size::choose_unit sky130 [unit_tables] tt 64.0 64.0 0.0 0.0 0.5 0.0002
+} -returnCodes error -result {size: sky130: no unit capacitor meets the gain mismatch target of 0.0002}
+
+test size-unit-choice-missing {tables without the MIM matching figure fail} -body {
+    set tables [unit_tables]
+    dict unset tables fact mim_match_pct_um
+    leymo::size::choose_unit sky130 $tables tt 64.0 64.0 0.0 0.0 0.5 0.0013
+} -returnCodes error -result {size: kit table has no fact mim_match_pct_um at tt}
 
 test size-sink-past-limit {a sink just too weak for the VOUT fall names its field} -body {
     # window 0.95..1.8 V, gain 0.85, 1 pF, 16 ns: 45.2 uA needed; 4 x 10 uA is short
@@ -214,6 +294,55 @@ test size-leakage-budget {the leakage check holds a shift just past the budget, 
         [leymo::size::within_budget 0.99 0.98 1.0]
 } -result {0 0 1}
 
+# Leakage at ff_hot of a stand-in head: S2a 8 um and S5 2 um leak 5e-8 A/um at the low end and 1e-11
+# at the high end, through 50 + 150 ohm and S1 (2 x 1300 ohm um over 5.2 um), 700 ohm in all. The
+# bootstrap's top plate sits at -0.3 + 2.05 V, so the 2 um MBP (10 kohm um) sees 0.05 V: 10 uA
+# more at the low end, across the 50 ohm source alone.
+#   low:  0.5 uA x 700 ohm = 0.35 mV, and 10 uA x 50 ohm = 0.5 mV; 10.5 uA, 0.85 mV
+#   high: 1e-4 uA x 700 ohm = 7e-5 mV
+#   N, clamped: 5e-8 x 8 um x 200 ohm = 0.08 mV low, 1.6e-5 mV high
+proc leakage_design {s5_width} {
+    dict create vdd 1.8 s1_width 5.2 cb_ff 100.0 \
+        spec {source_ohm 50 routing_ohm 150 clamp_ohm 200 leakage_budget_mv 1.0} \
+        limits {span_low -0.3 span_high 2.1} \
+        gates [dict create S2a {8 0 0.5} S5 [list $s5_width 0 0.5]] \
+        clocked {track_loads {top 0.0 gate 0.0 channel 0.0 level 2.05}} \
+        bootstrap {charge_p {2 0.15}}
+}
+
+proc leakage_tables {{edits {}}} {
+    synthetic_tables [concat {{table ron_pmos_ohm_um ff_hot} {0 10000 1.8 10000}} $edits]
+}
+
+proc leakage_figures {leak} {
+    lmap name {current_low_ua precharge_low_ua shift_low_mv current_high_ua shift_high_mv clamp_shift_low_mv clamp_shift_high_mv within_budget} {
+        format %.4g [dict get $leak $name]
+    }
+}
+
+test size-leakage-hand {leakage and shift of A at both span ends, by hand} -body {
+    leakage_figures [leymo::size::leakage [leakage_design 2] [leakage_tables]]
+} -result {10.5 10 0.85 0.0001 7e-05 0.08 1.6e-05 1}
+
+test size-leakage-past-budget {an S5 of 6.3 um shifts A by 1.0005 mV and misses the budget, 6.2 um by 0.997 mV meets it} -body {
+    # 0.5 mV + 5e-8 A/um x (8 + 6.3) um x 700 ohm, and the same with 6.2 um
+    lmap width {6.3 6.2} {
+        set leak [leymo::size::leakage [leakage_design $width] [leakage_tables]]
+        list [format %.4f [dict get $leak shift_low_mv]] [dict get $leak within_budget]
+    }
+} -result {{1.0005 0} {0.9970 1}}
+
+test size-leakage-high-end {a high end leaking 1.5e-7 A/um shifts A by 1.05 mV and misses the budget with the low end within it} -body {
+    set leak [leymo::size::leakage [leakage_design 2] [leakage_tables {{fact leak_nmos_long_a_um_high ff_hot} 1.5e-7}]]
+    list [format %.4f [dict get $leak shift_low_mv]] [format %.4f [dict get $leak shift_high_mv]] [dict get $leak within_budget]
+} -result {0.8500 1.0500 0}
+
+test size-leakage-missing {tables without the high-end leakage fail} -body {
+    set tables [leakage_tables]
+    dict unset tables fact leak_nmos_long_a_um_high
+    leymo::size::leakage [leakage_design 2] $tables
+} -returnCodes error -result {size: kit table has no fact leak_nmos_long_a_um_high at ff_hot}
+
 test size-missing-fact {a table without a needed fact fails} -body {
     set tables [synthetic_tables]
     dict unset tables fact follower_gain_peak
@@ -227,10 +356,40 @@ test size-nokit {a wrong kit name fails in one line and writes nothing} -body {
         [expr {[glob -nocomplain [file join $::test_root designs *]] eq $before}]
 } -result {1 1 1 1}
 
-test size-area-table {the area table adds up} -body {
-    set area [dict get [synthetic_design] area]
-    expr {abs([dict get $area array] + [dict get $area plates] + [dict get $area devices] + [dict get $area rings] - [dict get $area total]) < 1e-6}
-} -result 1
+# Area of a stand-in: a 1200 um2 array, a 14 um plate with 1 um of pitch extra (225 um2), a 4 x 0.5 um
+# NMOS of 5 fingers and a 1 x 3.5 um PMOS of 2 at (W + 1) (L + 1.5) each, 70 um2, times 2.5 (175 um2);
+# 1600 um2 inside, so 40 um a side and rings of 2 um: 4 x 42 x 2 + 48 x 2 = 432 um2
+proc area_elements {} {
+    list [leymo::netlist::element MN1 nmos {d g s b} 4 0.5 5] [leymo::netlist::element MP1 pmos {d g s b} 1 3.5 2] \
+        [leymo::netlist::element C1 mim {a b} 10 10 4]
+}
+
+test size-area-table {the area table of a stand-in head, by hand} -body {
+    set area [leymo::size::area_table 1200 {14 14} [area_elements] 1.0 2.5 2.0]
+    lmap part {array plates devices rings total} {format %.3f [dict get $area $part]}
+} -result {1200.000 225.000 175.000 432.000 2032.000}
+
+test size-area-table-mos {the same without a C3 plate} -body {
+    # 1375 um2 inside: 4 x (37.081 + 2) x 2 + 96 = 408.648 um2
+    set area [leymo::size::area_table 1200 {} [area_elements] 1.0 2.5 2.0]
+    lmap part {plates rings total} {format %.3f [dict get $area $part]}
+} -result {0.000 408.648 1783.648}
+
+test size-area-kit {the sizing's area takes the SKY130 pitch extra 1.27 um, device factor 2.4 and ring 1.2 um} -body {
+    set design $::default_design
+    set side [lindex [dict get $design c3_plate] 0]
+    set area [dict get $design area]
+    set sum 0
+    foreach element [concat [leymo::netlist::head_elements $design] [leymo::netlist::amp_elements $design]] {
+        if {[dict get $element kind] ne "mim"} {
+            set sum [expr {$sum + [dict get $element multiplier] * ([dict get $element width] + 1.0) * ([dict get $element length] + 1.5)}]
+        }
+    }
+    set inner [expr {[dict get $area array] + [dict get $area plates] + [dict get $area devices]}]
+    list [expr {abs([dict get $area plates] - ($side + 1.27) ** 2) < 1e-6}] \
+        [expr {abs([dict get $area devices] - 2.4 * $sum) < 1e-6}] \
+        [expr {abs([dict get $area rings] - (4.0 * (sqrt($inner) + 1.2) * 1.2 + 48 * 1.2)) < 1e-6}]
+} -result {1 1 1}
 
 test size-sg13g2-ktc-hand {the SG13G2 C3 against kT / C3 / g^2 at 125 C, worked out here} -body {
     set design [leymo::size::run sg13g2]
@@ -241,13 +400,25 @@ test size-sg13g2-ktc-hand {the SG13G2 C3 against kT / C3 / g^2 at 125 C, worked 
     expr {abs([dict get $design c3_ff] - $hand) / $hand < 0.002 ? "ok" : "C3 [dict get $design c3_ff] fF, hand $hand fF"}
 } -result ok
 
-test size-sg13g2-noise-prediction {the predicted noise at ff_hot is sqrt(kT/C3)/g with that corner's MIM density} -body {
-    set design [leymo::size::run sg13g2]
-    set c3 [dict get $design predictions ff_hot c3_ff]
-    set hand [expr {sqrt(5.4971e-21 / ($c3 * 1e-15)) / [dict get $design gain] * 1e3}]
-    set noise [dict get $design predictions ff_hot noise_mv]
-    expr {abs($noise - $hand) / $hand < 0.002 && $noise <= 0.7 * 0.5 * 1.001 ? "ok" : "noise $noise mV, hand $hand mV"}
-} -result ok
+# Predictions at ff_hot (125 C) of a stand-in design: Ron 1300 ohm um at the top of the span over
+# S1a and S1b of 5.2 um, with 50 + 50 ohm of source and routing: 600 ohm on C1 + CpA = 150 fF, 90 ps,
+# 1.7684 GHz. C3 a 10 um plate at 1.8 fF/um2 and 0.2 fF/um: 188 fF, or 8 MOS fingers of 5 x 2 um at
+# 7.5 fF/um2: 600 fF. Noise sqrt(k 398.15 K / C3) / 0.5: 0.34199 mV and 0.19143 mV.
+proc prediction_design {c3} {
+    dict merge [dict create spec {source_ohm 50 routing_ohm 50} \
+        limits {span_low -0.3 span_high 2.1 corners {{name ff_hot temp 125}}} \
+        s1_width 5.2 c1_ff 100.0 cpa_ff 50.0 gain 0.5] $c3
+}
+
+test size-prediction-hand {bandwidth, C3 and sampled noise at ff_hot with a MIM plate, by hand} -body {
+    set values [leymo::size::predict [prediction_design {c3_plate {10 10}}] [synthetic_tables] ff_hot]
+    list [format %.4f [dict get $values bw_ghz]] [format %.1f [dict get $values c3_ff]] [format %.5f [dict get $values noise_mv]]
+} -result {1.7684 188.0 0.34199}
+
+test size-prediction-mos {the same with C3 a MOS capacitor, at that corner's density} -body {
+    set values [leymo::size::predict [prediction_design {c3_mos {5 2 8}}] [synthetic_tables] ff_hot]
+    list [format %.1f [dict get $values c3_ff]] [format %.5f [dict get $values noise_mv]]
+} -result {600.0 0.19143}
 
 # Clocked timing
 
@@ -441,8 +612,6 @@ test size-budget-problems-missing {budget problems without a pending file fail} 
     leymo::size::budget_problems [met_design] [file join $rows_folder absent]
 } -returnCodes error -match glob -result {size: cannot read *absent}
 
-cleanupTests
-
 test size-budget-share-gate-stress {GS at its highest corner against the window's bottom plus 1.1 VDD} -body {
     set limit [dict get $::kit_design clocked share_gate_limit_v]
     set at [met_design [list {clocked rises ff_hot share boost_v} [expr {$limit - 1.8}]]]
@@ -461,7 +630,149 @@ test size-share-gate-measured {a measured GS takes the place of the predicted on
         [expr {[dict get $low share_tau_ns] > [dict get $high share_tau_ns]}]
 } -result {3.30 1 1 1}
 
-test size-share-gate-measured-off {a measured GS that leaves S2a off at the top of the window fails the share budget} -body {
+test size-share-gate-measured-off {a measured GS that leaves S2a off in the window fails the share budget and names the switch} -body {
+    # 1.9 V on the gate at tt: 1.9 - 1.12 - 0.749 = 0.031 V over the threshold at 1.12 V
     set design [synthetic_design {} {measured_gs_v 1.9}]
-    list [dict get $design share_settled] [lindex [lsearch -inline -index 0 [leymo::size::budgets $design] share_settling] 1]
-} -result {0 {a switch off}}
+    list [dict get $design share_settled] [dict get $design share_tau_ns] [lindex [dict get $design share_off] 3] \
+        [lindex [lsearch -inline -index 0 [leymo::size::budgets $design] share_settling] 1] \
+        [string match "*a share switch is off at tt with the path at 1.120 V (7 tau NOT MET)*" [leymo::size::report $design]]
+} -result {0 Inf {size: share switch off at tt with its node at 1.120 V: gate 1.900 V leaves 0.031 V over the 0.749 V threshold, 0.05 V needed, and there is no PMOS} {a switch off} 1}
+
+# Share time constant of a stand-in path: threshold 0.5 V and boosted Ron 1000 ohm um at 1.0 V of drive
+# everywhere, PMOS 2000 ohm um, gate at 3.0 V, window 1.0 V to 1.5 V. At the top of the window the
+# NMOS have 1.0 V of overdrive: S2a 2 um at 0.3 um 1000 ohm, S2b and S4 each 2 um NMOS (500 ohm)
+# beside 4 um PMOS (500 ohm), 250 ohm. 1500 ohm on 100 fF in series: 0.150 ns.
+proc share_tables {{ron_tt 1000} {ron_ff 1000}} {
+    set tables [dict create fact {} table {}]
+    foreach {corner ron} [list tt $ron_tt ff_hot $ron_ff] {
+        dict set tables fact boost_drive_v $corner 1.5
+        dict set tables table vth_nmos_v $corner {0 0.5 1.8 0.5}
+        dict set tables table ron_boost_ohm_um $corner [list -0.3 $ron 2.1 $ron]
+        dict set tables table ron_pmos_ohm_um $corner {0 2000 1.8 2000}
+    }
+    return $tables
+}
+set share_gates {S2a {2 0 0.3} S2b {2 4 0.15} S4 {2 4 0.15}}
+
+proc share_tau {tables corners gate} {
+    lassign [leymo::size::share_time_constant $tables $corners $::share_gates 1.0 1.5 $gate 1.8 0.15 100.0] tau worst off
+    if {$tau != Inf} {
+        set tau [format %.4f $tau]
+    }
+    list $tau $worst $off
+}
+
+test size-share-tau-hand {the share time constant at the top of the window, by hand} -body {
+    share_tau [share_tables] tt 3.0
+} -result {0.1500 {tt 1.5} {}}
+
+test size-share-tau-worst-corner {the worst corner in either order: 1200 ohm um at ff_hot gives 0.1745 ns, then at tt} -body {
+    # 1200 ohm um: S2a 1200 ohm, S2b and S4 each 600 ohm beside 500 ohm, 3000 / 11 ohm: 1745.45 ohm
+    list [share_tau [share_tables 1000 1200] {tt ff_hot} 3.0] [share_tau [share_tables 1200 1000] {tt ff_hot} 3.0]
+} -result {{0.1745 {ff_hot 1.5} {}} {0.1745 {tt 1.5} {}}}
+
+test size-share-tau-off {a gate at 1.98 V leaves S2a off from 1.45 V up: no time constant, the first such point named} -body {
+    share_tau [share_tables] tt 1.98
+} -result {Inf {tt 1.45} {S2a tt 1.45 {size: share switch off at tt with its node at 1.450 V: gate 1.980 V leaves 0.030 V over the 0.500 V threshold, 0.05 V needed, and there is no PMOS}}}
+
+test size-share-tau-table-error {an error other than a switch that is off stops the share time constant} -body {
+    set tables [share_tables]
+    dict set tables table vth_nmos_v tt {0 0.5 1.4 0.5}
+    share_tau $tables tt 3.0
+} -returnCodes error -result {size: 1.450 V lies outside table vth_nmos_v at tt (0 V to 1.4 V)}
+
+test size-share-settling-limit {share settles with 7 tau 0.5 ps inside the share phase, not 0.5 ps past it} -body {
+    # GS fixed by measurement, so that the share phase moves only the budget
+    set tau [dict get [synthetic_design {} {measured_gs_v 3.3}] share_tau_ns]
+    lmap offset {0.5 -0.5} {
+        set design [synthetic_design {} [list measured_gs_v 3.3 measured_share_ps [expr {7.0 * $tau * 1e3 + $offset}]]]
+        list [expr {[dict get $design share_tau_ns] == $tau}] [dict get $design share_settled] \
+            [lindex [lsearch -inline -index 0 [leymo::size::budgets $design] share_settling] 3]
+    }
+} -result {{1 1 1} {1 0 0}}
+
+# Bootstrap sizes
+
+test size-foldable-below {a width folded at or below a given width on the 5 nm grid, in fingers of 2.5 um at most} -body {
+    # 12 um: five fingers of 2.4 um; 11.99 um: five of 2.395; 5 um: two of 2.5; 5.001 um: three of 1.665
+    lmap width {12 11.99 5 5.001 0.42} {leymo::size::foldable_below sky130 $width}
+} -result {12.0 11.975 5.0 4.995 0.42}
+
+test size-foldable-whole {a whole-micron width folds as its decimal does} -body {
+    # 12 um: five fingers of 2.4 um, not of 2 um
+    lmap width {12 12.0 5 10} {leymo::size::foldable sky130 $width}
+} -result {12.0 12.0 5.0 10.0}
+
+proc widest_device {design key} {
+    set widest 0
+    dict for {name size} [dict get $design $key] {
+        set widest [expr {max($widest, [lindex $size 0])}]
+    }
+    return $widest
+}
+
+test size-bootstrap-widest {no bootstrap device passes its widest: 12 um reached, 11.99 um held at 11.975 um, 5 um reached by both} -body {
+    lmap widest {12 11.99 5} {
+        set design [synthetic_design {} [list share_bootstrap_widest $widest bootstrap_widest $widest]]
+        list [widest_device $design share_bootstrap] [widest_device $design bootstrap]
+    }
+} -result {{12.0 12.0} {11.975 11.975} {5.0 5.0}}
+
+test size-bootstrap-widest-apart {the track and share bootstraps each keep to their own widest} -body {
+    set design [synthetic_design {} {share_bootstrap_widest 8 bootstrap_widest 11.99}]
+    list [widest_device $design share_bootstrap] [widest_device $design bootstrap]
+} -result {8.0 11.975}
+
+# C3 as a MOS capacitor
+
+test size-moscap-fingers {fingers of 5 x 2 um at the least density, 7.4 fF/um2 at ss_cold: 10 for 740 fF, 11 for 740.5 fF} -body {
+    set tables [synthetic_tables]
+    list [leymo::size::mos_capacitor $capacitor_spec $tables {tt ff_hot ss_cold} 740] \
+        [leymo::size::mos_capacitor $capacitor_spec $tables {tt ff_hot ss_cold} 740.5]
+} -result {{5 2 10} {5 2 11}}
+
+test size-moscap-swapped {the least density in the other order of the corners, 7.2 fF/um2 at tt} -body {
+    set tables [synthetic_tables {{fact moscap_ff_um2 tt} 7.2 {fact moscap_ff_um2 ss_cold} 7.6}]
+    list [leymo::size::mos_capacitor $capacitor_spec $tables {tt ff_hot ss_cold} 720] \
+        [leymo::size::mos_capacitor $capacitor_spec $tables {tt ff_hot ss_cold} 720.5]
+} -result {{5 2 10} {5 2 11}}
+
+test size-moscap-missing {tables without the MOS capacitor density fail} -body {
+    set tables [synthetic_tables]
+    dict unset tables fact moscap_ff_um2
+    leymo::size::mos_capacitor $capacitor_spec $tables {tt ff_hot ss_cold} 740
+} -returnCodes error -result {size: kit table has no fact moscap_ff_um2 at tt}
+
+test size-moscap-sizing {a C3 drawn as a MOS capacitor holds the sized C3 at the least density, with no plate} -body {
+    # 74 fF a finger at ss_cold; each corner's C3 at its own density
+    set design [synthetic_design {} {c3_moscap 1}]
+    lassign [dict get $design c3_mos] width length fingers
+    list $width $length [expr {$fingers * 74.0 >= [dict get $design c3_ff] && ($fingers - 1) * 74.0 < [dict get $design c3_ff]}] \
+        [dict exists $design c3_plate] [dict get $design area plates] \
+        [format %.1f [expr {[dict get $design predictions ff_hot c3_ff] - 75.0 * $fingers}]]
+} -result {5 2 1 0 0 0.0}
+
+# Tables that stop short of the span
+
+test size-table-extreme {the greatest and least over a range, ends interpolated, in both orders} -body {
+    set tables [dict create table {name {tt {-0.3 5 0.9 9 2.1 1}} other {tt {-0.3 1 0.9 -3 2.1 5}}}]
+    list [leymo::size::table_extreme $tables name tt 0 2.1 max] [leymo::size::table_extreme $tables name tt 0.3 2.1 min] \
+        [leymo::size::table_extreme $tables name tt -0.3 0.3 max] \
+        [leymo::size::table_extreme $tables other tt 0 2.1 min] [leymo::size::table_extreme $tables other tt -0.3 0.3 max]
+} -result {9 1 7.0 -3 1}
+
+test size-table-extreme-outside {a span end just past either end of the table fails and names the table} -body {
+    set tables [dict create table {name {tt {-0.3 5 0.9 9 2.1 1}}}]
+    list [catch {leymo::size::table_extreme $tables name tt -0.301 2.1 max} message] $message \
+        [catch {leymo::size::table_extreme $tables name tt -0.3 2.101 max} message] $message
+} -result {1 {size: -0.301 V lies outside table name at tt (-0.3 V to 2.1 V)} 1 {size: 2.101 V lies outside table name at tt (-0.3 V to 2.1 V)}}
+
+test size-table-short-of-span {a junction table that stops at 2.0 V fails the sizing with the span at 2.1 V} -body {
+    synthetic_design {{table cj_nmos_ff_um ss_cold} {-0.3 1.3 0.9 1.1 2.0 0.9}}
+} -returnCodes error -result {size: 2.100 V lies outside table cj_nmos_ff_um at ss_cold (-0.3 V to 2.0 V)}
+
+test size-table-short-of-window {a threshold table that stops at 1.79 V fails the sizing with the window at 1.8 V} -body {
+    synthetic_design {{table vth_nmos_v tt} {0 0.45 0.9 0.7 1.79 0.9}}
+} -returnCodes error -result {size: 1.800 V lies outside table vth_nmos_v at tt (0 V to 1.79 V)}
+
+cleanupTests

@@ -30,31 +30,34 @@ proc leymo::size::fact {tables name corner} {
 
 # Largest or least of a table over a range of x
 proc leymo::size::table_extreme {tables name corner low high which} {
-    if {![dict exists $tables table $name $corner]} {
-        error "size: kit table has no table $name at $corner"
-    }
-    set points [dict get $tables table $name $corner]
     set values {}
-    foreach {x y} $points {
+    foreach end [list $low $high] {
+        lappend values [table_at $tables $name $corner $end]
+    }
+    foreach {x y} [dict get $tables table $name $corner] {
         if {$x >= $low - 1e-9 && $x <= $high + 1e-9} {
             lappend values $y
         }
     }
-    foreach end [list $low $high] {
-        if {![catch {interpolate $points $end} value]} {
-            lappend values $value
-        }
-    }
-    set best ""
+    set best [lindex $values 0]
     foreach y $values {
-        if {$best eq "" || ($which eq "max" && $y > $best) || ($which eq "min" && $y < $best)} {
+        if {($which eq "max" && $y > $best) || ($which eq "min" && $y < $best)} {
             set best $y
         }
     }
-    if {$best eq ""} {
-        error "size: table $name at $corner has no point between $low and $high"
-    }
     return $best
+}
+
+# Table value at x, which must lie inside the table
+proc leymo::size::table_at {tables name corner x} {
+    if {![dict exists $tables table $name $corner]} {
+        error "size: kit table has no table $name at $corner"
+    }
+    set points [dict get $tables table $name $corner]
+    if {[catch {interpolate $points $x} value]} {
+        error "size: [format %.3f $x] V lies outside table $name at $corner ([lindex $points 0] V to [lindex $points end-1] V)"
+    }
+    return $value
 }
 
 proc leymo::size::interpolate {points x} {
@@ -123,7 +126,6 @@ proc leymo::size::square_side {tables corners capacitance grid minimum} {
 
 # A second pass follows when the track phase leaves too little time to settle at the row's bandwidth
 proc leymo::size::size {spec limits tables {bandwidth_target ""} {round 0}} {
-    variable boltzmann
     variable pi
     set kit [dict get $spec kit]
     set vdd [dict get $spec vdd]
@@ -324,29 +326,15 @@ proc leymo::size::size {spec limits tables {bandwidth_target ""} {round 0}} {
     set capacitance_a [expr {$c1_real + $cpa}]
     set capacitance_b [expr {$c2_real + $cpb + $c3_ff}]
     set series_ff [expr {$capacitance_a * $capacitance_b / ($capacitance_a + $capacitance_b)}]
-    set share_tau_ns 0
-    set share_worst ""
-    foreach corner $corners {
-        for {set step 0} {$step <= 10} {incr step} {
-            set level [expr {$window_low + ($window_high - $window_low) * $step / 10.0}]
-            set path 0
-            foreach name {S2a S2b S4} {
-                lassign [dict get $gates $name] wn wp length
-                set path [expr {$path + [share_switch_ohm $tables $corner $level $share_gate_v $vdd $wn $wp $length $lmin]}]
-            }
-            set tau [expr {$path * $series_ff * 1e-15 * 1e9}]
-            if {$tau > $share_tau_ns} {
-                set share_tau_ns $tau
-                set share_worst [list $corner $level]
-            }
-        }
-    }
+    lassign [share_time_constant $tables $corners $gates $window_low $window_high $share_gate_v $vdd $lmin $series_ff] \
+        share_tau_ns share_worst share_off
     dict set design share_gate_v $share_gate_v
     dict set design share_gate_predicted_v $share_gate_predicted
     dict set design share_tau_ns $share_tau_ns
     dict set design share_worst $share_worst
+    dict set design share_off $share_off
     dict set design share_ns $share_ns
-    dict set design share_settled [expr {7.0 * $share_tau_ns <= $share_ns}]
+    dict set design share_settled [expr {$share_off eq "" && 7.0 * $share_tau_ns <= $share_ns}]
 
     # follower
     set fingers [expr {int([dict get $spec follower_fingers])}]
@@ -361,18 +349,7 @@ proc leymo::size::size {spec limits tables {bandwidth_target ""} {round 0}} {
     # predictions at every corner
     set predictions [dict create]
     foreach corner $corners {
-        set ron [table_extreme $tables ron_boost_ohm_um $corner $span_low $span_high max]
-        set tau [expr {($source_ohm + 2.0 * $ron / $s1_width) * ($c1_real + $cpa) * 1e-15}]
-        dict set predictions $corner bw_ghz [expr {1.0 / (2.0 * $pi * $tau) / 1e9}]
-        set corner_temp [expr {[dict get [leymo::spec::corner $limits $corner] temp] + 273.15}]
-        if {[dict exists $design c3_mos]} {
-            lassign [dict get $design c3_mos] width length fingers
-            set c3_corner [expr {[fact $tables moscap_ff_um2 $corner] * $width * $length * $fingers}]
-        } else {
-            set c3_corner [mim_ff $tables $corner {*}[dict get $design c3_plate]]
-        }
-        dict set predictions $corner c3_ff $c3_corner
-        dict set predictions $corner noise_mv [expr {sqrt($boltzmann * $corner_temp / ($c3_corner * 1e-15)) / $gain * 1e3}]
+        dict set predictions $corner [predict $design $tables $corner]
     }
     dict set design predictions $predictions
 
@@ -391,6 +368,67 @@ proc leymo::size::size {spec limits tables {bandwidth_target ""} {round 0}} {
         return [size $spec $limits $tables $tracking [expr {$round + 1}]]
     }
     return $design
+}
+
+# Worst time constant of the share path S2a, S2b and S4 over the corners and eleven levels of the
+# window: {tau ns, {corner level}, off}. A switch that is off there leaves no time constant, so tau
+# is Inf and off holds the first such switch with its message.
+proc leymo::size::share_time_constant {tables corners gates window_low window_high gate vdd lmin series_ff} {
+    set worst 0
+    set where ""
+    set off ""
+    foreach corner $corners {
+        for {set step 0} {$step <= 10} {incr step} {
+            set level [expr {$window_low + ($window_high - $window_low) * $step / 10.0}]
+            set path 0
+            foreach name {S2a S2b S4} {
+                lassign [dict get $gates $name] wn wp length
+                if {[catch {share_switch_ohm $tables $corner $level $gate $vdd $wn $wp $length $lmin} ohm options]} {
+                    if {[dict get $options -errorcode] ne {LEYMO SWITCH_OFF}} {
+                        return -options $options $ohm
+                    }
+                    if {$off eq ""} {
+                        set off [list $name $corner $level $ohm]
+                    }
+                    set path Inf
+                    break
+                }
+                set path [expr {$path + $ohm}]
+            }
+            if {$path == Inf} {
+                continue
+            }
+            set tau [expr {$path * $series_ff * 1e-15 * 1e9}]
+            if {$tau > $worst} {
+                set worst $tau
+                set where [list $corner $level]
+            }
+        }
+    }
+    if {$off ne ""} {
+        return [list Inf [lrange $off 1 2] $off]
+    }
+    return [list $worst $where ""]
+}
+
+# Track bandwidth, C3 and sampled noise at one corner, for the sized design
+proc leymo::size::predict {design tables corner} {
+    variable boltzmann
+    variable pi
+    set spec [dict get $design spec]
+    set limits [dict get $design limits]
+    set source_ohm [expr {[dict get $spec source_ohm] + [dict get $spec routing_ohm]}]
+    set ron [table_extreme $tables ron_boost_ohm_um $corner [dict get $limits span_low] [dict get $limits span_high] max]
+    set tau [expr {($source_ohm + 2.0 * $ron / [dict get $design s1_width]) * ([dict get $design c1_ff] + [dict get $design cpa_ff]) * 1e-15}]
+    set temperature [expr {[dict get [leymo::spec::corner $limits $corner] temp] + 273.15}]
+    if {[dict exists $design c3_mos]} {
+        lassign [dict get $design c3_mos] width length fingers
+        set c3 [expr {[fact $tables moscap_ff_um2 $corner] * $width * $length * $fingers}]
+    } else {
+        set c3 [mim_ff $tables $corner {*}[dict get $design c3_plate]]
+    }
+    return [dict create bw_ghz [expr {1.0 / (2.0 * $pi * $tau) / 1e9}] c3_ff $c3 \
+        noise_mv [expr {sqrt($boltzmann * $temperature / ($c3 * 1e-15)) / [dict get $design gain] * 1e3}]]
 }
 
 # MOS capacitor of equal fingers: {finger width, length, fingers}, at the lowest density of the corners
@@ -509,10 +547,10 @@ proc leymo::size::clocked_timing {design spec limits tables corners} {
 
         set track [leymo::timing::size_bootstrap $tables $slow $vdd $span_high $drive $fraction 0 \
             [expr {$margin * $third * $track_ps}] $track_gate_um $track_routing $wmin $grid $cj_n $cj_p \
-            $precharge_ps $turn_off $track_edge $track_cost [dict get $spec bootstrap_widest]]
+            $precharge_ps $turn_off $track_edge $track_cost [foldable_below $kit [dict get $spec bootstrap_widest]]]
         set share [leymo::timing::size_bootstrap $tables $slow $vdd $vdd $drive $fraction \
             [dict get $spec share_bootstrap_ratio] [expr {$margin * $third * $share_ps}] $share_gate_um $share_routing $wmin $grid $cj_n $cj_p \
-            $share_precharge_ps $turn_off $share_edge $share_cost [dict get $spec share_bootstrap_widest]]
+            $share_precharge_ps $turn_off $share_edge $share_cost [foldable_below $kit [dict get $spec share_bootstrap_widest]]]
         set track_widths [dict get $track widths]
         set share_widths [dict get $share widths]
     }
@@ -564,7 +602,17 @@ proc leymo::size::foldable {kit width} {
     set most [leymo::layout::finger_max $kit]
     set steps [expr {1.0 / [leymo::kit::get $kit device_grid]}]
     set count [expr {max(1, int(ceil($width / $most - 1e-9)))}]
-    set finger [expr {ceil($width / $count * $steps - 1e-6) / $steps}]
+    set finger [expr {ceil(double($width) / $count * $steps - 1e-6) / $steps}]
+    return [expr {round($count * $finger * 1000.0) / 1000.0}]
+}
+
+# Width at or below the given width that folds into equal fingers on the kit's grid. The bootstrap
+# sizing folds its widths upwards, so its widest is folded down first, to keep every device within it.
+proc leymo::size::foldable_below {kit width} {
+    set most [leymo::layout::finger_max $kit]
+    set steps [expr {1.0 / [leymo::kit::get $kit device_grid]}]
+    set count [expr {max(1, int(ceil($width / $most - 1e-9)))}]
+    set finger [expr {floor(double($width) / $count * $steps + 1e-6) / $steps}]
     return [expr {round($count * $finger * 1000.0) / 1000.0}]
 }
 
@@ -620,33 +668,38 @@ proc leymo::size::pmos_capacitor {spec tables corners capacitance} {
 }
 
 # On-resistance of a share switch at a node voltage: an NMOS on the boosted share gate, scaled from the
-# boosted-switch table by its overdrive, in parallel with a PMOS on VSS where there is one
+# boosted-switch table by its overdrive, in parallel with a PMOS on VSS where there is one. A switch
+# that conducts nowhere fails with the error code LEYMO SWITCH_OFF.
 proc leymo::size::share_switch_ohm {tables corner level gate vdd width_n width_p length lmin} {
-    set threshold [interpolate [dict get $tables table vth_nmos_v $corner] [clamp_level $tables vth_nmos_v $corner $level]]
-    set boosted [interpolate [dict get $tables table ron_boost_ohm_um $corner] $level]
+    set threshold [table_at $tables vth_nmos_v $corner $level]
+    set boosted [table_at $tables ron_boost_ohm_um $corner $level]
     set drive [expr {[fact $tables boost_drive_v $corner] - $threshold}]
+    if {$drive <= 0.05} {
+        error "size: boost_drive_v at $corner lies [format %.3f $drive] V above the threshold at [format %.3f $level] V, too little to scale ron_boost_ohm_um"
+    }
     set overdrive [expr {$gate - $level - $threshold}]
     set conductance 0.0
-    if {$overdrive > 0.05 && $drive > 0.05} {
+    if {$width_n > 0 && $overdrive > 0.05} {
         set conductance [expr {$width_n / ($boosted * $drive / $overdrive * $length / $lmin)}]
     }
     if {$width_p > 0} {
-        set pmos [interpolate [dict get $tables table ron_pmos_ohm_um $corner] [clamp_level $tables ron_pmos_ohm_um $corner $level]]
+        set pmos [table_at $tables ron_pmos_ohm_um $corner $level]
         set conductance [expr {$conductance + double($width_p) / $pmos}]
     }
     if {$conductance <= 0} {
-        return 1e12
+        set reason [expr {$width_n > 0 \
+            ? "gate [format %.3f $gate] V leaves [format %.3f $overdrive] V over the [format %.3f $threshold] V threshold, 0.05 V needed, and there is no PMOS" \
+            : "it has no width"}]
+        return -code error -errorcode {LEYMO SWITCH_OFF} \
+            "size: share switch off at $corner with its node at [format %.3f $level] V: $reason"
     }
     return [expr {1.0 / $conductance}]
 }
 
-proc leymo::size::clamp_level {tables name corner level} {
-    set points [dict get $tables table $name $corner]
-    return [expr {min(max($level, [lindex $points 0]), [lindex $points end-1])}]
-}
-
 # Unit size for the least array area at the required matching
 proc leymo::size::choose_unit {kit tables corners c1_ff c2_ff cpa cpb gain limit} {
+    # mim_match_pct_um is the sigma of the difference of a pair of plates, taken here as the sigma
+    # of one unit. That overstates the gain sigma by sqrt(2), which we keep on the safe side.
     set coefficient [fact $tables mim_match_pct_um tt]
     set minimum [leymo::kit::get $kit mim_min_side]
     set extra [leymo::kit::get $kit mim_pitch_extra]
@@ -752,15 +805,24 @@ proc leymo::size::within_budget {shift_low shift_high budget} {
 # Area table, um2
 proc leymo::size::area {design tables} {
     set kit [dict get $design kit]
-    set extra [leymo::kit::get $kit mim_pitch_extra]
-    set array_um2 [dict get $design array_um2]
-    set plates 0
+    set plate {}
     if {[dict exists $design c3_plate]} {
-        lassign [dict get $design c3_plate] width length
+        set plate [dict get $design c3_plate]
+    }
+    set elements [concat [leymo::netlist::head_elements $design] [leymo::netlist::amp_elements $design]]
+    return [area_table [dict get $design array_um2] $plate $elements [leymo::kit::get $kit mim_pitch_extra] \
+        [leymo::kit::get $kit device_area_factor] [leymo::kit::get $kit ring_width]]
+}
+
+# Area parts from the array, the C3 plate and the element records
+proc leymo::size::area_table {array_um2 plate elements extra factor ring_width} {
+    set plates 0
+    if {$plate ne ""} {
+        lassign $plate width length
         set plates [expr {($width + $extra) * ($length + $extra)}]
     }
     set devices 0
-    foreach element [concat [leymo::netlist::head_elements $design] [leymo::netlist::amp_elements $design]] {
+    foreach element $elements {
         if {[dict get $element kind] eq "mim"} {
             continue
         }
@@ -768,9 +830,8 @@ proc leymo::size::area {design tables} {
         set length [dict get $element length]
         set devices [expr {$devices + [dict get $element multiplier] * ($width + 1.0) * ($length + 1.5)}]
     }
-    set devices [expr {$devices * [leymo::kit::get $kit device_area_factor]}]
+    set devices [expr {$devices * $factor}]
     set inner [expr {$array_um2 + $plates + $devices}]
-    set ring_width [leymo::kit::get $kit ring_width]
     set side [expr {sqrt($inner)}]
     set rings [expr {4.0 * ($side + $ring_width) * $ring_width + 4.0 * 12.0 * $ring_width}]
     return [dict create array $array_um2 plates $plates devices $devices rings $rings total [expr {$inner + $rings}]]
@@ -813,8 +874,8 @@ proc leymo::size::report {design} {
     lappend lines [format "%-34s %.2f um / %.2f um" "S1a and S1b width / length" [dict get $design s1_width] [dict get $design s1_length]]
     lappend lines [format "%-34s %.2f GHz (row %.2f GHz, tracking %.2f GHz)" "bandwidth target" \
         [dict get $design bandwidth_target_ghz] [dict get $design bandwidth_row_target_ghz] [dict get $design bandwidth_tracking_ghz]]
-    if {[dict get $design share_tau_ns] > 1e3} {
-        lassign [dict get $design share_worst] corner level
+    if {[dict get $design share_off] ne ""} {
+        lassign [dict get $design share_off] name corner level
         lappend lines [format "%-34s a share switch is off at %s with the path at %.3f V (7 tau NOT MET)" \
             "share time constant, worst" $corner $level]
     } else {
@@ -958,7 +1019,7 @@ proc leymo::size::budgets {design} {
     }
     lappend result [list share_gate_stress [format "%.3f V at %s" $highest $where] \
         [format "%.3f V" [dict get $clocked share_gate_limit_v]] [expr {$highest <= [dict get $clocked share_gate_limit_v]}]]
-    set tau [expr {[dict get $design share_tau_ns] > 1e3 ? "a switch off" : [format "7 x %.3f ns" [dict get $design share_tau_ns]]}]
+    set tau [expr {[dict get $design share_off] ne "" ? "a switch off" : [format "7 x %.3f ns" [dict get $design share_tau_ns]]}]
     lappend result [list share_settling $tau \
         [format "%.3f ns" [dict get $design share_ns]] [dict get $design share_settled]]
     set leak [dict get $design leakage]
