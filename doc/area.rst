@@ -37,9 +37,13 @@ bootstraps and the routing channels hold six to seven tracks in each row.
 Attempts
 --------
 
-Each attempt changes the design numbers of ``specs/head.tcl`` in a copy of the tree, reruns the sizing,
-the netlists and the Magic layout (``make sg13g2``), and reads the bounding box from Magic's log. The
-first four used the plan's wiring allowances. The fifth is the committed design.
+Each attempt changes the design numbers of ``specs/head.tcl`` of commit "SG13G2 head: layout branch of
+the writer ...", reruns the sizing, the netlists and the Magic layout (``make sg13g2``), and reads the
+bounding box from Magic's log. Attempts 0 to 4 use the plan's wiring allowances, and attempts 0 to 3
+the 20 um follower with its facts from the kit tables of the commit before. Attempt 5 is that commit as
+it stands. Each of attempts 0 to 4 is kept as a patch against
+the commit in ``studies/area``, and ``studies/area/run.sh`` applies them to copies of the commit, runs
+``make sg13g2`` in each and prints Magic's bounding box with the sizing.
 
 .. list-table::
    :header-rows: 1
@@ -73,6 +77,11 @@ first four used the plan's wiring allowances. The fifth is the committed design.
        48 fF, 170 ohm in the track path); a back to 0.6; C3 as an NMOS capacitor; 40 um follower
      - g 0.343, C1 23.5 fF, C2 23.5 fF, C3 382 fF, Cb 675 fF, S1 3.82 um
      - 2,800 um2 (28.4 x 98.7 um); 2,807.7 um2 in sign-off
+
+The attempts were first measured in a copy of the tree, ahead of that commit. Rerun from the patches
+with ``studies/area/run.sh`` at this release, every bounding box and sizing figure of the table came
+out the same, and so did the split of attempt 0 in Magic's log. Sign-off was not rerun for them, so the
+3,904.8 um2 of attempt 0 and the 2,807.7 um2 of attempt 5 are the sign-off runs of that time.
 
 Attempt 4 came within 0.4% of the limit, but it rested on wiring allowances that the extracted layout
 does not bear out. With the measured wiring, CpB alone (45 fF on B and 18 fF on N, besides the junctions)
@@ -114,6 +123,47 @@ where the best-scored plan was 4,521.8 um2.
 The offset of V3 fed back into VBIAS widened the SG13G2 margin, which changed the unit of C1 and C2
 and took the head to 3,296.7 um2, and the share bootstrap's PMOS lift to 3,319.5 um2 (Transfer of the
 heads). SKY130 is at 3,937.4 um2 with S2a at 8 um.
+
+Area table against the layout
+-----------------------------
+
+``bin/leymo area KIT`` reads the GDS of the head and sets every part of the sizing's area table against
+it. The array is the bounding box of the MIM units and the plates that of the other MIM shapes (0 um2
+where C3 is a MOS capacitor, as on SG13G2). The devices are the bounding box of the device rows. The
+rings are the outer tap ring, counted from the cell edge to the inner edge of its tap, and the N-well
+ring around S1a, counted as its well frame. SG13G2 draws its taps on Activ with the devices, so a tap
+there is Activ under pSD outside the N-well, or Activ in the N-well without pSD, as in the guard-ring
+check. A part that cannot be found (no MIM, no device shape, no closed tap ring around the devices and
+the MIM) stops the check with a one-line error that names the part and what is missing.
+
+The rings and the whole bounding box must each be within 15% of the table either way. The array, the
+plates and the devices are printed but not held. The check was run with both layouts built by
+``make sky130 sg13g2`` on the tree of commit "C2-removed fault listed as a miss on SKY130, ...".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - SKY130 table, um2
+     - SKY130 layout, um2
+     - SG13G2 table, um2
+     - SG13G2 layout, um2
+   * - rings
+     - 350.1
+     - 184.8 (-47.2%, not met)
+     - 330.3
+     - 180.6 (-45.3%, not met)
+   * - total
+     - 3,917.5
+     - 3,937.4 (+0.5%)
+     - 3,423.1
+     - 3,319.5 (-3.0%)
+
+Both heads fail the check on their rings. The outer ring of the layout is the 0.5 um tap with its
+implant outside (152.4 um2 of the 180.6 um2 on SG13G2, 155.5 um2 on SKY130), and the N-well ring adds
+28 to 30 um2. The table allows 1.2 um of ring on every side of a square of the inner area and a fixed
+term on top, so it comes out near twice the layout on both kits. The limit is not eased for it. The
+rings stay failed until the table's ring model or the drawn rings change.
 
 What is left
 ------------

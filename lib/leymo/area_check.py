@@ -13,19 +13,19 @@ from guard_ring import CannotRun, load  # noqa: E402
 
 # Kit layer tables
 #
-# sg13g2 draws taps on Activ with the devices, so its rings have no layer of their own
-# and are left unmeasured.
+# sg13g2 draws taps on Activ with the devices. A p-tap is Activ under pSD outside
+# NWell and an n-tap is Activ in NWell without pSD, as in the guard-ring check.
 
 KITS = {
     "sky130": {
         "mim": [(89, 44)],
-        "tap": [(65, 44)],
+        "tap": {"layers": [(65, 44)]},
         "well": [(64, 20)],
         "devices": [(65, 20), (66, 20), (64, 20)],
     },
     "sg13g2": {
         "mim": [(36, 0)],
-        "tap": [],
+        "tap": {"active": [(1, 0)], "p_implant": [(14, 0)]},
         "well": [(31, 0)],
         "devices": [(5, 0), (31, 0)],
     },
@@ -44,6 +44,10 @@ def region(layout, cell, layers):
     return merged.merged()
 
 
+def names(layers):
+    return ", ".join("%d/%d" % layer for layer in layers)
+
+
 def um2(layout, box):
     return box.width() * box.height() * layout.dbu * layout.dbu
 
@@ -60,24 +64,23 @@ def say(*fields):
     print("area_check: " + " ".join(str(field) for field in fields))
 
 
-def not_measured(part, reason):
-    say("part", part, "none", reason)
+class Missing(CannotRun):
+    def __init__(self, part, what):
+        CannotRun.__init__(self, "%s: %s" % (part, what))
 
 
 # MIM array and plates
+#
+# A head without a MIM plate beside the array (C3 as a MOS capacitor) has plates of 0 um2.
 
-def capacitors(layout, cell, kit):
+def capacitors(layout, cell, kit, cell_name):
     shapes = list(region(layout, cell, kit["mim"]).each())
     if not shapes:
-        not_measured("array", "no MIM shapes")
-        not_measured("plates", "no MIM shapes")
-        return
+        raise Missing("array", "no MIM shapes on %s in %s" % (names(kit["mim"]), cell_name))
     sizes = Counter((shape.bbox().width(), shape.bbox().height()) for shape in shapes)
     unit, count = sizes.most_common(1)[0]
     if count < LEAST_ARRAY_UNITS:
-        not_measured("array", "no %d MIM units of one size" % LEAST_ARRAY_UNITS)
-        not_measured("plates", "array units not found")
-        return
+        raise Missing("array", "no %d MIM units of one size in %s, at most %d" % (LEAST_ARRAY_UNITS, cell_name, count))
 
     array = db.Box()
     plates = []
@@ -93,7 +96,7 @@ def capacitors(layout, cell, kit):
         say("part", "plates", "%.3f" % sum(um2(layout, box) for box in plates),
             "MIM bbox of %d plate%s" % (len(plates), "" if len(plates) == 1 else "s"))
     else:
-        not_measured("plates", "no MIM plate besides the array")
+        say("part", "plates", "0.000", "no MIM plate besides the array")
 
 
 # Rings
@@ -102,34 +105,52 @@ def capacitors(layout, cell, kit):
 # beyond the tap is in it. An inner ring counts as the bbox of the well ring around it
 # less the well's opening, or its own tap band when no well ring holds it.
 
-def rings(layout, cell, kit, whole):
-    if not kit["tap"]:
-        not_measured("rings", "kit has no tap layer")
-        return None
-    loops = [polygon for polygon in region(layout, cell, kit["tap"]).each() if polygon.holes() > 0]
+def taps(layout, cell, kit):
+    tap = kit["tap"]
+    if "layers" in tap:
+        return region(layout, cell, tap["layers"])
+    active = region(layout, cell, tap["active"])
+    p_implant = region(layout, cell, tap["p_implant"])
+    well = region(layout, cell, kit["well"])
+    return ((active & p_implant) - well) + ((active & well) - p_implant)
+
+
+def tap_layers(kit):
+    tap = kit["tap"]
+    if "layers" in tap:
+        return names(tap["layers"])
+    return "%s under %s or in %s" % (names(tap["active"]), names(tap["p_implant"]), names(kit["well"]))
+
+
+def rings(layout, cell, kit, whole, cell_name):
+    loops = [polygon for polygon in taps(layout, cell, kit).merged().each() if polygon.holes() > 0]
     if not loops:
-        not_measured("rings", "no closed tap ring")
-        return None
+        raise Missing("rings", "no closed tap ring on %s in %s" % (tap_layers(kit), cell_name))
     loops.sort(key=lambda polygon: polygon.bbox().area(), reverse=True)
     outer = loops[0]
-    area = um2(layout, whole) - um2(layout, largest_hole(outer))
+    held = region(layout, cell, kit["devices"] + kit["mim"]).bbox()
+    if not held.inside(largest_hole(outer)):
+        raise Missing("rings", "no tap ring on %s around the devices and the MIM in %s" % (tap_layers(kit), cell_name))
+    outer_area = um2(layout, whole) - um2(layout, largest_hole(outer))
     wells = [polygon for polygon in region(layout, cell, kit["well"]).each() if polygon.holes() > 0]
+    inner_area = 0.0
     for loop in loops[1:]:
         frame = loop
         for well in wells:
             if loop.bbox().inside(well.bbox()):
                 frame = well
                 break
-        area += um2(layout, frame.bbox()) - um2(layout, largest_hole(frame))
-    say("part", "rings", "%.3f" % area, "outer tap ring and %d inner ring%s" % (len(loops) - 1, "" if len(loops) == 2 else "s"))
+        inner_area += um2(layout, frame.bbox()) - um2(layout, largest_hole(frame))
+    inner = len(loops) - 1
+    say("part", "rings", "%.3f" % (outer_area + inner_area), "outer tap ring %.3f um2 and %d inner ring%s %.3f um2"
+        % (outer_area, inner, "" if inner == 1 else "s", inner_area))
     return outer.bbox()
 
 
-def devices(layout, cell, kit):
+def devices(layout, cell, kit, cell_name):
     shapes = region(layout, cell, kit["devices"])
     if shapes.is_empty():
-        not_measured("devices", "no device shapes")
-        return
+        raise Missing("devices", "no device shapes on %s in %s" % (names(kit["devices"]), cell_name))
     say("part", "devices", "%.3f" % um2(layout, shapes.bbox()), "bbox of the device rows")
 
 
@@ -142,11 +163,10 @@ def measure(kit_name, path, cell_name):
     if whole.empty():
         raise CannotRun("cell %s is empty" % cell_name)
     say("cell", "%.3f" % (whole.width() * layout.dbu), "%.3f" % (whole.height() * layout.dbu))
-    capacitors(layout, cell, kit)
-    devices(layout, cell, kit)
-    outline = rings(layout, cell, kit, whole)
-    if outline is not None:
-        say("ring", "%.3f" % (outline.width() * layout.dbu), "%.3f" % (outline.height() * layout.dbu))
+    capacitors(layout, cell, kit, cell_name)
+    devices(layout, cell, kit, cell_name)
+    outline = rings(layout, cell, kit, whole, cell_name)
+    say("ring", "%.3f" % (outline.width() * layout.dbu), "%.3f" % (outline.height() * layout.dbu))
 
 
 def main():
@@ -158,9 +178,11 @@ def main():
     try:
         measure(arguments.kit, arguments.gds, arguments.cell)
     except CannotRun as error:
+        sys.stdout.flush()
         print("area_check: cannot run: %s" % error, file=sys.stderr)
         return 2
     except Exception as error:
+        sys.stdout.flush()
         print("area_check: cannot run: %s: %s" % (type(error).__name__, error), file=sys.stderr)
         return 2
     return 0

@@ -2,6 +2,8 @@
 
 namespace eval leymo::area {
     variable parts {array plates devices rings}
+    # parts held to the limit besides the total
+    variable held {rings}
     variable limit_pct 15.0
     variable helper_seconds 300
 }
@@ -30,7 +32,7 @@ proc leymo::area::python {} {
     return /opt/eda/bin/python
 }
 
-# Layout areas read from the GDS: cell size, outer ring size and each part or the reason it has none
+# Layout areas read from the GDS: cell size, outer ring size and each part
 proc leymo::area::measure {kit gds {cell sampling_head}} {
     variable parts
     variable helper_seconds
@@ -55,8 +57,6 @@ proc leymo::area::measure {kit gds {cell sampling_head}} {
         if {[regexp {^area_check: (cell|ring) (\S+) (\S+)$} $line -> what width height]
                 && [string is double -strict $width] && [string is double -strict $height]} {
             dict set result $what [list $width $height]
-        } elseif {[regexp {^area_check: part (\w+) none (.+)$} $line -> part reason] && $part in $parts} {
-            dict set result parts $part [dict create area "" measure "not measured: $reason"]
         } elseif {[regexp {^area_check: part (\w+) (\S+) (.+)$} $line -> part area how]
                 && $part in $parts && [string is double -strict $area]} {
             dict set result parts $part [dict create area $area measure $how]
@@ -64,8 +64,10 @@ proc leymo::area::measure {kit gds {cell sampling_head}} {
             error "area: unparsed line from the layout reader: $line"
         }
     }
-    if {![dict exists $result cell]} {
-        error "area: layout reader gave no cell size"
+    foreach {what name} {cell "cell size" ring "outer ring size"} {
+        if {![dict exists $result $what]} {
+            error "area: layout reader gave no $name"
+        }
     }
     foreach part $parts {
         if {![dict exists $result parts $part]} {
@@ -76,53 +78,90 @@ proc leymo::area::measure {kit gds {cell sampling_head}} {
 }
 
 proc leymo::area::run {kit {gds ""}} {
-    variable parts
-    variable limit_pct
     set design [leymo::size::run $kit]
     if {![dict exists $design area]} {
         error "area: $kit has no area table"
     }
-    set predicted [dict get $design area]
     if {$gds eq ""} {
         set gds [file join $::leymo::spec::project_root build $kit sampling_head.gds]
     }
-    set layout [measure $kit $gds]
+    set result [judge [dict get $design area] [measure $kit $gds]]
+    return [dict merge [dict create kit $kit gds $gds] $result]
+}
 
+# Area table against the measured layout; the held parts and the total must be within the limit
+proc leymo::area::judge {predicted layout} {
+    variable parts
+    variable held
+    variable limit_pct
+
+    # parts
     set rows {}
     foreach part $parts {
         set measured [dict get $layout parts $part]
-        set row [dict create part $part predicted [dict get $predicted $part] \
-            layout [dict get $measured area] measure [dict get $measured measure] difference_pct ""]
-        if {[dict get $measured area] ne ""} {
+        set row [dict create part $part predicted [dict get $predicted $part] layout [dict get $measured area] \
+            measure [dict get $measured measure] difference_pct "" within ""]
+        if {$part in $held} {
+            set decision [compare [dict get $predicted $part] [dict get $measured area] $limit_pct]
+            dict set row difference_pct [dict get $decision difference_pct]
+            dict set row within [dict get $decision within]
+        } elseif {[dict get $predicted $part] > 0} {
             dict set row difference_pct [dict get [compare [dict get $predicted $part] [dict get $measured area]] difference_pct]
         }
         lappend rows $row
     }
+
+    # whole cell
     lassign [dict get $layout cell] width height
     set whole [expr {$width * $height}]
     set decision [compare [dict get $predicted total] $whole $limit_pct]
     lappend rows [dict create part total predicted [dict get $predicted total] layout $whole \
-        measure "bbox of sampling_head, $width x $height um" difference_pct [dict get $decision difference_pct]]
-    return [dict create kit $kit gds $gds rows $rows limit_pct $limit_pct \
+        measure "bbox of sampling_head, $width x $height um" \
         difference_pct [dict get $decision difference_pct] within [dict get $decision within]]
+
+    set within 1
+    foreach row $rows {
+        if {[dict get $row within] eq "0"} {
+            set within 0
+        }
+    }
+    return [dict create rows $rows limit_pct $limit_pct difference_pct [dict get $decision difference_pct] within $within]
+}
+
+# One line for each held row outside the limit
+proc leymo::area::problems {result} {
+    set lines {}
+    foreach row [dict get $result rows] {
+        if {[dict get $row within] eq "0"} {
+            lappend lines [format "%s differs from the prediction by %+.1f %%, over the %.0f %% limit" \
+                [dict get $row part] [dict get $row difference_pct] [dict get $result limit_pct]]
+        }
+    }
+    return $lines
 }
 
 proc leymo::area::report {result} {
     set lines {}
     lappend lines "Area of the sampling head, [string toupper [dict get $result kit]], predicted against [dict get $result gds]"
     lappend lines ""
-    lappend lines "| Part | Predicted um2 | Layout um2 | Difference % | Layout measure |"
-    lappend lines "|---|---|---|---|---|"
+    lappend lines "| Part | Predicted um2 | Layout um2 | Difference % | State | Layout measure |"
+    lappend lines "|---|---|---|---|---|---|"
     foreach row [dict get $result rows] {
-        if {[dict get $row layout] eq ""} {
-            lappend lines [format "| %s | %.1f | not measured | | %s |" [dict get $row part] [dict get $row predicted] [dict get $row measure]]
-        } else {
-            lappend lines [format "| %s | %.1f | %.1f | %+.1f | %s |" [dict get $row part] [dict get $row predicted] \
-                [dict get $row layout] [dict get $row difference_pct] [dict get $row measure]]
+        set difference [dict get $row difference_pct]
+        if {$difference ne ""} {
+            set difference [format %+.1f $difference]
         }
+        set state [dict get {"" "not held" 0 "NOT MET" 1 met} [dict get $row within]]
+        lappend lines [format "| %s | %.1f | %.1f | %s | %s | %s |" [dict get $row part] [dict get $row predicted] \
+            [dict get $row layout] $difference $state [dict get $row measure]]
     }
     lappend lines ""
-    lappend lines [format "%-34s %+.1f %% (limit %.0f %% either way, %s)" "total, layout against prediction" \
-        [dict get $result difference_pct] [dict get $result limit_pct] [expr {[dict get $result within] ? "met" : "NOT MET"}]]
+    foreach row [dict get $result rows] {
+        if {[dict get $row within] eq ""} {
+            continue
+        }
+        lappend lines [format "%-34s %+.1f %% (limit %.0f %% either way, %s)" "[dict get $row part], layout against prediction" \
+            [dict get $row difference_pct] [dict get $result limit_pct] [expr {[dict get $row within] ? "met" : "NOT MET"}]]
+    }
     return [join $lines \n]
 }
