@@ -821,6 +821,9 @@ proc head::fill_rows {units width} {
         set bulk [dict get $unit bulk]
         set segment {}
         foreach item [dict get $unit items] {
+            if {![dict exists $item width]} {
+                error "layout: row item [dict get $item name] has no width"
+            }
             set need [dict get $item width]
             if {[llength $segment] == 0} {
                 if {$type ne "special"} {
