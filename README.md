@@ -95,8 +95,8 @@ of the other kind where its window allows, and otherwise a VSS link runs between
 On SG13G2 every device from Magic's generators passes the kit's KLayout deck, main and extra rules, so
 no device is drawn with the kit's KLayout PCells; the generators' own via1 columns are switched off there,
 because they would overlap the writer's via pads. `lib/leymo/guard_ring.py` (KLayout Python) checks both
-rings on the GDS, and `bin/leymo area KIT` holds the area table of the hand analysis against the layout's
-bounding box; `make check` runs both through their tests. The SG13G2 head is still over its area limit;
+rings on the GDS, and `bin/leymo area KIT` holds the area table of the hand analysis against the layout,
+part by part; `make check` runs both through their tests. The SG13G2 head is still over its area limit;
 `doc/area.rst` records the attempts.
 
 ## Folders
