@@ -35,15 +35,21 @@ First review
      - high
      - T-switches with the middle node clamped to its own VCLAMP port; long, narrow VIN-side devices;
        a 1 mV leakage budget printed by the tool.
-     - The leakage lines of ``bin/leymo size``, with a test just past the 1 mV budget at either end
-       (``tests/size.test``). The calibration bench at ff_hot is not built yet.
+     - The leakage formula of ``bin/leymo size`` against a hand value, with cases just inside and just
+       past the 1 mV budget and one at the top of the span (``size-leakage-hand``,
+       ``size-leakage-past-budget`` and ``size-leakage-high-end`` in ``tests/size.test``). The SG13G2
+       figure, 5.34 mV, stands as a listed miss. No simulation checks the leakage yet, and the
+       calibration bench at ff_hot is not built yet.
    * - R3
      - The charge-sharing equation left out CpA and CpB; with C1 near 40 fF, 10 fF on A and B raised g
        by 13% and put span_low at -0.23 V.
      - high
      - g includes CpA and CpB; the margin is an explicit sum; a near 0.6.
-     - Sizing tests with CpA above CpB and the reverse (``tests/size.test``). The correction from the
-       extracted netlist and the transfer bench are not built yet.
+     - Sizing tests with CpA above CpB and the reverse, against gains worked by hand
+       (``size-parasitics-in-gain`` and ``size-parasitics-swapped`` in ``tests/size.test``). The
+       transfer bench measures g on the extracted heads, 0.18 to 0.21 on SKY130 and 0.28 to 0.30 on
+       SG13G2 against the sized 0.305 and 0.350 (sign-off runs of commit 115a19e), so the parasitic
+       term is not confirmed by extraction yet and the shortfall is not traced.
    * - R4
      - The noise figure as a plain standard deviation of 200 correlated readings from the start: a
        correct design failed the prediction check in about 6% of runs.
@@ -58,9 +64,12 @@ First review
      - high
      - Only C1 and C2 in the array; C3 and Cb as plates or MOS capacitors; a wider follower; the area
        table held against the layout.
-     - The area table of ``bin/leymo size KIT``, held against the layout by ``bin/leymo area KIT``
-       (within 15%) and its tests; the area row in sign-off. The SG13G2 head measures 2,807.7 um2 and
-       stays open; the attempts are in ``doc/area.rst``.
+     - The area table of ``bin/leymo size KIT``, held against the layout by ``bin/leymo area KIT``,
+       which measures each part on the GDS and holds the rings and the whole head within 15%
+       (``tests/area_check.test``), and the area row in sign-off. The rings are 47% and 45% under
+       the table on SKY130 and SG13G2 and stand as listed misses. The SG13G2 head measures 3,319.5
+       um2 (sign-off run of commit 115a19e) and stays open; the attempts are in ``doc/area.rst``,
+       each reproduced by ``studies/area/run.sh``.
    * - R6
      - The CI budget did not close: the noise bench alone took about 62 CPU-minutes over both kits.
      - high
@@ -90,8 +99,13 @@ First review
      - The window capped at VDD - 0.1 V left g near 0.21 and C3 near 0.9 pF on SG13G2.
      - medium
      - Cap at VDD and a wider follower.
-     - The window cap at VDD in the sizing, with tests of the cap and of the worst corner in both
-       orders (``tests/size.test``).
+     - The window cap at VDD where the kit tables are measured: each edge is marked as a measured
+       shoulder or the cap, and a window that runs into a sweep end below VDD fails
+       (``characterise-window-vdd-cap``, ``characterise-window-shoulder-below-cap`` and
+       ``characterise-window-end-short`` in ``tests/characterise.test``). The sizing takes the least
+       upper edge and the highest lower edge over the corners, in both orders
+       (``size-window-high-capped`` and ``size-window-worst-low-first`` and ``-swapped`` in
+       ``tests/size.test``). Every upper edge of both kits is the cap today.
 
 Second review
 -------------
