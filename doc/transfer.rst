@@ -126,8 +126,10 @@ Every window top is the VDD cap. Over the 40 mismatch samples at tt the SKY130 s
 SG13G2 the ends lie from -0.876 V to -0.831 V and from 1.962 V to 2.041 V, and the gain's sigma over
 mean is 0.83%. The span rows and their 40-sample rows are met on both kits, and so is the SKY130
 gain mismatch (limit 0.5%). The SG13G2 gain mismatch is not met and stands in ``signoff/pending``.
-The hand analysis predicts 0.14% and 0.26% from the MIM matching of C1 and C2. The measured spread
-is well above that on SG13G2 and has not been traced.
+The hand analysis predicts 0.14% and 0.26% from the MIM matching of C1 and C2. It takes the kit's
+matching figure, which is the sigma of the difference of a pair of plates, as the sigma of one unit,
+so these predictions are a factor of sqrt(2) high. The measured spread is well above them on SG13G2
+and has not been traced.
 
 The gain from VIN to V3 is 0.18 to 0.21 on SKY130 and 0.28 to 0.30 on SG13G2, against the sized g of
 0.305 and 0.350, and the bow is now small on SKY130 at tt and ff_hot, so the head there is linear
