@@ -3,10 +3,10 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Synthetic tables, read without the kit-table reader so that this suite stands alone
 proc synthetic_tables {{edits {}}} {
-    set tables [dict create fact {} table {}]
+    set tables [dict create fact {} table {} edge {}]
     set handle [open [file join $::test_root tests cases size tables.tcl]]
     foreach line [split [read $handle] \n] {
-        if {[regexp {^(fact|table) (\S+) (\S+) (.+)$} $line -> kind name corner value]} {
+        if {[regexp {^(fact|table|edge) (\S+) (\S+) (.+)$} $line -> kind name corner value]} {
             dict set tables $kind $name $corner [string trim $value "{}"]
         }
     }
@@ -95,6 +95,29 @@ test size-window-worst-low-first {the window's low edge is the highest over corn
 test size-window-worst-low-swapped {the same with ff_hot highest} -body {
     dict get [synthetic_design {{fact follower_window_low_v ff_hot} 1.0 {fact follower_window_low_v ss_cold} 0.8}] window_low_v
 } -result 1.0
+
+test size-window-edge-kinds {the printed window names the corner and kind of each edge} -body {
+    set design [synthetic_design]
+    set line [lsearch -inline [split [leymo::size::report $design] \n] {follower window*}]
+    list [dict get $design window_low_edge] [dict get $design window_high_edge] [regsub -all { +} $line " "]
+} -result {{ss_cold shoulder} {tt cap} {follower window 0.950 V (ss_cold, a measured shoulder) to 1.800 V (tt, the cap at VDD)}}
+
+test size-window-edge-shoulder-high {a measured shoulder just below VDD is the upper edge and says so} -body {
+    set design [synthetic_design {{fact follower_window_high_v ff_hot} 1.79 {edge follower_window_high_v ff_hot} shoulder}]
+    list [dict get $design window_high_v] [dict get $design window_high_edge]
+} -result {1.79 {ff_hot shoulder}}
+
+test size-window-edge-above-vdd {an upper edge above VDD is capped and reads as the cap} -body {
+    set design [synthetic_design {{fact follower_window_high_v tt} 1.85 {edge follower_window_high_v tt} shoulder
+        {fact follower_window_high_v ff_hot} 1.9 {fact follower_window_high_v ss_cold} 1.95}]
+    list [dict get $design window_high_v] [dict get $design window_high_edge]
+} -result {1.8 {tt cap}}
+
+test size-window-edge-missing {a window edge without its kind fails} -body {
+    set tables [synthetic_tables]
+    dict unset tables edge follower_window_low_v ss_cold
+    leymo::size::edge_kind $tables follower_window_low_v ss_cold
+} -returnCodes error -result {size: the kit tables give no edge kind for follower_window_low_v at ss_cold}
 
 test size-window-high-capped {the window's high edge is capped at VDD and is the least over corners} -body {
     set one [dict get [synthetic_design {{fact follower_window_high_v tt} 1.7}] window_high_v]
@@ -643,7 +666,7 @@ test size-share-gate-measured-off {a measured GS that leaves S2a off in the wind
 # NMOS have 1.0 V of overdrive: S2a 2 um at 0.3 um 1000 ohm, S2b and S4 each 2 um NMOS (500 ohm)
 # beside 4 um PMOS (500 ohm), 250 ohm. 1500 ohm on 100 fF in series: 0.150 ns.
 proc share_tables {{ron_tt 1000} {ron_ff 1000}} {
-    set tables [dict create fact {} table {}]
+    set tables [dict create fact {} table {} edge {}]
     foreach {corner ron} [list tt $ron_tt ff_hot $ron_ff] {
         dict set tables fact boost_drive_v $corner 1.5
         dict set tables table vth_nmos_v $corner {0 0.5 1.8 0.5}

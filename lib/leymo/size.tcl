@@ -29,6 +29,19 @@ proc leymo::size::fact {tables name corner} {
 }
 
 # Largest or least of a table over a range of x
+# Kind of a window edge in the kit tables: shoulder (measured) or cap (VDD)
+proc leymo::size::edge_kind {tables name corner} {
+    if {![dict exists $tables edge $name $corner]} {
+        error "size: the kit tables give no edge kind for $name at $corner"
+    }
+    return [dict get $tables edge $name $corner]
+}
+
+proc leymo::size::edge_words {edge} {
+    lassign $edge corner kind
+    return [expr {$kind eq "cap" ? "$corner, the cap at VDD" : "$corner, a measured shoulder"}]
+}
+
 proc leymo::size::table_extreme {tables name corner low high which} {
     set values {}
     foreach end [list $low $high] {
@@ -143,8 +156,17 @@ proc leymo::size::size {spec limits tables {bandwidth_target ""} {round 0}} {
     foreach corner $corners {
         set low [fact $tables follower_window_low_v $corner]
         set high [expr {min([fact $tables follower_window_high_v $corner], $vdd)}]
-        set window_low [expr {max($window_low, $low)}]
-        set window_high [expr {min($window_high, $high)}]
+        if {$low > $window_low} {
+            set window_low $low
+            set low_edge "$corner [edge_kind $tables follower_window_low_v $corner]"
+        }
+        if {$high < $window_high} {
+            set window_high $high
+            set high_edge "$corner [edge_kind $tables follower_window_high_v $corner]"
+            if {[fact $tables follower_window_high_v $corner] >= $vdd} {
+                set high_edge "$corner cap"
+            }
+        }
         set sigma_vth [expr {max($sigma_vth, [fact $tables follower_vth_sigma_mv $corner] / 1000.0)}]
     }
     if {$window_low >= $window_high} {
@@ -153,6 +175,8 @@ proc leymo::size::size {spec limits tables {bandwidth_target ""} {round 0}} {
     set spread [expr {[dict get $spec window_spread_sigma] * $sigma_vth}]
     dict set design window_low_v $window_low
     dict set design window_high_v $window_high
+    dict set design window_low_edge $low_edge
+    dict set design window_high_edge $high_edge
 
     # VOUT must fall across the window within a part of the dwell
     set dwell_s [expr {[dict get $spec dwell_cycles] / ([dict get $spec clock_mhz] * 1e6)}]
@@ -842,7 +866,9 @@ proc leymo::size::report {design} {
     set lines {}
     lappend lines "Sampling head, [string toupper $kit] at [dict get $design vdd] V"
     lappend lines ""
-    lappend lines [format "%-34s %s" "follower window" [format "%.3f V to %.3f V" [dict get $design window_low_v] [dict get $design window_high_v]]]
+    lappend lines [format "%-34s %s" "follower window" [format "%.3f V (%s) to %.3f V (%s)" \
+        [dict get $design window_low_v] [edge_words [dict get $design window_low_edge]] \
+        [dict get $design window_high_v] [edge_words [dict get $design window_high_edge]]]]
     set parts [dict get $design margin_parts]
     lappend lines [format "%-34s %.1f mV (%s %.1f, spread %.1f, parasitics %.1f)" "margin" \
         [expr {[dict get $design margin_v] * 1e3}] [expr {[dict get $design offset_measured] ? "offset spread" : "injection"}] [expr {[dict get $parts injection] * 1e3}] \

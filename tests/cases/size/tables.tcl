@@ -5,6 +5,12 @@ fact follower_window_low_v ss_cold 0.95
 fact follower_window_high_v tt 1.8
 fact follower_window_high_v ff_hot 1.8
 fact follower_window_high_v ss_cold 1.8
+edge follower_window_low_v tt shoulder
+edge follower_window_low_v ff_hot shoulder
+edge follower_window_low_v ss_cold shoulder
+edge follower_window_high_v tt cap
+edge follower_window_high_v ff_hot cap
+edge follower_window_high_v ss_cold cap
 fact follower_vth_sigma_mv tt 3
 fact follower_vth_sigma_mv ff_hot 3
 fact follower_vth_sigma_mv ss_cold 3
