@@ -6,14 +6,16 @@ Sign-off of the heads
 specification table, names the two cells (``sampling_head`` and ``head_amp``) with their GDS from the
 Magic script and their schematic netlists, extracts them with parasitics ``rc``, runs the track and
 transfer benches on the extracted cells at the three locked corners and the transfer bench for 40
-mismatch samples at tt, and plants the faults ``switch_quarter`` and ``c2_removed``. Rows whose bench
+mismatch samples at tt, and plants the faults ``switch_quarter`` and ``c2_removed`` (on SKY130 also
+``c2_removed_high``). Rows whose bench
 is not built yet, and the rows and items that are not met, stand in ``signoff/pending``, so both
 verdicts are SIGNOFF OPEN, not a sign-off.
 
 The fault ``c2_removed`` plants ``tests/faults/c2_removed.patch``, which leaves C2 out of the sized
 head, its netlist and its layout. The sizing keeps C1, VBIAS and the gain that it derives with C2, and
 the array is drawn with the C1 units alone inside its dummy ring. Without C2 the gain rises and V3
-leaves the window at the low end, so the fault expects the span_low row to fail.
+leaves the window at the low end, so the fault expects the span_low row to fail. On SKY130 the same
+patch is planted a second time as ``c2_removed_high``, which expects the span_high row to fail.
 
 Results
 -------
@@ -68,6 +70,10 @@ the heads, Results, and Transfer of the heads, Results, give the figures level b
    * - fault ``c2_removed``: span_low with the fault, tt / ff_hot / ss_cold
      - not caught: -0.985 / -1.550 / -0.641 V (listed miss); span_high 1.787 V at ff_hot
      - caught: -0.460 / -0.593 / -0.222 V, span_high 1.566 V at ff_hot
+   * - fault ``c2_removed_high``: span_high with the fault, tt / ff_hot / ss_cold
+     - caught: 1.803 / 1.788 / 1.911 V (sign-off run started at commit "Layout scripts written again
+       after the row-item check")
+     - not planted
    * - rows without a bench
      - noise, residual (pending)
      - the same
@@ -82,7 +88,9 @@ it stands as a listed miss on SKY130 too (Transfer of the heads, Results).
 
 The fault ``c2_removed_high`` applies the same patch as ``c2_removed`` and looks at span_high, the
 end that the removed C2 moves on SKY130 now. The plan lets the C2 fault break either end of the span,
-and the span_low entry stays in with its listed miss.
+and the span_low entry stays in with its listed miss. In the sign-off run started at commit "Layout
+scripts written again after the row-item check" it was caught at all three corners (1.803 / 1.788 /
+1.911 V against at least 2.1 V).
 
 Draw of gross faults
 --------------------
@@ -209,6 +217,11 @@ configurations ran at once on 8 cores.
    * - faults ``switch_quarter`` and ``c2_removed``: rebuild, extraction and the named row
      - 620
      - 656
+
+In the sign-off runs started at commit "Layout scripts written again after the row-item check" (the
+sizing's printed window line changed while they ran, the circuit did not), both configurations at once on 3 cores each while a test run shared the machine, the spec check took 446 s
+(SKY130) and 305 s (SG13G2), and the faults 598 s with the three SKY130 entries and 393 s with the two
+of SG13G2.
 
 The track rows stay about three times the plan's figure of 3 CPU-minutes a kit, while the transfer
 rows, at 9.1 and 6.2 CPU-minutes, are under its 14. The whole ``.ci/run`` on a clean clone,
