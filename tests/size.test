@@ -532,6 +532,7 @@ proc met_design {{edits {}}} {
     dict set design share_tau_ns 0.05
     dict set design share_settled 1
     dict set design leakage within_budget 1
+    dict set design tables_boost_v [expr {[dict get $design spec boost_fraction] * [dict get $design vdd]}]
     dict set design spec measured_gap_ps 0
     dict set design spec measured_g_rise_ps 0
     foreach corner [dict keys [dict get $design clocked rises]] {
@@ -549,7 +550,16 @@ proc budget_states {design} {
 
 test size-budgets-met {every budget of a design that meets them} -body {
     budget_states [met_design]
-} -result {{gate_rise 1} {share_rise 1} {gap 1} {share_gate_stress 1} {share_settling 1} {leakage 1}}
+} -result {{gate_rise 1} {share_rise 1} {gap 1} {share_gate_stress 1} {share_settling 1} {tables_boost 1} {leakage 1}}
+
+test size-budget-tables-boost {kit tables measured 0.5 mV from the spec's boost are met, 1.5 mV above or below are not} -body {
+    set result {}
+    foreach drive {1.5305 1.5315 1.5285} {
+        set budget [lsearch -inline -index 0 [leymo::size::budgets [met_design [list tables_boost_v $drive]]] tables_boost]
+        lappend result [lindex $budget 3]
+    }
+    lappend result [lrange [lsearch -inline -index 0 [leymo::size::budgets [met_design {tables_boost_v 1.476}]] tables_boost] 1 2]
+} -result {1 0 0 {{1.476 V at tt} {1.530 V, 0.85 VDD}}}
 
 test size-budget-rise-edge {a rise at its budget is met, half a picosecond over it is not} -body {
     set at [met_design {{clocked rises ss_cold track_high total_ps} 280 {clocked rises ss_cold share total_ps} 230}]
@@ -559,7 +569,16 @@ test size-budget-rise-edge {a rise at its budget is met, half a picosecond over 
 
 test size-budget-rise-slow-corner {the rise budgets hold the slow corner's rise, not a faster corner's} -body {
     budget_states [met_design {{clocked rises tt track_high total_ps} 900 {clocked rises tt share total_ps} 900}]
-} -result {{gate_rise 1} {share_rise 1} {gap 1} {share_gate_stress 1} {share_settling 1} {leakage 1}}
+} -result {{gate_rise 1} {share_rise 1} {gap 1} {share_gate_stress 1} {share_settling 1} {tables_boost 1} {leakage 1}}
+
+test size-budget-tables-boost {kit tables measured 0.5 mV from the spec's boost are met, 1.5 mV above or below are not} -body {
+    set result {}
+    foreach drive {1.5305 1.5315 1.5285} {
+        set budget [lsearch -inline -index 0 [leymo::size::budgets [met_design [list tables_boost_v $drive]]] tables_boost]
+        lappend result [lindex $budget 3]
+    }
+    lappend result [lrange [lsearch -inline -index 0 [leymo::size::budgets [met_design {tables_boost_v 1.476}]] tables_boost] 1 2]
+} -result {1 0 0 {{1.476 V at tt} {1.530 V, 0.85 VDD}}}
 
 test size-budget-gap-edge {the least gap at the non-overlap time is met, just below it is not} -body {
     set at [met_design {{clocked phases tt gap_track_share_ps} 60}]
@@ -591,7 +610,7 @@ test size-budget-rise-measured {a measured rise is a budget of its own once it i
 
 test size-budget-settling-leakage {share settling and leakage take the sizing's own verdicts} -body {
     budget_states [met_design {share_settled 0 {leakage within_budget} 0}]
-} -result {{gate_rise 1} {share_rise 1} {gap 1} {share_gate_stress 1} {share_settling 0} {leakage 0}}
+} -result {{gate_rise 1} {share_rise 1} {gap 1} {share_gate_stress 1} {share_settling 0} {tables_boost 1} {leakage 0}}
 
 # Rows of a scratch pending file
 set rows_folder [test_scratch size-rows]

@@ -338,6 +338,7 @@ proc leymo::size::size {spec limits tables {bandwidth_target ""} {round 0}} {
     # 6. phase generator and bootstraps, timed at the slowest corner
     set design [clocked_timing $design $spec $limits $tables $corners]
     set boost_fraction [dict get $spec boost_fraction]
+    dict set design tables_boost_v [fact $tables boost_drive_v tt]
     set share_ns [expr {[dict get $design clocked share_ps] * 1e-3}]
     dict set design share_boost_predicted [dict get $design clocked share_boost]
 
@@ -1048,6 +1049,11 @@ proc leymo::size::budgets {design} {
     set tau [expr {[dict get $design share_off] ne "" ? "a switch off" : [format "7 x %.3f ns" [dict get $design share_tau_ns]]}]
     lappend result [list share_settling $tau \
         [format "%.3f ns" [dict get $design share_ns]] [dict get $design share_settled]]
+    # the kit tables' boosted switch must be measured at the boost that the spec sizes for
+    set boost [expr {[dict get $spec boost_fraction] * [dict get $design vdd]}]
+    set tables_boost [dict get $design tables_boost_v]
+    lappend result [list tables_boost [format "%.3f V at tt" $tables_boost] \
+        [format "%.3f V, %.2f VDD" $boost [dict get $spec boost_fraction]] [expr {abs($tables_boost - $boost) <= 0.001}]]
     set leak [dict get $design leakage]
     lappend result [list leakage [format "%.3f mV" [expr {max([dict get $leak shift_low_mv], [dict get $leak shift_high_mv])}]] \
         [format "%.1f mV" [dict get $leak budget_mv]] [dict get $leak within_budget]]
