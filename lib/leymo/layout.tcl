@@ -1255,6 +1255,13 @@ proc leymo::layout::draw::choose_plan {plans limit} {
     if {[llength $plans] == 0} {
         error "no plan to draw"
     }
+    foreach plan $plans {
+        foreach key {area cost} {
+            if {![dict exists $plan $key]} {
+                error "layout: plan [dict get $plan name] has no $key"
+            }
+        }
+    }
     set least [tcl::mathfunc::min {*}[lmap plan $plans {dict get $plan area}]]
     if {$least > $limit} {
         foreach plan $plans {
