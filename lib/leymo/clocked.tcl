@@ -174,37 +174,11 @@ proc leymo::clocked::pending_rows {path} {
 # Worst corner and level of every requirement for each kit, and its verdict
 proc leymo::clocked::run {args} {
     variable requirements
-    set runs [file join $::leymo::spec::project_root build signoff]
-    set pending [file join $::leymo::spec::project_root signoff pending]
-
-    # options
-    set kits {}
-    while {[llength $args]} {
-        set args [lassign $args option]
-        switch -- $option {
-            --runs - --pending {
-                if {![llength $args]} {
-                    error "clocked: option '$option' has no value"
-                }
-                set args [lassign $args value]
-                set [string range $option 2 end] $value
-            }
-            default {
-                if {[string match -* $option]} {
-                    error "clocked: unknown option '$option' (known: --runs, --pending)"
-                }
-                lappend kits $option
-            }
-        }
-    }
-    if {![llength $kits]} {
-        set kits [leymo::kit::names]
-    }
-    foreach kit $kits {
-        if {$kit ni [leymo::kit::names]} {
-            error "clocked: unknown kit '$kit' (known: [join [leymo::kit::names] {, }])"
-        }
-    }
+    set root $::leymo::spec::project_root
+    lassign [leymo::kit::command_line clocked [dict create runs [file join $root build signoff] \
+        pending [file join $root signoff pending]] $args] options kits
+    set runs [dict get $options runs]
+    set pending [dict get $options pending]
     set listed [pending_rows $pending]
     set table {}
     foreach {requirement figure summary sense bound} $requirements {

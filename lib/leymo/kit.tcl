@@ -140,3 +140,33 @@ proc leymo::kit::corner_passives {kit corner} {
     }
     return typ
 }
+
+# Options and kits of a check's command line, as {options kits}; options holds the defaults
+proc leymo::kit::command_line {check defaults arguments} {
+    set options $defaults
+    set kits {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        set name [string range $option 2 end]
+        if {[string match --* $option] && [dict exists $defaults $name]} {
+            if {![llength $arguments]} {
+                error "$check: option '$option' has no value"
+            }
+            set arguments [lassign $arguments value]
+            dict set options $name $value
+        } elseif {[string match -* $option]} {
+            error "$check: unknown option '$option' (known: [join [lmap known [dict keys $defaults] {string cat -- $known}] {, }])"
+        } else {
+            lappend kits $option
+        }
+    }
+    if {![llength $kits]} {
+        set kits [names]
+    }
+    foreach kit $kits {
+        if {$kit ni [names]} {
+            error "$check: unknown kit '$kit' (known: [join [names] {, }])"
+        }
+    }
+    return [list $options $kits]
+}

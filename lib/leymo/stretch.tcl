@@ -220,37 +220,11 @@ proc leymo::stretch::pending_rows {path} {
 
 # Verdict of every stretch row over the kits
 proc leymo::stretch::run {args} {
-    set reports [file join $::leymo::spec::project_root build signoff]
-    set pending [file join $::leymo::spec::project_root signoff pending]
-
-    # options
-    set kits {}
-    while {[llength $args]} {
-        set args [lassign $args option]
-        switch -- $option {
-            --reports - --pending {
-                if {![llength $args]} {
-                    error "stretch: option '$option' has no value"
-                }
-                set args [lassign $args value]
-                set [string range $option 2 end] $value
-            }
-            default {
-                if {[string match -* $option]} {
-                    error "stretch: unknown option '$option' (known: --reports, --pending)"
-                }
-                lappend kits $option
-            }
-        }
-    }
-    if {![llength $kits]} {
-        set kits [leymo::kit::names]
-    }
-    foreach kit $kits {
-        if {$kit ni [leymo::kit::names]} {
-            error "stretch: unknown kit '$kit' (known: [join [leymo::kit::names] {, }])"
-        }
-    }
+    set root $::leymo::spec::project_root
+    lassign [leymo::kit::command_line stretch [dict create reports [file join $root build signoff] \
+        pending [file join $root signoff pending]] $args] options kits
+    set reports [dict get $options reports]
+    set pending [dict get $options pending]
     set listed [pending_rows $pending]
 
     # notes of each kit
