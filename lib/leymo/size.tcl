@@ -28,7 +28,6 @@ proc leymo::size::fact {tables name corner} {
     return [dict get $tables fact $name $corner]
 }
 
-# Largest or least of a table over a range of x
 # Kind of a window edge in the kit tables: shoulder (measured) or cap (VDD)
 proc leymo::size::edge_kind {tables name corner} {
     if {![dict exists $tables edge $name $corner]} {
@@ -42,6 +41,7 @@ proc leymo::size::edge_words {edge} {
     return [expr {$kind eq "cap" ? "$corner, the cap at VDD" : "$corner, a measured shoulder"}]
 }
 
+# Largest or least of a table over a range of x, whose ends must lie inside it
 proc leymo::size::table_extreme {tables name corner low high which} {
     set values {}
     foreach end [list $low $high] {
