@@ -228,4 +228,8 @@ rows, at 9.1 and 6.2 CPU-minutes, are under its 14. The whole ``.ci/run`` on a c
 pinned to two cores with ``taskset -c 0,1``, took 34.5 minutes at commit "Writer keeps to the area
 limit; ...", before the transfer bench, and 54.5 minutes at commit "Transfer results, share half and
 its attempts, ...", with the transfer bench and both faults, while sign-off runs of the next change
-used the machine's other six cores. Both were green.
+used the machine's other six cores. Both were green. On an otherwise idle machine it took 46.7
+minutes at commit "C2-removed fault listed as a miss on SKY130, ...", and 47.0 minutes (2,822 s) at
+commit "Layout plan choice fails on a plan without an area or a cost, ...", with the third SKY130
+fault and this release's tests. In that run the tests took about 16 minutes, the SG13G2 configuration
+about 10 (spec 353 s, faults 321 s) and the SKY130 one about 21 (spec 665 s, faults 695 s), all green.
