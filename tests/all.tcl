@@ -22,10 +22,45 @@ set files [lsort [glob -directory $here *.test]]
 if {[llength $argv]} {
     set files [lmap name $argv {file join $here $name}]
 }
+# suites run side by side, one for each core that the process may use, and are read in order
+set jobs 1
+if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 1} {
+    set jobs $count
+}
+
+proc start_suite {file} {
+    set channel [open |[list [info nameofexecutable] $file -verbose pe 2>@1] r]
+    fconfigure $channel -blocking 0
+    set ::outputs($file) ""
+    fileevent $channel readable [list collect_suite $channel $file]
+    incr ::running
+}
+
+proc collect_suite {channel file} {
+    append ::outputs($file) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    catch {close $channel}
+    incr ::running -1
+    set ::finished($file) 1
+}
+
+set running 0
+set waiting $files
+while {[llength $waiting] || $running} {
+    while {[llength $waiting] && $running < $jobs} {
+        set waiting [lassign $waiting file]
+        start_suite $file
+    }
+    vwait ::running
+}
+
 foreach file $files {
     set name [file tail $file]
     puts "== $name"
-    set status [catch {exec [info nameofexecutable] $file -verbose pe 2>@1} output]
+    set output [string trimright $outputs($file) \n]
     puts $output
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
         incr failed
