@@ -341,4 +341,87 @@ test transfer-dc-other-subcircuit {a netlist without sampling_head cannot be for
     leymo::transfer::force_hold $other [file join $scratch forced.spice]
 } -returnCodes error -match glob -result {*no subcircuit sampling_head}
 
+# Gain spread at two time steps
+
+proc spread_figures {spread} {
+    lmap key {coarse_pct fine_pct change_pct shift_pct agrees} {format %.4f [dict get $spread $key]}
+}
+
+test transfer-step-hand {spreads, change and shift of three samples worked by hand} -body {
+    # fine 0.200, 0.201, 0.202: mean 0.201, sigma 0.001, 0.4975%; coarse 0.0001 higher in the second:
+    # mean 0.2010333, sigma 0.0010017, 0.4983%; changes 0, 0.0001, 0: sigma 5.774e-5, 0.0287%,
+    # shift 3.333e-5, 0.0166%
+    spread_figures [leymo::transfer::step_spread {0.200 0.2011 0.202} {0.200 0.201 0.202} 0.05]
+} -result {0.4983 0.4975 0.0287 0.0166 1.0000}
+
+# with the fine gains all 1.0 and the last coarse gain 1 + x, the change has a sigma of x / sqrt(3)
+test transfer-step-change-limit {a change spread just inside and just past 0.05% agrees and does not} -body {
+    set inside [expr {1.0 + 0.0499e-2 * sqrt(3)}]
+    set past [expr {1.0 + 0.0501e-2 * sqrt(3)}]
+    list [dict get [leymo::transfer::step_spread [list 1.0 1.0 $inside] {1.0 1.0 1.0} 0.05] agrees] \
+        [dict get [leymo::transfer::step_spread [list 1.0 1.0 $past] {1.0 1.0 1.0} 0.05] agrees] \
+        [dict get [leymo::transfer::step_spread {1.0 1.0 1.0} [list 1.0 1.0 $inside] 0.05] agrees] \
+        [dict get [leymo::transfer::step_spread {1.0 1.0 1.0} [list 1.0 1.0 $past] 0.05] agrees]
+} -result {1 0 1 0}
+
+# fine 0.9, 1.0, 1.1 spread 10%; the coarse gains shifted by s spread 10 / (1 + s)%, with no change spread
+test transfer-step-spread-limit {spreads 0.0499% and 0.0501% apart agree and do not, in both orders} -body {
+    set inside [expr {0.0499 / (10 - 0.0499)}]
+    set past [expr {0.0501 / (10 - 0.0501)}]
+    set fine {0.9 1.0 1.1}
+    set near [lmap gain $fine {expr {$gain + $inside}}]
+    set far [lmap gain $fine {expr {$gain + $past}}]
+    list [dict get [leymo::transfer::step_spread $near $fine 0.05] agrees] \
+        [dict get [leymo::transfer::step_spread $far $fine 0.05] agrees] \
+        [dict get [leymo::transfer::step_spread $fine $near 0.05] agrees] \
+        [dict get [leymo::transfer::step_spread $fine $far 0.05] agrees] \
+        [format %.6f [dict get [leymo::transfer::step_spread $far $fine 0.05] change_pct]]
+} -result {1 0 1 0 0.000000}
+
+test transfer-step-few {fewer than three samples fail} -body {
+    leymo::transfer::step_spread {0.2 0.21} {0.2 0.21} 0.05
+} -returnCodes error -result {transfer: a step comparison needs three samples or more at each step, got 2 and 2}
+
+test transfer-step-unequal {a sample missing at one step fails} -body {
+    leymo::transfer::step_spread {0.2 0.21 0.22 0.23} {0.2 0.21 0.22} 0.05
+} -returnCodes error -result {transfer: a step comparison needs three samples or more at each step, got 4 and 3}
+
+test transfer-step-garbled {a gain that is not a number fails} -body {
+    leymo::transfer::step_spread {0.2 nan 0.22} {0.2 0.21 0.22} 0.05
+} -returnCodes error -match glob -result {*coarse holds a value that is not a finite number ('nan')}
+
+test transfer-step-no-gain {gains about zero fail} -body {
+    leymo::transfer::step_spread {-0.1 0 0.1} {0.2 0.21 0.22} 0.05
+} -returnCodes error -result {transfer: a step comparison needs positive gains}
+
+test transfer-logged-gain {the gain of a printed sample is read back} -body {
+    set log [write_text [file join $scratch sample.log] "level_1_v = -0.3\nv3_1_v = 1.2054\ngain = 0.20041\nsim_ns = 25.2\n"]
+    dict get [leymo::transfer::logged_figures $log] gain
+} -result 0.20041
+
+proc stand_in_step {step} {
+    run_leymo bench transfer --header $::plain_header --netlist [file join $::cases ideal_head.spice] \
+        --dir [file join $::scratch step_$step] --vdd 1.8 --kit sky130 --bias 1.0 --gain 0.5 --levels 2 --step $step
+}
+
+test transfer-step-deck {the step given reaches every transient of the deck, and the bench's own step is the default} -body {
+    lassign [stand_in_step 25e-12] status
+    stand_in ideal_head 2
+    set handle [open [file join $scratch step_25e-12 transfer.cir]]
+    set given [regexp -all -line {^tran 1.25e-11 \S+ 0 2.5e-11$} [read $handle]]
+    close $handle
+    set handle [open [file join $scratch ideal_head2 transfer.cir]]
+    set own [regexp -all -line "^tran [leymo::bench::number [expr {$leymo::transfer::max_step_s / 2}]] \\S+ 0 [leymo::bench::number $leymo::transfer::max_step_s]\$" [read $handle]]
+    close $handle
+    list $status $given $own
+} -result {0 2 2}
+
+test transfer-step-option {a step that is not a time step in seconds fails} -body {
+    stand_in_step 50
+} -match glob -result {1 {*--step '50' is not a time step in seconds from 0 to 1e-9}}
+
+test transfer-step-option-garbled {a step that is not a number fails} -body {
+    stand_in_step fine
+} -match glob -result {1 {*--step 'fine' is not a number}}
+
 cleanupTests

@@ -105,7 +105,7 @@ proc leymo::transfer::run {args} {
     variable corner_levels
     variable sample_levels
     variable required_nets
-    set settings [leymo::bench::settings $args {} {levels gain}]
+    set settings [leymo::bench::settings $args {} {levels gain step}]
     set kit [dict get $settings kit]
     set vdd [dict get $settings vdd]
     set dir [dict get $settings dir]
@@ -190,6 +190,12 @@ proc leymo::transfer::simulate {settings design nets inputs bias clamp gain offs
     variable window_fraction
     variable started_nets
     set kit [dict get $settings kit]
+    set step [dict get $settings step]
+    if {$step eq ""} {
+        set step $max_step_s
+    } elseif {$step <= 0 || $step > 1e-9} {
+        error "transfer: --step '$step' is not a time step in seconds from 0 to 1e-9"
+    }
     set vdd [dict get $settings vdd]
     set dir [dict get $settings dir]
     set period [expr {1e-6 / [dict get $design clock_mhz]}]
@@ -247,7 +253,7 @@ proc leymo::transfer::simulate {settings design nets inputs bias clamp gain offs
                 "alterparam start_c=[$number [lindex $starts $index]]" \
                 "alterparam start_g=[$number [expr {$input + $boost}]]" "reset"
         }
-        lappend lines [format "tran %s %s 0 %s" [$number [expr {$max_step_s / 2}]] [$number $stop] [$number $max_step_s]] \
+        lappend lines [format "tran %s %s 0 %s" [$number [expr {$step / 2}]] [$number $stop] [$number $step]] \
             "wrdata $data [join $vectors]" "destroy all"
     }
     lappend lines ".endc" ".end"
@@ -355,8 +361,8 @@ proc leymo::transfer::run_dc {args} {
         span_dc_low_v [format %.4f [dict get $span low]] span_dc_high_v [format %.4f [dict get $span high]]]
 }
 
-# Levels and V3 of a transfer run, from its printed figures
-proc leymo::transfer::logged_levels {path} {
+# Printed figures of a transfer run, as a dict
+proc leymo::transfer::logged_figures {path} {
     if {![file readable $path]} {
         error "transfer: cannot read transfer run $path"
     }
@@ -376,6 +382,12 @@ proc leymo::transfer::logged_levels {path} {
         }
         dict set figures $name $value
     }
+    return $figures
+}
+
+# Levels and V3 of a transfer run, from its printed figures
+proc leymo::transfer::logged_levels {path} {
+    set figures [logged_figures $path]
     set inputs {}
     set values {}
     for {set index 1} {[dict exists $figures level_${index}_v]} {incr index} {
@@ -389,6 +401,43 @@ proc leymo::transfer::logged_levels {path} {
         error "transfer: $path holds fewer than two levels"
     }
     return [list $inputs $values]
+}
+
+# Gain of the same samples at the bench's step and at half of it. Both spreads (sigma over mean, in
+# percent) and the spread of the change from one step to the other must lie within the limit; a
+# change that is the same in every sample does not widen the spread and is only printed.
+proc leymo::transfer::step_spread {coarse fine limit_pct} {
+    if {[llength $coarse] < 3 || [llength $coarse] != [llength $fine]} {
+        error "transfer: a step comparison needs three samples or more at each step, got [llength $coarse] and [llength $fine]"
+    }
+    leymo::fit::number_list coarse $coarse
+    leymo::fit::number_list fine $fine
+    leymo::fit::number_list limit [list $limit_pct]
+    set changes [lmap first $coarse second $fine {expr {$first - $second}}]
+    set mean [mean $fine]
+    if {[mean $coarse] <= 0 || $mean <= 0} {
+        error "transfer: a step comparison needs positive gains"
+    }
+    set coarse_pct [expr {100.0 * [sigma $coarse] / [mean $coarse]}]
+    set fine_pct [expr {100.0 * [sigma $fine] / $mean}]
+    set change_pct [expr {100.0 * [sigma $changes] / $mean}]
+    set shift_pct [expr {100.0 * [mean $changes] / $mean}]
+    set agrees [expr {abs($coarse_pct - $fine_pct) <= $limit_pct && $change_pct <= $limit_pct}]
+    return [dict create coarse_pct $coarse_pct fine_pct $fine_pct change_pct $change_pct shift_pct $shift_pct agrees $agrees]
+}
+
+proc leymo::transfer::mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Sample standard deviation, as sign-off takes it for a sigma over mean row
+proc leymo::transfer::sigma {values} {
+    set mean [mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ([llength $values] - 1))}]
 }
 
 # Netlist copy with C driven to the global node force_hold_level
