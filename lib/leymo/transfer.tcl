@@ -3,10 +3,10 @@
 namespace eval leymo::transfer {
     variable corner_levels 5
     variable sample_levels 2
-    variable cycles 4
+    variable cycles 6
     variable first_fall_s 0.5e-9
     variable read_after_s 0.1e-9
-    variable max_step_s 50e-12
+    variable max_step_s 12.5e-12
     variable window_steps 240
     variable window_fraction 0.9
     variable steady_v 2e-3
