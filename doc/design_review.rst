@@ -240,12 +240,12 @@ calibration bench.
      - The extracted heads cost 1.7 s to 2.6 s of CPU for each simulated ns, and the planned benches
        about 700 CPU-minutes for both kits against about 100.
      - high
-     - The transfer bench starts every level with ``.ic`` near its settled value, runs four cycles and
+     - The transfer bench starts every level with ``.ic`` near its settled value, runs six cycles and
        takes the fixed point of the recursion, runs only the span ends for a mismatch sample, sweeps
        the follower in a deck of its own, and uses KLU on both kits after a waveform comparison on
        SG13G2.
-     - The bench prints ``sim_ns`` and ``cpu_s``: 769 head-ns a kit, 11.8 s (SKY130) and 8.0 s
-       (SG13G2) a sample. The track bench uses KLU on SG13G2 as well now. The 2-core CI time is in Sign-off of the heads, CPU time.
+     - The bench prints ``sim_ns`` and ``cpu_s``: 3,086 head-ns a kit, 15.0 s to 18.8 s (SKY130) and
+       10.5 s to 14.1 s (SG13G2) a sample at a 12.5 ps step. The track bench uses KLU on SG13G2 as well now. The 2-core CI time is in Sign-off of the heads, CPU time.
    * - H5
      - GS - C on S4 of SG13G2 was 1.49 V at tt against 1.1 VDD = 1.32 V, and a higher fixed GS would
        make it worse.
@@ -265,17 +265,24 @@ calibration bench.
      - The offset at mid-span is measured by the transfer bench at each corner and fed back into
        VBIAS once; only half its range over the corners stays in the margin.
      - The transfer bench's span_high row, met on both kits at every corner and sample: at least
-       2.650 V (SKY130, limit 2.1 V) and 1.917 V (SG13G2, limit 1.5 V) at the corners in the
-       sign-off runs of this release. The share bootstrap of this release raised the SKY130 offset to
-       181 mV to 218 mV after it had been fed back, so V3 there sits about 98 mV above the window's
+       2.618 V (SKY130, limit 2.1 V) and 1.890 V (SG13G2, limit 1.5 V) at the corners in the
+       sign-off runs of this release. The share bootstrap raised the SKY130 offset to 181 mV to
+       226 mV after it had been fed back, so V3 there sits about 102 mV above the window's
        centre. Transfer of the heads, Offset above the recursion, and Results.
    * - H7
      - The gain mismatch over 8 extracted samples at tt was 1.00% (SKY130) and 0.52% (SG13G2) at
        500 MHz, against 0.5%.
      - high
      - Follows from H1 to H3, which are open in part.
-     - The gain_mismatch row over 40 samples of the transfer bench: 0.41% on SKY130 (met) and 0.83%
-       on SG13G2 (open, ``signoff/pending``), in the sign-off runs of this release.
+     - The gain_mismatch row over 40 samples at tt, ff_hot and ss_cold: 0.195, 0.141 and 0.379% on
+       SKY130 (met) and 0.587, 0.319 and 0.989% on SG13G2 (open, ``signoff/pending``), in the
+       sign-off runs of this release.
+   * - H9
+     - The 40-sample gain spread was mostly the integrator's: SKY130 at tt, 0.41% at a 50 ps step,
+       0.195% at 12.5 ps.
+     - high
+     - Step 12.5 ps, six cycles a level.
+     - ``tests/transfer_step.test``
 
 Review of the clocked bootstrap
 -------------------------------

@@ -6,7 +6,7 @@ Sign-off of the heads
 specification table, names the two cells (``sampling_head`` and ``head_amp``) with their GDS from the
 Magic script and their schematic netlists, extracts them with parasitics ``rc``, runs the track and
 transfer benches on the extracted cells at the three locked corners and the transfer bench for 40
-mismatch samples at tt, and plants the faults ``switch_quarter`` and ``c2_removed`` (on SKY130 also
+mismatch samples at each corner, and plants the faults ``switch_quarter`` and ``c2_removed`` (on SKY130 also
 ``c2_removed_high``). Rows whose bench
 is not built yet, and the rows and items that are not met, stand in ``signoff/pending``, so both
 verdicts are SIGNOFF OPEN, not a sign-off.
@@ -20,10 +20,12 @@ patch is planted a second time as ``c2_removed_high``, which expects the span_hi
 Results
 -------
 
-The figures below are from ``signoff run`` on both configurations on the heads of commit "Share
-bootstrap lifts its bottom plate with a PMOS on the off phase, ..." (8 cores, 3 for each
-configuration, both at once). Clocked operation of
-the heads, Results, and Transfer of the heads, Results, give the figures level by level.
+The figures below are from ``signoff run`` on both configurations, started at commit "Transfer bench
+at a 12.5 ps step and six cycles a level, ..." (8 cores, 4 for each configuration, both at once).
+The rise of G and the tracking and share errors, which that run's track benches also gave, are from
+the runs on the heads of commit "Share bootstrap lifts its bottom plate with a PMOS on the off phase,
+..." (3 cores for each configuration). Clocked operation of the heads, Results, and Transfer of the
+heads, Results, give the figures level by level.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +47,7 @@ the heads, Results, and Transfer of the heads, Results, give the figures level b
      - 3,319.5 um2, limit 2,500 um2 (open; Area of the SG13G2 head)
    * - bandwidth at the worst level, clocked, tt / ff_hot / ss_cold
      - 3.183 / 2.805 / 2.878 GHz, limit 1.0 GHz
-     - 3.042 / 3.304 / 2.536 GHz, limit 2.0 GHz
+     - 3.041 / 3.303 / 2.536 GHz, limit 2.0 GHz
    * - rise of G over the track phase, worst level, tt / ff_hot / ss_cold
      - 0.456 / 0.419 / 0.521, limit 1/3 (open)
      - 0.337 / 0.277 / 0.418, limit 1/3 (open at tt and ss_cold)
@@ -56,23 +58,22 @@ the heads, Results, and Transfer of the heads, Results, give the figures level b
      - 1.7 / 3.2 / 8.6%, limit 1.0% (open)
      - 14.6 / 4.7 / 41.6%, limit 1.0% (open)
    * - span ends at the corners, worst
-     - -1.523 V (ss_cold) and 2.650 V (ss_cold), limits -0.3 V and 2.1 V
-     - -0.594 V (ss_cold) and 1.917 V (ff_hot), limits -0.3 V and 1.5 V
+     - -1.525 V (ss_cold) and 2.618 V (ff_hot), limits -0.3 V and 2.1 V
+     - -0.593 V (ss_cold) and 1.890 V (ff_hot), limits -0.3 V and 1.5 V
    * - span ends over 40 samples at tt, worst
-     - -1.885 V and 2.655 V
-     - -0.831 V and 1.962 V
-   * - gain mismatch, sigma over mean of 40 samples
-     - 0.41%, limit 0.5%
-     - 0.83%, limit 0.5% (open)
+     - -1.970 V and 2.659 V
+     - -0.811 V and 1.882 V
+   * - gain mismatch, sigma over mean of 40 samples, tt / ff_hot / ss_cold
+     - 0.195 / 0.141 / 0.379%, limit 0.5%
+     - 0.587 / 0.319 / 0.989%, limit 0.5% (open at tt and ss_cold)
    * - fault ``switch_quarter`` (S1 at a quarter width): bandwidth with the fault, tt / ff_hot / ss_cold
      - not caught: 1.006 / 1.079 / 1.097 GHz (listed miss)
-     - caught: 0.880 / 0.957 / 0.268 GHz
+     - caught: 0.880 / 0.957 / 0.270 GHz
    * - fault ``c2_removed``: span_low with the fault, tt / ff_hot / ss_cold
-     - not caught: -0.985 / -1.550 / -0.641 V (listed miss); span_high 1.787 V at ff_hot
-     - caught: -0.460 / -0.593 / -0.222 V, span_high 1.566 V at ff_hot
+     - not caught: -1.092 / -1.489 / -0.740 V (listed miss); span_high 1.770 V at ff_hot
+     - caught: -0.428 / -0.643 / -0.219 V, span_high 1.569 V at ff_hot
    * - fault ``c2_removed_high``: span_high with the fault, tt / ff_hot / ss_cold
-     - caught: 1.803 / 1.788 / 1.911 V (sign-off run started at commit "Layout scripts written again
-       after the row-item check")
+     - caught: 1.784 / 1.770 / 1.861 V
      - not planted
    * - rows without a bench
      - noise, residual (pending)
@@ -83,14 +84,13 @@ The fault ``switch_quarter`` was caught on the SKY130 head of commit "Writer kee
 just over the limit, so the fault stands as a listed miss; the design is not made weaker to catch it.
 The fault ``c2_removed`` was caught on both kits on the heads of commit "Offset of V3 above the
 recursion fed back into VBIAS once; ...". With this release's share bootstrap the SKY130 offset
-rose, V3 sits higher, and the fault now moves span_high (1.787 V at ff_hot) rather than span_low, so
+rose, V3 sits higher, and the fault now moves span_high (1.770 V at ff_hot) rather than span_low, so
 it stands as a listed miss on SKY130 too (Transfer of the heads, Results).
 
 The fault ``c2_removed_high`` applies the same patch as ``c2_removed`` and looks at span_high, the
 end that the removed C2 moves on SKY130 now. The plan lets the C2 fault break either end of the span,
-and the span_low entry stays in with its listed miss. In the sign-off run started at commit "Layout
-scripts written again after the row-item check" it was caught at all three corners (1.803 / 1.788 /
-1.911 V against at least 2.1 V).
+and the span_low entry stays in with its listed miss. In the runs above it was caught at all three
+corners (1.784 / 1.770 / 1.861 V against at least 2.1 V).
 
 Draw of gross faults
 --------------------
@@ -169,14 +169,13 @@ CPU time against the plan's budget
 ----------------------------------
 
 The track bench is one head whose clock runs for the whole run: two warm-up cycles, then an arrival,
-a reference and a step cycle at each of the seven levels, 46.5 ns of simulated time. Both kits now
-use the KLU solver. On SKY130 it gave the same waveforms as the default one in a third of the time;
-on SG13G2 every printed figure of the track bench at tt agreed with the default solver's to its last
-digit, in 117 s against 195 s of ngspice CPU (one rerun of the sign-off run's deck), so the SG13G2
-track figures below, which ran on the default solver, carry over. The transfer bench runs 40.5 ns a corner and 16.2 ns a sample, on
-KLU on both kits (Transfer of the heads, Cost). The figures are ngspice CPU seconds that the benches
-print (``cpu_s``) and the check times of ``report.json``, from the runs above, where both
-configurations ran at once on 8 cores.
+a reference and a step cycle at each of the seven levels, 46.5 ns of simulated time. Both kits use
+the KLU solver. On SKY130 it gave the same waveforms as the default one in a third of the time; on
+SG13G2 every printed figure of the track bench at tt agreed with the default solver's to its last
+digit, in 117 s against 195 s of ngspice CPU (one rerun of a sign-off run's deck). The transfer
+bench runs 60.5 ns a corner and 24.2 ns a sample at a largest step of 12.5 ps (Transfer of the
+heads, Cost). The figures are ngspice CPU seconds that the benches print (``cpu_s``) and the check
+times of ``report.json``, from the runs above, where both configurations ran at once on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -184,18 +183,18 @@ configurations ran at once on 8 cores.
    * - ngspice CPU s
      - SKY130 tt / ff_hot / ss_cold
      - SG13G2 tt / ff_hot / ss_cold
-   * - track bench (46.5 ns), SG13G2 on the default solver
-     - 155 / 156 / 166
-     - 195 / 193 / 191
+   * - track bench (46.5 ns)
+     - 91 / 90 / 98
+     - 55 / 51 / 52
    * - track bench, the fault copy of ``switch_quarter``
-     - 152 / 182 / 194
-     - 181 / 200 / 232
-   * - transfer bench, corners (40.5 ns)
-     - 26 / 23 / 26
-     - 18 / 17 / 19
-   * - transfer bench, 40 samples at tt (16.2 ns each)
-     - 473 in all, 11.8 a sample
-     - 319 in all, 8.0 a sample
+     - 90 / 88 / 93
+     - 64 / 62 / 46
+   * - transfer bench, corners (60.5 ns)
+     - 33 / 30 / 33
+     - 24 / 24 / 25
+   * - transfer bench, 40 samples at each corner (24.2 ns each)
+     - 600 / 751 / 639, or 15.0 / 18.8 / 16.0 a sample
+     - 420 / 490 / 565, or 10.5 / 12.2 / 14.1 a sample
    * - held-track bench before the clocked one (64 ns, of which 28 ns clocked), mean of the three
        corners, from 6.4 and 7.2 CPU-minutes in the run of ``.ci/run`` at commit "SG13G2 head: layout
        branch of the writer ..."
@@ -205,23 +204,18 @@ configurations ran at once on 8 cores.
 .. list-table::
    :header-rows: 1
 
-   * - Check, wall time on 3 cores each
+   * - Check, wall time on 4 cores each
      - SKY130, s
      - SG13G2, s
    * - drc, lvs, pex
-     - 21
-     - 28
-   * - spec: track and transfer at 3 corners, transfer for 40 samples
-     - 374
-     - 338
-   * - faults ``switch_quarter`` and ``c2_removed``: rebuild, extraction and the named row
-     - 620
-     - 656
-
-In the sign-off runs started at commit "Layout scripts written again after the row-item check" (the
-sizing's printed window line changed while they ran, the circuit did not), both configurations at once on 3 cores each while a test run shared the machine, the spec check took 446 s
-(SKY130) and 305 s (SG13G2), and the faults 598 s with the three SKY130 entries and 393 s with the two
-of SG13G2.
+     - 10
+     - 10
+   * - spec: track at 3 corners, transfer at 3 corners and for 40 samples at each
+     - 614
+     - 444
+   * - faults: rebuild, extraction and the named row (three entries on SKY130, two on SG13G2)
+     - 312
+     - 132
 
 The track rows stay about three times the plan's figure of 3 CPU-minutes a kit, while the transfer
 rows, at 9.1 and 6.2 CPU-minutes, are under its 14. The whole ``.ci/run`` on a clean clone,

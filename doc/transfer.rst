@@ -15,7 +15,7 @@ Transfer bench
 
 ``bin/leymo bench transfer --kit KIT`` is a command bench of both sign-off configurations. Sign-off hands it
 the extracted ``sampling_head`` and ``head_amp`` together, and runs it at the three corners and for
-40 mismatch samples at tt.
+40 mismatch samples at each of them.
 
 The window comes from ``head_amp`` alone, in a deck of its own: IN is swept from 0 to VDD in 240
 steps with the follower loaded by its mirror at the bench's 10 uA, and the window is the range
@@ -27,22 +27,33 @@ The head is then clocked at 500 MHz at five levels evenly spread over the span (
 visits only the two span ends). Each level is a transient of its own that starts in track with
 ``.ic`` on A (VIN), B (VBIAS), G and P (VIN plus the sized boost), Q (VIN), GS (0) and
 C. C starts at the level's predicted value moved a tenth of the predicted output span towards the
-middle of the span. The clock then runs four cycles, and C is read in the middle of each track
+middle of the span. The clock then runs six cycles, and C is read in the middle of each track
 phase, where it is held. The first share after the start is disturbed by the start itself, so
 V3 is the fixed point of the recursion through the last three readings:
 
-    a = (r4 - r3) / (r3 - r2),  V3 = r4 + (r4 - r3) a / (1 - a)
+    a = (r6 - r5) / (r5 - r4),  V3 = r6 + (r6 - r5) a / (1 - a)
 
 When the ratio a lies outside 0 to 0.95 the last reading stands, and
-the level counts as settled only when its last step is under 2 mV. At the top of the span the
-readings of both heads rise for two cycles and then drift by 0.5 mV to 0.8 mV a cycle (samples of
-``signoff sim`` of the transfer bench at commit "Transfer bench: follower swept in a deck of its own,
-..."), a slower settling of some other part of the head that has not been traced yet, so the four
-cycles leave V3 there uncertain by a few mV. A level that swings by
+the level counts as settled only when its last step is under 2 mV. At VDD + 0.3 V on SG13G2 the
+first share lifts V3 above its settled value, and it then falls by a ratio near 0.95 for two or three
+cycles before the ratio drops to about 0.72, so the last three readings of six lie past that slow
+start. In eight samples run with eight cycles (SG13G2 at each corner, SKY130 at ss_cold), the gain
+moved from that of six cycles by a spread of 0.004% to 0.011% from sample to sample (the study of
+commit "Transfer bench at a 12.5 ps step and six cycles a level, ..."). A level that swings by
 more, or that never moves from its displaced start (a head whose share never closes), is marked
 ``geometric_N = 0``; when that happens at an outermost level, both span ends are printed on the
 wrong side of the driven range, so that both span rows fail rather than the bench. VOUT goes through
 the same extrapolation.
+
+Every transient runs at a largest time step of 12.5 ps (``--step`` sets another). The gain of a
+sample is the difference of two fixed points over the span, so 0.2 mV at one level moves it by
+about 0.1% of itself, and an integrator error that differs from sample to sample enters the
+gain_mismatch row as mismatch. ``tests/transfer_step.test`` holds the step: sign-off runs seeds 1
+to 8 at tt on each extracted head at the bench's step (``signoff sim``), the same headers and cells
+run again at half the step, and both the sigma over mean of the gain at the two steps and the spread
+of the change from one step to the other must lie within a tenth of the row's limit, 0.05
+percentage points. A change that is the same in every sample does not enter the row and is only
+printed.
 
 ``gain`` is the slope of V3 between the two outermost levels, and ``span_low_v`` and
 ``span_high_v`` are the inputs at which that line meets the window's bottom and top. VIN is never
@@ -65,8 +76,8 @@ closes gets an empty span and no crash.
 Results
 -------
 
-The figures are from ``signoff run`` on both configurations on the heads of commit "Share bootstrap
-lifts its bottom plate with a PMOS on the off phase, ..." (8 cores, both configurations at once).
+The figures are from ``signoff run`` on both configurations, started at commit "Transfer bench at a
+12.5 ps step and six cycles a level, ..." (8 cores, 4 for each configuration, both at once).
 
 .. list-table::
    :header-rows: 1
@@ -80,56 +91,75 @@ lifts its bottom plate with a PMOS on the off phase, ..." (8 cores, both configu
      - bow
    * - SKY130 tt
      - 0.879 V to 1.800 V
-     - 1.206, 1.452, 1.687 V
-     - 0.201
-     - -1.932 V, 2.662 V
-     - 193.1 mV
-     - 7.8 mV
+     - 1.217, 1.456, 1.689 V
+     - 0.197
+     - -2.019 V, 2.664 V
+     - 197.1 mV
+     - 4.9 mV
    * - SKY130 ff_hot
      - 0.848 V to 1.800 V
-     - 1.254, 1.477, 1.695 V
-     - 0.184
-     - -2.505 V, 2.669 V
-     - 217.6 mV
-     - 2.8 mV
+     - 1.259, 1.485, 1.704 V
+     - 0.185
+     - -2.517 V, 2.618 V
+     - 225.9 mV
+     - 4.0 mV
    * - SKY130 ss_cold
      - 0.911 V to 1.800 V
-     - 1.172, 1.440, 1.683 V
-     - 0.213
-     - -1.523 V, 2.650 V
-     - 181.0 mV
-     - 13.8 mV
+     - 1.173, 1.440, 1.685 V
+     - 0.214
+     - -1.525 V, 2.637 V
+     - 180.8 mV
+     - 11.3 mV
    * - SG13G2 tt
      - 0.389 V to 1.200 V
-     - 0.547, 0.821, 1.056 V
-     - 0.283
-     - -0.857 V, 2.011 V
-     - 31.2 mV
-     - 28.3 mV
+     - 0.547, 0.826, 1.079 V
+     - 0.296
+     - -0.832 V, 1.908 V
+     - 36.3 mV
+     - 18.6 mV
    * - SG13G2 ff_hot
      - 0.314 V to 1.200 V
-     - 0.546, 0.815, 1.077 V
-     - 0.295
-     - -1.086 V, 1.917 V
-     - 25.5 mV
-     - 8.1 mV
+     - 0.550, 0.819, 1.084 V
+     - 0.297
+     - -1.095 V, 1.890 V
+     - 29.8 mV
+     - 5.8 mV
    * - SG13G2 ss_cold
      - 0.457 V to 1.200 V
-     - 0.538, 0.823, 1.033 V
-     - 0.275
-     - -0.594 V, 2.107 V
-     - 32.9 mV
-     - 52.2 mV
+     - 0.541, 0.829, 1.057 V
+     - 0.287
+     - -0.593 V, 1.999 V
+     - 39.3 mV
+     - 42.2 mV
 
-Every window top is the VDD cap. Over the 40 mismatch samples at tt the SKY130 span ends lie from
--1.990 V to -1.885 V and from 2.655 V to 2.674 V, and the gain has a sigma over mean of 0.41%; on
-SG13G2 the ends lie from -0.876 V to -0.831 V and from 1.962 V to 2.041 V, and the gain's sigma over
-mean is 0.83%. The span rows and their 40-sample rows are met on both kits, and so is the SKY130
-gain mismatch (limit 0.5%). The SG13G2 gain mismatch is not met and stands in ``signoff/pending``.
-The hand analysis predicts 0.14% and 0.26% from the MIM matching of C1 and C2. It takes the kit's
-matching figure, which is the sigma of the difference of a pair of plates, as the sigma of one unit,
-so these predictions are a factor of sqrt(2) high. The measured spread is well above them on SG13G2
-and has not been traced.
+Every window top is the VDD cap. Each corner also runs 40 mismatch samples, and the gain_mismatch
+row holds the sigma over mean of their gain at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain, sigma over mean of 40 samples
+     - tt
+     - ff_hot
+     - ss_cold
+   * - SKY130
+     - 0.195%
+     - 0.141%
+     - 0.379%
+   * - SG13G2
+     - 0.587%
+     - 0.319%
+     - 0.989%
+
+The limit is 0.5%. It is met on SKY130 at every corner and on SG13G2 at ff_hot only, and the SG13G2
+row stands in ``signoff/pending``. At ss_cold S3 does not finish the preset of B within the track
+phase, so the gain there follows the length of that phase. Over the 40 samples at tt, where the span
+rows hold every sample, the SKY130 span ends lie from -2.065 V to -1.970 V and from 2.659 V to
+2.674 V, and the SG13G2 ends from -0.849 V to -0.811 V and from 1.882 V to 1.932 V. The span rows
+and their 40-sample rows are met on both kits. The hand analysis predicts 0.14% and 0.26% from the
+MIM matching of C1 and C2. It takes the kit's matching figure, which is the sigma of the difference
+of a pair of plates, as the sigma of one unit, so these predictions are a factor of sqrt(2) high.
+The measured spread on SG13G2 is well above them and has not been traced.
 
 The gain from VIN to V3 is 0.18 to 0.21 on SKY130 and 0.28 to 0.30 on SG13G2, against the sized g of
 0.305 and 0.350, and the bow is now small on SKY130 at tt and ff_hot, so the head there is linear
@@ -137,16 +167,16 @@ with a lower gain. The shortfall has not been traced; the nets that hold a prese
 (N at VCLAMP, with the junctions of S2a, S2b and S6) act as part of C2 and are not all in the
 sizing's CpB, which is one candidate.
 
-The share bootstrap of this release raised the offset at mid-span on SKY130 to 181 mV to 218 mV,
-after 86.6 mV to 103.7 mV had been fed back into VBIAS. VBIAS was not fed again, so V3 at mid-span
-now sits about 98 mV above the centre of the sized window at tt; the span ends keep at least
-0.55 V of margin on SKY130 and 0.29 V on SG13G2.
+The share bootstrap raised the offset at mid-span on SKY130 to 181 mV to 226 mV, after 86.6 mV to
+103.7 mV had been fed back into VBIAS. VBIAS was not fed again, so V3 at mid-span sits about 102 mV
+above the centre of the sized window at tt. The span ends at the corners and in the samples at tt
+keep at least 0.51 V of margin on SKY130 and 0.29 V on SG13G2.
 
-The planted fault ``c2_removed`` is caught on SG13G2, where its span_low is -0.460 V, -0.593 V and
--0.222 V (tt, ff_hot, ss_cold). On SKY130 it is not caught: span_low with the fault is -0.977 V,
--1.501 V and -0.623 V in the CI run at commit "Documents name the runs behind the transfer figures
-...", because the offset that the share bootstrap of this release raised keeps V3 high. There the
-fault pushes V3 out at the top instead (span_high 1.788 V at ff_hot against 2.1 V), which the
+The planted fault ``c2_removed`` is caught on SG13G2, where its span_low is -0.428 V, -0.643 V and
+-0.219 V (tt, ff_hot, ss_cold) in the runs of Results. On SKY130 it is not caught: span_low with the
+fault is -1.092 V, -1.489 V and -0.740 V in the same runs, because the offset that the share
+bootstrap raised keeps V3 high. There the
+fault pushes V3 out at the top instead (span_high 1.770 V at ff_hot against 2.1 V), which the
 fault's span_low entry does not look at. It stands in ``signoff/pending`` as a listed miss. On the
 heads of commit "Offset of V3 above the recursion fed back into VBIAS once; ..." it was caught on
 both kits (SKY130 span_low -0.065 V at tt and 0.245 V at ss_cold), and before the offset was fed
@@ -171,12 +201,13 @@ KLU gave the same V3 readings as the default solver to 10 uV on the extracted SG
 "Clocked check holds the drive of G after a third of track; ..." at tt, at -0.3 V and at 1.5 V, in
 8.4 s against 14.5 s (own deck of four cycles a level), so the transfer bench uses KLU on both kits.
 
-In the sign-off runs of Results a SKY130 sample took 11.8 s of ngspice CPU time on average (473 s
-for the 40) and a corner 23 s to 26 s; an SG13G2 sample took 8.0 s (319 s for the 40) and a corner
-17 s to 19 s. A corner simulates 40.5 ns and a sample 16.2 ns, so the bench adds 769
-head-ns a kit. The bench also spends under a second of Tcl time a run, because the sizing that it
-needs is kept in ``build/KIT/sizing.tcl`` while it is newer than every file the sizing reads; sizing
-anew takes 5 s to 6 s.
+In the sign-off runs of Results a SKY130 sample took 15.0 s, 18.8 s and 16.0 s of ngspice CPU time
+on average at tt, ff_hot and ss_cold (1,990 s for the 120) and a corner 30 s to 34 s; an SG13G2
+sample took 10.5 s, 12.2 s and 14.1 s (1,475 s for the 120) and a corner 24 s to 26 s. A corner
+simulates 60.5 ns and a sample 24.2 ns, so the bench adds 3,086 head-ns a kit. The bench also
+spends under a second of Tcl time a run, because the sizing that it needs is kept in
+``build/KIT/sizing.tcl`` while it is newer than every file the sizing reads; sizing anew takes 5 s
+to 6 s.
 
 Offset above the recursion
 --------------------------

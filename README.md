@@ -44,7 +44,7 @@ in `doc/signoff.rst`.
 | `bin/leymo netlist KIT`, `bin/leymo layout KIT` | write the netlists or the Magic script |
 | `bin/leymo area KIT` | the area table against the layout: each part measured on the GDS, the rings and the whole head held within 15 % of the table; a part that cannot be measured stops it |
 | `bin/leymo bench track --kit KIT` | the track bench, as sign-off runs it: the clock runs at 500 MHz throughout, and at each of seven levels a 10 mV step inside a track phase gives the bandwidth beside the clocked figures (G rise, tracking and share error, phase lengths and gaps) |
-| `bin/leymo bench transfer --kit KIT` | the transfer bench, as sign-off runs it: the window of the extracted `head_amp` alone (DC sweep, incremental gain at least 90% of its peak, top capped at VDD), then the clocked head at five levels from -0.3 V to VDD + 0.3 V (the two span ends for a mismatch sample), each started by `.ic` near its settled value and run for four cycles, with V3 taken as the fixed point of the cycle-to-cycle recursion; prints `span_low_v`, `span_high_v` and `gain` (VIN to V3), each span end extrapolated from the two outermost levels to the window edge |
+| `bin/leymo bench transfer --kit KIT` | the transfer bench, as sign-off runs it: the window of the extracted `head_amp` alone (DC sweep, incremental gain at least 90% of its peak, top capped at VDD), then the clocked head at five levels from -0.3 V to VDD + 0.3 V (the two span ends for a mismatch sample), each started by `.ic` near its settled value and run for six cycles at a largest time step of 12.5 ps (`--step SECONDS` sets another), with V3 taken as the fixed point of the cycle-to-cycle recursion; prints `span_low_v`, `span_high_v` and `gain` (VIN to V3), each span end extrapolated from the two outermost levels to the window edge |
 | `bin/leymo bench transfer_dc --kit KIT --transfer LOG` | second method for the span ends: the follower inside the extracted head with C forced by a DC sweep, its window applied to the V3 levels of a transfer run |
 | `bin/leymo check-clocked [--runs FOLDER] [KIT ...]`, `make check-clocked` | holds the clocked requirements at every level and corner of the track runs that sign-off left in `build/signoff/head_KIT/spec/track` (or `FOLDER/head_KIT/spec/track`) and ends with `check-clocked: N met, N pending, N failed`. A miss listed in `signoff/pending` as `leymo:clocked:KIT_REQUIREMENT` counts as pending |
 | `bin/leymo check-stretch [--reports FOLDER] [--pending FILE] [KIT ...]` | reads sign-off's notes on the stretch rows from `build/signoff/head_KIT/report.json` (or `FOLDER/head_KIT/report.json`) and ends with `check-stretch: N met, N pending, N failed`. A row not met on some kit counts as pending when `signoff/pending` lists it as `leymo:stretch:NAME`, and fails otherwise; a listed row met on every kit fails too |
