@@ -84,6 +84,10 @@ budget, a third of the track phase at ss_cold times ``rise_margin``. MBH2 and MB
 charge that they kick into VIN at the sampling edge (``kick_mv``). The pull-down pair MBD1 and MBD2
 overcomes MBT at turn-off, and MBP and MBQ recharge Cb with a time constant of half the off phase.
 
+S1 opens when G has fallen to within a threshold of VIN, so the head samples earlier at the top of the
+span than at the bottom, and a fast edge is read with a delay that depends on its level. The track
+bandwidth does not describe that.
+
 Phase generator
 ---------------
 

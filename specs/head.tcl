@@ -22,7 +22,7 @@ common {
     settling_a_max     0.8
     boost_fraction     0.82
     share_bootstrap_ratio 4
-    # every terminal pair within 1.1 VDD, so GS at most the window's bottom plus that
+    # GS is held to the window's bottom plus 1.1 VDD; other devices exceed 1.1 VDD (Design review, C5)
     stress_fraction    1.1
     leakage_budget_mv  1.0
 

@@ -10,7 +10,9 @@ and drives ngspice, Magic, netgen and KLayout.
 The head samples the probed net VIN onto C1 while SCLK is high, through the bootstrapped switches S1a
 and S1b. On the falling edge of SCLK the switches open, and after a non-overlap gap C1 shares its charge
 with C2 (preset to VBIAS) and C3. C3 holds the result for an NMOS source follower, whose output is VOUT.
-The input span, -0.3 V to VDD + 0.3 V, is compressed by the gain g into the follower's window.
+The input span, -0.3 V to VDD + 0.3 V, is compressed by the gain g into the follower's window. The head
+draws charge from VIN in every track phase, so its reading depends on the source impedance of the probed
+net, and a calibration holds only for the impedance that it was taken through (the benches use 50 ohm).
 
 Two bootstraps drive the switches. The first holds the gate G of S1a and S1b near VIN + 0.82 VDD in
 track (0.86 VDD on SG13G2). The second lifts the share gate GS to about 1.6 VDD in share, so that the
@@ -23,14 +25,16 @@ carries only their gate. C1 and C2 are MIM capacitors, and so is C3 on SKY130; o
 capacitor, to save area.
 
 The head runs at 500 MHz, so the bootstraps and the phase generator are sized for the track and share
-phases that the clock leaves them, with the loads of the extracted layout. The sizing predicts the
-phase lengths and gaps at every corner and the rise of G and GS, and holds each prediction against its
-budget: G must stand 0.8 VDD above VIN within the first third of the track phase at ss_cold with VIN at
-VDD + 0.3 V. The wiring of the extracted head (`bin/leymo wiring KIT NETLIST`) and the phases and rise
-that the track bench measures on it are fed back into `specs/head.tcl` once. The design review and
-what covers each of its findings are in `doc/design_review.rst`, the transfer bench with its results
-and the state of the share half in `doc/transfer.rst`, and the sign-off results with their CPU time
-in `doc/signoff.rst`.
+phases that the clock leaves them, with the loads of the extracted layout. The figures hold for SCLK at
+500 MHz with 30 ps edges and a 50 % duty cycle, the same at every head. At ss_cold S3 does not finish
+the preset of B within the track phase, so the gain follows the length of that phase, and a clock whose
+duty cycle differs from head to head adds to the gain mismatch. The sizing predicts the phase lengths
+and gaps at every corner and the rise of G and GS, and holds each prediction against its budget: G must
+stand 0.8 VDD above VIN within the first third of the track phase at ss_cold with VIN at VDD + 0.3 V.
+The wiring of the extracted head (`bin/leymo wiring KIT NETLIST`) and the phases and rise that the track
+bench measures on it are fed back into `specs/head.tcl` once. The design review and what covers each of
+its findings are in `doc/design_review.rst`, the transfer bench with its results and the state of the
+share half in `doc/transfer.rst`, and the sign-off results with their CPU time in `doc/signoff.rst`.
 
 ## Commands
 
