@@ -6,10 +6,9 @@ Sign-off of the heads
 specification table, names the two cells (``sampling_head`` and ``head_amp``) with their GDS from the
 Magic script and their schematic netlists, extracts them with parasitics ``rc``, runs the track and
 transfer benches on the extracted cells at the three locked corners and the transfer bench for 40
-mismatch samples at each corner, and plants the faults ``switch_quarter`` and ``c2_removed`` (on SKY130 also
-``c2_removed_high``). Rows whose bench
-is not built yet, and the rows and items that are not met, stand in ``signoff/pending``, so both
-verdicts are SIGNOFF OPEN, not a sign-off.
+mismatch samples at each corner, and plants the faults ``switch_quarter`` and ``c2_removed`` (on SKY130
+also ``c2_removed_high``). Rows whose bench is not built yet, and the rows and items that are not met,
+stand in ``signoff/pending``, so both verdicts are SIGNOFF OPEN, not a sign-off.
 
 The fault ``c2_removed`` plants ``tests/faults/c2_removed.patch``, which leaves C2 out of the sized
 head, its netlist and its layout. The sizing keeps C1, VBIAS and the gain that it derives with C2, and

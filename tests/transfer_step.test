@@ -53,7 +53,11 @@ proc step_comparison {kit} {
     set samples [file join $runs spec transfer]
     set coarse {}
     foreach seed $::seeds {
-        lappend coarse [dict get [leymo::transfer::logged_figures [file join $samples tt_sample_$seed command.log]] gain]
+        set sample [file join $samples tt_sample_$seed command.log]
+        if {[catch {dict get [leymo::transfer::logged_figures $sample] gain} gain]} {
+            error "signoff sim of $kit left no gain for sample $seed: $gain (see $log)"
+        }
+        lappend coarse $gain
     }
     set fine [dict values [half_step_gains $kit $samples]]
     set limit_pct [expr {100.0 * [dict get [leymo::spec::limits $kit] gain_mismatch] / 10}]
@@ -64,6 +68,15 @@ proc step_comparison {kit} {
     puts $report
     return [list [dict get $spread agrees] $report]
 }
+
+test transfer-step-no-signoff {without the signoff command the comparison fails, naming the sample it lacks} -setup {
+    set saved_path $::env(PATH)
+    set ::env(PATH) /usr/bin:/bin
+} -body {
+    step_comparison sg13g2
+} -cleanup {
+    set ::env(PATH) $saved_path
+} -returnCodes error -match glob -result {signoff sim of sg13g2 left no gain for sample 1: transfer: cannot read transfer run *}
 
 test transfer-step-sky130 {SKY130: the gain spread of eight samples at tt holds when the step halves} -body {
     lindex [step_comparison sky130] 0

@@ -403,9 +403,10 @@ proc leymo::transfer::logged_levels {path} {
     return [list $inputs $values]
 }
 
-# Gain of the same samples at the bench's step and at half of it. Both spreads (sigma over mean, in
-# percent) and the spread of the change from one step to the other must lie within the limit; a
-# change that is the same in every sample does not widen the spread and is only printed.
+# Gain of the same samples at the bench's step and at half of it. The sigma over mean at the two steps
+# (in percent) must agree within the limit, and the spread of the change from one step to the other
+# must lie within it; a change that is the same in every sample does not widen the spread and is
+# only printed.
 proc leymo::transfer::step_spread {coarse fine limit_pct} {
     if {[llength $coarse] < 3 || [llength $coarse] != [llength $fine]} {
         error "transfer: a step comparison needs three samples or more at each step, got [llength $coarse] and [llength $fine]"
