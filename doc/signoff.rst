@@ -216,13 +216,14 @@ times of ``report.json``, from the runs above, where both configurations ran at 
      - 312
      - 132
 
-The track rows stay about three times the plan's figure of 3 CPU-minutes a kit, while the transfer
-rows, at 9.1 and 6.2 CPU-minutes, are under its 14. The whole ``.ci/run`` on a clean clone,
-pinned to two cores with ``taskset -c 0,1``, took 34.5 minutes at commit "Writer keeps to the area
-limit; ...", before the transfer bench, and 54.5 minutes at commit "Transfer results, share half and
-its attempts, ...", with the transfer bench and both faults, while sign-off runs of the next change
-used the machine's other six cores. Both were green. On an otherwise idle machine it took 46.7
-minutes at commit "C2-removed fault listed as a miss on SKY130, ...", and 47.0 minutes (2,822 s) at
-commit "Layout plan choice fails on a plan without an area or a cost, ...", with the third SKY130
-fault and this release's tests. In that run the tests took about 16 minutes, the SG13G2 configuration
-about 10 (spec 353 s, faults 321 s) and the SKY130 one about 21 (spec 665 s, faults 695 s), all green.
+The track rows, 4.6 and 2.6 CPU-minutes a kit, are within the plan's 150 s a corner. The transfer
+rows, 34.8 CPU-minutes on SKY130 and 25.8 on SG13G2 with 40 samples at each corner at the 12.5 ps
+step, are about three to four times the plan's 9 CPU-minutes a kit, and ``tests/transfer_step.test``
+adds 12.3 CPU-minutes of ngspice for both kits. The whole ``.ci/run`` on a clean clone, with an empty
+environment and HOME, took 18.3 minutes (1,095 s) on 8 cores at commit "Documents: the clock and
+source the figures hold for, ...", and 56.5 minutes (3,391 s) pinned to two cores with
+``taskset -c 0,1`` at commit "Step comparison: the comment says which spreads agree ...", both green
+on an otherwise idle machine. On two cores ``make`` took about 4 minutes, the tests about 10, the SG13G2
+configuration about 18 (spec 860 s, faults 198 s) and the SKY130 one about 25 (spec 1,163 s, faults
+321 s). Before the gain_mismatch row was held at three corners, the same run took 47.0 minutes at
+commit "Layout plan choice fails on a plan without an area or a cost, ...".

@@ -53,7 +53,10 @@ to 8 at tt on each extracted head at the bench's step (``signoff sim``), the sam
 run again at half the step, and both the sigma over mean of the gain at the two steps and the spread
 of the change from one step to the other must lie within a tenth of the row's limit, 0.05
 percentage points. A change that is the same in every sample does not enter the row and is only
-printed.
+printed. In the 8-core run of ``.ci/run`` at commit "Documents: the clock and source the figures hold
+for, ..." it gave 0.220% at 12.5 ps against 0.229% at 6.25 ps on SKY130 and 0.510% against 0.507% on
+SG13G2, with changes that spread by 0.011% and 0.009% from sample to sample, for 12.3 CPU-minutes of
+ngspice.
 
 ``gain`` is the slope of V3 between the two outermost levels, and ``span_low_v`` and
 ``span_high_v`` are the inputs at which that line meets the window's bottom and top. VIN is never
