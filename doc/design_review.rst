@@ -245,7 +245,7 @@ calibration bench.
        the follower in a deck of its own, and uses KLU on both kits after a waveform comparison on
        SG13G2.
      - The bench prints ``sim_ns`` and ``cpu_s``: 3,086 head-ns a kit, 15.0 s to 18.8 s (SKY130) and
-       10.5 s to 14.1 s (SG13G2) a sample at a 12.5 ps step. The track bench uses KLU on SG13G2 as well now. The 2-core CI time is in Sign-off of the heads, CPU time.
+       10.5 s to 14.1 s (SG13G2) a sample at a 12.5 ps step, in the sign-off runs of this release. The track bench uses KLU on SG13G2 as well now. The 2-core CI time is in Sign-off of the heads, CPU time.
    * - H5
      - GS - C on S4 of SG13G2 was 1.49 V at tt against 1.1 VDD = 1.32 V, and a higher fixed GS would
        make it worse.
@@ -278,8 +278,8 @@ calibration bench.
        SKY130 (met) and 0.587, 0.319 and 0.989% on SG13G2 (open, ``signoff/pending``), in the
        sign-off runs of this release.
    * - H9
-     - The 40-sample gain spread was mostly the integrator's: SKY130 at tt, 0.41% at a 50 ps step,
-       0.195% at 12.5 ps.
+     - The 40-sample gain spread was mostly the integrator's: SKY130 at tt, 0.41% at a 50 ps step and
+       0.195% at 12.5 ps, sign-off runs before and of this release.
      - high
      - Step 12.5 ps, six cycles a level.
      - ``tests/transfer_step.test``

@@ -419,9 +419,9 @@ proc leymo::transfer::step_spread {coarse fine limit_pct} {
     if {[mean $coarse] <= 0 || $mean <= 0} {
         error "transfer: a step comparison needs positive gains"
     }
-    set coarse_pct [expr {100.0 * [sigma $coarse] / [mean $coarse]}]
-    set fine_pct [expr {100.0 * [sigma $fine] / $mean}]
-    set change_pct [expr {100.0 * [sigma $changes] / $mean}]
+    set coarse_pct [expr {100.0 * [leymo::characterise::sigma $coarse] / [mean $coarse]}]
+    set fine_pct [expr {100.0 * [leymo::characterise::sigma $fine] / $mean}]
+    set change_pct [expr {100.0 * [leymo::characterise::sigma $changes] / $mean}]
     set shift_pct [expr {100.0 * [mean $changes] / $mean}]
     set agrees [expr {abs($coarse_pct - $fine_pct) <= $limit_pct && $change_pct <= $limit_pct}]
     return [dict create coarse_pct $coarse_pct fine_pct $fine_pct change_pct $change_pct shift_pct $shift_pct agrees $agrees]
@@ -429,16 +429,6 @@ proc leymo::transfer::step_spread {coarse fine limit_pct} {
 
 proc leymo::transfer::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
-}
-
-# Sample standard deviation, as sign-off takes it for a sigma over mean row
-proc leymo::transfer::sigma {values} {
-    set mean [mean $values]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [expr {sqrt($sum / ([llength $values] - 1))}]
 }
 
 # Netlist copy with C driven to the global node force_hold_level
